@@ -1,0 +1,63 @@
+# nyaqc: gated SPAD quench channel on IHP SG13G2.  `make help` lists the targets.
+SHELL := /bin/bash
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+BUILD := build
+CONFIG := signoff/nyaqc.toml
+
+RTL := rtl/nyaqc_gatectl.sv
+COSIM_TOP := rtl/nyaqc_gatectl_cosim.sv
+TB := tests/gatectl/nyaqc_gatectl_tb.sv
+
+# make sim: CORNER (tt, ss, ff, or a corner's full name) and TEMP (-40 or 125 at ss and ff)
+# name one corner of signoff/nyaqc.limits.toml.
+CORNER ?= tt
+TEMP ?=
+SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),bad,tt),\
+  $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
+  $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
+
+.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff
+
+help:
+	@echo "make sim CORNER=tt            the whole channel on transistors with a 10 MHz photon train and"
+	@echo "                              the gate controller; prints counted against expected, dead time"
+	@echo "make sim CORNER=ss TEMP=-40   the same at the slow, cold corner (ss|ff with TEMP=-40|125)"
+	@echo "make test                     unit tests, gate-controller testbench, the whole sign-off run,"
+	@echo "                              then signoff/pending (the README's test command)"
+	@echo "make rtl                      compile the gate controller for d_cosim"
+	@echo "make gatectl-tb               the gate controller's SystemVerilog testbench"
+
+rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
+
+$(BUILD)/rtl/nyaqc_gatectl_cosim.vvp: $(RTL) $(COSIM_TOP)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL) $(COSIM_TOP)
+
+$(BUILD)/rtl/nyaqc_gatectl_tb.vvp: $(RTL) $(TB)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL) $(TB)
+
+gatectl-tb: $(BUILD)/rtl/nyaqc_gatectl_tb.vvp
+	@$(VVP) -n $<
+
+sim-corner:
+	@if [ "$(SIM_CORNER)" = bad ]; then \
+	  echo "make sim: no corner CORNER=$(CORNER) TEMP=$(TEMP); use CORNER=tt, or CORNER=ss|ff with TEMP=-40|125" >&2; exit 2; fi
+
+sim: sim-corner rtl
+	@mkdir -p $(BUILD); signoff sim $(CONFIG) channel --corner $(SIM_CORNER) > $(BUILD)/sim_$(SIM_CORNER).log 2>&1; rc=$$?; \
+	  grep -E '^(counted|expected|count_error|dead_ns|dead_[a-z0-9_]*ns) = ' $(BUILD)/sim_$(SIM_CORNER).log || true; \
+	  tail -n 2 $(BUILD)/sim_$(SIM_CORNER).log; exit $$rc
+
+pytest:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: rtl pytest gatectl-tb
+	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$rc

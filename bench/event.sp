@@ -1,0 +1,51 @@
+* event: one photon on an armed channel at the nominal hold-off code (01).
+* Rows: quench_delay (quench_ns), dead_time (dead_ns, from tools/deadtime.py as post),
+* reset_time (reset_ns), avalanche_charge (charge_pc).
+.param t_arm=20n t_photon=60n t_stop=140n
+.param vbd=18 vex=2.5 iref=2u
+
+.include spad.sp
+.include ../spice/nyaqc_core.spice
+.include ../spice/nyaqc_channel.spice
+
+* Supplies: VDDH and VDDL of the corner; separate analog and logic grounds tied at the bench.
+Vdd vddh 0 {vdd}
+Vddl vddl 0 {vddl}
+* SPAD: cathode at VBD + 2.5 V; a 50 ps photon pulse at t_photon.
+Vk k 0 {vbd + vex}
+Vph ph 0 pulse(0 1 {t_photon} 10p 10p 50p 1)
+Xspad k anode ph im spad vbd={vbd}
+* Bench reference: 2 uA from VDDH into iref.
+Iref vddh iref {iref}
+* Nominal hold-off code 01, static VDDH levels.
+Vcode1 code1 0 0
+Vcode0 code0 0 {vdd}
+* arm: gated until t_arm, driven through a kit buffer on VDDL; det_l read through a kit buffer.
+Varm arm_src 0 pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddl})
+Xarm arm arm_src vddl 0 sg13g2_buf_1
+Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
+
+Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
+
+* onset: SPAD current above 100 uA (V(im) is in mA); below breakdown: anode above V_EX = 2.5 V
+.meas tran t_onset when v(im)=0.1 rise=1
+.meas tran t_quenched when v(anode)={vex} rise=1 td={t_photon - 1n}
+* end of hold-off: ho falling through VDDH/2; excess bias within 5%: anode below 0.05 V_EX
+.meas tran t_ho_end when v(xch.ho)={vdd/2} fall=1 td={t_photon + 1n}
+.meas tran t_rearm when v(anode)={0.05*vex} fall=1 td={t_photon + 1n}
+* charge: V(im) is in mA, so its integral in V s times 1e9 is pC
+.meas tran q_int integ v(im) from={t_photon - 5n} to={t_stop}
+
+.control
+save v(anode) v(im) v(xch.ho)
+tran 5p 140n
+let quench_ns = (t_quenched - t_onset) * 1e9
+let reset_ns = (t_rearm - t_ho_end) * 1e9
+let charge_pc = q_int * 1e9
+echo "quench_ns = $&quench_ns"
+echo "reset_ns = $&reset_ns"
+echo "charge_pc = $&charge_pc"
+* the waveform for the product's dead-time measurement (post: tools/deadtime.py)
+wrdata anode.dat v(anode)
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Reading and edge-counting of ngspice wrdata files for the benches' post scripts.
+
+A bench writes `set wr_singlescale` and `wrdata FILE v(a) v(b) ...`: one time column, then one
+column per vector. Crossings come from the product's dead-time code (tools/deadtime.py), so a
+bench and the product measure alike. Anything unreadable raises WaveError, which a post script
+turns into a non-zero exit: a figure is never made from a missing or garbled waveform.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+from deadtime import WaveError, crossings  # noqa: E402  (product code, shared on purpose)
+
+
+def read_columns(path, names):
+    """{name: [(t, v)]} from a wr_singlescale wrdata file with len(names) vector columns."""
+    try:
+        lines = Path(path).read_text(encoding="ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise WaveError(f"{path}: unreadable ({err.__class__.__name__})")
+    cols = {name: [] for name in names}
+    last = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 1 + len(names):
+            raise WaveError(f"{path}:{number}: {len(fields)} columns, expected {1 + len(names)}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number")
+        if any(math.isnan(v) or math.isinf(v) for v in values):
+            raise WaveError(f"{path}:{number}: NaN or infinite value")
+        if last is not None and values[0] <= last:
+            raise WaveError(f"{path}:{number}: time does not increase")
+        last = values[0]
+        for name, value in zip(names, values[1:]):
+            cols[name].append((values[0], value))
+    if last is None or len(cols[names[0]]) < 2:
+        raise WaveError(f"{path}: empty waveform")
+    return cols
+
+
+def rising(rows, level, start=-math.inf, stop=math.inf):
+    """Times of rising crossings of level within [start, stop)."""
+    return [t for t, d in crossings(rows, level) if d > 0 and start <= t < stop]
+
+
+def falling(rows, level, start=-math.inf, stop=math.inf):
+    return [t for t, d in crossings(rows, level) if d < 0 and start <= t < stop]
+
+
+def value_at(rows, t):
+    """Linear interpolation of rows at time t."""
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    raise WaveError(f"time {t:g} s is outside the waveform")
