@@ -47,9 +47,12 @@ sim-corner:
 	  echo "make sim: no corner CORNER=$(CORNER) TEMP=$(TEMP); use CORNER=tt, or CORNER=ss|ff with TEMP=-40|125" >&2; exit 2; fi
 
 sim: sim-corner rtl
-	@mkdir -p $(BUILD); signoff sim $(CONFIG) channel --corner $(SIM_CORNER) > $(BUILD)/sim_$(SIM_CORNER).log 2>&1; rc=$$?; \
-	  grep -E '^(counted|expected|count_error|dead_ns|dead_[a-z0-9_]*ns) = ' $(BUILD)/sim_$(SIM_CORNER).log || true; \
-	  tail -n 2 $(BUILD)/sim_$(SIM_CORNER).log; exit $$rc
+	@mkdir -p $(BUILD); rc=0; signoff sim $(CONFIG) channel --corner $(SIM_CORNER) --samples 0 \
+	  > $(BUILD)/sim_$(SIM_CORNER).log 2>&1 || rc=$$?; \
+	  post=$(BUILD)/signoff/nyaqc.sim.channel/spec/channel/$(SIM_CORNER)/post.log; \
+	  echo "channel at $(SIM_CORNER) (signoff sim; log $(BUILD)/sim_$(SIM_CORNER).log):"; \
+	  if [ -f $$post ]; then grep -v '^dead_ns = ' $$post; else tail -n 5 $(BUILD)/sim_$(SIM_CORNER).log; fi; \
+	  grep -q '^channel $(SIM_CORNER): ' $(BUILD)/sim_$(SIM_CORNER).log || rc=1; exit $$rc
 
 pytest:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt

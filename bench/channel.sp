@@ -9,7 +9,8 @@
 *       open) and one at edge 155 (guard after the disarm) are ignored.
 *   W2  trig at edge 165, the first the guard accepts: arm 660 - 1000 ns (width 85),
 *       back to back with W1. Photons 650 (guard, gated), 750 850 950, 1004 (outside).
-*   W3  trig at edge 275: arm 1100 - 2120 ns (width 255). Photons 1106 and 2106 (1 us apart).
+*   W3  trig at edge 275: arm 1100 - 2120 ns (width 255). One photon at 1950 ns, 1 us after the
+*       last one (950 ns, in W2): the idle spacing of DR5.
 * bench/channel_post.py reads channel.dat and prints counted, expected, count_error and the
 * dead times.
 .param tclk=4n t_stop=2200n
@@ -35,8 +36,7 @@ Vph ph 0 pwl(0 0
 + 597n 0 597.01n 1 597.06n 1 597.07n 0   604n 0 604.01n 1 604.06n 1 604.07n 0
 + 650n 0 650.01n 1 650.06n 1 650.07n 0   750n 0 750.01n 1 750.06n 1 750.07n 0
 + 850n 0 850.01n 1 850.06n 1 850.07n 0   950n 0 950.01n 1 950.06n 1 950.07n 0
-+ 1004n 0 1004.01n 1 1004.06n 1 1004.07n 0   1106n 0 1106.01n 1 1106.06n 1 1106.07n 0
-+ 2106n 0 2106.01n 1 2106.06n 1 2106.07n 0)
++ 1004n 0 1004.01n 1 1004.06n 1 1004.07n 0   1950n 0 1950.01n 1 1950.06n 1 1950.07n 0)
 Xspad k anode ph im spad vbd={vbd}
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
@@ -64,13 +64,16 @@ Vw1 w1_a 0 pwl(0 0 1050n 0 1050.05n {vddl})
 Vlo lo_a 0 0
 * det_l read through a kit buffer
 Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
-.model tobit adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1p fall_delay=1p
+* one threshold at VDDL/2: a band between in_low and in_high would pass X, and 0 -> X -> 1 is
+* two posedges in Verilog (the clock would count twice)
+.model tobit adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p
 .model toana dac_bridge out_low=0 out_high={vddl} t_rise=10p t_fall=10p
-Ain [clk_a rst_a trig_a det_l_q w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a lo_a]
-+ [clk rst_n trig det_q w7 w6 w5 w4 w3 w2 w1 w0 lo] tobit
-Agatectl [clk rst_n trig lo lo lo lo lo lo lo lo w7 w6 w5 w4 w3 w2 w1 w0 det_q]
+* (each input of d_cosim gets its own digital node: delay = 0 from eight bridges of lo_a)
+Ain [clk_a rst_a trig_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a det_l_q]
++ [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q] tobit
+Agatectl [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q]
 + [arm_d c7 c6 c5 c4 c3 c2 c1 c0 done] gatectl
-.model gatectl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nyaqc_gatectl_cosim.vvp"]
+.model gatectl d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/rtl/nyaqc_gatectl_cosim.vvp"]
 Aout [arm_d c7 c6 c5 c4 c3 c2 c1 c0 done] [arm_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a] toana
 * arm drives the channel through a kit buffer on VDDL
 Xarm arm arm_a vddl 0 sg13g2_buf_1
@@ -79,7 +82,7 @@ Bcount count 0 V = (V(c7_a)*128 + V(c6_a)*64 + V(c5_a)*32 + V(c4_a)*16 + V(c3_a)
 
 .control
 save v(anode) v(im) v(det_l) v(arm) v(count) v(done_a)
-tran 5p 2200n
+tran 50p 2200n
 set wr_singlescale
 wrdata channel.dat v(anode) v(im) v(det_l) v(arm) v(count)
 .endc

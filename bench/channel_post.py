@@ -15,10 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import WaveError, falling, read_columns, rising, value_at  # noqa: E402
 
 NS = 1e-9
-PHOTONS = [196, 204, 250, 286, 350, 385, 450, 550, 597, 604, 650, 750, 850, 950, 1004, 1106, 2106]
+PHOTONS = [196, 204, 250, 286, 350, 385, 450, 550, 597, 604, 650, 750, 850, 950, 1004, 1950]
 WINDOWS = [(200, 600, 640), (660, 1000, 1090), (1100, 2120, 2190)]   # arm rise, fall, count read (ns)
 ARMING, DEAD_MAX = 2.0, 34.5
-SPACING = {"35 ns": 385, "100 ns": 550, "1 us": 2106}                 # photon whose dead time is printed
+SPACING = {"35 ns": 385, "100 ns": 550, "1 us": 1950}                 # photon whose dead time is printed
 DISARM = 597                                                          # photon 3 ns before arm falls
 VEX = 2.5
 

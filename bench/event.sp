@@ -1,7 +1,7 @@
 * event: one photon on an armed channel at the nominal hold-off code (01).
 * Rows: quench_delay (quench_ns), dead_time (dead_ns, from tools/deadtime.py as post),
 * reset_time (reset_ns), avalanche_charge (charge_pc).
-.param t_arm=20n t_photon=60n t_stop=140n
+.param t_arm=20n t_photon=60n
 .param vbd=18 vex=2.5 iref=2u
 
 .include spad.sp
@@ -27,18 +27,19 @@ Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
-* onset: SPAD current above 100 uA (V(im) is in mA); below breakdown: anode above V_EX = 2.5 V
-.meas tran t_onset when v(im)=0.1 rise=1
-.meas tran t_quenched when v(anode)={vex} rise=1 td={t_photon - 1n}
-* end of hold-off: ho falling through VDDH/2; excess bias within 5%: anode below 0.05 V_EX
-.meas tran t_ho_end when v(xch.ho)={vdd/2} fall=1 td={t_photon + 1n}
-.meas tran t_rearm when v(anode)={0.05*vex} fall=1 td={t_photon + 1n}
-* charge: V(im) is in mA, so its integral in V s times 1e9 is pC
-.meas tran q_int integ v(im) from={t_photon - 5n} to={t_stop}
-
 .control
-save v(anode) v(im) v(xch.ho)
-tran 5p 140n
+save v(anode) v(im) v(xch.ho) v(vddh)
+tran 50p 140n
+* The measures use the deck's numbers: photon at 60 ns, V_EX = 2.5 V, 5% of it 0.125 V.
+* onset: SPAD current above 100 uA (V(im) is in mA); below breakdown: anode above V_EX
+meas tran t_onset when v(im)=0.1 rise=1
+meas tran t_quenched when v(anode)=2.5 rise=1 td=59n
+* end of hold-off: ho falling through VDDH/2; excess bias within 5%: anode below 0.125 V
+let vhalf = v(vddh)[0] / 2
+meas tran t_ho_end when v(xch.ho)=$&vhalf fall=1 td=61n
+meas tran t_rearm when v(anode)=0.125 fall=1 td=61n
+* charge: V(im) is in mA, so its integral in V s times 1e9 is pC
+meas tran q_int integ v(im) from=55n to=140n
 let quench_ns = (t_quenched - t_onset) * 1e9
 let reset_ns = (t_rearm - t_ho_end) * 1e9
 let charge_pc = q_int * 1e9

@@ -2,7 +2,7 @@
 * Each state is averaged over its last 200 ns (after the arming reset and the disarm have
 * settled). The chip's 2 uA reference is fed from the channel's own VDDH pin, so it counts.
 * Row: quiescent_current (iq_ua, the larger of the two states, both supplies together).
-.param t_arm=20n t_gate=320n t_stop=620n settle=100n
+.param t_arm=20n t_gate=320n
 .param vbd=18 vex=2.5 iref=2u
 
 .include spad.sp
@@ -25,14 +25,14 @@ Xarm arm arm_src vddl 0 sg13g2_buf_1
 
 Xch anode iref arm code1 code0 det_l vddh_ch 0 vddl_ch 0 nyaqc_channel
 
-.meas tran ih_armed avg i(vmh) from={t_arm + settle} to={t_gate}
-.meas tran il_armed avg i(vml) from={t_arm + settle} to={t_gate}
-.meas tran ih_gated avg i(vmh) from={t_gate + settle} to={t_stop}
-.meas tran il_gated avg i(vml) from={t_gate + settle} to={t_stop}
-
 .control
 save i(vmh) i(vml) v(anode)
-tran 50p 620n
+tran 100p 620n
+* averages over the last 200 ns of each state: armed 120-320 ns, gated 420-620 ns
+meas tran ih_armed avg i(vmh) from=120n to=320n
+meas tran il_armed avg i(vml) from=120n to=320n
+meas tran ih_gated avg i(vmh) from=420n to=620n
+meas tran il_gated avg i(vml) from=420n to=620n
 let iq_armed_ua = (ih_armed + il_armed) * 1e6
 let iq_gated_ua = (ih_gated + il_gated) * 1e6
 let iq_ua = iq_armed_ua

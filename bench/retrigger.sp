@@ -36,7 +36,7 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
 .control
 save v(anode) v(im) v(det_l)
-tran 5p 860n
+tran 50p 860n
 set wr_singlescale
 wrdata retrigger.dat v(anode) v(im) v(det_l)
 .endc

@@ -4,15 +4,15 @@
 * Rows: noise_false_counts (false_counts), noise_dead_shift (dead_shift_ns).
 * Schedule, in blocks of 252 ns (63 clock cycles), each with one window of 38 cycles (152 ns)
 * opening 20 ns into the block:
-*   blocks 0-7 (0 - 2016 ns): dark. The square wave's phase slides 0.75 ns at each block start
-*     (within 10 ns, while gated), so the eight window starts meet eight phases of the 10 ns
-*     period, 1.25 ns apart (second review, case 4).
+*   blocks 0-7 (0 - 2016 ns): dark. The square wave's phase moves 0.75 ns at each block start
+*     (while gated; bench/gen_supply_noise.py), so the eight window starts meet eight phases of
+*     the 10 ns period, 1.25 ns apart (second review, case 4).
 *   blocks 8-11 (2016 - 3024 ns): two photons a window, at eight phases 1.25 ns apart of the
 *     square wave, into both copies; dead time of each against the clean copy's.
 * bench/supply_post.py reads supply.dat and prints false_counts, photon_counts, dead_shift_ns.
 .param tclk=4n block=252n t_stop=3024n
 .param vbd=18 vex=2.5 iref=2u sq_pp=0.1 l_gnd=1n r_gnd=0.5
-.param n_tog=16 c_tog=50f
+.param c_tog=200f
 
 .include spad.sp
 .include ../spice/nyaqc_core.spice
@@ -20,13 +20,9 @@
 
 * ---- supplies ----
 Vdd vddh 0 {vdd}
-* noisy VDDL: the corner's VDDL plus the square wave; its phase shift is 0.75 ns x the block
-* number up to block 8, gliding over the first 10 ns of each block
+* noisy VDDL: the corner's VDDL plus the square wave (generated PWL, phase stepped by block)
 Vddl vddl_n sq {vddl}
-Bsq sq 0 V = {sq_pp/2} * (V(xq) < 0.1 ? -1 + 20*V(xq) : (V(xq) < 0.5 ? 1 : (V(xq) < 0.6 ? 1 - 20*(V(xq) - 0.5) : -1)))
-Bshift shift 0 V = 0.75 * min(8, max(0, floor(time/{block}) - 1 + min(1, (time - {block}*floor(time/{block}))/10n)))
-* xq: the position within the 10 ns period, 0 to 1
-Bx xq 0 V = (time*1e9 - V(shift))/10 - floor((time*1e9 - V(shift))/10)
+.include supply_noise.inc
 * grounds of the noisy copy: 1 nH + 0.5 Ohm each to the bench ground
 Rvss vss_n vss_m {r_gnd}
 Lvss vss_m 0 {l_gnd}
@@ -55,38 +51,14 @@ Xchc anode_c iref_c arm_c code1 code0 det_lc vddh 0 vddl_c 0 nyaqc_channel
 
 * ---- logic beside the channel: kit cells switching on the noisy VDDL/VSSL ----
 Vclk clk_a 0 pulse(0 {vddl} 0 50p 50p {tclk/2 - 50p} {tclk})
-Xtog1 t1 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog2 t2 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog3 t3 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog4 t4 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog5 t5 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog6 t6 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog7 t7 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog8 t8 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog9 t9 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog10 t10 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog11 t11 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog12 t12 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog13 t13 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog14 t14 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog15 t15 clk_a vddl_n vssl_n sg13g2_buf_2
-Xtog16 t16 clk_a vddl_n vssl_n sg13g2_buf_2
+Xtog1 t1 clk_a vddl_n vssl_n sg13g2_buf_8
 C1 t1 vssl_n {c_tog}
+Xtog2 t2 clk_a vddl_n vssl_n sg13g2_buf_8
 C2 t2 vssl_n {c_tog}
+Xtog3 t3 clk_a vddl_n vssl_n sg13g2_buf_8
 C3 t3 vssl_n {c_tog}
+Xtog4 t4 clk_a vddl_n vssl_n sg13g2_buf_8
 C4 t4 vssl_n {c_tog}
-C5 t5 vssl_n {c_tog}
-C6 t6 vssl_n {c_tog}
-C7 t7 vssl_n {c_tog}
-C8 t8 vssl_n {c_tog}
-C9 t9 vssl_n {c_tog}
-C10 t10 vssl_n {c_tog}
-C11 t11 vssl_n {c_tog}
-C12 t12 vssl_n {c_tog}
-C13 t13 vssl_n {c_tog}
-C14 t14 vssl_n {c_tog}
-C15 t15 vssl_n {c_tog}
-C16 t16 vssl_n {c_tog}
 
 * ---- gate controller (d_cosim) ----
 Vrst rst_a 0 pwl(0 0 10n 0 10.05n {vddl})
@@ -94,15 +66,18 @@ Vrst rst_a 0 pwl(0 0 10n 0 10.05n {vddl})
 Vtrig trig_a 0 pulse(0 {vddl} 17n 50p 50p {4n - 50p} {block})
 Vhi hi_a 0 {vddl}
 Vlo lo_a 0 0
-.model tobit adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1p fall_delay=1p
+* one threshold at VDDL/2: a band between in_low and in_high would pass X, and 0 -> X -> 1 is
+* two posedges in Verilog (the clock would count twice)
+.model tobit adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p
 .model toana dac_bridge out_low=0 out_high={vddl} t_rise=10p t_fall=10p
 * det_l of the noisy copy through a kit buffer on the noisy VDDL
 Xdetl det_l_q det_l vddl_n vssl_n sg13g2_buf_1
-Ain [clk_a rst_a trig_a det_l_q hi_a lo_a] [clk rst_n trig det_q hi lo] tobit
-* delay 0, width 38 = 00100110
-Agatectl [clk rst_n trig lo lo lo lo lo lo lo lo lo lo hi lo lo hi hi lo det_q]
+* delay 0, width 38 = 00100110; each input of d_cosim gets its own digital node
+Ain [clk_a rst_a trig_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a hi_a lo_a lo_a hi_a hi_a lo_a det_l_q]
++ [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q] tobit
+Agatectl [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q]
 + [arm_d c7 c6 c5 c4 c3 c2 c1 c0 done] gatectl
-.model gatectl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nyaqc_gatectl_cosim.vvp"]
+.model gatectl d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/rtl/nyaqc_gatectl_cosim.vvp"]
 Aout [arm_d c7 c6 c5 c4 c3 c2 c1 c0] [arm_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a] toana
 * arm into each copy through a kit buffer on its own VDDL
 Xarm arm arm_a vddl_n vssl_n sg13g2_buf_1
@@ -112,7 +87,7 @@ Bcount count 0 V = (V(c7_a)*128 + V(c6_a)*64 + V(c5_a)*32 + V(c4_a)*16 + V(c3_a)
 
 .control
 save v(anode) v(im) v(det_l) v(vssl_n) v(anode_c) v(im_c) v(count)
-tran 5p 3024n
+tran 50p 3024n
 set wr_singlescale
 wrdata supply.dat v(anode) v(im) v(det_l) v(vssl_n) v(anode_c) v(im_c) v(count)
 .endc

@@ -1,0 +1,140 @@
+* nyaqc_holdoff: current-starved hold-off monostable on cap_cmim
+*
+*   iref   reference input: 2 uA from the bench reference into the diode unit
+*   ev     event (VDDH logic): its rising edge starts the hold-off while arm_h = 1
+*   arm_h  1 = armed; 0 clears ho, the ramp and both latches (defined power-up)
+*   code1 code0  static VDDH-level hold-off code, changed only while gated
+*   vbn    the diode's gate: bias of the ballast's gate filter (3u/10u there for 2 uA)
+*   ho     hold-off (VDDH logic): rises on ev's edge, falls when the ramp reaches VDDH/2
+*
+* T_ho = C_ramp * VDDH/2 / (5 * iref): codes 00/01/10/11 give 16/26/36/46 ns at tt. The ramp
+* falls from VDDH to the trip of a CMOS inverter (~VDDH/2), so dV is a fixed fraction of VDDH
+* and the corners' VDDH and cap_cmim moves cancel (DR7).
+*
+* Mirror kick (second review, case 3): the x5 units sit at V_DS = 0 with a full channel while
+* idle and lose about a third of that charge when the cascode puts them in saturation. Fed
+* straight from vbn that charge moved vbn by ~130 mV (65% of a ballast's current), cut the
+* first hold-off to 18 ns and made a second event 5 ns after re-arm 2.4 ns longer. Here it
+* is cancelled where it arises: XMcmp, a MOS capacitor on the units' gate vbm switched in antiphase to the
+* cascode, takes up the charge the units give off (and gives it back at turn-off), and the
+* units' gate is a separate node vbm behind 1 MOhm, so that what is left (~1.6 mV) stays on vbm
+* for the hold-off and returns by charge conservation when the units go back to V_DS = 0.
+* The mirror stays off when idle: its drain is held at 0 V, no current flows from VDDH.
+.subckt nyaqc_holdoff iref ev arm_h code1 code0 vbn ho vddh vss
+
+* ---- reference and x5 mirror: 3u/10u units (30 um2: sigma(VT) ~1.3 mV, 0.7% of I_ho for
+* the 1:5 pair at gm/I = 5/V; the ballast is the same W/L), separate instances so each
+* draws its own mismatch. Layout, 3 columns x 4 rows of identical units, centroids on the
+* diode: row 3  U D U / row 2  U DI U / row 1  D D D / row 0  D U D  (DI diode, U unit,
+* D dummy); units at (0,2) (2,2) (0,3) (2,3) (1,0), diode at (1,2).
+* iref and vbn are one net: the reference enters at the diode's drain, vbn leaves from its
+* gate strap (Rstrap stands for that metal).
+Rstrap iref vbn 1
+XMd iref vbn vss vss sg13_hv_nmos w=3u l=10u
+XMu1 md vbm vss vss sg13_hv_nmos w=3u l=10u
+XMu2 md vbm vss vss sg13_hv_nmos w=3u l=10u
+XMu3 md vbm vss vss sg13_hv_nmos w=3u l=10u
+XMu4 md vbm vss vss sg13_hv_nmos w=3u l=10u
+XMu5 md vbm vss vss sg13_hv_nmos w=3u l=10u
+XMdm1 vss vss vss vss sg13_hv_nmos w=3u l=10u
+XMdm2 vss vss vss vss sg13_hv_nmos w=3u l=10u
+XMdm3 vss vss vss vss sg13_hv_nmos w=3u l=10u
+XMdm4 vss vss vss vss sg13_hv_nmos w=3u l=10u
+XMdm5 vss vss vss vss sg13_hv_nmos w=3u l=10u
+XMdm6 vss vss vss vss sg13_hv_nmos w=3u l=10u
+* Gate isolation: 1 MOhm (rhigh, 6 x 56 um) with the ~0.8 pF of vbm is tau ~0.8 us >> 46 ns,
+* so the units hold their gate charge through a hold-off; no switch, so no switch charge.
+XRiso vbn vbm vss rhigh w=0.5u l=56u b=5
+* Antiphase charge: the units give off ~1/3 of their channel charge (150 um2 / 3 = 50 um2)
+* when they saturate; a 5u x 10u MOS capacitor whose channel forms at the same moment (c falls
+* to 0) takes it up. Same oxide and same gate voltage, so it tracks the corners: residual
+* +1.6 mV on vbm during a hold-off at tt, ss 125 C and ff -40 C alike (+0.8% of I_ho, the
+* same every event).
+XMcmp c vbm c vss sg13_hv_nmos w=5u l=10u
+* Cascode switch: gate at VDDH during hold-off, 0 V idle (mirror off). 1u/1u keeps its gate
+* charge small; md sits at ~1.9 V, then follows the ramp below ~2.5 V: the units stay
+* saturated (V_DS 1.5-1.9 V against the diode's 0.97 V: +0.5% of I_ho by channel-length
+* modulation at L = 10 um, fixed).
+XMc ramp cg md vss sg13_hv_nmos w=1u l=1u
+* Holds md at 0 V while idle, so the units start every hold-off from the same state; it
+* turns off (cgb) before the cascode turns on (cg) and on after it turns off.
+XMpd md cgb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* Ramp precharge to VDDH while ho = 0: 12u recharges 280 fF (code 11) from VDDH/2 to within
+* 2 mV in 1.5 ns, so an avalanche at the end of the reset (ev again ~1.5 ns after ho falls,
+* DR2) gets a full hold-off. Its gate overlap lifts the ramp 55-85 mV at turn-off, and the
+* ramp then gives the units' drain-side channel charge (~0.32 V, ~9.7% of VDDH at every
+* corner, so it tracks dV): both are fixed and in the base cap's trim.
+XMpre ramp cg vddh vddh sg13_hv_pmos w=12u l=0.4u
+
+* ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um), trimmed at tt for 16 ns + 10 ns/LSB
+* with the devices' and the wire's capacitance on the ramp:
+* base 92 fF, code0 62 fF, code1 122 fF (the plan's 97/158/218/279 fF totals less parasitics).
+XCb ramp vss cap_cmim w=7.765u l=7.765u
+XC0 ramp b0 cap_cmim w=6.37u l=6.37u
+XC1 ramp b1 cap_cmim w=8.965u l=8.965u
+* Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,
+* 2u: 1.5 kOhm x 123 fF = 0.2 ns, fast enough for the recharge); code = 0 ties it to the ramp
+* (PMOS on, both plates move together, no charge). The off plate stays between VDDH/2 and
+* VDDH, so neither the n+ (to p-sub) nor the p+ (to the VDDH well) junction forward-biases.
+XMs0n b0 code0 vss vss sg13_hv_nmos w=2u l=0.45u
+XMs0p b0 code0 ramp vddh sg13_hv_pmos w=0.5u l=0.4u
+XMs1n b1 code1 vss vss sg13_hv_nmos w=2u l=0.45u
+XMs1p b1 code1 ramp vddh sg13_hv_pmos w=0.5u l=0.4u
+Xcw_ramp ramp vss cparasitic c=5f
+Xcw_vbn vbn vss cparasitic c=10f
+Xcw_vbm vbm vss cparasitic c=10f
+
+* ---- threshold: a CMOS inverter trips at VDDH/2 when N and P are balanced (2u/0.5u
+* for the hv PMOS's mobility; L = 1 um against short-channel VT shifts): trip/VDDH =
+* 0.501 at tt, 0.514 at ss 125 C, 0.489 at ff -40 C (T_ho -2.6%/+2.4%: the largest part of
+* the corner spread). Its ~10 fF input is part of the base cap.
+XMtn trp ramp vss vss sg13_hv_nmos w=0.5u l=1u
+XMtp trp ramp vddh vddh sg13_hv_pmos w=2u l=1u
+XMt2n trpn trp vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMt2p trpn trp vddh vddh sg13_hv_pmos w=1u l=0.4u
+
+* ---- ho latch, reset-dominant: hob = !(((ev.rdy) + ho) . arm_h . trpn), ho = !hob.
+* ev sets ho only with rdy, which ho itself clears: ho is set by ev's edge, never by its
+* level, so ho does not set again when the ramp is reset while ev is still high.
+* ev sees 0.5u gates here and in its inverter: ~6 fF with Miller.
+XMl1 hob ev n0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMl2 n0 rdy n1 vss sg13_hv_nmos w=2u l=0.45u
+XMl3 hob ho n1 vss sg13_hv_nmos w=1u l=0.45u
+XMl4 n1 arm_h n2 vss sg13_hv_nmos w=2u l=0.45u
+XMl5 n2 trpn vss vss sg13_hv_nmos w=2u l=0.45u
+XMl6 p0 ev vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMl7 p0 rdy vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMl8 hob ho p0 vddh sg13_hv_pmos w=1u l=0.4u
+XMl9 hob arm_h vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMl10 hob trpn vddh vddh sg13_hv_pmos w=1u l=0.4u
+* ho output: drives the reset block (~10 fF) and this block's three gates
+XMon ho hob vss vss sg13_hv_nmos w=1u l=0.45u
+XMop ho hob vddh vddh sg13_hv_pmos w=2u l=0.4u
+
+* ---- edge latch, reset-dominant: rdyb = !((evn + rdy) . cgb . arm_h), rdy = !rdyb.
+* rdy is set while ev = 0 and ho = 0 (within ~0.35 ns at ss 125 C, inside the 0.5 ns ev gap
+* of an avalanche during reset), and cleared once ho is set (three stages after ho rises,
+* while ho's own feedback holds from the moment it rises) or while gated.
+XMen evn ev vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMep evn ev vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMr1 rdyb evn n3 vss sg13_hv_nmos w=1u l=0.45u
+XMr2 rdyb rdy n3 vss sg13_hv_nmos w=0.5u l=0.45u
+XMr3 n3 cgb n4 vss sg13_hv_nmos w=1u l=0.45u
+XMr4 n4 arm_h vss vss sg13_hv_nmos w=1u l=0.45u
+XMr5 p2 evn vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMr6 rdyb rdy p2 vddh sg13_hv_pmos w=0.5u l=0.4u
+XMr7 rdyb cgb vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMr8 rdyb arm_h vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMrn rdy rdyb vss vss sg13_hv_nmos w=1u l=0.45u
+XMrp rdy rdyb vddh vddh sg13_hv_pmos w=2u l=0.4u
+
+* ---- switch drivers: ho -> cgb (md clamp off) -> cg (cascode on, precharge off) -> c
+* (compensation channel formed). cg drives the 12u precharge gate and the cascode; c drives
+* the 50 um2 MOS capacitor (~250 fF).
+XMgbn cgb ho vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMgbp cgb ho vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMgn cg cgb vss vss sg13_hv_nmos w=2u l=0.45u
+XMgp cg cgb vddh vddh sg13_hv_pmos w=4u l=0.4u
+XMcn c cg vss vss sg13_hv_nmos w=1u l=0.45u
+XMcp c cg vddh vddh sg13_hv_pmos w=2u l=0.4u
+.ends nyaqc_holdoff

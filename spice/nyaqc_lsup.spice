@@ -1,0 +1,49 @@
+* nyaqc_lsup: 1.2 V -> 3.3 V level shifter, arm (VDDL/VSSL logic) -> arm_h (VDDH/vss)
+*
+*   in    logic input, 0 / VDDL referred to vssl
+*   out   VDDH-level output, same polarity as in, referred to vss
+*   vddl vssl   logic supply and logic ground
+*   vddh vss    3.3 V supply and analog ground (a separate ground, DR9)
+*
+* Cross-coupled shifter. Two lv inverters on VDDL/VSSL make the true and complement drives,
+* so the input pin sees one small lv gate. The hv pull-downs get only VDDL on their gates
+* (1.08 V at ss: ~30 uA/um at l = 0.45 um), against hv PMOS loads with the full 3.3 V on theirs
+* (~150 uA/um), so the loads are made ~5x weaker than the pull-downs at every corner. The
+* latch holds each state with one side's NMOS off and the other side's PMOS off: no static
+* current. Margin: it still switches (1.3 ns) at VDDL 0.95 V at ss_cold, 12% below the
+* corner's 1.08 V; it stops near 0.85 V. A 100 mV ripple on VDDL moves only the on pull-down's gate (1.15-1.25 V against a
+* trip near 0.7 V), and the off pull-down's gate sits on vssl; the latch does not move.
+* out follows x through two hv inverters: x falls through its pull-down, so arm_h falls fast
+* (the disarm edge, DR4: 0.46 ns at tt, 0.8 ns at ss_hot); x rises through the weak load, so
+* arm_h rises later (0.75 ns at tt, 1.25 ns at ss_hot); the arm edge only shifts the window's
+* start, which the controller's count window covers.
+.subckt nyaqc_lsup in out vddl vssl vddh vss
+
+* Input buffer on VDDL/VSSL, lv (1.2 V only). inb = !in, inp = in; each drives one 8 um hv
+* gate (~17 fF): 1 um / 2 um keep its edge ~60-80 ps.
+XMi1n inb in vssl vssl sg13_lv_nmos w=0.5u l=0.13u
+XMi1p inb in vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMi2n inp inb vssl vssl sg13_lv_nmos w=1u l=0.13u
+XMi2p inp inb vddl vddl sg13_lv_pmos w=2u l=0.13u
+
+* hv pull-downs, gates at VDDL level: 4 um gives ~120 uA at ss_cold, ~5x the load below.
+XMn1 xb inp vss vss sg13_hv_nmos w=8u l=0.45u ng=4
+XMn2 x inb vss vss sg13_hv_nmos w=8u l=0.45u ng=4
+
+* Cross-coupled hv PMOS loads: 0.5 um / 1 um (~25-35 uA at 3.3 V) lose to the pull-downs,
+* and still lift a ~10 fF node by 1.65 V in ~0.5 ns.
+XMp1 xb x vddh vddh sg13_hv_pmos w=0.5u l=0.5u
+XMp2 x xb vddh vddh sg13_hv_pmos w=0.5u l=0.5u
+
+* Dummy gate load on xb, equal to the first buffer stage on x, so both latch nodes carry
+* the same capacitance and the shifter's two edges see the same fight.
+XMdn vss xb vss vss sg13_hv_nmos w=0.6u l=0.45u
+XMdp vddh xb vddh vddh sg13_hv_pmos w=1.2u l=0.45u
+
+* Output buffer, hv on VDDH/vss: a small first stage keeps the latch node light; the second
+* drives arm_h (quench, reset and hold-off gates, ~50 fF) with ~0.1 ns edges.
+XMb1n xo x vss vss sg13_hv_nmos w=0.6u l=0.45u
+XMb1p xo x vddh vddh sg13_hv_pmos w=1.2u l=0.45u
+XMb2n out xo vss vss sg13_hv_nmos w=2u l=0.45u
+XMb2p out xo vddh vddh sg13_hv_pmos w=4u l=0.45u ng=2
+.ends nyaqc_lsup
