@@ -13,6 +13,10 @@
 .param tclk=4n block=252n t_stop=3024n
 .param vbd=18 vex=2.5 iref=2u sq_pp=0.1 l_gnd=1n r_gnd=0.5
 .param c_tog=200f
+* Two channels, 1 nH ground returns ringing under the switching cells, 3 us: at the project's
+* reltol of 1e-4 this deck takes ~75 minutes a corner; ngspice's default 1e-3 halves that, and
+* the dead times it compares are differences of two copies in one run.
+.option reltol=1e-3
 
 .include spad.sp
 .include ../spice/nyaqc_core.spice

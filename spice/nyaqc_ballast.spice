@@ -12,7 +12,8 @@
 XRf vbn vgb vss rhigh w=0.5u l=72u
 * cap_cmim 1.5 fF/um2: 18.3u x 18.3u = 0.5 pF, top plate on the filtered gate, bottom on vss.
 XCf vgb vss cap_cmim w=18.3u l=18.3u
-* Ballast: W/L = 0.3, the ratio of the 3u/10u iref diode, so I_B ~ 2 uA; 0.6u x 2u is 1/25 of
+* Ballast: W/L = 0.3, the ratio of the 3u/10u iref diode (I_B 2.8 uA at tt, 2.3 ss_hot, 3.7
+* ff_cold: the shorter channel carries more); 0.6u x 2u is 1/25 of
 * the diode's area and puts only ~6 fF of gate-channel capacitance on the anode in triode.
 XMb anode vgb vss vss sg13_hv_nmos w=0.6u l=2u
 .ends nyaqc_ballast

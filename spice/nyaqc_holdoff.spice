@@ -66,10 +66,12 @@ XMpd md cgb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * corner, so it tracks dV): both are fixed and in the base cap's trim.
 XMpre ramp cg vddh vddh sg13_hv_pmos w=12u l=0.4u
 
-* ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um), trimmed at tt for 16 ns + 10 ns/LSB
-* with the devices' and the wire's capacitance on the ramp:
-* base 92 fF, code0 62 fF, code1 122 fF (the plan's 97/158/218/279 fF totals less parasitics).
-XCb ramp vss cap_cmim w=7.765u l=7.765u
+* ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um), trimmed at tt for 10 ns/LSB with
+* the devices' and the wire's capacitance on the ramp: base 103 fF, code0 62 fF, code1 122 fF.
+* The base was first 92 fF (T_ho 16/26/36/46 ns, the plan's figures); the channel's quench,
+* reset and logic add only ~2.2 ns, not the plan's ~4 ns, so the dead time came out 28.2 ns at
+* code 01. +11 fF (+1.8 ns) centres it on the specification's 30 ns: T_ho ~17.8/27.8/37.8/47.8 ns.
+XCb ramp vss cap_cmim w=8.235u l=8.235u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
 * Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,

@@ -26,7 +26,7 @@ XMb2n nb1 arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb1p armedb armed vddh vddh sg13_hv_pmos w=0.5u l=0.4u
 XMb2p armedb arm_h vddh vddh sg13_hv_pmos w=0.5u l=0.4u
 * Event gate evb = NAND3(det, rstb, armed); det on the device next to the output (fastest),
-* the series NMOS 2u each for a ~60 ps fall into the quench predriver.
+* the series NMOS 2u each for a fast fall into the quench predriver.
 XMe1n evb det ne1 vss sg13_hv_nmos w=2u l=0.45u
 XMe2n ne1 rstb ne2 vss sg13_hv_nmos w=2u l=0.45u
 XMe3n ne2 armed vss vss sg13_hv_nmos w=2u l=0.45u
@@ -50,7 +50,7 @@ XMx3p qx evb nx2 vddh sg13_hv_pmos w=8u l=0.4u
 * (turn-on, the critical edge); PMOS 20u turns it off ~0.2 ns after rst.
 XMqn qg qx vss vss sg13_hv_nmos w=12u l=0.45u ng=4
 XMqp qg qx vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
-* Quench PMOS: lifts C_A ~ 260 fF from 1.0 to 2.5 V in <= 0.5 ns (~0.8 mA at V_DS 1-2 V,
-* ~25 uA/um); 30u in 6 fingers keeps its drain at ~10 fF on the anode.
+* Quench PMOS: ~3 mA into C_A ~ 280 fF once its gate is down (0.35 ns for 1.0 -> 2.5 V from
+* qg falling); 30u in 6 fingers keeps its drain at ~9 fF on the anode.
 XMq anode qg vddh vddh sg13_hv_pmos w=30u l=0.4u ng=6
 .ends nyaqc_quench

@@ -1,0 +1,87 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, its fix. Newest last within each block.
+
+## Core (nyaqc_sense, nyaqc_quench, nyaqc_reset, nyaqc_ballast)
+
+- **Spurious event after the arming reset.** det was still high when rst ended, so the quench
+  fired again at 21.5 ns with no photon (second review, case 2). Cause: the Schmitt trigger's
+  pull-up stack (0.3u/2u) took over 1.5 ns to lift its inner node after the anode fell. Fix: a
+  stronger pull-up pair (1u/0.4u) and lighter loads; det now falls 0.18-0.27 ns before rst ends
+  after the arming reset at tt, ss_hot and ff_cold (`core_blk`).
+- **Slow sense fall.** The ~0.1 ns anode fall of a reset couples the Schmitt's inner node ~0.3 V
+  below ground through the input gates, which costs ~0.3 ns. Fix: pull-up sized for recovery.
+  This is why V_T- sits at ~1 V, above the plan's 0.3-0.6 V band (see docs/review.md).
+- **Reset fought the quench PMOS for ~0.5 ns.** The PMOS was released four gates after rst, so at
+  tt det fell 0.17 ns after rst ended. Fix: rst goes straight into the predriver (two gates), the
+  driver PMOS is 20 um and the reset switch 20 um.
+- **rst width spread +36%/-23% over corners (1.0 ns at ss_hot).** Cause: the first RC one-shot was
+  dominated by gate delay (an inverter discharging 54 fF) and a skewed threshold inverter. Fix: a
+  small cmim (3u x 3u) with a large rppd (0.5u x 40u), a strong driver and one gate in the width
+  path; 0.52-0.75 ns at tt, ss_hot, ff_cold, 0.70 ns at ss_cold and 0.58 ns at ff_hot.
+- **A NAND-threshold variant of the one-shot raced.** Its width jumped with small RC changes.
+  Dropped for the design above.
+- **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
+  zeros. Fix: a `while` loop over the samples.
+
+## Hold-off (nyaqc_holdoff)
+
+- **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
+  5 ns after re-arm held off 2.4 ns longer; kick on vbn 65% of the ballast's current (second
+  review, case 3). Cause: the x5 units idle at V_DS = 0 with a full channel and release about a
+  third of that charge into their gate when the cascode puts them in saturation; the 2 uA diode
+  needs tens of ns to recover. Fix: the units' gate is a separate node vbm behind 1 MOhm (rhigh),
+  and an antiphase MOS capacitor on vbm takes up the released charge. Capacitor alone left
+  +0.15 ns of history error, isolation alone +0.22 ns; both +0.015 ns and 0.28% kick
+  (`holdoff_blk` at tt).
+- **Sample-and-hold switch between vbn and vbm (first try of the fix).** An 18 mV dip on vbn
+  (~9%) and +0.1 ns history error. Cause: the switch's own channel charge against ~120 fF on vbn.
+  Fix: the switch was replaced by the rhigh resistor.
+- **Ramp recharge too slow after ho falls (4 um precharge PMOS).** At code 11 the ramp was still
+  140 mV low 1.5 ns after ho fell, which would shorten the hold-off of an avalanche at the end of
+  the reset by ~8%. Cause: precharge device and code switch resistance. Fix: 12 um precharge PMOS
+  and 2 um code switches; within 2 mV at 1.5 ns.
+- **Dead time 28.2 ns at code 01, not 30 ns.** Cause: the ramp was trimmed to the plan's T_ho of
+  26 ns, but the channel's quench, reset and logic add ~2.2 ns, not the plan's ~4 ns. Fix: the
+  base capacitor 92 -> 103 fF; dead time 30.08 ns at tt (`signoff sim ... event --corner tt`).
+
+## Level shifters (nyaqc_lsup, nyaqc_lsdown)
+
+- **lsdown narrowed a 0.5 ns gap to 0.14 ns at ss_cold (0.36 ns at tt).** Cause: the hv PMOS of
+  the input stage has only VDDL of gate drive, and the 3.3 V input edge kicks its output through
+  the gate-drain capacitance. Fix: PMOS 4 -> 12 um, NMOS 0.5 um, and the lv inverter skewed low
+  (N 2 um / P 1 um); pulses and gaps now come out 0.44-0.56 ns at every corner (`shifters_blk`).
+- **lsup rose in 0.97 ns at tt and 1.64 ns at ss_hot.** Cause: the latch node rose through a weak
+  0.5/1 um load PMOS. Fix: pull-downs 8 um, loads 0.5/0.5 um; 0.75 and 1.24 ns.
+
+## Gate controller and its benches
+
+- **A single det_l toggle flop loses two det_l edges in one clock.** Two avalanches closer than a
+  clock (an avalanche in reset, DR2) counted once. Fix: a 3-bit Gray counter clocked by det_l,
+  synchronised by two flops; each change of the synchronised value adds its difference.
+- **Count window of exactly arm delayed by 3 cycles.** It could not take both det_l 3 ns after arm
+  falls and a photon right after the arming reset (det_l 2-3 ns after arm rises): the second was
+  lost (DR4 at the opening edge). Fix: the window is arm delayed by 2 and by 3 cycles, ORed.
+- **Testbench det_l pulses went missing.** Cause: Icarus loses the arguments of an automatic task
+  that forks (join_none) when it is called twice at the same time. Fix: the pulses go in a
+  time-ordered queue played by one process.
+- **Windows in ngspice about half their programmed width, and runt windows at width 1.** Cause:
+  the benches' adc_bridges had in_low = 0.3 VDDL and in_high = 0.7 VDDL, so each clock edge passed
+  through X, and 0 -> X -> 1 is two posedges in Verilog. Fix: one threshold, in_low = in_high =
+  VDDL/2; d_cosim's own output delay set to 1 ps (its default is 1 ns).
+- **The channel bench's 1 us-spacing photon re-armed after its window closed.** Cause: a photon
+  pair 1 us apart does not fit in one window (255 cycles = 1020 ns, plus a dead time). Fix: the
+  1 us idle runs from the last photon of window 2 to one photon in window 3.
+
+## Benches
+
+- **The supply bench took over 20 minutes at tt.** Cause: the square wave was a behavioural source
+  (floor() of time), whose corners ngspice cannot see as breakpoints, and 16 toggling kit cells.
+  Fix: a generated PWL (`bench/gen_supply_noise.py`) and four larger toggling cells with the same
+  switched charge.
+- **The first event deck ran its transient twice and gave no figures.** With `.meas` lines in the
+  deck and the transient started from `.control`, the log showed the analysis done twice and the
+  `.control` lines could not read the measures' results. Fix: the measures are `meas` commands
+  inside `.control`; one analysis, 9 s at tt.
+- **Transients at a 5 ps step.** `tran 5p` made 5 ps the largest step: 97 s for the 140 ns event
+  bench. `tran 50p` gives the same figures (within 0.01 ns and 0.01 pC) in 9 s.
