@@ -32,7 +32,7 @@ def limit(spec):
     lo, hi = spec.get("min"), spec.get("max")
     text = f"{lo:g} to {hi:g}" if lo is not None and hi is not None else f"<= {hi:g}" if hi is not None else f">= {lo:g}"
     stat = f" ({spec['statistic']}, {spec.get('samples')} samples)" if "statistic" in spec else ""
-    return f"{text} {unit}".strip() + stat + (" (stretch)" if spec.get("stretch") else "")
+    return f"{text} {unit}".strip() + stat
 
 
 def within(spec, value):
@@ -51,10 +51,6 @@ def main(argv):
              "| Row | Limit | tt | Worst (corner) | Status |", "|---|---|---|---|---|"]
     for name, spec in rows():
         got = values.get(name, [])
-        if "statistic" in spec:
-            status = "stretch, printed" if got else "not measured"
-            lines.append(f"| {name} | {limit(spec)} | {len(got)} samples | | {status} |")
-            continue
         tt = [v for w, v in got if w == "tt"]
         span = abs(spec.get("max", 0) - spec.get("min", 0)) or 1
 
@@ -65,7 +61,11 @@ def main(argv):
             return -min(edges) / span
         worst = max(got, key=lambda wv: badness(wv[1])) if got else None
         met = got and all(within(spec, v) for _, v in got)
-        status = "met" if met else "not measured" if not got else "missed"
+        status = "met on the schematic" if met else "not measured" if not got else "missed"
+        if spec.get("figure", "").startswith("gatectl.") and met:
+            status = "met"
+        if spec.get("stretch"):
+            status += " (stretch: printed, gates nothing)"
         if not met and f"nyaqc:spec:{name}" in pending:
             status += ", pending"
         tt_text = ", ".join(f"{v:.4g}" for v in tt[:1]) + (f" ({len(tt)} values)" if len(tt) > 1 else "")

@@ -85,3 +85,10 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   inside `.control`; one analysis, 9 s at tt.
 - **Transients at a 5 ps step.** `tran 5p` made 5 ps the largest step: 97 s for the 140 ns event
   bench. `tran 50p` gives the same figures (within 0.01 ns and 0.01 pC) in 9 s.
+- **No operating point in 2 of 30 mismatch samples of `event` (tt_sample_3 and tt_sample_9 of the
+  clean-clone CI run of 2026-12-23).** Gmin and source stepping both failed and every node went
+  to NaN, so the samples gave no figures. Cause: Newton from all-zero on the channel's latches
+  (the lsup cross-coupled pair and the hold-off's ho and rdy latches); with either the shifter or
+  the hold-off replaced by a source the same sample solved. Fix: each channel bench seeds the
+  operating point with the power-up state that arm = 0 defines (`.nodeset` on arm_h, the lsup
+  latch and the two hold-off latches); both samples then solve (dead time 29.98 and 30.35 ns).
