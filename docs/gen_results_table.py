@@ -51,7 +51,7 @@ def main(argv):
              "| Row | Limit | tt | Worst (corner) | Status |", "|---|---|---|---|---|"]
     for name, spec in rows():
         got = values.get(name, [])
-        tt = [v for w, v in got if w == "tt"]
+        tt = [v for w, v in got if w.split(",")[0] == "tt"]
         span = abs(spec.get("max", 0) - spec.get("min", 0)) or 1
 
         def badness(v):
@@ -68,7 +68,7 @@ def main(argv):
             status += " (stretch: printed, gates nothing)"
         if not met and f"nyaqc:spec:{name}" in pending:
             status += ", pending"
-        tt_text = ", ".join(f"{v:.4g}" for v in tt[:1]) + (f" ({len(tt)} values)" if len(tt) > 1 else "")
+        tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} values)" if len(tt) > 1 else "".join(f"{v:.4g}" for v in tt)
         worst_text = f"{worst[1]:.4g} ({worst[0]})" if worst else ""
         lines.append(f"| {name} | {limit(spec)} | {tt_text} | {worst_text} | {status} |")
     readme = (ROOT / "README.md").read_text()

@@ -6,7 +6,7 @@
 * Six-transistor Schmitt: V_T+ is set by the pull-down pair against the feedback NMOS Mnf,
 * V_T- by the pull-up pair against the feedback PMOS Mpf. At tt V_T+ = 1.23 V, V_T- = 1.04 V
 * (slow triangle; over the corners V_T+ 1.16-1.32 V, V_T- 0.97-1.13 V). V_T- stays far above
-* the 0.14 V that an avalanche holds against the reset switch (DR2), so det falls in every reset.
+* the ~0.06 V that an avalanche holds against the reset switch (DR2), so det falls in every reset.
 * The pull-up pair is sized for the falling edge: the reset pulls the anode down in ~0.1 ns,
 * which kicks sb ~0.3 V below ground through the input gates, and det must fall within the
 * 0.5-0.8 ns reset pulse (det falls 0.35 ns after the anode passes 1.65 V at tt, 0.52 ns at
