@@ -5,7 +5,8 @@ case of the second review of the plan (`R2-1` to `R2-4`, issue 4) with the test 
 it and its result now. Results name the run that made them; "pending" rows say why. "Run 1" is the first
 `bash .ci/run` on a clean clone with an empty HOME, 2026-12-23 (commit 3a413e7,
 `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail); "run 2" is the same
-on commit bde031c (whole run 1808 s, SIGNOFF OPEN), which made the README's table. Between the
+on commit bde031c (whole run 1808 s, SIGNOFF OPEN), and "run 3" the same on the commit that added the three
+mismatch rows of case 2, which made the README's table. Between the
 two only the benches' operating-point seed and `signoff/pending` changed; the figures quoted
 from run 1 are the same in run 2, to the digits quoted, except where run 2 is named.
 
@@ -34,6 +35,6 @@ this one, so the cases stand beside the findings they extend.
 | Case | What it was | Test or run | Result now |
 |---|---|---|---|
 | R2-1 | Disarming cancels the hold-off, so the next window re-arms the SPAD ~10 ns after onset | The controller ignores a trig for GUARD_CYCLES = 15 (60 ns) after arm falls (code 11: 46 ns x 1.15 + ~5 ns = 57.9 ns); `gatectl` (trig in the guard ignored, right after it accepted); `channel`: avalanche 3 ns before disarm, the earliest accepted next window (row disarm_rearm, >= 25.5 ns) | Fixed. 64.5 ns onset to re-arm at tt, 64.1 ns at ff_cold, the least (run 1) |
-| R2-2 | The reset pulse may end before det falls, starting a hidden hold-off | `core_blk`: det-fall to rst-end margin after the arming reset and the end-of-hold-off reset, and a count of ev rises with no photon (rows reset_outlasts_det_arming, reset_outlasts_det_event, reset_no_spurious_event); `supply`: false counts in the dark | Held for the first cut: the first core had det still high when rst ended (a spurious event at 21.5 ns). Fixed: margins 0.25 / 0.19 ns at tt, 0.18 / 0.10 ns at ss_hot, the least; no spurious ev at any corner (`core_blk`, run 1) |
+| R2-2 | The reset pulse may end before det falls, starting a hidden hold-off | `core_blk`: det-fall to rst-end margin after the arming reset and the end-of-hold-off reset, and a count of ev rises with no photon (rows reset_outlasts_det_arming, reset_outlasts_det_event, reset_no_spurious_event); `supply`: false counts in the dark | Held for the first cut: the first core had det still high when rst ended (a spurious event at 21.5 ns). Fixed: margins 0.25 / 0.19 ns at tt, 0.18 / 0.10 ns at ss_hot, the least; no spurious ev at any corner (`core_blk`, run 1). With mismatch (rows *_mismatch, 30 fixed-seed samples at tt): margins at least 0.243 / 0.179 ns, no spurious ev in any sample (run 3). Mismatch at the other corners is not run |
 | R2-3 | Switching the mirror by its cascode kicks vbn far beyond 1% | `holdoff_blk` (kick, second event 5 ns after re-arm); `retrigger` prints the second event's dead time (row retrigger_dead_time, 25.5-34.5 ns at every corner); `channel` row spacing_dead_time | Held: with the gate fed from vbn the kick was 65% and a second event held off 2.4 ns longer. Fixed by a 1 MOhm gate isolation and an antiphase MOS capacitor: kick 0.28%, +0.017 ns (`holdoff_blk`, tt). The second event's dead time in `retrigger`: 29.01-31.81 ns over the corners (run 1) |
 | R2-4 | The supply bench tests only one phase of the noise | `supply`: eight dark windows at eight phases of the 10 ns period, 1.25 ns apart; eight photons at eight phases; sum of false counts, largest dead-time shift | Fixed in the bench (`bench/gen_supply_noise.py`). 0 false counts over the eight dark windows and at most 0.054 ns shift over the eight photons, at every corner (run 2) |
