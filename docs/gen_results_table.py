@@ -51,7 +51,7 @@ def main(argv):
              "| Row | Limit | tt | Worst (corner) | Status |", "|---|---|---|---|---|"]
     for name, spec in rows():
         got = values.get(name, [])
-        tt = [v for w, v in got if w.split(",")[0] == "tt"]
+        tt = [v for w, v in got if w.split(",")[0].split(" ")[0] == "tt"]
         span = abs(spec.get("max", 0) - spec.get("min", 0)) or 1
 
         def badness(v):
