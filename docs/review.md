@@ -2,13 +2,16 @@
 
 Each finding of the plan's review (`DR1` to `DR9`, read from the shared design review) and each
 case of the second review of the plan (`R2-1` to `R2-4`, issue 4) with the test or run that covers
-it and its result now. Results name the run that made them; "pending" rows say why. "Run 1" is the first
-`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23 (commit 3a413e7,
-`signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail); "run 2" is the same
-on commit bde031c (whole run 1808 s, SIGNOFF OPEN), and "run 3" the same on commit 87f01e8 (whole run 1768 s, SIGNOFF OPEN), which added the three
-mismatch rows of case 2, which made the README's table. Between the
-two only the benches' operating-point seed and `signoff/pending` changed; the figures quoted
-from run 1 are the same in run 2, to the digits quoted, except where run 2 is named.
+it and its result now. Results name the run that made them; "pending" rows say why.
+The runs are `bash .ci/run` on a clean clone with an empty HOME, all on 2026-12-23:
+
+- run 1, commit 3a413e7: `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail;
+- run 2, commit bde031c: whole run 1808 s, SIGNOFF OPEN (adds the benches' operating-point seed);
+- run 3, commit 87f01e8: whole run 1768 s, SIGNOFF OPEN (adds the three mismatch rows of case 2);
+  it made the README's table.
+
+Every figure quoted below from run 1 is the same in runs 2 and 3 to the digits quoted, except
+where run 2 is named; run 3 repeats run 2's figures on every row the two share.
 
 ## First review (DR1 to DR9)
 
