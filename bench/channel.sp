@@ -40,11 +40,8 @@ Vph ph 0 pwl(0 0
 Xspad k anode ph im spad vbd={vbd}
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
-* Power-up state that arm = 0 defines (lsup latch and the hold-off latches reset), as a start
-* for the operating point: Newton from all-zero failed on these latches in 2 of 30 mismatch
-* samples of event (docs/failures.md). A nodeset only seeds the solve; the solution is free.
-.nodeset v(xch.arm_h)=0 v(xch.xlsup.x)=0 v(xch.xlsup.xb)={vdd} v(xch.ho)=0
-+ v(xch.xholdoff.hob)={vdd} v(xch.xholdoff.rdy)=0 v(xch.xholdoff.rdyb)={vdd}
+* power-up state as a start for the operating point
+.include powerup.inc
 
 * ---- gate controller and its kit-cell interface on VDDL ----
 * 250 MHz bench clock, rising at every multiple of 4 ns

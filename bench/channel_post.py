@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import WaveError, falling, read_columns, rising, value_at  # noqa: E402
+from waves import WaveError, photon_dead_ns, read_columns, value_at  # noqa: E402
 
 NS = 1e-9
 PHOTONS = [196, 204, 250, 286, 350, 385, 450, 550, 597, 604, 650, 750, 850, 950, 1004, 1950]
@@ -45,20 +45,11 @@ def main():
         print(f"counted = {sum(got)}")
         print(f"expected = {sum(want)}")
         print(f"count_error = {sum(abs(g - e) for g, e in zip(got, want))}")
-        onsets = rising(w["im"], 0.1)
         for label, photon in SPACING.items():
-            onset = [t for t in onsets if photon * NS <= t < (photon + 2) * NS]
-            if len(onset) != 1:
-                raise WaveError(f"no avalanche at the {photon} ns photon")
-            rearm = falling(w["anode"], 0.05 * VEX, onset[0] + 5 * NS)
-            dead = (rearm[0] - onset[0]) / NS if rearm else 1000.0
+            dead = photon_dead_ns(w["anode"], w["im"], photon, VEX)
             print(f"event at {photon} ns, {label} after the one before: dead time {dead:.3f} ns")
             print(f"dead_ns = {dead:.4f}")
-        onset = [t for t in onsets if DISARM * NS <= t < (DISARM + 2) * NS]
-        if len(onset) != 1:
-            raise WaveError(f"no avalanche at the {DISARM} ns photon")
-        rearm = falling(w["anode"], 0.05 * VEX, onset[0] + 5 * NS)
-        print(f"disarm_rearm_ns = {(rearm[0] - onset[0]) / NS if rearm else 1000.0:.4f}")
+        print(f"disarm_rearm_ns = {photon_dead_ns(w['anode'], w['im'], DISARM, VEX):.4f}")
     except WaveError as err:
         print(f"channel_post: {err}", file=sys.stderr)
         return 2

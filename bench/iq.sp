@@ -24,11 +24,8 @@ Varm arm_src 0 pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddl} {t_gate} {vddl} {t_gate +
 Xarm arm arm_src vddl 0 sg13g2_buf_1
 
 Xch anode iref arm code1 code0 det_l vddh_ch 0 vddl_ch 0 nyaqc_channel
-* Power-up state that arm = 0 defines (lsup latch and the hold-off latches reset), as a start
-* for the operating point: Newton from all-zero failed on these latches in 2 of 30 mismatch
-* samples of event (docs/failures.md). A nodeset only seeds the solve; the solution is free.
-.nodeset v(xch.arm_h)=0 v(xch.xlsup.x)=0 v(xch.xlsup.xb)={vdd} v(xch.ho)=0
-+ v(xch.xholdoff.hob)={vdd} v(xch.xholdoff.rdy)=0 v(xch.xholdoff.rdyb)={vdd}
+* power-up state as a start for the operating point
+.include powerup.inc
 
 .control
 save i(vmh) i(vml) v(anode)

@@ -33,11 +33,8 @@ Bph ph 0 V = max(V(ph1), V(ph2))
 Xspad k anode ph im spad vbd={vbd}
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
-* Power-up state that arm = 0 defines (lsup latch and the hold-off latches reset), as a start
-* for the operating point: Newton from all-zero failed on these latches in 2 of 30 mismatch
-* samples of event (docs/failures.md). A nodeset only seeds the solve; the solution is free.
-.nodeset v(xch.arm_h)=0 v(xch.xlsup.x)=0 v(xch.xlsup.xb)={vdd} v(xch.ho)=0
-+ v(xch.xholdoff.hob)={vdd} v(xch.xholdoff.rdy)=0 v(xch.xholdoff.rdyb)={vdd}
+* power-up state as a start for the operating point
+.include powerup.inc
 
 .control
 save v(anode) v(im) v(det_l)

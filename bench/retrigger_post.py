@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import WaveError, falling, read_columns, rising, value_at  # noqa: E402
+from waves import WaveError, dead_from_onset, read_columns, rising, value_at  # noqa: E402
 
 T1, PAIR, PAIRS, VEX = 60e-9, 200e-9, 4, 2.5
 LEVELS = (2.0, 1.5, 1.0, 0.5)
@@ -34,14 +34,14 @@ def main():
                 raise WaveError(f"pair {k + 1}: {len(first)} first and {len(second)} second avalanches, "
                                 "expected one each: the stimulus missed")
             onset2 = second[0]
-            rearm = falling(w["anode"], 0.05 * VEX, onset2 + 5e-9, t1 + PAIR - 10e-9)
+            dead2 = dead_from_onset(w["anode"], onset2, VEX, t1 + PAIR - 10e-9)
             # V(im) is the avalanche current in mA: its integral in V s times 1e9 is pC.
             charge = integral(w["im"], t1 + 5e-9, t1 + PAIR - 10e-9) * 1e9
             counted = len(rising(w["det_l"], vddl / 2, t1 - 1e-9, t1 + PAIR - 10e-9))
             rearmed = int(value_at(w["anode"], t1 + PAIR - 10e-9) < 0.05 * VEX)
             print(f"pair {k + 1}: second photon at anode {LEVELS[k]:.1f} V, onset {onset2 * 1e9:.3f} ns")
             print(f"charge_pc = {charge:.4f}")
-            print(f"dead2_ns = {(rearm[0] - onset2) * 1e9:.4f}" if rearm else "dead2_ns = 1000")
+            print(f"dead2_ns = {dead2:.4f}")
             print(f"counted = {counted}")
             print(f"rearmed = {rearmed}")
     except WaveError as err:

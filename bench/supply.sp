@@ -52,11 +52,8 @@ Vcode1 code1 0 0
 Vcode0 code0 0 {vdd}
 Xch anode iref arm code1 code0 det_l vddh vss_n vddl_n vssl_n nyaqc_channel
 Xchc anode_c iref_c arm_c code1 code0 det_lc vddh 0 vddl_c 0 nyaqc_channel
-* Power-up state that arm = 0 defines (lsup latch and the hold-off latches reset), as a start
-* for the operating point: Newton from all-zero failed on these latches in 2 of 30 mismatch
-* samples of event (docs/failures.md). A nodeset only seeds the solve; the solution is free.
-.nodeset v(xch.arm_h)=0 v(xch.xlsup.x)=0 v(xch.xlsup.xb)={vdd} v(xch.ho)=0
-+ v(xch.xholdoff.hob)={vdd} v(xch.xholdoff.rdy)=0 v(xch.xholdoff.rdyb)={vdd}
+* power-up state of both copies (bench/powerup.inc seeds Xch; the same for Xchc)
+.include powerup.inc
 .nodeset v(xchc.arm_h)=0 v(xchc.xlsup.x)=0 v(xchc.xlsup.xb)={vdd} v(xchc.ho)=0
 + v(xchc.xholdoff.hob)={vdd} v(xchc.xholdoff.rdy)=0 v(xchc.xholdoff.rdyb)={vdd}
 

@@ -10,19 +10,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import WaveError, falling, read_columns, rising, value_at  # noqa: E402
+from waves import WaveError, photon_dead_ns, read_columns, rising, value_at  # noqa: E402
 
-NS, BLOCK, DARK, BLOCKS, VEX = 1e-9, 252e-9, 8, 12, 2.5
+BLOCK, DARK, BLOCKS, VEX = 252e-9, 8, 12, 2.5
 READ = 245e-9          # count read within each block: after done, before the next trig
 PHOTONS = [2056, 2117.25, 2308.5, 2369.75, 2561, 2622.25, 2813.5, 2874.75]
-
-
-def dead(w, anode, im, photon):
-    onset = [t for t in rising(w[im], 0.1) if photon * NS <= t < (photon + 2) * NS]
-    if len(onset) != 1:
-        raise WaveError(f"no avalanche at the {photon} ns photon in {anode}")
-    rearm = falling(w[anode], 0.05 * VEX, onset[0] + 5 * NS)
-    return (rearm[0] - onset[0]) / NS if rearm else 1000.0
 
 
 def main():
@@ -38,7 +30,8 @@ def main():
         print(f"photon_counts = {sum(counts[DARK:])}")
         shifts = []
         for p in PHOTONS:
-            noisy, clean = dead(w, "anode", "im", p), dead(w, "anode_c", "im_c", p)
+            noisy = photon_dead_ns(w["anode"], w["im"], p, VEX)
+            clean = photon_dead_ns(w["anode_c"], w["im_c"], p, VEX)
             shifts.append(noisy - clean)
             print(f"photon at {p} ns: dead time {noisy:.3f} ns noisy, {clean:.3f} ns clean")
         print(f"dead_shift_ns = {max(abs(s) for s in shifts):.4f}")

@@ -53,6 +53,26 @@ def falling(rows, level, start=-math.inf, stop=math.inf):
     return [t for t, d in crossings(rows, level) if d < 0 and start <= t < stop]
 
 
+NO_REARM_NS = 1000.0   # no re-arm within the record: printed as this, so every dead-time row fails
+
+
+def dead_from_onset(anode, onset, vex, stop=math.inf):
+    """Dead time in ns from an onset time: the anode falls back through 5% of V_EX (re-arm) at
+    least 5 ns after onset and before stop; NO_REARM_NS if it does not."""
+    rearm = falling(anode, 0.05 * vex, onset + 5e-9, stop)
+    return (rearm[0] - onset) * 1e9 if rearm else NO_REARM_NS
+
+
+def photon_dead_ns(anode, im, photon_ns, vex):
+    """Dead time in ns of the avalanche set off by the photon at photon_ns: onset where the SPAD
+    current V(im) (mA) rises through 0.1 (100 uA) within 2 ns of the photon, then as
+    dead_from_onset. Raises WaveError unless exactly one avalanche starts there."""
+    onset = rising(im, 0.1, photon_ns * 1e-9, (photon_ns + 2) * 1e-9)
+    if len(onset) != 1:
+        raise WaveError(f"{len(onset)} avalanches at the {photon_ns} ns photon, expected one")
+    return dead_from_onset(anode, onset[0], vex)
+
+
 def value_at(rows, t):
     """Linear interpolation of rows at time t."""
     for (t0, v0), (t1, v1) in zip(rows, rows[1:]):

@@ -1,81 +1,79 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a sign-off run.
 
-    python3 docs/gen_results_table.py [VALUES_CSV] [RUN_NAME]
+    python3 docs/gen_results_table.py [SPEC_DIR] [RUN_NAME]
 
-VALUES_CSV is the spec/values.csv that `signoff run signoff/nyaqc.toml` leaves (default
-build/signoff/nyaqc/spec/values.csv); RUN_NAME names that run in the table's caption. The table
-goes between the markers `<!-- results -->` and `<!-- /results -->` of README.md. Each row of the
-locked limits and of the project's configuration gets its limit, its value at tt, its worst
-corner and value, and met, missed or not measured; a row listed in signoff/pending says so.
+SPEC_DIR is the spec/ folder that `signoff run signoff/nyaqc.toml` leaves (default
+build/signoff/nyaqc/spec); RUN_NAME names that run in the table's caption. The table goes
+between the markers `<!-- results -->` and `<!-- /results -->` of README.md.
+
+Every row's limit, worst value, its corner and its status are signoff's own, copied from
+SPEC_DIR/table.md (which lists rows by their `about` text); this script judges nothing. It adds
+the row's name, its values at tt from SPEC_DIR/values.csv, and "pending" where signoff/pending
+lists the row.
 """
 
 import csv
 import sys
 import tomllib
-from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def rows():
-    """[(name, spec)] from the locked limits, then the project's own configuration."""
+def spec_rows():
+    """[(name, about)] from the locked limits, then the project's own configuration."""
     out = []
     for path in ("signoff/nyaqc.limits.toml", "signoff/nyaqc.toml"):
-        out += [(s["name"], s) for s in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
+        out += [(s["name"], s["about"]) for s in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
     return out
 
 
-def limit(spec):
-    unit = spec.get("unit", "")
-    lo, hi = spec.get("min"), spec.get("max")
-    text = f"{lo:g} to {hi:g}" if lo is not None and hi is not None else f"<= {hi:g}" if hi is not None else f">= {lo:g}"
-    stat = f" ({spec['statistic']}, {spec.get('samples')} samples)" if "statistic" in spec else ""
-    return f"{text} {unit}".strip() + stat
+def signoff_table(path):
+    """{about: {column: cell}} from signoff's table.md."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    head = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    table = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        table[cells[0]] = dict(zip(head, cells))
+    return table
 
 
-def within(spec, value):
-    return (spec.get("min") is None or value >= spec["min"]) and (spec.get("max") is None or value <= spec["max"])
+def tt_values(path):
+    """{row: [values at tt, or at tt's mismatch samples]} from values.csv."""
+    out = {}
+    with open(path, newline="") as stream:
+        for rec in csv.DictReader(stream):
+            if rec["where"].split(",")[0].split(" ")[0] == "tt":
+                out.setdefault(rec["row"], []).append(float(rec["value"]))
+    return out
 
 
 def main(argv):
-    values_csv = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/nyaqc/spec/values.csv"
+    spec_dir = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/nyaqc/spec"
     run = argv[2] if len(argv) > 2 else "signoff run signoff/nyaqc.toml"
-    values = defaultdict(list)
-    with open(values_csv, newline="") as stream:
-        for rec in csv.DictReader(stream):
-            values[rec["row"]].append((rec["where"], float(rec["value"])))
-    pending = (ROOT / "signoff/pending").read_text()
-    lines = [f"Run: {run}. Transistor rows are on the schematic (the core is not drawn yet).", "",
-             "| Row | Limit | tt | Worst (corner) | Status |", "|---|---|---|---|---|"]
-    for name, spec in rows():
-        got = values.get(name, [])
-        tt = [v for w, v in got if w.split(",")[0].split(" ")[0] == "tt"]
-        span = abs(spec.get("max", 0) - spec.get("min", 0)) or 1
-
-        def badness(v):
-            if spec.get("max") is not None and v > spec["max"] or spec.get("min") is not None and v < spec["min"]:
-                return 1e9 + abs(v)
-            edges = [abs(v - spec[k]) for k in ("min", "max") if spec.get(k) is not None]
-            return -min(edges) / span
-        worst = max(got, key=lambda wv: badness(wv[1])) if got else None
-        met = got and all(within(spec, v) for _, v in got)
-        status = "met on the schematic" if met else "not measured" if not got else "missed"
-        if spec.get("figure", "").startswith("gatectl.") and met:
-            status = "met"
-        if spec.get("stretch"):
-            status += " (stretch: printed, gates nothing)"
-        if not met and f"nyaqc:spec:{name}" in pending:
-            status += ", pending"
-        tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} values)" if len(tt) > 1 else "".join(f"{v:.4g}" for v in tt)
-        worst_text = f"{worst[1]:.4g} ({worst[0]})" if worst else ""
-        lines.append(f"| {name} | {limit(spec)} | {tt_text} | {worst_text} | {status} |")
+    table, tt = signoff_table(spec_dir / "table.md"), tt_values(spec_dir / "values.csv")
+    pending = (ROOT / "signoff/pending").read_text().split()
+    lines = [f"Run: {run}. Limit, worst, corner and status are signoff's (its spec/table.md).", "",
+             "| Row | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|"]
+    for name, about in spec_rows():
+        row = table.get(about)
+        if row is None:
+            raise SystemExit(f"gen_results_table: row {name} is not in {spec_dir / 'table.md'}")
+        unit = f" {row['Unit']}" if row["Unit"] else ""
+        got = tt.get(name, [])
+        tt_text = (f"{min(got):.4g} to {max(got):.4g} ({len(got)} values)" if len(got) > 1
+                   else "".join(f"{v:.4g}" for v in got))
+        worst = f"{row['Worst']}{unit} ({row['Where']})" if row["Worst"] else ""
+        status = row["Status"] + (", pending" if f"nyaqc:spec:{name}" in pending else "")
+        lines.append(f"| {name} | {row['Limit']}{unit} | {tt_text} | {worst} | {status} |")
     readme = (ROOT / "README.md").read_text()
     head, rest = readme.split("<!-- results -->", 1)
     _, tail = rest.split("<!-- /results -->", 1)
-    table = "\n".join(["<!-- results -->", "<!-- generated by docs/gen_results_table.py; do not edit -->", *lines, "<!-- /results -->"])
-    (ROOT / "README.md").write_text(head + table + tail)
+    block = ["<!-- results -->", "<!-- generated by docs/gen_results_table.py; do not edit -->", *lines,
+             "<!-- /results -->"]
+    (ROOT / "README.md").write_text(head + "\n".join(block) + tail)
     return 0
 
 

@@ -78,35 +78,26 @@ module nyaqc_gatectl #(
     logic [7:0] width_q;      // width taken at the trig
     logic [2:0] sync1, sync2; // two-flop synchroniser of det_gray
     logic [2:0] seen_bin;     // synchronised count already taken, in binary
-    logic       arm_d1, arm_d2, arm_d3;
+    logic [3:1] arm_d;        // arm_d[k]: arm delayed by k cycles
 
     wire  [2:0] sync_bin = gray2bin(sync2);
     wire  [2:0] edges    = sync_bin - seen_bin;          // det_l edges since the last cycle
-    wire        window   = arm_d2 | arm_d3;              // count window (see header)
+    wire        window   = arm_d[2] | arm_d[3];              // count window (see header)
     wire  [8:0] sum      = {1'b0, count} + {6'd0, edges};
     wire        accept   = trig && (state == IDLE);
 
+    // pipelines: det_gray synchronised, and arm delayed by 1, 2 and 3 cycles
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync1    <= 3'd0;
             sync2    <= 3'd0;
             seen_bin <= 3'd0;
+            arm_d    <= 3'd0;
         end else begin
             sync1    <= det_gray;
             sync2    <= sync1;
             seen_bin <= sync_bin;
-        end
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            arm_d1 <= 1'b0;
-            arm_d2 <= 1'b0;
-            arm_d3 <= 1'b0;
-        end else begin
-            arm_d1 <= arm;
-            arm_d2 <= arm_d1;
-            arm_d3 <= arm_d2;
+            arm_d    <= {arm_d[2:1], arm};
         end
     end
 
@@ -123,7 +114,7 @@ module nyaqc_gatectl #(
             if (window)
                 count <= sum[8] ? 8'd255 : sum[7:0];
             // window closed and last edge added: count is final
-            if (arm_d3 && !arm_d2)
+            if (arm_d[3] && !arm_d[2])
                 done <= 1'b1;
 
             case (state)

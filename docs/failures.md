@@ -90,5 +90,5 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   to NaN, so the samples gave no figures. Cause: Newton from all-zero on the channel's latches
   (the lsup cross-coupled pair and the hold-off's ho and rdy latches); with either the shifter or
   the hold-off replaced by a source the same sample solved. Fix: each channel bench seeds the
-  operating point with the power-up state that arm = 0 defines (`.nodeset` on arm_h, the lsup
+  operating point with the power-up state that arm = 0 defines (`bench/powerup.inc`: `.nodeset` on arm_h, the lsup
   latch and the two hold-off latches); both samples then solve (dead time 29.98 and 30.35 ns).
