@@ -66,16 +66,19 @@ Run: `bash .ci/run` on a clean clone of commit 87f01e8 with an empty HOME, 2026-
 
 ### Where the first cut departs from the plan's block budgets
 
-These are budgets of `architecture.md`, not rows of the specification; each is measured by a block
-bench (`signoff sim signoff/nyaqc.toml core_blk --corner C`) and stays open for the next issue.
+These are budgets of `architecture.md`, not rows of the specification, and stay open for the next
+issue. Quench delay, the anode's 1.0 -> 2.5 V rise, ballast current and the rst margin are the
+`core_blk` bench's figures in the CI run that made the table above. The sense
+thresholds and input capacitance come from the sense block's sweeps while it was designed
+(2026-12-23); no committed bench prints them yet.
 
 | Budget | Plan | First cut (core_blk) | Why |
 |---|---|---|---|
 | Sense thresholds | V_T+ 0.9-1.2 V, V_T- 0.3-0.6 V | V_T+ 1.16-1.32 V, V_T- 0.97-1.13 V | A V_T- near 0.45 V needed a pull-up so weak that det fell in 1.5-3.6 ns at ss_hot, later than rst ends (second review, case 2). Functionally V_T- only has to stay above the ~0.06 V an avalanche holds against the reset switch |
 | Sense input capacitance | <= 5 fF | ~10.5 fF | the same pull-up and the input pair |
 | Quench delay, typical | 1.5 ns | 1.72 ns tt, 2.09 ns ss_hot | sense and driver take ~0.7 ns, not 0.5 ns; the row's 3 ns holds |
-| Anode 1.0 -> 2.5 V | <= 0.5 ns | 1.07 ns tt (sense delay included) | as above |
-| Ballast current | 2 uA | 2.77 uA tt (0.6u/2u, ratio 0.3 of the 3u/10u reference) | short-channel current at L = 2 um; << 100 uA, so passive quenching is unaffected |
+| Anode 1.0 -> 2.5 V | <= 0.5 ns | 1.07 ns tt, 1.44 ns ss_hot (sense delay included) | as above |
+| Ballast current | 2 uA | 2.77 uA tt, 2.28-3.68 uA over the corners (0.6u/2u, ratio 0.3 of the 3u/10u reference) | short-channel current at L = 2 um; << 100 uA, so passive quenching is unaffected |
 | rst margin over det's fall | > 0 | 0.10 ns at ss_hot after the end-of-hold-off reset | held by the row reset_outlasts_det_event (>= 50 ps) |
 
 ## Use
