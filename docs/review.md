@@ -8,10 +8,12 @@ The runs are `bash .ci/run` on a clean clone with an empty HOME, all on 2026-12-
 - run 1, commit 3a413e7: `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail;
 - run 2, commit bde031c: whole run 1808 s, SIGNOFF OPEN (adds the benches' operating-point seed);
 - run 3, commit 87f01e8: whole run 1768 s, SIGNOFF OPEN (adds the three mismatch rows of case 2);
-  it made the README's table.
+- run 4, commit 04995e1: whole run 1683 s, SIGNOFF OPEN (the posts' shared dead-time helper, the
+  shared power-up include, the controller's pipelines in one block); it made the README's table.
 
-Every figure quoted below from run 1 is the same in runs 2 and 3 to the digits quoted, except
-where run 2 is named; run 3 repeats run 2's figures on every row the two share.
+Every figure quoted below from run 1 is the same in runs 2, 3 and 4 to the digits quoted, except
+where run 2 is named; run 3 repeats run 2's figures on every row the two share, and run 4's
+values.csv equals run 3's.
 
 ## First review (DR1 to DR9)
 
