@@ -3,7 +3,7 @@
 Each finding of the plan's review (`DR1` to `DR9`, read from the shared design review) and each
 case of the second review of the plan (`R2-1` to `R2-4`, issue 4) with the test or run that covers
 it and its result now. Results name the run that made them; "pending" rows say why.
-The runs are `bash .ci/run` on a clean clone with an empty HOME, all on 2026-12-23:
+The runs are `bash .ci/run` on a clean clone with an empty HOME (runs 1-3 on 2026-12-23, run 4 on 2026-12-24):
 
 - run 1, commit 3a413e7: `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail;
 - run 2, commit bde031c: whole run 1808 s, SIGNOFF OPEN (adds the benches' operating-point seed);
