@@ -27,9 +27,11 @@
 * draws its own mismatch. Layout, 3 columns x 4 rows of identical units, centroids on the
 * diode: row 3  U D U / row 2  U DI U / row 1  D D D / row 0  D U D  (DI diode, U unit,
 * D dummy); units at (0,2) (2,2) (0,3) (2,3) (1,0), diode at (1,2).
-* iref and vbn are one net: the reference enters at the diode's drain, vbn leaves from its
-* gate strap (Rstrap stands for that metal).
-Rstrap iref vbn 1
+* The reference enters at the diode's drain (iref) and vbn leaves from its gate. The strap
+* between them is a kit rppd of 1u x 1u (~0.3 kOhm with its heads): vbn draws no DC current
+* (it feeds only gates, through the ballast's filter and the 1 MOhm to vbm), so it drops
+* nothing and the diode is diode-connected as before, and the strap is a device LVS knows.
+XRstrap iref vbn vss rppd w=1u l=1u
 XMd iref vbn vss vss sg13_hv_nmos w=3u l=10u
 XMu1 md vbm vss vss sg13_hv_nmos w=3u l=10u
 XMu2 md vbm vss vss sg13_hv_nmos w=3u l=10u
