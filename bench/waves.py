@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from deadtime import WaveError, crossings  # noqa: E402  (product code, shared on purpose)
+from deadtime import WaveError, crossings, rearm_after  # noqa: E402  (product code, shared on purpose)
 
 
 def read_columns(path, names):
@@ -57,10 +57,11 @@ NO_REARM_NS = 1000.0   # no re-arm within the record: printed as this, so every 
 
 
 def dead_from_onset(anode, onset, vex, stop=math.inf):
-    """Dead time in ns from an onset time: the anode falls back through 5% of V_EX (re-arm) at
-    least 5 ns after onset and before stop; NO_REARM_NS if it does not."""
-    rearm = falling(anode, 0.05 * vex, onset + 5e-9, stop)
-    return (rearm[0] - onset) * 1e9 if rearm else NO_REARM_NS
+    """Dead time in ns from an onset time to re-arm as tools/deadtime.py takes it: from 5 ns
+    after onset, where the anode enters the band -5%..+5% of V_EX and stays in it until the next
+    onset or stop; NO_REARM_NS if it is outside the band there."""
+    rearm = rearm_after(anode, onset + 5e-9, vex, stop)
+    return (rearm - onset) * 1e9 if rearm is not None else NO_REARM_NS
 
 
 def photon_dead_ns(anode, im, photon_ns, vex):

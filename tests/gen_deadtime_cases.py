@@ -11,11 +11,29 @@ and falls back to 0 V in T_FALL. With V_EX = 2.5 V and the 5% level 0.125 V:
     breakdown  = t_start + 2.5 / VDDH * T_RISE
     blind end  = t_fall + (VDDH - 2.5) / VDDH * T_FALL
     re-arm     = t_fall + (VDDH - 0.125) / VDDH * T_FALL
+An undershoot case falls below the band (-0.125 V) and comes back: re-arm is where it rises
+back through -0.125 V. Runt cases rise through 0.125 V and fall back without reaching V_EX: no
+event (hysteresis).
+
+The noisy cases add seeded uniform noise of +-20 mV (random.Random(NOISE_SEED)) to every sample
+but a few noiseless anchors, and hover for 1 ns at 0.12 V, just inside the band, before each
+onset and after each fall, so the noise makes runts through 0.125 V there (no event; they move
+no re-arm); one fall hovers at -0.14 V instead, below the band, where the noise crosses -0.125 V
+back and forth. Each crossing that makes an answer lies between an anchor and its neighbour, or
+on an edge whose samples stay more than 20 mV from the level, so it lies in an interval known
+from the construction and is the linear interpolation of the two (noisy, as written) samples
+that bound it:
+    onset      the last rise through 0.125 V: from the pre-onset anchor (0.12 V) to the next sample
+    breakdown  the interval of the rise in which the clean ramp passes V_EX
+    blind end  the interval of the fall in which the clean fall passes V_EX
+    re-arm     a fall to 0.12 V: its last sample before the anchor to the anchor (first entry);
+               a fall to -0.14 V: the anchor at the hover's end to the next sample (last entry)
 answers.json holds the expected printout (or the expected rejection) of every case.
 """
 
 import json
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -71,6 +89,76 @@ def text(rows):
     return HEADER + "".join(f"{t:.6e} {v:.6e}\n" for t, v in rows)
 
 
+NOISE_SEED = 20261224
+NOISE = 0.02        # V, uniform +-
+HOVER = 10          # samples (1 ns) beside a level
+
+
+def interp(samples, i, level):
+    """Time where the straight line between samples i and i + 1 passes level."""
+    (t0, v0), (t1, v1) = samples[i], samples[i + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def noisy_train(events, arm=200, end_pad=200):
+    """A noisy waveform on the 100 ps grid (times as sample indices) and its answers.
+    events: [(start, fall, after)] with after 0.12 (lands in the band) or -0.14 (below it)."""
+    rng = random.Random(NOISE_SEED)
+    clean, anchors = [], set()
+
+    def ramp(v0, v1, n):            # n samples from v0 (excluded) to v1 (included)
+        clean.extend(v0 + (v1 - v0) * k / n for k in range(1, n + 1))
+
+    def hold(v, n):
+        clean.extend([v] * n)
+
+    clean.append(VDDH)
+    hold(VDDH, arm - 1)
+    marks = []
+    ramp(VDDH, 0.12, 3)             # the arming reset lands just inside the band, hovers, then 0
+    anchors.add(len(clean) - 1)
+    hold(0.12, HOVER)
+    ramp(0.12, 0.0, 1)
+    for start, fall, after in events:
+        hold(0.0, start - HOVER - 2 - len(clean))
+        ramp(0.0, 0.12, 2)
+        hold(0.12, HOVER)
+        onset_i = len(clean) - 1
+        anchors.add(onset_i)
+        ramp(0.12, VDDH, 15)        # 1.5 ns
+        hold(VDDH, fall - len(clean) + 1)
+        fall_i = len(clean) - 1
+        ramp(VDDH, after, 3)        # 0.3 ns
+        if after > 0:               # first entry: the last fall sample (the anchor) is at 0.12 V
+            rearm_i = len(clean) - 2
+            anchors.add(rearm_i + 1)
+            hold(after, HOVER)
+        else:                       # last entry: from the hover's end, the anchor
+            hold(after, HOVER)
+            rearm_i = len(clean) - 1
+            anchors.add(rearm_i)
+        ramp(after, 0.0, 1)
+        marks.append((onset_i, fall_i, rearm_i, after))
+    hold(0.0, end_pad)
+    values = [c if n in anchors else c + rng.uniform(-NOISE, NOISE) for n, c in enumerate(clean)]
+    samples = [(float(f"{n * STEP:.6e}"), float(f"{v:.6e}")) for n, v in enumerate(values)]
+    low = 0.05 * VEX
+    answers = []
+    for onset_i, fall_i, rearm_i, after in marks:
+        up = next(n for n in range(onset_i, fall_i) if clean[n] < VEX < clean[n + 1])
+        down = next(n for n in range(fall_i, rearm_i) if clean[n] > VEX > clean[n + 1])
+        for n in (up, up + 1, down, down + 1):
+            assert abs(clean[n] - VEX) > NOISE, "V_EX crossing too close to a sample"
+        assert samples[onset_i + 1][1] > low + NOISE
+        assert samples[rearm_i][1] > low + NOISE if after > 0 else abs(samples[rearm_i + 1][1]) < low - NOISE
+        onset = interp(samples, onset_i, low)
+        level = low if after > 0 else -low
+        answers.append({"onset": onset, "quench": interp(samples, up, VEX) - onset,
+                        "blind": interp(samples, down, VEX) - onset,
+                        "dead": interp(samples, rearm_i, level) - onset})
+    return samples, answers
+
+
 def cases():
     """{name: (file text, expected)}; expected is the printout, or 'reject' with a phrase."""
     out = {}
@@ -107,8 +195,31 @@ def cases():
                            {"reject": "columns"})
     out["garbled_text"] = (text(good[:100]) + "Error: interrupted\n" + text(good[100:])[len(HEADER):],
                            {"reject": "not a number"})
+    out["noisy_end"] = (text(noisy_train([(600, 880, 0.12)])[0][:700]), {"reject": "truncated"})
+    # Undershoot (R3-4): the first event's reset kicks the anode to -0.2 V and it recovers to 0 V
+    # in 2 ns: re-arm where it comes back above -0.125 V, 0.3 + 2 x 0.075 / 0.2 = 1.05 ns after
+    # the fall starts. The second dips only to -0.1 V (inside the band): re-arm at +0.125 V.
+    corners = [(0, VDDH), (20e-9, VDDH), (20.3e-9, 0.0), (60e-9, 0.0), (61.5e-9, VDDH), (88e-9, VDDH),
+               (88.3e-9, -0.2), (90.3e-9, 0.0), (160e-9, 0.0), (161.5e-9, VDDH), (188e-9, VDDH),
+               (188.3e-9, -0.1), (190.3e-9, 0.0), (210e-9, 0.0)]
+    under = []
+    for t_start, t_fall, dip, rearm in ((60e-9, 88e-9, -0.2, 88e-9 + 1.05e-9),
+                                        (160e-9, 188e-9, -0.1, 188e-9 + (VDDH - 0.125) / (VDDH + 0.1) * 0.3e-9)):
+        on = t_start + 0.125 / VDDH * T_RISE
+        under.append({"onset": on, "quench": t_start + VEX / VDDH * T_RISE - on,
+                      "blind": t_fall + (VDDH - VEX) / (VDDH - dip) * T_FALL - on, "dead": rearm - on})
+    out["undershoot"] = (text(sample(corners, 210e-9)), {"lines": printout(under)})
+    # The same deep undershoot at the end of the record: no re-arm.
+    out["undershoot_end"] = (text(sample(corners[:7], 89e-9)), {"reject": "truncated"})
+    # Runts (R3-7): a rise to 1.0 V and back is no event; then a real event.
     runt = [(0, VDDH), (20e-9, VDDH), (20.3e-9, 0.0), (60e-9, 0.0), (60.5e-9, 1.0), (61e-9, 0.0), (80e-9, 0.0)]
-    out["no_breakdown"] = (text(sample(runt, 80e-9)), {"reject": "without reaching breakdown"})
+    out["runt"] = (text(sample(runt, 80e-9)), {"lines": printout([])})
+    corners, end, answers = train([(80e-9, 108e-9)])
+    corners = corners[:3] + [(60e-9, 0.0), (60.5e-9, 1.0), (61e-9, 0.0)] + corners[3:]
+    out["runt_then_event"] = (text(sample(corners, end)), {"lines": printout(answers)})
+    # Seeded noise on every edge (R3-7): three events, the last with an undershoot below the band.
+    samples, answers = noisy_train([(600, 880, 0.12), (1600, 1880, 0.12), (2600, 2880, -0.14)])
+    out["noisy_three"] = (text(samples), {"lines": printout(answers)})
     return out
 
 

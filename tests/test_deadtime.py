@@ -65,3 +65,15 @@ def test_vex_option_moves_the_levels():
 def test_rejects_bad_vex():
     result = run(CASES / "one_event.dat", "--vex", "0")
     assert result.returncode == 2
+
+
+@pytest.mark.parametrize("name", sorted(n for n, a in ANSWERS.items() if "lines" in a))
+def test_benches_take_rearm_alike(name):
+    """bench/waves.py's dead_from_onset (the channel, supply and retrigger posts) finds the same
+    re-arm from each event's onset as the product's event scan."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import waves
+    from deadtime import events, read_wave
+    rows = read_wave(CASES / f"{name}.dat")
+    for onset, _, _, rearm in events(rows, 2.5):
+        assert waves.dead_from_onset(rows, onset, 2.5) == pytest.approx((rearm - onset) * 1e9, abs=1e-9)

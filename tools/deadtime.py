@@ -2,13 +2,20 @@
 """Dead time and blind time of a SPAD anode waveform (nyaqc product code).
 
 Reads an ngspice `wrdata` file of two columns, time in seconds and anode volts, and finds every
-avalanche event by the definitions of the nyaqc plan, with V_EX the excess bias (default 2.5 V):
+avalanche event by the definitions of the nyaqc plan, with V_EX the excess bias (default 2.5 V)
+and the band the anode voltages -5%..+5% of V_EX (-0.125..+0.125 V): excess bias within 5%.
 
-    armed        the anode is below 5% of V_EX (0.125 V): full excess bias
-    onset        the anode rises through 5% of V_EX from the armed state
+    armed        the anode is in the band
+    onset        the anode rises through +5% of V_EX from the band, and goes on to breakdown;
+                 a rise through +5% that falls back below it without reaching breakdown is no
+                 event (hysteresis: noise on an edge, a runt)
     breakdown    the anode rises through V_EX: the SPAD is below breakdown (quenched)
     blind end    the anode first falls back through V_EX: the SPAD can fire again
-    re-arm       the anode falls back through 5% of V_EX: excess bias within 5%
+    re-arm       the anode enters the band after the event and stays inside it until the next
+                 onset (or the end of the record). An undershoot below -5% after a reset delays
+                 re-arm to where the anode comes back above -5%. A runt above +5% (no event, by
+                 the hysteresis above) leaves re-arm where it was: noise on the edge of a reset
+                 or of the next onset moves no dead time.
 
     dead time  T_D   = re-arm - onset
     blind time T_B   = blind end - onset   (the T_D of the rate correction, DR8)
@@ -17,10 +24,11 @@ Crossings are interpolated linearly between samples. The waveform may start at a
 gated channel sits at VDDH); events are counted only after the first time the anode is armed.
 
 Prints `events = N`, `dead_ns = X` and `blind_ns = X` (means over the events), then one line
-per event. A missing, empty, unreadable, truncated (onset without re-arm, or without breakdown),
-non-monotonic or NaN file, or one with other than two columns, is rejected with a one-line error
-on stderr and exit status 2. A file with no event is no error: it prints `events = 0` only.
-Lines that start with '#' are comments (ngspice writes none; generated test cases carry one).
+per event. A missing, empty, unreadable, truncated (an event with no re-arm, or a rise through
++5% still without breakdown at the end), non-monotonic or NaN file, or one with other than two
+columns, is rejected with a one-line error on stderr and exit status 2. A file with no event is
+no error: it prints `events = 0` only. Lines that start with '#' are comments (ngspice writes
+none; generated test cases carry one).
 """
 
 import argparse
@@ -72,35 +80,90 @@ def crossings(rows, level):
     return found
 
 
+def band_marks(rows, vex):
+    """Crossings of the three levels, in time order: [(time, +1/-1, 'under' | 'low' | 'high')]
+    for -5% of V_EX, +5% of V_EX and V_EX."""
+    low = 0.05 * vex
+    return sorted([(t, d, "under") for t, d in crossings(rows, -low)]
+                  + [(t, d, "low") for t, d in crossings(rows, low)]
+                  + [(t, d, "high") for t, d in crossings(rows, vex)])
+
+
 def events(rows, vex):
     """[(onset, breakdown, blind_end, rearm)] in seconds, by the definitions above."""
-    low, high = 0.05 * vex, vex
-    marks = sorted([(t, d, "low") for t, d in crossings(rows, low)]
-                   + [(t, d, "high") for t, d in crossings(rows, high)])
-    armed = rows[0][1] < low
-    found, current = [], None
-    for t, direction, which in marks:
-        if current is None:
-            if which == "low" and direction < 0:
-                armed = True
-            elif which == "low" and direction > 0 and armed:
+    low = 0.05 * vex
+    v0 = rows[0][1]
+    inside = -low <= v0 < low   # in the band now
+    armed = inside              # has been in the band (events count only after that)
+    found = []
+    current = None              # a rise from the band: {"onset", "breakdown"?, "blind"?}
+    pending = None              # a quenched event back at the band: {"rearm": entry or None}
+    for t, direction, which in band_marks(rows, vex):
+        if which == "under":
+            inside = direction > 0
+            armed = armed or inside
+            if pending is not None:
+                pending["rearm"] = t if inside else None
+        elif which == "low" and direction > 0:
+            inside = False
+            if armed:
                 current = {"onset": t}
-            continue
-        if which == "high" and direction > 0 and "breakdown" not in current:
-            current["breakdown"] = t
-        elif which == "high" and direction < 0 and "breakdown" in current and "blind" not in current:
+        elif which == "low":        # falls through +5%: into the band (or on through it)
+            inside = armed = True
+            if current is not None and "breakdown" in current:
+                current["rearm"] = t
+                pending, current = current, None
+            else:
+                current = None      # a runt (no event), or the first fall from the gated level
+        elif which == "high" and direction > 0:
+            if current is not None and "breakdown" not in current:
+                current["breakdown"] = t
+                if pending is not None:     # this onset ends the previous event's band
+                    found.append(pending)
+                    pending = None
+        elif current is not None and "breakdown" in current and "blind" not in current:
             current["blind"] = t
-        elif which == "low" and direction < 0:
-            if "breakdown" not in current:
-                raise WaveError(f"event at {current['onset'] * 1e9:.3f} ns re-arms without reaching "
-                                f"breakdown ({high:g} V)")
-            if "blind" not in current:
-                current["blind"] = t
-            found.append((current["onset"], current["breakdown"], current["blind"], t))
-            current = None
     if current is not None:
-        raise WaveError(f"truncated: the event at {current['onset'] * 1e9:.3f} ns has no re-arm")
-    return found
+        what = "no re-arm" if "breakdown" in current else f"no breakdown ({vex:g} V)"
+        raise WaveError(f"truncated: the event at {current['onset'] * 1e9:.3f} ns has {what}")
+    if pending is not None:
+        if pending["rearm"] is None:
+            raise WaveError(f"truncated: the event at {pending['onset'] * 1e9:.3f} ns ends below "
+                            f"the band (no re-arm)")
+        found.append(pending)
+    return [(e["onset"], e["breakdown"], e.get("blind", e["rearm"]), e["rearm"]) for e in found]
+
+
+def rearm_after(rows, start, vex, stop=math.inf):
+    """Re-arm at or after start, by the definition above, for an event in progress at start:
+    where the anode enters the band and stays in it (runts aside) until the next onset (a rise
+    from the band through +5% that reaches V_EX) or stop. None if it is not in the band then."""
+    low = 0.05 * vex
+    level = None
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 <= start <= t1:
+            level = v0 + (v1 - v0) * (start - t0) / (t1 - t0) if t1 > t0 else v0
+            break
+    if level is None:
+        raise WaveError(f"time {start:g} s is outside the waveform")
+    rearm = start if -low <= level < low else None
+    from_band = False       # above +5% in a rise that started in the band (a runt or an onset)
+    for t, direction, which in band_marks(rows, vex):
+        if t < start:
+            continue
+        if t >= stop:
+            break
+        if which == "under":
+            rearm = t if direction > 0 else None
+        elif which == "low" and direction > 0:
+            from_band = rearm is not None
+        elif which == "low":
+            if rearm is None:
+                rearm = t
+            from_band = False
+        elif which == "high" and direction > 0 and from_band:
+            return rearm    # the next onset
+    return rearm
 
 
 def main(argv=None):
