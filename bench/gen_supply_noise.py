@@ -4,23 +4,24 @@
     python3 bench/gen_supply_noise.py > bench/supply_noise.inc
 
 A 100 mV peak-to-peak, 100 MHz square wave with 1 ns edges (the specification's supply noise),
-centred on 0, added in series with the 1.2 V supply. Its phase is stepped between the benches'
-windows so that the eight dark windows, 252 ns apart, open at eight phases of the 10 ns period,
-1.25 ns apart: block b (0..7, 252 ns each) is shifted by 0.75 ns x b (252 ns is 2 ns past a whole
-number of periods, so the window start moves by 2 - 0.75 = 1.25 ns a block). The shift changes
-within the first 10 ns of a block, while the channel is gated, by stretching one low half-period.
-From block 8 on (photons) the shift stays at 6 ns. A PWL gives ngspice its breakpoints; a
-behavioural square made the transient ten times slower.
+centred on 0, added in series with the 1.2 V supply. Its phase is stepped between the bench's
+windows so that the eight dark windows, 324 ns apart, open at eight phases of the 10 ns period,
+1.25 ns apart: block b (0..7, 324 ns each) is shifted by 2.75 ns x b (324 ns is 4 ns past a whole
+number of periods, so the window start moves by 4 - 2.75 = 1.25 ns a block). The shift changes
+within the first 13 ns of a block, while the channel is gated, by stretching one low half-period.
+From block 8 on (the photon window) the shift stays at 8 x 2.75 = 22 ns. A PWL gives ngspice its
+breakpoints; a behavioural square made the transient ten times slower.
 """
 
 import sys
 
 PERIOD, EDGE, AMP = 10.0, 1.0, 0.05      # ns, ns, V (half of 100 mV peak to peak)
-BLOCK, DARK, STOP = 252.0, 8, 3024.0      # ns
+BLOCK, DARK, STOP = 324.0, 8, 3064.0      # ns
+STEP = 2.75                               # ns of phase shift a block
 
 
 def shift(t):
-    return 0.75 * min(DARK, int(t // BLOCK))
+    return STEP * min(DARK, int(t // BLOCK))
 
 
 def corners():

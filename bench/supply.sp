@@ -1,21 +1,23 @@
 * supply: the channel under a 100 mV peak-to-peak, 100 MHz square wave (1 ns edges) on the 1.2 V
 * supply, with 1 nH + 0.5 Ohm in each ground return and kit cells switching at 250 MHz on
 * VDDL/VSSL beside it (DR9), against a clean copy of the channel in the same deck.
-* Rows: noise_false_counts (false_counts), noise_dead_shift (dead_shift_ns).
-* Schedule, in blocks of 252 ns (63 clock cycles), each with one window of 38 cycles (152 ns)
-* opening 20 ns into the block:
-*   blocks 0-7 (0 - 2016 ns): dark. The square wave's phase moves 0.75 ns at each block start
-*     (while gated; bench/gen_supply_noise.py), so the eight window starts meet eight phases of
-*     the 10 ns period, 1.25 ns apart (second review, case 4).
-*   blocks 8-11 (2016 - 3024 ns): two photons a window, at eight phases 1.25 ns apart of the
-*     square wave, into both copies; dead time of each against the clean copy's.
+* Rows: noise_false_counts (false_counts), noise_dead_shift (dead_shift_ns), noise_photon_counts.
+* Schedule (clock edges every 4 ns from 0, delay 0: arm rises at the trig's edge):
+*   blocks 0-7 (324 ns each, 0 - 2592 ns): dark. One window of 64 cycles (256 ns) opens 20 ns
+*     into each block: 8 x 256 ns = 2.048 us armed in the dark (R3-5; the row asks for 2 us).
+*     The square wave's phase moves 2.75 ns at each block start (while gated;
+*     bench/gen_supply_noise.py), so the eight window starts meet eight phases of the 10 ns
+*     period, 1.25 ns apart. The next trig comes 68 ns after arm falls (the guard is 60 ns).
+*   block 8 (from 2592 ns): one window of 108 cycles, 2612 - 3044 ns, with eight photons 51.25 ns
+*     apart from 2632 ns, at eight phases 1.25 ns apart of the square wave, into both copies;
+*     dead time of each against the clean copy's. The width bits change at 2580 ns, while idle.
 * bench/supply_post.py reads supply.dat and prints false_counts, photon_counts, dead_shift_ns.
-.param tclk=4n block=252n t_stop=3024n
+.param tclk=4n block=324n t_stop=3060n
 .param vbd=18 vex=2.5 iref=2u sq_pp=0.1 l_gnd=1n r_gnd=0.5
 .param c_tog=200f
 * Two channels, 1 nH ground returns ringing under the switching cells, 3 us: at the project's
-* reltol of 1e-4 this deck takes ~75 minutes a corner; ngspice's default 1e-3 halves that, and
-* the dead times it compares are differences of two copies in one run.
+* reltol of 1e-4 the first cut's 3.0 us deck took ~75 minutes a corner; ngspice's default 1e-3
+* halves that, and the dead times it compares are differences of two copies in one run.
 .option reltol=1e-3
 
 .include spad.sp
@@ -38,10 +40,10 @@ Vddlc vddl_c 0 {vddl}
 * ---- SPADs: the same photons into both copies ----
 Vk k 0 {vbd + vex}
 Vph ph 0 pwl(0 0
-+ 2056n 0 2056.01n 1 2056.06n 1 2056.07n 0   2117.25n 0 2117.26n 1 2117.31n 1 2117.32n 0
-+ 2308.5n 0 2308.51n 1 2308.56n 1 2308.57n 0   2369.75n 0 2369.76n 1 2369.81n 1 2369.82n 0
-+ 2561n 0 2561.01n 1 2561.06n 1 2561.07n 0   2622.25n 0 2622.26n 1 2622.31n 1 2622.32n 0
-+ 2813.5n 0 2813.51n 1 2813.56n 1 2813.57n 0   2874.75n 0 2874.76n 1 2874.81n 1 2874.82n 0)
++ 2632n 0 2632.01n 1 2632.06n 1 2632.07n 0   2683.25n 0 2683.26n 1 2683.31n 1 2683.32n 0
++ 2734.5n 0 2734.51n 1 2734.56n 1 2734.57n 0   2785.75n 0 2785.76n 1 2785.81n 1 2785.82n 0
++ 2837n 0 2837.01n 1 2837.06n 1 2837.07n 0   2888.25n 0 2888.26n 1 2888.31n 1 2888.32n 0
++ 2939.5n 0 2939.51n 1 2939.56n 1 2939.57n 0   2990.75n 0 2990.76n 1 2990.81n 1 2990.82n 0)
 Xspad k anode ph im spad vbd={vbd}
 Xspadc k anode_c ph im_c spad vbd={vbd}
 
@@ -70,8 +72,19 @@ C4 t4 vssl_n {c_tog}
 
 * ---- gate controller (d_cosim) ----
 Vrst rst_a 0 pwl(0 0 10n 0 10.05n {vddl})
-* trig at edge 63 b + 5 of each block b (20 ns into it): high from 1 ns before to 1 ns after
-Vtrig trig_a 0 pulse(0 {vddl} 17n 50p 50p {4n - 50p} {block})
+* trig at edge 81 b + 5 of each block b = 0..8 (20 ns into it): high from 1 ns before to 1 ns after
+Vtrig trig_a 0 pwl(0 0
++ 17n 0 17.05n {vddl} 20.95n {vddl} 21n 0
++ 341n 0 341.05n {vddl} 344.95n {vddl} 345n 0
++ 665n 0 665.05n {vddl} 668.95n {vddl} 669n 0
++ 989n 0 989.05n {vddl} 992.95n {vddl} 993n 0
++ 1313n 0 1313.05n {vddl} 1316.95n {vddl} 1317n 0
++ 1637n 0 1637.05n {vddl} 1640.95n {vddl} 1641n 0
++ 1961n 0 1961.05n {vddl} 1964.95n {vddl} 1965n 0
++ 2285n 0 2285.05n {vddl} 2288.95n {vddl} 2289n 0
++ 2609n 0 2609.05n {vddl} 2612.95n {vddl} 2613n 0)
+* width bits 5, 3, 2: low for the dark windows (width 64), high from 2580 ns (width 108)
+Vwide wide_a 0 pwl(0 0 2580n 0 2580.1n {vddl})
 Vhi hi_a 0 {vddl}
 Vlo lo_a 0 0
 * one threshold at VDDL/2: a band between in_low and in_high would pass X, and 0 -> X -> 1 is
@@ -80,8 +93,9 @@ Vlo lo_a 0 0
 .model toana dac_bridge out_low=0 out_high={vddl} t_rise=10p t_fall=10p
 * det_l of the noisy copy through a kit buffer on the noisy VDDL
 Xdetl det_l_q det_l vddl_n vssl_n sg13g2_buf_1
-* delay 0, width 38 = 00100110; each input of d_cosim gets its own digital node
-Ain [clk_a rst_a trig_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a hi_a lo_a lo_a hi_a hi_a lo_a det_l_q]
+* delay 0; width 64 = 01000000 in the dark, 108 = 01101100 for the photons (w5 w3 w2 from
+* wide_a); each input of d_cosim gets its own digital node
+Ain [clk_a rst_a trig_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a lo_a hi_a wide_a lo_a wide_a wide_a lo_a lo_a det_l_q]
 + [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q] tobit
 Agatectl [clk rst_n trig d7 d6 d5 d4 d3 d2 d1 d0 w7 w6 w5 w4 w3 w2 w1 w0 det_q]
 + [arm_d c7 c6 c5 c4 c3 c2 c1 c0 done] gatectl
@@ -95,7 +109,7 @@ Bcount count 0 V = (V(c7_a)*128 + V(c6_a)*64 + V(c5_a)*32 + V(c4_a)*16 + V(c3_a)
 
 .control
 save v(anode) v(im) v(det_l) v(vssl_n) v(anode_c) v(im_c) v(count)
-tran 50p 3024n
+tran 50p 3060n
 set wr_singlescale
 wrdata supply.dat v(anode) v(im) v(det_l) v(vssl_n) v(anode_c) v(im_c) v(count)
 .endc

@@ -12,9 +12,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import WaveError, photon_dead_ns, read_columns, rising, value_at  # noqa: E402
 
-BLOCK, DARK, BLOCKS, VEX = 252e-9, 8, 12, 2.5
-READ = 245e-9          # count read within each block: after done, before the next trig
-PHOTONS = [2056, 2117.25, 2308.5, 2369.75, 2561, 2622.25, 2813.5, 2874.75]
+BLOCK, DARK, VEX = 324e-9, 8, 2.5
+READ = 317e-9          # count read within each dark block: after done (288 ns), before the next trig (344 ns)
+READ_PHOTONS = 3058e-9  # count of the photon window: after done (3056 ns), before the end (3060 ns)
+PHOTONS = [2632 + 51.25 * k for k in range(8)]
 
 
 def main():
@@ -24,10 +25,10 @@ def main():
         w = read_columns(folder / "supply.dat", ["anode", "im", "det_l", "vssl_n", "anode_c", "im_c", "count"])
         det = [(t, v - g) for (t, v), (_, g) in zip(w["det_l"], w["vssl_n"])]
         edges = len(rising(det, vddl / 2, 0, DARK * BLOCK))
-        counts = [round(value_at(w["count"], b * BLOCK + READ)) for b in range(BLOCKS)]
-        print(f"dark: {edges} det_l edges; controller counts by window {counts[:DARK]}")
-        print(f"false_counts = {max(edges, sum(counts[:DARK]))}")
-        print(f"photon_counts = {sum(counts[DARK:])}")
+        counts = [round(value_at(w["count"], b * BLOCK + READ)) for b in range(DARK)]
+        print(f"dark: {edges} det_l edges; controller counts by window {counts}")
+        print(f"false_counts = {max(edges, sum(counts))}")
+        print(f"photon_counts = {round(value_at(w['count'], READ_PHOTONS))}")
         shifts = []
         for p in PHOTONS:
             noisy = photon_dead_ns(w["anode"], w["im"], p, VEX)
