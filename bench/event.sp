@@ -1,6 +1,7 @@
 * event: one photon on an armed channel at the nominal hold-off code (01).
-* Rows: quench_delay (quench_ns), dead_time (dead_ns, from tools/deadtime.py as post),
-* reset_time (reset_ns), avalanche_charge (charge_pc).
+* Rows: quench_delay (quench_ns), avalanche_charge (charge_pc) from the measures below;
+* dead_time (dead_ns, by the product's tools/deadtime.py), reset_time (reset_ns) and
+* anode_undershoot (anode_min_v) from bench/event_post.py, which reads anode.dat and event.dat.
 .param t_arm=20n t_photon=60n
 .param vbd=18 vex=2.5 iref=2u
 
@@ -32,23 +33,22 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 .control
 save v(anode) v(im) v(xch.ho) v(vddh)
 tran 50p 140n
+set wr_singlescale
 * The measures use the deck's numbers: photon at 60 ns, V_EX = 2.5 V, 5% of it 0.125 V.
 * onset: SPAD current above 100 uA (V(im) is in mA); below breakdown: anode above V_EX
 meas tran t_onset when v(im)=0.1 rise=1
 meas tran t_quenched when v(anode)=2.5 rise=1 td=59n
-* end of hold-off: ho falling through VDDH/2; excess bias within 5%: anode below 0.125 V
-let vhalf = v(vddh)[0] / 2
-meas tran t_ho_end when v(xch.ho)=$&vhalf fall=1 td=61n
-meas tran t_rearm when v(anode)=0.125 fall=1 td=61n
 * charge: V(im) is in mA, so its integral in V s times 1e9 is pC
 meas tran q_int integ v(im) from=55n to=140n
 let quench_ns = (t_quenched - t_onset) * 1e9
-let reset_ns = (t_rearm - t_ho_end) * 1e9
 let charge_pc = q_int * 1e9
 echo "quench_ns = $&quench_ns"
-echo "reset_ns = $&reset_ns"
 echo "charge_pc = $&charge_pc"
-* the waveform for the product's dead-time measurement (post: tools/deadtime.py)
+* the waveforms of the post: the anode alone for the product's dead-time code, and the anode,
+* the SPAD current, ho and VDDH for the reset time (end of hold-off, ho falling through VDDH/2,
+* to where the anode enters -0.125..+0.125 V and stays) and the anode's least value after each
+* reset
 wrdata anode.dat v(anode)
+wrdata event.dat v(anode) v(im) v(xch.ho) v(vddh)
 .endc
 .end
