@@ -14,6 +14,10 @@ TB := tests/gatectl/nyaqc_gatectl_tb.sv
 # name one corner of signoff/nyaqc.limits.toml.
 CORNER ?= tt
 TEMP ?=
+# TEMP names a temperature here, but make exports command-line variables to its recipes, and
+# Icarus (iverilog) takes TEMP from the environment as its temporary folder ("Error opening
+# temporary file -40/..."; review R3-6). Keep it out of every tool's environment.
+unexport TEMP
 SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),bad,tt),\
   $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
   $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
