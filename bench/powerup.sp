@@ -10,8 +10,13 @@
 *   pu_gated        1 if the anode is at VDDH (within 0.2 V) at the end of the ramps (20 us)
 *   pu_detl_pulses  det_l rising edges through VDDL/2 before arm
 *   pu_armed        1 if the anode is in -0.125..+0.125 V 20 ns after arm rises
+*   pu_ungated_us   (no row) time during the ramps with VDDH above 1 V and the anode below VDDH/2
 .param t_ramp=10u t_arm=20.5u t_stop=20.6u
 .param vbd=18 vex=2.5 iref=2u
+* Nodes of latches whose supply is still down float: 1 TOhm from every node to ground gives them
+* a DC path. Without it the transient stopped at ff_cold ("timestep too small" at 14.77 us, as
+* the lsup latch of copy a flips with VDDL at 0.63 V; signoff sim powerup, 2026-12-24).
+.option rshunt=1e12
 
 .include spad.sp
 .include ../spice/nyaqc_core.spice

@@ -13,6 +13,16 @@ from waves import WaveError, read_columns, rising, value_at  # noqa: E402
 T_RAMPS_END, T_ARM, T_SETTLE, VEX = 20e-6, 20.5e-6, 20e-9, 2.5
 
 
+def ungated(anode, vddh):
+    """Time in the ramps (to T_RAMPS_END) with VDDH above 1 V and the anode below VDDH/2: the
+    channel not gated while it should be (trapezoids on the sample grid)."""
+    total = 0.0
+    for (t0, a0), (t1, a1), (_, h0), (_, h1) in zip(anode, anode[1:], vddh, vddh[1:]):
+        if t1 <= T_RAMPS_END and h0 > 1.0 and h1 > 1.0 and a0 < h0 / 2 and a1 < h1 / 2:
+            total += t1 - t0
+    return total
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
@@ -29,6 +39,7 @@ def main():
             print(f"pu_gated = {int(abs(anode - vddh) <= 0.2)}")
             print(f"pu_detl_pulses = {pulses}")
             print(f"pu_armed = {int(abs(armed_at) < 0.05 * VEX)}")
+            print(f"pu_ungated_us = {ungated(w[f'anode_{copy}'], w[f'vddh_{copy}']) * 1e6:.4f}")
     except WaveError as err:
         print(f"powerup_post: {err}", file=sys.stderr)
         return 2
