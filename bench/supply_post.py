@@ -3,7 +3,8 @@
 largest dead-time shift of the noisy copy against the clean one. Reads $SIGNOFF_DIR/supply.dat.
 
 false_counts is the larger of two tallies over the eight dark windows: det_l rising edges of the
-noisy copy (measured against its own logic ground), and the controller's counts."""
+noisy copy (measured against its own logic ground), and the controller's counts. dark_armed_us is
+the time the noisy copy's anode spends in the band -5%..+5% of V_EX (armed) in the dark blocks."""
 
 import os
 import sys
@@ -18,6 +19,13 @@ READ_PHOTONS = 3058e-9  # count of the photon window: after done (3056 ns), befo
 PHOTONS = [2632 + 51.25 * k for k in range(8)]
 
 
+def armed_time(anode, stop):
+    """Time before stop with the anode in the band on both samples of a step."""
+    low = 0.05 * VEX
+    return sum(t1 - t0 for (t0, v0), (t1, v1) in zip(anode, anode[1:])
+               if t1 <= stop and abs(v0) < low and abs(v1) < low)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
@@ -28,6 +36,7 @@ def main():
         counts = [round(value_at(w["count"], b * BLOCK + READ)) for b in range(DARK)]
         print(f"dark: {edges} det_l edges; controller counts by window {counts}")
         print(f"false_counts = {max(edges, sum(counts))}")
+        print(f"dark_armed_us = {armed_time(w['anode'], DARK * BLOCK) * 1e6:.4f}")
         print(f"photon_counts = {round(value_at(w['count'], READ_PHOTONS))}")
         shifts = []
         for p in PHOTONS:
