@@ -92,3 +92,28 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   the hold-off replaced by a source the same sample solved. Fix: each channel bench seeds the
   operating point with the power-up state that arm = 0 defines (`bench/powerup.inc`: `.nodeset` on arm_h, the lsup
   latch and the two hold-off latches); both samples then solve (dead time 29.98 and 30.35 ns).
+- **The band re-arm made every dead time in a noisy train as long as the spacing.** With re-arm
+  taken as the last entry into -0.125..+0.125 V before the next onset, noise on the next onset's
+  rising edge (runts through 0.125 V just before it) moved the previous event's re-arm to that
+  edge: 99.6 ns instead of 28.4 ns in the generated case noisy_three. Cause: a runt above +5% was
+  treated as leaving the band. Fix: a runt through +5% that falls back without reaching breakdown
+  is no event and moves no re-arm; only an undershoot below -5% delays re-arm (tools/deadtime.py;
+  tests/cases/deadtime noisy_three and undershoot).
+- **An avalanche in the arming reset carries 0.823 pC at ss_hot (limit 0.8).** Seen by the new
+  arming case of `retrigger` (R3-8): a photon as the anode falls through 1.5 V in the arming
+  reset, 0.823 pC and quench delay 2.76 ns (`signoff sim signoff/nyaqc.toml retrigger --corner
+  ss_hot --samples 0`, 2026-12-24, on the first cut's core). Cause: as R3-1, the SPAD conducts
+  through the reset switch for the rest of the arming pulse, then is quenched from ~0 V. Fix: not
+  in the benches; the core's reset and sense (R3-1) must hold it, and retrigger_charge judges it.
+- **The power-up bench stopped at ff_cold ("timestep too small", 14.77 us).** As VDDL came up
+  after VDDH, the lsup latch of that copy flipped with VDDL at 0.63 V while other nodes of
+  unpowered latches floated. Fix: `.option rshunt=1e12` in `bench/powerup.sp` (1 TOhm from every
+  node to ground); the run then finishes at all five corners. A 2 ns step limit also passed.
+- **With VDDH first the channel is armed while VDDL is down.** In `powerup`, copy a's anode sits
+  at ~0 V (not at VDDH) for 11.4-13.2 us of the 20 us ramps at the five corners (pu_ungated_us,
+  `signoff sim signoff/nyaqc.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`,
+  2026-12-24): with no VDDL the lsup latch comes up with arm_h high, and gates only once VDDL
+  reaches ~0.6 V. At the end of the ramps both orders are gated and no det_l pulse is seen (VDDL
+  is down while it is armed). Cause: the level shifter has no defined state without VDDL (R3-8).
+  Fix: not made here; it needs a circuit change in nyaqc_lsup (e.g. a pull-down of arm_h
+  that holds while VDDL is absent), and a row on pu_ungated_us.
