@@ -13,7 +13,8 @@
 * second photon: a window from 5 ns to 45 ns after each first photon (after the quench, before
 * the second event's own reset) and a 0.2 V band below each pair's anode level
 .param w_on=5n w_off=45n band=0.2
-* arming photon: a window from 1 ns before to 5 ns after arm rises, and the band 1.3-1.5 V
+* arming photon: a window from 1 ns before to 5 ns after arm rises, and the anode below 1.5 V
+* (no lower edge: at the fast corners the anode falls through a 0.2 V band within one step)
 .param arm_level=1.5
 
 .include spad.sp
@@ -32,7 +33,7 @@ Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
 
 * arming case: one photon as the anode falls through arm_level in the arming reset
 Vwarm warm 0 pwl(0 0 {t_arm - 1n} 0 {t_arm - 0.99n} 1 {t_arm + 5n} 1 {t_arm + 5.01n} 0)
-Bph0 ph0 0 V = (V(warm) > 0.5) && (V(anode) < {arm_level}) && (V(anode) > {arm_level - band}) ? 1 : 0
+Bph0 ph0 0 V = (V(warm) > 0.5) && (V(anode) < {arm_level}) ? 1 : 0
 * first photons of the pairs: 50 ps pulses every 200 ns from t1
 Vph1 ph1 0 pulse(0 1 {t1} 10p 10p 50p {pair})
 * second photons: pair k's window, and its anode level 2.0 - 0.5 k V
