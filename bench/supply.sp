@@ -17,7 +17,9 @@
 .param c_tog=200f
 * Two channels, 1 nH ground returns ringing under the switching cells, 3 us: at the project's
 * reltol of 1e-4 the first cut's 3.0 us deck took ~75 minutes a corner; ngspice's default 1e-3
-* halves that, and the dead times it compares are differences of two copies in one run.
+* halves that, and the dead times it compares are differences of two copies in one run. This
+* 3.06 us deck took 19.4 minutes at tt and 18.8 at ss_hot (signoff sim signoff/nyaqc.toml supply
+* --corner tt / ss_hot --samples 0, 2026-12-24).
 .option reltol=1e-3
 
 .include spad.sp
