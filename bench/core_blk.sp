@@ -1,15 +1,27 @@
-core_blk: nyaqc_core with the SPAD model, one photon on an armed channel, then a photon in a reset
+core_blk: nyaqc_core with the SPAD model: arming, one photon, avalanches in the resets, dark resets
 * Measures the core alone against an ideal hold-off stand-in (ho rises 1 ns after ev, falls
 * 26 ns later; cleared while gated).
-* Case 1: gated 0-20 ns, armed at 20 ns (arming reset), one photon at 60 ns, dark to 110 ns:
-*   quench_ns, charge_pc, reset_ns, dead_ns, rst widths, det-to-rst-end margins, I_B.
-* Case 2: a photon at 110 ns (its event), then a photon while its end-of-hold-off reset has the
-*   anode at ~1.0 V: charge_pc2 <= 0.8 pC, and ev rises when rst ends (the event is quenched).
-* Dark after case 2 to 190 ns, disarmed at 190 ns: ev_spurious counts ev rises with no photon.
+*   20 ns    arming reset in the dark: rstw_arm_ns, margin_arm_ns, fall_arm_ns, anode_min_v
+*   60 ns    one photon: quench_ns, charge_pc, reset_ns, dead_ns, I_B; its end-of-hold-off reset
+*            in the dark: rstw_ns, margin_ns, rstw_over_fall, anode_min_v
+*   110 ns   a photon whose end-of-hold-off reset takes a second photon while the anode falls
+*            through 2.0 V; that event's own reset one at 1.5 V, then 1.0 V, then 0.5 V (a
+*            chain of four avalanches in a reset, R3-1): per level charge2_pc (onset to 10 ns
+*            after), quench2_ns (onset to anode > 2.5 V), ev2_after_rst_ns
+*   ~255 ns  the chain's last reset, in the dark: rstw_ns, margin_ns, anode_min_v
+*   270 ns   disarm; 280 ns re-arm with a photon while the arming reset pulls the anode through
+*            2.0 V (R3-8): charge2_pc, quench2_ns; its end-of-hold-off reset in the dark:
+*            rstw_ns, margin_ns, anode_min_v
+* ev_spurious counts ev rises beyond the seven photons' events. The 5 ps step gives the same
+* margins and charges as 2 ps to 0.1 ps and 0.1 fC (build/exp runs at ss_hot, 2026-12-24).
+* anode_min_v: least anode value from each dark reset's rst fall to the next photon or disarm
+* (R3-4; the 5% band is -0.125..+0.125 V).
 .param vbd=18 vex=2.5
-.param t_arm=20n t_ph1=60n t_ph2=110n t_win2=130n t_win2e=150n t_disarm=190n t_stop=200n
-.param t_edge=0.1n t_phw=50p
-.param v_ph3=1.0
+.param t_arm=20n t_ph1=60n t_ph2=110n t_disarm=270n t_rearm=280n t_stop=325n
+.param t_edge=0.1n t_phw=50p band=0.2
+* windows of the chained second photons: level 2.0, 1.5, 1.0, 0.5 V (one reset each, ~29 ns
+* apart), then the arming reset's photon at 2.0 V
+.param tw1=125n tw2=153n tw3=182n tw4=211n tw5=240n tw6=t_rearm tw6e=290n
 
 * Supply (VDDH of the corner)
 Vdd vddh 0 {vdd}
@@ -23,14 +35,18 @@ Xspad k anode ph im spad vbd={vbd}
 Iref 0 vbn 2u
 XMd vbn vbn 0 0 sg13_hv_nmos w=3u l=10u
 
-* arm_h: gated until t_arm, armed until t_disarm.
-Varm arm_h 0 pwl(0 0 {t_arm} 0 {t_arm+t_edge} {vdd} {t_disarm} {vdd} {t_disarm+t_edge} 0)
+* arm_h: gated until t_arm, armed until t_disarm, gated again to t_rearm, then armed.
+Varm arm_h 0 pwl(0 0 {t_arm} 0 {t_arm+t_edge} {vdd} {t_disarm} {vdd} {t_disarm+t_edge} 0
++ {t_rearm} 0 {t_rearm+t_edge} {vdd})
 
-* Photons: 50 ps pulses at t_ph1 and t_ph2, and a third one fired while the anode falls
-* through v_ph3 in the reset that ends case 2's hold-off (window t_win2..t_win2e).
+* Photons: 50 ps pulses at t_ph1 and t_ph2; then one photon while the falling anode is in
+* the band [level - 0.2 V, level] in each window (the level steps down window by window).
 Vph php 0 pwl(0 0 {t_ph1} 0 {t_ph1+10p} 1 {t_ph1+t_phw} 1 {t_ph1+t_phw+10p} 0
 + {t_ph2} 0 {t_ph2+10p} 1 {t_ph2+t_phw} 1 {t_ph2+t_phw+10p} 0)
-Bph ph 0 V = V(php) + ((time > t_win2) && (time < t_win2e) && (V(anode) < v_ph3) && (V(anode) > v_ph3-0.3) ? 1 : 0)
+Blevel level 0 V = (time > tw1 && time < tw2) ? 2.0 : (time > tw2 && time < tw3) ? 1.5 :
++ (time > tw3 && time < tw4) ? 1.0 : (time > tw4 && time < tw5) ? 0.5 :
++ (time > tw6 && time < tw6e) ? 2.0 : -10
+Bph ph 0 V = V(php) + ((V(anode) < V(level)) && (V(anode) > V(level)-band) ? 1 : 0)
 
 * Hold-off stand-in: ideal one-shot on ev rising, 1 ns delay, 26 ns high, cleared while gated.
 Bclr clr 0 V = V(arm_h) < 0.5*V(vddh) ? 1 : 0
@@ -47,7 +63,7 @@ Xcw_evload ev 0 cparasitic c=10f
 
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
-tran 2p 200n
+tran 5p 325n
 let vd = v(vddh)[0]
 let half = vd/2
 let low = vd/4
@@ -56,40 +72,31 @@ meas tran ta_rr when v(xcore.rst)=$&half rise=1
 meas tran ta_rf when v(xcore.rst)=$&half fall=1
 meas tran ta_df when v(xcore.det)=$&half fall=1
 meas tran ta_a  when v(anode)=0.125 fall=1
+meas tran amin_arm min v(anode) from=$&ta_rf to=59.9n
 let rstw_arm_ns = (ta_rf - ta_rr)*1e9
 let margin_arm_ns = (ta_rf - ta_df)*1e9
 let fall_arm_ns = (ta_a - ta_rr)*1e9
 echo "rstw_arm_ns = $&rstw_arm_ns"
 echo "margin_arm_ns = $&margin_arm_ns"
 echo "fall_arm_ns = $&fall_arm_ns"
+echo "anode_min_v = $&amin_arm"
 * --- case 1: photon at 60 ns ---
 meas tran t_on1 when v(im)=0.1 rise=1
 meas tran t_q1 when v(anode)=2.5 rise=1 td=$&t_on1
 meas tran t_t1 when v(anode)=1.0 rise=1 td=$&t_on1
 meas tran q1 integ v(im) from=55n to=85n
 meas tran t_hf1 when v(ho)=$&half fall=1
-meas tran t_rr1 when v(xcore.rst)=$&half rise=2
-meas tran t_rf1 when v(xcore.rst)=$&half fall=2
-meas tran t_df1 when v(xcore.det)=$&half fall=2
 meas tran t_a1 when v(anode)=0.125 fall=1 td=$&t_hf1
 let quench_ns = (t_q1 - t_on1)*1e9
 let pmos_1v0_2v5_ns = (t_q1 - t_t1)*1e9
 let charge_pc = q1*1e9
 let reset_ns = (t_a1 - t_hf1)*1e9
 let dead_ns = (t_a1 - t_on1)*1e9
-let rstw_ns = (t_rf1 - t_rr1)*1e9
-let margin_ns = (t_rf1 - t_df1)*1e9
-let fall_ns = (t_a1 - t_rr1)*1e9
-let rstw_over_fall = rstw_ns/fall_ns
 echo "quench_ns = $&quench_ns"
 echo "pmos_1v0_2v5_ns = $&pmos_1v0_2v5_ns"
 echo "charge_pc = $&charge_pc"
 echo "reset_ns = $&reset_ns"
 echo "dead_ns = $&dead_ns"
-echo "rstw_ns = $&rstw_ns"
-echo "margin_ns = $&margin_ns"
-echo "fall_ns = $&fall_ns"
-echo "rstw_over_fall = $&rstw_over_fall"
 * --- ballast current and idle current ---
 meas tran ig avg i(vdd) from=10n to=19n
 meas tran ia avg i(vdd) from=40n to=58n
@@ -97,24 +104,53 @@ let ib_ua = -ig*1e6
 let iq_armed_ua = -ia*1e6
 echo "ib_ua = $&ib_ua"
 echo "iq_armed_ua = $&iq_armed_ua"
-* --- case 2: photon in the reset that ends the second event's hold-off ---
-meas tran t_hf2 when v(ho)=$&half fall=2
-meas tran t_on3 when v(im)=0.1 rise=3
-meas tran va_ph3 find v(anode) when v(im)=0.1 rise=3
-meas tran t_rf3 when v(xcore.rst)=$&half fall=3
-meas tran t_ev3 when v(ev)=$&half rise=3
-meas tran t_q3 when v(anode)=2.5 rise=1 td=$&t_rf3
-meas tran q3 integ v(im) from=$&t_hf2 to=150n
-let charge2_pc = q3*1e9
-let ev2_after_rst_ns = (t_ev3 - t_rf3)*1e9
-let quench2_ns = (t_q3 - t_on3)*1e9
-let onset2_after_ho_ns = (t_on3 - t_hf2)*1e9
-echo "charge2_pc = $&charge2_pc"
-echo "anode2_at_photon_v = $&va_ph3"
-echo "onset2_after_ho_ns = $&onset2_after_ho_ns"
-echo "ev2_after_rst_ns = $&ev2_after_rst_ns"
-echo "quench2_ns = $&quench2_ns"
-* --- ev rises (through VDDH/4) with no photon: three photons make three events ---
+* --- dark end-of-hold-off resets: after case 1, after the chain, after the arming avalanche.
+* Each: rst rise and fall after t_from, det's fall, anode to 0.125 V; anode minimum to t_to.
+set dark_from = ( 65n 243n 292n )
+set dark_to = ( 109.9n 269.9n 324.9n )
+let kd = 1
+while kd <= 3
+  set tf = $dark_from[$&kd]
+  set tt = $dark_to[$&kd]
+  meas tran t_rr when v(xcore.rst)=$&half rise=1 td=$tf
+  meas tran t_rf when v(xcore.rst)=$&half fall=1 td=$tf
+  meas tran t_df when v(xcore.det)=$&half fall=1 td=$tf
+  meas tran t_a when v(anode)=0.125 fall=1 td=$tf
+  meas tran amin min v(anode) from=$&t_rf to=$tt
+  let rstw_ns = (t_rf - t_rr)*1e9
+  let margin_ns = (t_rf - t_df)*1e9
+  let fall_ns = (t_a - t_rr)*1e9
+  let rstw_over_fall = rstw_ns/fall_ns
+  echo "rstw_ns = $&rstw_ns"
+  echo "margin_ns = $&margin_ns"
+  echo "fall_ns = $&fall_ns"
+  echo "rstw_over_fall = $&rstw_over_fall"
+  echo "anode_min_v = $&amin"
+  let kd = kd + 1
+end
+* --- avalanches in a reset: the chain at 2.0, 1.5, 1.0, 0.5 V, then the arming reset at 2.0 V.
+* charge2_pc: onset to 10 ns after; quench2_ns: onset to anode > 2.5 V.
+set win_from = ( 125n 153n 182n 211n 280n )
+let kw = 1
+while kw <= 5
+  set tf = $win_from[$&kw]
+  meas tran t_on when v(im)=0.1 rise=1 td=$tf
+  meas tran va_on find v(anode) when v(im)=0.1 rise=1 td=$tf
+  meas tran t_rf when v(xcore.rst)=$&half fall=1 td=$&t_on
+  meas tran t_ev when v(ev)=$&half rise=1 td=$&t_on
+  meas tran t_q when v(anode)=2.5 rise=1 td=$&t_on
+  let t_end = t_on + 10n
+  meas tran q integ v(im) from=$&t_on to=$&t_end
+  let charge2_pc = q*1e9
+  let quench2_ns = (t_q - t_on)*1e9
+  let ev2_after_rst_ns = (t_ev - t_rf)*1e9
+  echo "anode2_at_photon_v = $&va_on"
+  echo "charge2_pc = $&charge2_pc"
+  echo "quench2_ns = $&quench2_ns"
+  echo "ev2_after_rst_ns = $&ev2_after_rst_ns"
+  let kw = kw + 1
+end
+* --- ev rises (through VDDH/4) with no photon: seven photons make seven events ---
 let evh = v(ev) > low
 let nn = length(evh)
 let ev_rises = 0
@@ -130,10 +166,7 @@ while k < nn
   let prev = cur
   let k = k + 1
 end
-let ev_spurious = ev_rises - 3
+let ev_spurious = ev_rises - 7
 echo "ev_spurious = $&ev_spurious"
-meas tran ev_dark1 max v(ev) from=21n to=59.9n
-meas tran ev_dark2 max v(ev) from=$&t_rf1 to=109.9n
-meas tran ev_dark3 max v(ev) from=180n to=200n
 .endc
 .end

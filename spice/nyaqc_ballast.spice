@@ -16,4 +16,7 @@ XCf vgb vss cap_cmim w=18.3u l=18.3u
 * ff_cold: the shorter channel carries more); 0.6u x 2u is 1/25 of
 * the diode's area and puts only ~6 fF of gate-channel capacitance on the anode in triode.
 XMb anode vgb vss vss sg13_hv_nmos w=0.6u l=2u
+* ---- design allowance (issue 6): deleted when the core is drawn ----
+* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
+Xcwvgb vgb vss cparasitic c=3f
 .ends nyaqc_ballast

@@ -13,10 +13,11 @@ Xbal anode vbn vss nyaqc_ballast
 Xsen anode det vddh vss nyaqc_sense
 Xqch anode det rst arm_h ev vddh vss nyaqc_quench
 Xrst anode ho arm_h rst vddh vss nyaqc_reset
-* Anode strap joining the four drains and the SPAD pad: 20 fF (architecture.md budget).
-Xcw_anode anode vss cparasitic c=20f
-* Short internal nets.
-Xcw_det det vss cparasitic c=2f
-Xcw_rst rst vss cparasitic c=5f
-Xcw_ev ev vss cparasitic c=3f
+* Anode strap joining the four drains and the SPAD pad: 20 fF (architecture.md budget)
+* + 30 fF design allowance (issue 6).
+Xcw_anode anode vss cparasitic c=50f
+* Short internal nets: first-cut estimate + 3 fF design allowance (issue 6) each.
+Xcw_det det vss cparasitic c=5f
+Xcw_rst rst vss cparasitic c=8f
+Xcw_ev ev vss cparasitic c=6f
 .ends nyaqc_core

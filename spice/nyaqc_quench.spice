@@ -26,10 +26,10 @@ XMb2n nb1 arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb1p armedb armed vddh vddh sg13_hv_pmos w=0.5u l=0.4u
 XMb2p armedb arm_h vddh vddh sg13_hv_pmos w=0.5u l=0.4u
 * Event gate evb = NAND3(det, rstb, armed); det on the device next to the output (fastest),
-* the series NMOS 2u each for a fast fall into the quench predriver.
-XMe1n evb det ne1 vss sg13_hv_nmos w=2u l=0.45u
-XMe2n ne1 rstb ne2 vss sg13_hv_nmos w=2u l=0.45u
-XMe3n ne2 armed vss vss sg13_hv_nmos w=2u l=0.45u
+* the series NMOS 3u each for a fast fall into the quench predriver (20u gate on evb).
+XMe1n evb det ne1 vss sg13_hv_nmos w=3u l=0.45u
+XMe2n ne1 rstb ne2 vss sg13_hv_nmos w=3u l=0.45u
+XMe3n ne2 armed vss vss sg13_hv_nmos w=3u l=0.45u
 XMe1p evb det vddh vddh sg13_hv_pmos w=1u l=0.4u
 XMe2p evb rstb vddh vddh sg13_hv_pmos w=2u l=0.4u
 XMe3p evb armed vddh vddh sg13_hv_pmos w=1u l=0.4u
@@ -39,18 +39,37 @@ XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
 * Predriver qx = ev or not arm_h, with rst taken directly so that the quench PMOS lets go
 * two gates after rst instead of four (it otherwise fights the reset switch for ~0.5 ns):
 * qx low when arm_h . (evb + rst); high when !arm_h + (!evb . !rst).
-XMx1n qx arm_h nx1 vss sg13_hv_nmos w=6u l=0.45u
+* Release path (qx falling on rst): 16u each, so that qx falls ~0.13 ns and qg rises ~0.23 ns
+* after rst at ss_hot; the quench PMOS then stops fighting the reset switch early (R3-3).
+XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u
 XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
-XMx3n nx1 rst vss vss sg13_hv_nmos w=6u l=0.45u
+XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u
 XMx1p qx arm_h vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Turn-on path (qx rising): two series PMOS, 8u each, ~0.1 ns into the final driver.
-XMx2p nx2 rst vddh vddh sg13_hv_pmos w=8u l=0.4u
-XMx3p qx evb nx2 vddh sg13_hv_pmos w=8u l=0.4u
-* Final driver qg = !qx on the quench PMOS gate (~60 fF): NMOS 12u pulls it down in ~0.1 ns
-* (turn-on, the critical edge); PMOS 20u turns it off ~0.2 ns after rst.
-XMqn qg qx vss vss sg13_hv_nmos w=12u l=0.45u ng=4
-XMqp qg qx vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
-* Quench PMOS: ~3 mA into C_A ~ 280 fF once its gate is down (0.35 ns for 1.0 -> 2.5 V from
-* qg falling); 30u in 6 fingers keeps its drain at ~9 fF on the anode.
-XMq anode qg vddh vddh sg13_hv_pmos w=30u l=0.4u ng=6
+* Turn-on path (qx rising): two series PMOS, 20u each, ~0.2 ns into the final driver at ss_hot
+* (8u: ~0.4 ns, the slowest step of the quench loop in the first cut).
+XMx2p nx2 rst vddh vddh sg13_hv_pmos w=20u l=0.4u
+XMx3p qx evb nx2 vddh sg13_hv_pmos w=20u l=0.4u
+* Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down in ~0.07 ns
+* at ss_hot (turn-on, the critical edge); PMOS 16u turns it off ~0.23 ns after rst. Both are
+* sized down with the quench PMOS, so that qx (their gates) is light.
+XMqn qg qx vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+XMqp qg qx vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
+* Quench PMOS: ~2 mA into C_A ~ 350 fF once its gate is down (anode to 2.5 V ~0.2 ns after qg
+* falls at ss_hot); 16u rather than 30u: a lighter gate lets go of the anode sooner in the reset
+* and turns on sooner in an event, for ~0.05 ns more of rise.
+XMq anode qg vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
+* ---- design allowance (issue 6): deleted when the core is drawn ----
+* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
+Xcwrstb rstb vss cparasitic c=3f
+Xcwarmed armed vss cparasitic c=3f
+Xcwna1 na1 vss cparasitic c=3f
+Xcwarmedb armedb vss cparasitic c=3f
+Xcwnb1 nb1 vss cparasitic c=3f
+Xcwevb evb vss cparasitic c=3f
+Xcwne1 ne1 vss cparasitic c=3f
+Xcwne2 ne2 vss cparasitic c=3f
+Xcwqx qx vss cparasitic c=3f
+Xcwnx1 nx1 vss cparasitic c=3f
+Xcwnx2 nx2 vss cparasitic c=3f
+Xcwqg qg vss cparasitic c=3f
 .ends nyaqc_quench

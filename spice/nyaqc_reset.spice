@@ -6,9 +6,9 @@
 *   vddh   3.3 V supply, vss ground
 * s = arm_h . !ho rises when ho falls (armed) or when arm_h rises (ho is clear while gated);
 * rst = s . (c not yet discharged) is a fixed-width pulse on that edge. It is never extended
-* by det, and it ends at once if arm_h falls. The width is an RC on rppd and cap_cmim (+-10%
-* each) read by one gate only: 0.62 ns at tt, 0.75 ns ss_hot, 0.52 ns ff_cold (0.70 ss_cold,
-* 0.58 ff_hot in the block test); a gate chain alone moves +45%/-25% over the same corners.
+* by det, and it ends at once if arm_h falls. The width is an RC on rppd (+-10%) and an hv
+* NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves 10%: the
+* cmim's RC spread 1.55x from ff_cold to ss_hot, the MOS gate's 1.35x), read by one gate.
 .subckt nyaqc_reset anode ho arm_h rst vddh vss
 * arm_hb = !arm_h
 XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -22,10 +22,10 @@ XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.4u
 * rises. sb also opens the pulse (NOR below), so its own delay is common to both edges.
 XMsbn sb s vss vss sg13_hv_nmos w=4u l=0.45u
 XMsbp sb s vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Delay RC: rppd 260 Ohm/sq, 0.5u x 40u (~21 kOhm); cap_cmim 3u x 3u (13.5 fF) plus the
-* threshold gate (~5 fF): tau ~0.4 ns, tripped at ~1/3 of VDDH.
-XRd sb c vss rppd w=0.5u l=40u
-XCd c vss cap_cmim w=3u l=3u
+* Delay RC: rppd 260 Ohm/sq, 0.5u x 27u (~14 kOhm); an hv NMOS gate 3u x 1u (~14 fF in
+* inversion, c > 1 V over the whole discharge) plus the threshold gate (~5 fF): tau ~0.3 ns.
+XRd sb c vss rppd w=0.5u l=27u
+XCd vss c vss vss sg13_hv_nmos w=3u l=1u
 * Threshold cx = !c, NMOS-heavy so it trips low on the falling c: RC ln(VDDH/V_trip) shrinks
 * at ss (2.97 V, higher Vtn) and grows at ff, against R x C moving the other way.
 XMcn cx c vss vss sg13_hv_nmos w=1u l=0.45u
@@ -38,12 +38,27 @@ XMp2p pl sb np1 vddh sg13_hv_pmos w=4u l=0.4u
 * rstb = !pulse, sized for the rst driver (~40 fF).
 XMr1n rstb pl vss vss sg13_hv_nmos w=4u l=0.45u
 XMr1p rstb pl vddh vddh sg13_hv_pmos w=8u l=0.4u
-* rst driver: the switch gate (~50 fF) and the quench logic (~30 fF), rising in ~0.1 ns.
-XMdn rst rstb vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+* rst driver: the switch gate (~40 fF) and the quench logic (~50 fF), rising in ~0.1 ns. The
+* pull-down is only 4u: rst falls in ~0.25 ns, slowly against the switch's R_on C_A (~50 ps),
+* so the switch's channel charge drains to vss while it turns off instead of kicking the anode
+* below ground (R3-4; 8u: -0.10 V at ss_hot).
+XMdn rst rstb vss vss sg13_hv_nmos w=4u l=0.45u
 XMdp rst rstb vddh vddh sg13_hv_pmos w=24u l=0.4u ng=4
-* Reset switch: R_on ~115 Ohm at ss_hot (<= 0.3 kOhm; 1.4 kOhm um at tt, 2.25 kOhm um ss_hot)
-* keeps the anode at 2.5 V x 0.12/5.1 = 0.06 V while an avalanche fights it, and pulls
-* C_A ~ 280 fF to 0.125 V in 3.3 R_on C_A ~ 0.1 ns. 20u rather than 10u: it wins the ~0.25 ns
-* in which the quench PMOS is still letting go, so det falls well inside the pulse at ss_hot.
-XMrst anode rst vss vss sg13_hv_nmos w=20u l=0.45u ng=8
+* Reset switch: R_on ~140 Ohm at ss_hot (2.25 kOhm um) keeps the anode at 2.5 V x 0.14/5.1 =
+* 0.07 V while an avalanche fights it, and pulls C_A ~ 350 fF to 0.125 V in ~0.33 ns at ss_hot
+* (fall_ns, the PMOS letting go included; rst width >= 2x that). 16u rather than 20u: an
+* avalanche in the reset sits higher on the anode (less charge to quench it, R3-1) and the
+* smaller channel kicks the anode less when it turns off (R3-4).
+XMrst anode rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+* ---- design allowance (issue 6): deleted when the core is drawn ----
+* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
+Xcwarm_hb arm_hb vss cparasitic c=3f
+Xcws s vss cparasitic c=3f
+Xcwns1 ns1 vss cparasitic c=3f
+Xcwsb sb vss cparasitic c=3f
+Xcwc c vss cparasitic c=3f
+Xcwcx cx vss cparasitic c=3f
+Xcwpl pl vss cparasitic c=3f
+Xcwnp1 np1 vss cparasitic c=3f
+Xcwrstb rstb vss cparasitic c=3f
 .ends nyaqc_reset

@@ -3,26 +3,34 @@
 *   in    anode
 *   det   detection, VDDH level
 *   vddh  3.3 V supply, vss ground
-* Six-transistor Schmitt: V_T+ is set by the pull-down pair against the feedback NMOS Mnf,
-* V_T- by the pull-up pair against the feedback PMOS Mpf. At tt V_T+ = 1.23 V, V_T- = 1.04 V
-* (slow triangle; over the corners V_T+ 1.16-1.32 V, V_T- 0.97-1.13 V). V_T- stays far above
-* the ~0.06 V that an avalanche holds against the reset switch (DR2), so det falls in every reset.
-* The pull-up pair is sized for the falling edge: the reset pulls the anode down in ~0.1 ns,
-* which kicks sb ~0.3 V below ground through the input gates, and det must fall within the
-* 0.5-0.8 ns reset pulse (det falls 0.35 ns after the anode passes 1.65 V at tt, 0.52 ns at
-* ss_hot). A V_T- in 0.3-0.6 V would need a pull-up too weak for that (>1 ns at ss_hot).
+* Six-transistor Schmitt: V_T+ is set by the pull-down pair against the pull-up pair and the
+* feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. At ss_hot (slow
+* triangle, bench build/exp vt.sp, 2026-12-24) V_T+ = 1.08 V, V_T- = 0.97 V. V_T- stays far
+* above the ~0.1 V that an avalanche holds against the reset switch (DR2), so det falls in
+* every reset. Issue 6 (R3-1, R3-3): both pairs are ~3x the first cut's, so that det rises
+* earlier on the slow avalanche ramp (a lower V_T+ and more overdrive) and falls earlier in a
+* reset: the reset kicks sb ~0.3 V below ground through the input gates, and the 3u pull-up
+* pair recovers it in ~0.3 ns at ss_hot (1u: ~0.45 ns). The price is ~25 fF more on the anode.
 .subckt nyaqc_sense in det vddh vss
-* Pull-down pair 2u/0.45u: trips against the weak feedback Mnf at ~1.2 V.
-XMn1 x in vss vss sg13_hv_nmos w=2u l=0.45u
-XMn2 sb in x vss sg13_hv_nmos w=2u l=0.45u
+* Pull-down pair 12u + 8u: ~4x the pull-up pair's strength, so V_T+ ~1.1 V at ss_hot; Mn1 the
+* wider, as it first has to pull x down from the ~2 V that Mnf leaves on it.
+XMn1 x in vss vss sg13_hv_nmos w=12u l=0.45u
+XMn2 sb in x vss sg13_hv_nmos w=8u l=0.45u
 * Feedback NMOS, long (0.3u/2u): lifts x only a little, so V_T+ stays near 1.2 V.
 XMnf vddh sb x vss sg13_hv_nmos w=0.3u l=2u
-* Pull-up pair 1u/0.4u: ~100 uA from the kicked sb at in = 0 for a fast det fall.
-XMp1 y in vddh vddh sg13_hv_pmos w=1u l=0.4u
-XMp2 sb in y vddh sg13_hv_pmos w=1u l=0.4u
-* Feedback PMOS, minimum: holds y low while sb is low, ~0.2 V of hysteresis.
-XMpf vss sb y vddh sg13_hv_pmos w=0.3u l=0.4u
-* Output inverter (DR1): restores the polarity and drives the event gate in nyaqc_quench (~8 fF).
-XMn3 det sb vss vss sg13_hv_nmos w=0.6u l=0.45u
-XMp3 det sb vddh vddh sg13_hv_pmos w=1.2u l=0.4u
+* Pull-up pair 3u/0.4u: ~250 uA from the kicked sb at in = 0 for a fast det fall (margin over
+* the end of rst, R3-3).
+XMp1 y in vddh vddh sg13_hv_pmos w=3u l=0.4u
+XMp2 sb in y vddh sg13_hv_pmos w=3u l=0.4u
+* Feedback PMOS, weak (0.3u/1.2u): holds y low while sb is low, ~0.1 V of hysteresis.
+XMpf vss sb y vddh sg13_hv_pmos w=0.3u l=1.2u
+* Output inverter (DR1): restores the polarity and drives the event gate in nyaqc_quench
+* (~12 fF); 2u/3u: det edges ~0.1 ns at ss_hot.
+XMn3 det sb vss vss sg13_hv_nmos w=2u l=0.45u
+XMp3 det sb vddh vddh sg13_hv_pmos w=3u l=0.4u
+* ---- design allowance (issue 6): deleted when the core is drawn ----
+* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
+Xcwx x vss cparasitic c=3f
+Xcwsb sb vss cparasitic c=3f
+Xcwy y vss cparasitic c=3f
 .ends nyaqc_sense
