@@ -24,6 +24,30 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
+- **The first cut lost its margins to the design allowances (issue 6).** With 30 fF more on the
+  anode and 3 fF on every internal net, at ss_hot: rst width 0.897 ns (row <= 0.8), det 64 ps
+  before rst ends, an avalanche in the reset 0.93-0.96 pC and 3.05-3.25 ns to quench (limits
+  0.8 pC, 3 ns), anode undershoot -0.098 V (`core_blk`, build/exp runs, 2026-12-24). Causes:
+  the 3 fF on the one-shot's c node, a sense that needs ~0.65 ns from the anode at 1.0 V to det,
+  and a quench loop whose slowest step (qx rising through two 8u PMOS) took 0.41 ns. Fix: the
+  sizes of the next entries; see the report of issue 6 for what is still open.
+- **The RC one-shot's width spread 1.55x from ff_cold to ss_hot.** Cause: cap_cmim (+-10%) and
+  rppd (+-10%) move together with the corner, and the gates around them slow down at ss as well;
+  the 0.5-0.8 ns band allows only 1.6x. A diode-stacked threshold inverter (fixed ~2 V_T trip)
+  changed nothing; a weak NOR pull-up to delay only the rising edge raced the RC and lost the
+  pulse at ss_hot (no reset at all). Fix: the delay capacitor is an hv NMOS gate (3u x 1u),
+  whose oxide moves 4% at the corners: 1.34x (0.537 ns ff_cold, 0.722 ns ss_hot).
+- **Charge of an avalanche in the reset against the det-before-rst-end margin.** Each of: a wider
+  rst, a bigger reset switch and a faster switch-side release buys margin and costs charge. At
+  ss_hot a 12u switch gave 0.74 pC and 7 ps of margin, 20u 0.83 pC and 0.11 ns. The sense's
+  recovery in the reset (sb kicked ~0.3 V below ground, ~0.3 ns to recover through the pull-up
+  pair) and its ~0.55 ns response to the slow avalanche ramp bound both. Not closed: see the
+  issue 6 report (release of the quench PMOS at the end of hold-off, before rst, is the next step).
+- **Reset switch's release kicked the anode below the 5% band (R3-4).** Cause: the 20u switch's
+  channel charge, released by an 80 ps rst fall, lands on the anode. Fix: rst's pull-down 8u ->
+  4u (rst falls in ~0.25 ns, slow against R_on C_A ~ 50 ps) and the switch 20u -> 16u: the least
+  anode value after a reset is -0.04 V at ss_hot and -0.06 V at ff_cold and ff_hot.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
@@ -53,6 +77,16 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (N 2 um / P 1 um); pulses and gaps now come out 0.44-0.56 ns at every corner (`shifters_blk`).
 - **lsup rose in 0.97 ns at tt and 1.64 ns at ss_hot.** Cause: the latch node rose through a weak
   0.5/1 um load PMOS. Fix: pull-downs 8 um, loads 0.5/0.5 um; 0.75 and 1.24 ns.
+
+- **lsdown's lv gate leaves its rails at each ev edge (R3-2).** Node y swings ~0.7 V above VDDL and
+  ~0.6 V below VSSL at ff_cold with 0.1 ns ideal ev edges. Cause: the 12u hv PMOS's gate-drain
+  capacitance couples the 3.3 V edge onto y. Tried, none enough (lsdown alone, ideal edges,
+  ff_cold and ss_cold, 2026-12-24): an rppd in series with the input (0.5u x 10u / 20u) cut y to
+  0.58 / 0.45 V but stretched the 0.5 ns pulse to 0.64-1.0 ns; an hv second stage in place of
+  the lv inverter leaves no lv gate in lsdown, but its output (det_l, on the controller's lv
+  cell) is kicked 0.23-0.25 V by y; cascodes on both input devices (gates at VDDL and VSSL) held
+  y to 0.15-0.27 V but the rising delay went to 1.2-1.7 ns at ss_cold and the 0.5 ns pulse was
+  lost. Open.
 
 ## Gate controller and its benches
 
