@@ -9,6 +9,8 @@
 * by det, and it ends at once if arm_h falls. The width is an RC on rppd (+-10%) and an hv
 * NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves 10%: the
 * cmim's RC spread 1.55x from ff_cold to ss_hot, the MOS gate's 1.35x), read by one gate.
+* rst width 0.608 ns tt, 0.646 ss_cold, 0.722 ss_hot, 0.537 ff_cold, 0.591 ff_hot, with the
+* design allowances (signoff sim signoff/nyaqc.toml core_blk --corner CORNER, 2026-12-24).
 .subckt nyaqc_reset anode ho arm_h rst vddh vss
 * arm_hb = !arm_h
 XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u

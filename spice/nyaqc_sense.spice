@@ -4,8 +4,9 @@
 *   det   detection, VDDH level
 *   vddh  3.3 V supply, vss ground
 * Six-transistor Schmitt: V_T+ is set by the pull-down pair against the pull-up pair and the
-* feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. At ss_hot (slow
-* triangle, bench build/exp vt.sp, 2026-12-24) V_T+ = 1.08 V, V_T- = 0.97 V. V_T- stays far
+* feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. At ss_hot V_T+ =
+* 1.08 V, V_T- = 0.97 V (a slow triangle on the block alone while designing, 2026-12-24; no
+* committed bench prints them). V_T- stays far
 * above the ~0.1 V that an avalanche holds against the reset switch (DR2), so det falls in
 * every reset. Issue 6 (R3-1, R3-3): both pairs are ~3x the first cut's, so that det rises
 * earlier on the slow avalanche ramp (a lower V_T+ and more overdrive) and falls earlier in a
