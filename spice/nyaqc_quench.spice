@@ -39,24 +39,24 @@ XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
 * Predriver qx = ev or not arm_h, with rst taken directly so that the quench PMOS lets go
 * two gates after rst instead of four (it otherwise fights the reset switch for ~0.5 ns):
 * qx low when arm_h . (evb + rst); high when !arm_h + (!evb . !rst).
-* Release path (qx falling on rst): 16u each, so that qx falls ~0.13 ns and qg rises ~0.23 ns
-* after rst at ss_hot; the quench PMOS then stops fighting the reset switch early (R3-3).
+* Release path (qx falling on rst): 16u each, so that the quench PMOS stops fighting the reset
+* switch early; det then falls 0.10 ns before rst ends at ss_hot (core_blk margin_ns, R3-3).
 XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u
 XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
 XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u
 XMx1p qx arm_h vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Turn-on path (qx rising): two series PMOS, 20u each, ~0.2 ns into the final driver at ss_hot
-* (8u: ~0.4 ns, the slowest step of the quench loop in the first cut).
+* Turn-on path (qx rising): two series PMOS, 20u each (8u took 0.41 ns at ss_hot with the
+* design allowances, the slowest step of the quench loop in the first cut).
 XMx2p nx2 rst vddh vddh sg13_hv_pmos w=20u l=0.4u
 XMx3p qx evb nx2 vddh sg13_hv_pmos w=20u l=0.4u
-* Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down in ~0.07 ns
-* at ss_hot (turn-on, the critical edge); PMOS 16u turns it off ~0.23 ns after rst. Both are
-* sized down with the quench PMOS, so that qx (their gates) is light.
+* Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down (turn-on, the
+* critical edge), PMOS 16u turns it off after rst. Both are sized down with the quench PMOS, so
+* that qx (their gates) is light.
 XMqn qg qx vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 XMqp qg qx vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
-* Quench PMOS: ~2 mA into C_A ~ 350 fF once its gate is down (anode to 2.5 V ~0.2 ns after qg
-* falls at ss_hot); 16u rather than 30u: a lighter gate lets go of the anode sooner in the reset
-* and turns on sooner in an event, for ~0.05 ns more of rise.
+* Quench PMOS: ~2 mA into C_A ~ 350 fF once its gate is down; 16u rather than 30u: a lighter
+* gate lets go of the anode sooner in the reset and turns on sooner in an event. Onset to anode
+* > 2.5 V: 2.16 ns at ss_hot, 1.61 ns at ff_cold (core_blk quench_ns).
 XMq anode qg vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 * ---- design allowance (issue 6): deleted when the core is drawn ----
 * 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
