@@ -10,6 +10,7 @@ shifters_blk: nyaqc_lsup and nyaqc_lsdown alone; delays, static current, 0.5 ns 
 *               output glitch, each state (85-125 ns and 135-175 ns); the 130 ns edges come
 *               at the square's low VDDL
 * Widths and delays at 50 % of each side's own supply, measured against its own ground.
+* lsdown's input load (cin_lsdown_ff) is the charge into its in pin over the 20 ns rise, over VDDH.
 .param t_up=20n t_down=40n t_pulse=50n t_gap=62n t_noise=80n t_high2=130n t_end=180n
 .param w_test=0.5n t_edge_h=0.1n
 .param sq_pp=0.1 sq_period=10n sq_edge=1n f_aggr_period=4n c_aggr=200f
@@ -30,6 +31,7 @@ Rg_vssl vssl_r 0 0.5
 Vm_up_h vddh vddh_up 0
 Vm_up_l vddl vddl_up 0
 Vm_dn_l vddl vddl_dn 0
+Vm_dn_h vddh vddh_dn 0
 
 * ---- lsup: arm from a kit cell on VDDL/VSSL -> arm_h into ~50 fF of gates and wire ----
 * arm_src is an ideal logic level referred to vssl; the kit buffer gives arm its real edge.
@@ -39,8 +41,10 @@ XUP arm arm_h vddl_up vssl vddh_up vss nyaqc_lsup
 Xcw_armh arm_h vss cparasitic c={c_armh}
 
 * ---- lsdown: ev (3.3 V, 0.1 ns edges, referred to vss) -> det_l into a kit cell ----
-Eev ev vss vh_in 0 1
-XDN ev det_l vddl_dn vssl nyaqc_lsdown
+* ev's current through its own ammeter: the charge of the 20 ns rise over VDDH is lsdown's input load.
+Eev ev_src vss vh_in 0 1
+Vm_dn_in ev_src ev 0
+XDN ev det_l vddl_dn vssl vddh_dn vss nyaqc_lsdown
 Xrx det_rx det_l vddl vssl sg13g2_buf_1
 Xcw_detl det_l vssl cparasitic c={c_detl}
 
@@ -63,7 +67,7 @@ Caggr aggr_out vssl {c_aggr}
 
 .control
 save v(arm) v(arm_h) v(ev) v(det_l) v(vddl) v(vddh) v(vss) v(vssl)
-+ i(Vm_up_h) i(Vm_up_l) i(Vm_dn_l)
++ i(Vm_up_h) i(Vm_up_l) i(Vm_dn_l) i(Vm_dn_h) i(Vm_dn_in)
 tran 2p 180n
 * supply and half levels, read from the nodes
 meas tran vh avg v(vddh) from=5n to=15n
@@ -95,9 +99,13 @@ meas tran gap_min_out min v_detl_ref from=61n to=64n
 meas tran iup_h_lo avg i(Vm_up_h) from=10n to=20n
 meas tran iup_l_lo avg i(Vm_up_l) from=10n to=20n
 meas tran idn_l_lo avg i(Vm_dn_l) from=10n to=20n
+meas tran idn_h_lo avg i(Vm_dn_h) from=10n to=20n
 meas tran iup_h_hi avg i(Vm_up_h) from=30n to=40n
 meas tran iup_l_hi avg i(Vm_up_l) from=30n to=40n
 meas tran idn_l_hi avg i(Vm_dn_l) from=30n to=40n
+meas tran idn_h_hi avg i(Vm_dn_h) from=30n to=40n
+* lsdown's input load: charge into in over the 20 ns rise (0.1 ns edge, 1 ns window) / VDDH
+meas tran q_dn_in integ i(Vm_dn_in) from=19.9n to=21n
 * glitch: largest excursion of each output from its rail under the square, each state
 meas tran up_lo_max max v_armh_ref from=85n to=125n
 meas tran up_hi_max max v_armh_top from=135n to=175n
@@ -126,6 +134,9 @@ let iq_lsdown_vddl_lo_na = idn_l_lo * 1e9
 let iq_lsup_vddh_hi_na = iup_h_hi * 1e9
 let iq_lsup_vddl_hi_na = iup_l_hi * 1e9
 let iq_lsdown_vddl_hi_na = idn_l_hi * 1e9
+let iq_lsdown_vddh_lo_na = idn_h_lo * 1e9
+let iq_lsdown_vddh_hi_na = idn_h_hi * 1e9
+let cin_lsdown_ff = q_dn_in / vh * 1e15
 let glitch_lsup_lo_mv = max(abs(up_lo_max), abs(up_lo_min)) * 1e3
 let glitch_lsup_hi_mv = abs(up_hi_max) * 1e3
 let glitch_lsdown_lo_mv = max(abs(dn_lo_max), abs(dn_lo_min)) * 1e3
@@ -150,6 +161,9 @@ echo "iq_lsdown_vddl_lo_na = $&iq_lsdown_vddl_lo_na"
 echo "iq_lsup_vddh_hi_na = $&iq_lsup_vddh_hi_na"
 echo "iq_lsup_vddl_hi_na = $&iq_lsup_vddl_hi_na"
 echo "iq_lsdown_vddl_hi_na = $&iq_lsdown_vddl_hi_na"
+echo "iq_lsdown_vddh_lo_na = $&iq_lsdown_vddh_lo_na"
+echo "iq_lsdown_vddh_hi_na = $&iq_lsdown_vddh_hi_na"
+echo "cin_lsdown_ff = $&cin_lsdown_ff"
 echo "glitch_lsup_lo_mv = $&glitch_lsup_lo_mv"
 echo "glitch_lsup_hi_mv = $&glitch_lsup_hi_mv"
 echo "glitch_lsdown_lo_mv = $&glitch_lsdown_lo_mv"

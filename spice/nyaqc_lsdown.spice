@@ -3,25 +3,52 @@
 *   in    VDDH-level input, 0 / 3.3 V referred to vss (analog ground)
 *   out   logic output, same polarity as in, 0 / VDDL referred to vssl
 *   vddl vssl   logic supply and logic ground
+*   vddh vss    3.3 V supply and analog ground, for the hv inverter that makes inb = !in
 *
-* The input stage is an hv inverter on VDDL/VSSL: its thick oxide takes the 3.3 V input
-* (PMOS gate +2.1 V above its source when in is high), and it switches VDDL only, so nothing
-* on the logic side sees 3.3 V. in is referred to vss, this stage to vssl: the ground bounce
-* between them (tens of mV) is small against the 3.3 V swing. Then an lv inverter restores
-* edges and polarity. Both rest with one device off: no static current.
-.subckt nyaqc_lsdown in out vddl vssl
+* Node y, the gate of the lv output inverter, is driven by two hv NMOS in push-pull, both with
+* the full VDDH swing on their gates: a pull-down to vssl gated by in, and a pull-up from vddl
+* gated by inb. The pull-up's gate (>= 2.97 V) is far above VDDL + Vt (VDDL <= 1.32 V), so it
+* passes the whole VDDL and y rests at exactly VSSL or VDDL; no device of lsdown puts 3.3 V on
+* a thin oxide. The order of the edges keeps y inside its rails: when in rises, the pull-down's
+* gate-drain kick lands on y while the pull-up still holds it, and inb's fall then kicks y down
+* while the pull-down (3.3 V on its gate) holds it at VSSL; when in falls, y is held by the
+* pull-down until in is near its threshold, and inb's rise then pulls y up. A 6 fF cap_cmim on y
+* takes the rest of the kicks and slows y's edges, which also kick det_l through the lv
+* inverter's gate-drain capacitance.
+* (The first cut had one hv PMOS gated by in with only VDDL of gate drive: it had to be 12 um
+* wide, and its gate-drain capacitance kicked y 0.36-0.49 V beyond the rails, R3-2.)
+* That is why lsdown takes vddh and vss, which architecture.md's `in out vddl vssl` did not:
+* inb must swing the full VDDH to pass the whole VDDL. in and inb are referred to vss, y to vssl:
+* the ground bounce between them (tens of mV) is small against the 3.3 V swing. Every stage
+* rests with one device off: no static current (pA in shifters_blk).
+* Figures (signoff sim -j 1 signoff/nyaqc.toml BENCH --corner C --samples 0, 2026-12-24): at
+* ss_cold, in to out 0.17 ns rising and 0.18 ns falling, a 0.5 ns pulse out 0.51 ns and a 0.5 ns
+* gap 0.49 ns, input load 4.3 fF (shifters_blk); at ff_cold y and det_l stay within 0.051 V of
+* their rails on the armed channel (oxide).
+.subckt nyaqc_lsdown in out vddl vssl vddh vss
 
-* hv input stage. The PMOS has only VDDL (1.08 V at ss_cold, ~5.5 uA/um) as gate drive, so
-* it is wide: 12 um lifts y (~15 fF with the Miller kick of the 3.3 V input edge) in ~0.2 ns
-* at ss_cold. The NMOS gets the full 3.3 V (~450 uA/um): 0.5 um is enough, and a weak
-* pull-down balances the two edges, so a 0.5 ns pulse and a 0.5 ns gap both come out
-* 0.45-0.55 ns wide at tt, ss_cold and ff_hot. Input load ~26 fF on ev.
-XMhn y in vssl vssl sg13_hv_nmos w=0.5u l=0.45u
-XMhp y in vddl vddl sg13_hv_pmos w=12u l=0.45u ng=6
+* hv inverter on VDDH/vss: inb = !in for the pull-up. Small (0.5 um / 1 um) so that ev's load
+* stays small; it drives one 0.5 um gate, so inb's edge comes soon after in's.
+XMin inb in vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMip inb in vddh vddh sg13_hv_pmos w=1u l=0.4u
 
-* lv output inverter: restores the slow y edges. Its trip point is set low (NMOS 2 um,
-* PMOS 1 um) so it sees y's slow rise early; 1 um still drives det_l (a kit cell and ~10 fF
-* of wiring) in ~50 ps.
+* Push-pull on y, both hv NMOS with full-swing gates. Pull-down with in: 3.3 V of gate drive
+* (~450 uA/um), so 0.5 um pulls y down fast and holds it at VSSL against inb's falling kick.
+* Pull-up with inb: its gate sits >= 1.65 V above VDDL at the top of y, so 0.5 um, equal to the
+* pull-down, lifts y about as fast as the pull-down lowers it: the 0.5 ns pulse and gap come
+* out within 15 ps of each other at ss_cold. Bodies on vssl, the logic ground.
+XMdn y in vssl vssl sg13_hv_nmos w=0.5u l=0.45u
+XMup vddl inb y vssl sg13_hv_nmos w=0.5u l=0.45u
+
+* y's capacitor: 2u x 2u of cap_cmim (1.5 fF/um2, 6 fF), linear near the rails where a MOS
+* gate would be depleted. Without it y left VSSL by 0.053 V and det_l went 0.074 V above VDDL
+* at ff_cold (y's ~25 ps rise through the inverter's Cgd); with it 0.044 and 0.051 V. It costs
+* ~40 ps of delay at ss_cold.
+XCy y vssl cap_cmim w=2u l=2u
+
+* lv output inverter: out = !y = in, drives det_l (a kit cell and ~10 fF of wiring).
+* Its trip point is set below mid-rail (N 2 um, P 1.5 um) so that y's rise, which comes after
+* inb's inverter delay, reaches it as early as y's fall does: the two delays match.
 XMon out y vssl vssl sg13_lv_nmos w=2u l=0.13u
-XMop out y vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMop out y vddl vddl sg13_lv_pmos w=1.5u l=0.13u
 .ends nyaqc_lsdown
