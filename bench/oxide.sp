@@ -1,6 +1,7 @@
 * oxide: the channel armed, one photon; how far the nodes on sg13_lv gates leave their rails and
 * the largest voltage across the hv devices (R3-2). The ev edges come from the real quench driver.
-* Rows: lv_oxide_overshoot (lv_over_v), hv_max_voltage (hv_max_v, stretch).
+* Rows: lv_oxide_overshoot (lv_over_v), hv_max_voltage (hv_max_v, stretch), arm_h_overshoot
+* (armh_over_v).
 *   lv_over_v  the largest excursion beyond the rails, max(V - VDDL, VSSL - V), over time and over
 *              every node on an sg13_lv gate in the channel: lsup's input buffer (arm, inb),
 *              lsdown's lv inverter input (y), and det_l (the controller's input cell)
@@ -8,6 +9,8 @@
 *              at any instant, between the highest and the lowest of the hv nets listed below
 *              (supplies, anode, and every internal net of the core, hold-off, lsup and lsdown
 *              that an hv device's terminal sits on and that can move fast)
+*   armh_over_v  how far arm_h leaves its rails, max(V - VDDH, VSS - V): arm_h drives the quench
+*              predriver's 16 um gates, whose gate-drain capacitance couples qx's edges back
 .param t_arm=20n t_photon=40n t_stop=100n
 .param vbd=18 vex=2.5 iref=2u
 
@@ -40,7 +43,7 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsdown.y) v(det_l)
 + v(xch.ev) v(xch.arm_h) v(xch.ho) v(xch.vbn) v(xch.xcore.det) v(xch.xcore.rst)
 + v(xch.xcore.xqch.qg) v(xch.xcore.xqch.qx) v(xch.xcore.xqch.evb) v(xch.xcore.xsen.sb)
-+ v(xch.xcore.xrst.c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo)
++ v(xch.xcore.xrst.c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo) v(xch.xlsdown.inb)
 tran 5p 100n
 * --- lv gates: excursion beyond VDDL (above) and VSSL = 0 (below), the worst node ---
 let lv_over_v = -10
@@ -63,7 +66,7 @@ echo "lv_over_v = $&lv_over_v"
 * --- hv devices: highest minus lowest hv net at each instant (a bound) ---
 let hi = v(vddh)
 let lo = 0 * v(vddh)
-foreach n anode xch.ev xch.arm_h xch.ho xch.vbn xch.xcore.det xch.xcore.rst xch.xcore.xqch.qg xch.xcore.xqch.qx xch.xcore.xqch.evb xch.xcore.xsen.sb xch.xcore.xrst.c xch.xlsup.x xch.xlsup.xb xch.xlsup.xo xch.xlsdown.y det_l
+foreach n anode xch.ev xch.arm_h xch.ho xch.vbn xch.xcore.det xch.xcore.rst xch.xcore.xqch.qg xch.xcore.xqch.qx xch.xcore.xqch.evb xch.xcore.xsen.sb xch.xcore.xrst.c xch.xlsup.x xch.xlsup.xb xch.xlsup.xo xch.xlsdown.inb xch.xlsdown.y det_l
   let hi = (hi + v($n) + abs(hi - v($n))) / 2
   let lo = (lo + v($n) - abs(lo - v($n))) / 2
   let nmax = vecmax(v($n))
@@ -73,6 +76,15 @@ end
 let spread = hi - lo
 let hv_max_v = vecmax(spread)
 echo "hv_max_v = $&hv_max_v"
+* --- arm_h: excursion beyond VDDH (above) and VSS = 0 (below) ---
+let armh_above = vecmax(v(xch.arm_h) - v(vddh))
+let armh_below = vecmax(-v(xch.arm_h))
+let armh_over_v = armh_above
+if armh_below > armh_over_v
+  let armh_over_v = armh_below
+end
+echo "arm_h: above VDDH $&armh_above V, below VSS $&armh_below V"
+echo "armh_over_v = $&armh_over_v"
 * the photon must have made an event: ev high at some time after it
 let evmax = vecmax(v(xch.ev))
 echo "ev_max_v = $&evmax"

@@ -12,8 +12,8 @@
 * a thin oxide. The order of the edges keeps y inside its rails: when in rises, the pull-down's
 * gate-drain kick lands on y while the pull-up still holds it, and inb's fall then kicks y down
 * while the pull-down (3.3 V on its gate) holds it at VSSL; when in falls, y is held by the
-* pull-down until in is near its threshold, and inb's rise then pulls y up. A 6 fF cap_cmim on y
-* takes the rest of the kicks and slows y's edges, which also kick det_l through the lv
+* pull-down until in is near its threshold, and inb's rise then pulls y up. A 13.5 fF cap_cmim
+* on y takes the rest of the kicks and slows y's edges, which also kick det_l through the lv
 * inverter's gate-drain capacitance.
 * (The first cut had one hv PMOS gated by in with only VDDL of gate drive: it had to be 12 um
 * wide, and its gate-drain capacitance kicked y 0.36-0.49 V beyond the rails, R3-2.)
@@ -21,10 +21,11 @@
 * inb must swing the full VDDH to pass the whole VDDL. in and inb are referred to vss, y to vssl:
 * the ground bounce between them (tens of mV) is small against the 3.3 V swing. Every stage
 * rests with one device off: no static current (pA in shifters_blk).
-* Figures (signoff sim -j 1 signoff/nyaqc.toml BENCH --corner C --samples 0, 2026-12-24): at
-* ss_cold, in to out 0.17 ns rising and 0.18 ns falling, a 0.5 ns pulse out 0.51 ns and a 0.5 ns
-* gap 0.49 ns, input load 4.3 fF (shifters_blk); at ff_cold y and det_l stay within 0.051 V of
-* their rails on the armed channel (oxide).
+* Figures (signoff sim -j 1 signoff/nyaqc.toml BENCH --corner C --samples 0, 2026-12-24, the
+* five corners): in to out 0.11-0.28 ns rising and 0.12-0.30 ns falling (ss_hot the slowest), a
+* 0.5 ns pulse out 0.51-0.52 ns and a 0.5 ns gap 0.46-0.49 ns, input load 4.3-4.9 fF, pA to tens
+* of nA of leakage (shifters_blk); y within 0.04 V and det_l within 0.07 V of their rails on the
+* armed channel (oxide).
 .subckt nyaqc_lsdown in out vddl vssl vddh vss
 
 * hv inverter on VDDH/vss: inb = !in for the pull-up. Small (0.5 um / 1 um) so that ev's load
@@ -44,7 +45,7 @@ XMup vddl inb y vssl sg13_hv_nmos w=0.5u l=0.45u
 * gate would be depleted. Without it y left VSSL by 0.053 V and det_l went 0.074 V above VDDL
 * at ff_cold (y's ~25 ps rise through the inverter's Cgd); with it 0.044 and 0.051 V. It costs
 * ~40 ps of delay at ss_cold.
-XCy y vssl cap_cmim w=2u l=2u
+XCy y vssl cap_cmim w=3u l=3u
 
 * lv output inverter: out = !y = in, drives det_l (a kit cell and ~10 fF of wiring).
 * Its trip point is set below mid-rail (N 2 um, P 1.5 um) so that y's rise, which comes after

@@ -86,7 +86,37 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   the lv inverter leaves no lv gate in lsdown, but its output (det_l, on the controller's lv
   cell) is kicked 0.23-0.25 V by y; cascodes on both input devices (gates at VDDL and VSSL) held
   y to 0.15-0.27 V but the rising delay went to 1.2-1.7 ns at ss_cold and the 0.5 ns pulse was
-  lost. Open.
+  lost. Closed by the push-pull stage of the next entry.
+- **The y stage needed full-swing gate drive (R3-2, fix).** Cause of the three tries above: the
+  pull-up of y had only VDDL on its gate, so it had to be wide, and its gate-drain capacitance
+  took the whole 3.3 V edge. Fix: y is driven by two hv NMOS, a pull-down gated by ev and a
+  pull-up from vddl gated by evb = !ev from an hv inverter on VDDH/vss inside lsdown (which
+  therefore takes vddh and vss). Both gates swing the full VDDH, so 0.5 um each is enough, the
+  pull-up passes the whole VDDL, and at each edge y is held by a device with its gate at VDDH.
+  y leaves its rails by 0.04 V at most, lv_over_v 0.039-0.070 V at the five corners (`oxide`),
+  delays 0.11-0.30 ns (`shifters_blk`), 2026-12-24.
+- **det_l kicked beyond its rails by y's fast edges.** With the push-pull alone, y rose in ~25 ps
+  at ff_cold and det_l went 0.080 V above VDDL (1 um pull-up), 0.074 V (0.5 um); with a 6 fF
+  cap_cmim on y, 0.051 V at ff_cold but 0.095 V at ss_cold (`oxide`). Cause: y's edge through
+  the lv output inverter's gate-drain capacitance onto the lightly loaded det_l, before the
+  inverter answers (slowest at ss_cold). Fix: a 3u x 3u cap_cmim (13.5 fF) on y: 0.070 V at
+  ss_cold, at most 0.036 V elsewhere; ~0.1 ns more delay at ss_cold.
+- **Slowing the pull-down to balance the edges let y fall 0.106 V below VSSL (ff_cold).** Cause:
+  at ev's fall y is held only by the pull-down until inb turns the pull-up on; a longer pull-down
+  (l 0.45 -> 0.7 um) let go earlier and ev's last volt coupled onto y. Fix: the pull-down stays
+  at 0.45 um, and the lsdown edges are balanced by the lv inverter's trip point (N 2 um,
+  P 1.5 um): a 0.5 ns pulse and gap come out 0.51-0.52 and 0.46-0.49 ns (a mid-rail N 1 / P 2 um
+  inverter gave 0.55 and 0.45 ns at ss_cold).
+- **arm_h kicked to 4.19 V at ff_cold (VDDH 3.63 V).** Cause: qx's edges through the quench
+  predriver's 16 um gates onto arm_h, held high only by lsup's 4 um output PMOS. Fix: output
+  PMOS 16 um (12 um gave 0.22 V), first stage 1.2 / 2.4 um and its dummy on xb to match;
+  arm_h stays within 0.14-0.17 V of its rails at the five corners (`oxide`, armh_over_v, a new
+  row at most 0.2 V). Cost: lsup's edges ~0.1 ns slower at ss_hot (1.28 / 0.78 ns); a
+  four-stage taper from x was no faster.
+- **arm kicked 0.12 V below VSSL at ss_cold, hidden behind y's 0.41 V.** Cause: the kit buffer
+  that drives arm (as the controller's output cell will) couples its internal edge through its
+  output stage's gate-drain capacitance onto arm, which carried only lsup's 0.5 / 1 um input
+  inverter. Fix: that inverter 1.5 / 3 um: 0.070 V at ss_cold, 0.026-0.056 V elsewhere.
 
 ## Gate controller and its benches
 
