@@ -13,6 +13,7 @@ Xcore anode vbn ho arm_h ev vddh vss nyaqc_core
 Xholdoff iref ev arm_h code1 code0 vbn ho vddh vss nyaqc_holdoff
 * arm (1.2 V) up to arm_h (3.3 V) for the quench, reset and hold-off.
 Xlsup arm arm_h vddl vssl vddh vss nyaqc_lsup
-* ev (3.3 V), the one event signal (DR3), down to det_l (1.2 V) for the controller.
+* ev (3.3 V), the one event signal (DR3), down to det_l (1.2 V) for the controller; lsdown
+* takes vddh and vss for the hv inverter that makes its full-swing !ev (R3-2).
 Xlsdown ev det_l vddl vssl vddh vss nyaqc_lsdown
 .ends nyaqc_channel
