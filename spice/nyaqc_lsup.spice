@@ -10,9 +10,10 @@
 * (1.08 V at ss: ~30 uA/um at l = 0.45 um), against hv PMOS loads with the full 3.3 V on theirs
 * (~150 uA/um), so the loads are made ~5x weaker than the pull-downs at every corner. The
 * latch holds each state with one side's NMOS off and the other side's PMOS off: no static
-* current. Margin (measured with the first cut's output buffer, not rerun since): it still
-* switches (1.3 ns) at VDDL 0.95 V at ss_cold, 12% below the corner's 1.08 V; it stops near
-* 0.85 V. A 100 mV ripple on VDDL moves only the on pull-down's gate (1.15-1.25 V against a
+* current. Margin: it still switches (1.34 ns rising, 0.96 ns falling) at VDDL 0.95 V at
+* ss_cold, 12% below the corner's 1.08 V (signoff sim -j 1 signoff/nyaqc.toml shifters_blk
+* --corner ss_cold --at vddl=0.95, 2026-12-24); the first cut stopped near 0.85 V (not rerun).
+* A 100 mV ripple on VDDL moves only the on pull-down's gate (1.15-1.25 V against a
 * trip near 0.7 V), and the off pull-down's gate sits on vssl; the latch does not move.
 * out follows x through two hv inverters: x falls through its pull-down, so arm_h falls fast
 * (the disarm edge, DR4: 0.46 ns at tt, 0.78 ns at ss_hot); x rises through the weak load, so

@@ -112,7 +112,9 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   PMOS 16 um (12 um gave 0.22 V), first stage 1.2 / 2.4 um and its dummy on xb to match;
   arm_h stays within 0.14-0.17 V of its rails at the five corners (`oxide`, armh_over_v, a new
   row at most 0.2 V). Cost: lsup's edges ~0.1 ns slower at ss_hot (1.28 / 0.78 ns); a
-  four-stage taper from x was no faster.
+  four-stage taper from x was no faster. Side effect: retrigger_charge at ss_hot 0.779-0.8123
+  pC (98df28e, already over 0.8) becomes 0.7839-0.8155 pC; with only lsup changed, 0.7835-0.8153
+  (`retrigger --corner ss_hot`): the kicked arm_h had overdriven the predriver. Left to the core.
 - **arm kicked 0.12 V below VSSL at ss_cold, hidden behind y's 0.41 V.** Cause: the kit buffer
   that drives arm (as the controller's output cell will) couples its internal edge through its
   output stage's gate-drain capacitance onto arm, which carried only lsup's 0.5 / 1 um input
