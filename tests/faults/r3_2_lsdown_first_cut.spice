@@ -3,6 +3,9 @@
 * signoff's scratch copy of the project: it is the first cut's level shifter (commit b7dc86e),
 * whose hv PMOS couples each 3.3 V ev edge onto y, the gate of an sg13_lv inverter, beyond its
 * rails (review R3-2: 1.84 V and -0.38 V at ff_cold). The row lv_oxide_overshoot must fail.
+* It takes the design's ports (in out vddl vssl vddh vss) and keeps the design's node inb (an hv
+* inverter of in, here driving nothing) only because the channel and the oxide bench name them;
+* the stage on y is the first cut's.
 *
 * nyaqc_lsdown: 3.3 V -> 1.2 V level shifter, ev (VDDH/vss) -> det_l (VDDL/VSSL)
 *
@@ -15,7 +18,11 @@
 * on the logic side sees 3.3 V. in is referred to vss, this stage to vssl: the ground bounce
 * between them (tens of mV) is small against the 3.3 V swing. Then an lv inverter restores
 * edges and polarity. Both rest with one device off: no static current.
-.subckt nyaqc_lsdown in out vddl vssl
+.subckt nyaqc_lsdown in out vddl vssl vddh vss
+
+* inb as in the design (probed by the oxide bench), loading nothing here.
+XMin inb in vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMip inb in vddh vddh sg13_hv_pmos w=1u l=0.4u
 
 * hv input stage. The PMOS has only VDDL (1.08 V at ss_cold, ~5.5 uA/um) as gate drive, so
 * it is wide: 12 um lifts y (~15 fF with the Miller kick of the 3.3 V input edge) in ~0.2 ns

@@ -24,6 +24,30 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
+- **The first cut lost its margins to the design allowances (issue 6).** With 30 fF more on the
+  anode and 3 fF on every internal net, at ss_hot: rst width 0.897 ns (row <= 0.8), det 64 ps
+  before rst ends, an avalanche in the reset 0.93-0.96 pC and 3.05-3.25 ns to quench (limits
+  0.8 pC, 3 ns), anode undershoot -0.098 V (`core_blk`, build/exp runs, 2026-12-24). Causes:
+  the 3 fF on the one-shot's c node, a sense that needs ~0.65 ns from the anode at 1.0 V to det,
+  and a quench loop whose slowest step (qx rising through two 8u PMOS) took 0.41 ns. Fix: the
+  sizes of the next entries; see the report of issue 6 for what is still open.
+- **The RC one-shot's width spread 1.55x from ff_cold to ss_hot.** Cause: cap_cmim (+-10%) and
+  rppd (+-10%) move together with the corner, and the gates around them slow down at ss as well;
+  the 0.5-0.8 ns band allows only 1.6x. A diode-stacked threshold inverter (fixed ~2 V_T trip)
+  changed nothing; a weak NOR pull-up to delay only the rising edge raced the RC and lost the
+  pulse at ss_hot (no reset at all). Fix: the delay capacitor is an hv NMOS gate (3u x 1u),
+  whose oxide moves 4% at the corners: 1.34x (0.537 ns ff_cold, 0.722 ns ss_hot).
+- **Charge of an avalanche in the reset against the det-before-rst-end margin.** Each of: a wider
+  rst, a bigger reset switch and a faster switch-side release buys margin and costs charge. At
+  ss_hot a 12u switch gave 0.74 pC and 7 ps of margin, 20u 0.83 pC and 0.11 ns. The sense's
+  recovery in the reset (sb kicked ~0.3 V below ground, ~0.3 ns to recover through the pull-up
+  pair) and its ~0.55 ns response to the slow avalanche ramp bound both. Not closed: see the
+  issue 6 report (release of the quench PMOS at the end of hold-off, before rst, is the next step).
+- **Reset switch's release kicked the anode below the 5% band (R3-4).** Cause: the 20u switch's
+  channel charge, released by an 80 ps rst fall, lands on the anode. Fix: rst's pull-down 8u ->
+  4u (rst falls in ~0.25 ns, slow against R_on C_A ~ 50 ps) and the switch 20u -> 16u: the least
+  anode value after a reset is -0.04 V at ss_hot and -0.06 V at ff_cold and ff_hot.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
@@ -53,6 +77,48 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (N 2 um / P 1 um); pulses and gaps now come out 0.44-0.56 ns at every corner (`shifters_blk`).
 - **lsup rose in 0.97 ns at tt and 1.64 ns at ss_hot.** Cause: the latch node rose through a weak
   0.5/1 um load PMOS. Fix: pull-downs 8 um, loads 0.5/0.5 um; 0.75 and 1.24 ns.
+
+- **lsdown's lv gate leaves its rails at each ev edge (R3-2).** Node y swings ~0.7 V above VDDL and
+  ~0.6 V below VSSL at ff_cold with 0.1 ns ideal ev edges. Cause: the 12u hv PMOS's gate-drain
+  capacitance couples the 3.3 V edge onto y. Tried, none enough (lsdown alone, ideal edges,
+  ff_cold and ss_cold, 2026-12-24): an rppd in series with the input (0.5u x 10u / 20u) cut y to
+  0.58 / 0.45 V but stretched the 0.5 ns pulse to 0.64-1.0 ns; an hv second stage in place of
+  the lv inverter leaves no lv gate in lsdown, but its output (det_l, on the controller's lv
+  cell) is kicked 0.23-0.25 V by y; cascodes on both input devices (gates at VDDL and VSSL) held
+  y to 0.15-0.27 V but the rising delay went to 1.2-1.7 ns at ss_cold and the 0.5 ns pulse was
+  lost. Closed by the push-pull stage of the next entry.
+- **The y stage needed full-swing gate drive (R3-2, fix).** Cause of the three tries above: the
+  pull-up of y had only VDDL on its gate, so it had to be wide, and its gate-drain capacitance
+  took the whole 3.3 V edge. Fix: y is driven by two hv NMOS, a pull-down gated by ev and a
+  pull-up from vddl gated by evb = !ev from an hv inverter on VDDH/vss inside lsdown (which
+  therefore takes vddh and vss). Both gates swing the full VDDH, so 0.5 um each is enough, the
+  pull-up passes the whole VDDL, and at each edge y is held by a device with its gate at VDDH.
+  y leaves its rails by 0.04 V at most, lv_over_v 0.039-0.070 V at the five corners (`oxide`),
+  delays 0.11-0.30 ns (`shifters_blk`), 2026-12-24.
+- **det_l kicked beyond its rails by y's fast edges.** With the push-pull alone, y rose in ~25 ps
+  at ff_cold and det_l went 0.080 V above VDDL (1 um pull-up), 0.074 V (0.5 um); with a 6 fF
+  cap_cmim on y, 0.051 V at ff_cold but 0.095 V at ss_cold (`oxide`). Cause: y's edge through
+  the lv output inverter's gate-drain capacitance onto the lightly loaded det_l, before the
+  inverter answers (slowest at ss_cold). Fix: a 3u x 3u cap_cmim (13.5 fF) on y: 0.070 V at
+  ss_cold, at most 0.036 V elsewhere; ~0.1 ns more delay at ss_cold.
+- **Slowing the pull-down to balance the edges let y fall 0.106 V below VSSL (ff_cold).** Cause:
+  at ev's fall y is held only by the pull-down until inb turns the pull-up on; a longer pull-down
+  (l 0.45 -> 0.7 um) let go earlier and ev's last volt coupled onto y. Fix: the pull-down stays
+  at 0.45 um, and the lsdown edges are balanced by the lv inverter's trip point (N 2 um,
+  P 1.5 um): a 0.5 ns pulse and gap come out 0.51-0.52 and 0.46-0.49 ns (a mid-rail N 1 / P 2 um
+  inverter gave 0.55 and 0.45 ns at ss_cold).
+- **arm_h kicked to 4.19 V at ff_cold (VDDH 3.63 V).** Cause: qx's edges through the quench
+  predriver's 16 um gates onto arm_h, held high only by lsup's 4 um output PMOS. Fix: output
+  PMOS 16 um (12 um gave 0.22 V), first stage 1.2 / 2.4 um and its dummy on xb to match;
+  arm_h stays within 0.14-0.17 V of its rails at the five corners (`oxide`, armh_over_v, a new
+  row at most 0.2 V). Cost: lsup's edges ~0.1 ns slower at ss_hot (1.28 / 0.78 ns); a
+  four-stage taper from x was no faster. Side effect: retrigger_charge at ss_hot 0.779-0.8123
+  pC (98df28e, already over 0.8) becomes 0.7839-0.8155 pC; with only lsup changed, 0.7835-0.8153
+  (`retrigger --corner ss_hot`): the kicked arm_h had overdriven the predriver. Left to the core.
+- **arm kicked 0.12 V below VSSL at ss_cold, hidden behind y's 0.41 V.** Cause: the kit buffer
+  that drives arm (as the controller's output cell will) couples its internal edge through its
+  output stage's gate-drain capacitance onto arm, which carried only lsup's 0.5 / 1 um input
+  inverter. Fix: that inverter 1.5 / 3 um: 0.070 V at ss_cold, 0.026-0.056 V elsewhere.
 
 ## Gate controller and its benches
 
