@@ -41,6 +41,14 @@ XMip inb in vddh vddh sg13_hv_pmos w=1u l=0.4u
 XMdn y in vssl vssl sg13_hv_nmos w=0.5u l=0.45u
 XMup vddl inb y vssl sg13_hv_nmos w=0.5u l=0.45u
 
+* Power-up (R3-8): with VDDL up before VDDH, inb and in are both at 0 V, neither NMOS conducts
+* and y would float low, so out (det_l) stood high until VDDH came up: one false det_l edge
+* (powerup bench, VDDL first, 2026-12-24). A weak lv PMOS, gate on vssl, keeps y at VDDL (out
+* low) whenever nothing drives it. It draws current only while ev is high and XMdn holds y low
+* (a few uA for the ~30 ns of a dead time), none when gated or idle, and its gate never leaves
+* the logic rails.
+XMpy y vssl vddl vddl sg13_lv_pmos w=0.15u l=2u
+
 * y's capacitor: 3u x 3u of cap_cmim (1.5 fF/um2, 13.5 fF), linear near the rails where a MOS
 * gate would be depleted. y's fast edges reach det_l through the output inverter's Cgd: without
 * the capacitor det_l went 0.074 V above VDDL at ff_cold, with 6 fF still 0.095 V at ss_cold;

@@ -45,6 +45,18 @@ XMn2 x inb vss vss sg13_hv_nmos w=8u l=0.45u ng=4
 XMp1 xb x vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 XMp2 x xb vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 
+* Power-up hold (R3-8): while VDDL is down the lv input buffer and both pull-downs are dead and
+* the latch would settle either way; with VDDH first the channel sat armed for ~12 us of the ramp
+* (powerup bench, pu_ungated_us, 2026-12-24). nv is high while VDDL is down and holds x (so
+* arm_h) low. XMpu is a weak, long pull-up with VDDL on its gate: full drive while VDDL is down,
+* and once VDDL is up only VDDH - VDDL of it, the one static current this adds (iq at tt 4.78 ->
+* 5.53 uA with its gate on vss; see iq for the figure with VDDL). XMnu, gated by VDDL itself,
+* outpulls it by far once VDDL is up (2 um with 1.08 V of gate at ss_cold), so nv rests near vss
+* and XMh is off. XMh (1 um, VDDH on its gate) beats the 0.5 um load XMp2 by ~10x while nv is high.
+XMpu nv vddl vddh vddh sg13_hv_pmos w=0.3u l=40u
+XMnu nv vddl vss vss sg13_hv_nmos w=2u l=0.45u
+XMh x nv vss vss sg13_hv_nmos w=1u l=0.45u
+
 * Dummy gate load on xb, equal to the first buffer stage on x, so both latch nodes carry
 * the same capacitance and the shifter's two edges see the same fight.
 XMdn vss xb vss vss sg13_hv_nmos w=1.2u l=0.45u

@@ -120,6 +120,18 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   output stage's gate-drain capacitance onto arm, which carried only lsup's 0.5 / 1 um input
   inverter. Fix: that inverter 1.5 / 3 um: 0.070 V at ss_cold, 0.026-0.056 V elsewhere.
 
+
+- **VDDH before VDDL left the channel armed for ~12 us of the power-up ramp (R3-8).** With VDDL
+  at 0 V the lsup's input buffer and both pull-downs are dead, and its latch settled with arm_h
+  high: the reset armed the SPAD with the controller's arm low (powerup bench, VDDH first,
+  pu_ungated_us 11.4-13.2 us over the corners). Cause: nothing set the latch while VDDL was down.
+  Fix: a VDDL-absent hold in lsup (a weak long PMOS pulls nv up, an NMOS gated by VDDL pulls it
+  down, nv holds x low); pu_ungated_us 0 at every corner; iq at tt 4.78 -> 5.03 uA.
+- **The push-pull lsdown gave a false det_l edge with VDDL up before VDDH (R3-8).** With VDDH at
+  0 V both of its NMOS are off, y floated at 0 V and det_l stood high until VDDH came up
+  (powerup bench, VDDL first, pu_detl_pulses 1 at tt). Fix: a weak lv PMOS keeps y at VDDL when
+  nothing drives it; 0 pulses at every corner, lsdown's edges at ss_cold unchanged (0.227 /
+  0.238 ns, shifters_blk).
 ## Gate controller and its benches
 
 - **A single det_l toggle flop loses two det_l edges in one clock.** Two avalanches closer than a
