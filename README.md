@@ -85,19 +85,26 @@ thresholds and input capacitance come from the sense block's sweeps while it was
 
     make sim CORNER=tt            # the whole channel on transistors, 10 MHz photon train, gate controller
     make sim CORNER=ss TEMP=-40   # the same at the slow, cold corner (CORNER=ss|ff, TEMP=-40|125)
-    make test                     # the test command: unit tests, controller testbench, sign-off run
+    make layout                   # draw the core (Magic), check DRC and LVS, extract it (signoff/core.toml)
+    make test                     # the test command: unit tests, controller testbench, both sign-off runs
 
 `make test` installs its Python requirements if they are missing, compiles the gate controller,
-runs the unit tests (`tests/`), the controller's SystemVerilog testbench, and the whole sign-off run
-`signoff run signoff/nyaqc.toml`, then prints `signoff/pending`. `make help` lists every target.
+runs the unit tests (`tests/`) and the controller's SystemVerilog testbench, draws the core's
+layout GDS, then runs the two sign-off configurations, `signoff run signoff/nyaqc.toml` (the
+channel, with the drawn core's extraction) and `signoff run signoff/core.toml` (the drawn core
+alone: DRC, LVS, extraction and its row), prints `signoff/pending` and both verdicts last, and
+fails if either run fails. `make layout` draws the core and runs `signoff/core.toml` alone, and says
+where the reports are; `make layout-png` redraws `docs/nyaqc_core_layout.png`. `make help` lists
+every target.
 
 ## What it needs
 
 - `signoff`, the project's sign-off tool (on this kind of machine at /usr/local/bin). Its last line
   is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   fails is on the pending list `signoff/pending`, with its reason.
-- ngspice (45, with XSPICE d_cosim and its Icarus bridge ivlng), Icarus Verilog, Python 3 with
-  pytest, GNU make.
+- ngspice (45, with XSPICE d_cosim and its Icarus bridge ivlng), Icarus Verilog, Magic (with the
+  kit's magicrc and device generators), Python 3 with pytest and the klayout module (the layout's
+  resistor step), GNU make.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
 `.ci/run` installs what is missing from the package registries and runs `make test`.
@@ -110,6 +117,7 @@ runs the unit tests (`tests/`), the controller's SystemVerilog testbench, and th
 | `rtl/` | the gate controller `nyaqc_gatectl.sv` and its d_cosim wrapper |
 | `bench/` | plain ngspice decks, the SPAD bench model `spad.sp`, and the benches' post scripts |
 | `tools/` | product code: `deadtime.py`, dead and blind time from an anode waveform |
-| `tests/` | unit tests, the controller's testbench, and test inputs in `tests/cases/` |
-| `signoff/` | `nyaqc.toml` (cells, benches, project rows), the locked `nyaqc.limits.toml`, `pending` |
+| `tests/` | unit tests, the controller's testbench, test inputs in `tests/cases/`, and the deliberate test bugs of the sign-off's faults in `tests/faults/` |
+| `layout/` | `nyaqc_core.tcl` (the core drawn by a Magic script from the kit's device generators), `fix_resistors.py` (the KLayout step that completes the resistors), `plot_layout.py` (the layout picture) |
+| `signoff/` | `nyaqc.toml` (cells, benches, project rows, faults), `core.toml` (the drawn core alone, kind analog), the locked `nyaqc.limits.toml`, `pending` |
 | `docs/` | `review.md` (design review table), `failures.md` (design failures, cause and fix) |
