@@ -6,17 +6,11 @@
 *   ev     event, to nyaqc_holdoff and nyaqc_lsdown
 *   vddh   3.3 V supply, vss analog ground
 * The leaf blocks (spice/nyaqc_{ballast,sense,quench,reset}.spice) are supplied as cells.
-* Wire loads are estimates (kit cparasitic, follows the cap corner); delete them once the core
-* is drawn and extracted.
+* The core is drawn (layout/nyaqc_core.tcl): its wire loads come from the extraction, so this
+* file carries no estimated ones; LVS compares the layout against it.
 .subckt nyaqc_core anode vbn ho arm_h ev vddh vss
 Xbal anode vbn vss nyaqc_ballast
 Xsen anode det vddh vss nyaqc_sense
 Xqch anode det rst arm_h ev vddh vss nyaqc_quench
 Xrst anode ho arm_h rst vddh vss nyaqc_reset
-* Anode strap joining the four drains and the SPAD pad: 20 fF (architecture.md budget).
-Xcw_anode anode vss cparasitic c=20f
-* Short internal nets.
-Xcw_det det vss cparasitic c=2f
-Xcw_rst rst vss cparasitic c=5f
-Xcw_ev ev vss cparasitic c=3f
 .ends nyaqc_core
