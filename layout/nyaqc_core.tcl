@@ -250,9 +250,9 @@ array set TY {}
 set y $CH_TOP
 foreach n $NETS {
   set wd [expr {$n eq "vddh" || $n eq "vss" ? $SUPPLY_W : 0.3}]
-  if {$n eq "vddh"} { set y [expr {$y - 0.35}] }
+  if {$wd > 0.3} { set y [expr {$y - 0.35 - 0.2}] }
   set TY($n) [list $y $wd]
-  set y [expr {$y - $CH_PITCH - ($n eq "vddh" ? 0.35 : 0)}]
+  set y [expr {$y - $CH_PITCH - ($wd > 0.3 ? 0.35 + 0.2 : 0)}]
 }
 set CH_BOT [expr {$y + $CH_PITCH - 0.5 * $SUPPLY_W}]
 
@@ -267,7 +267,8 @@ foreach b $BOTTOM {
   identify $inst
   foreach lab {R1 R2} n [list $n1 $n2] {
     lassign [labelxy $inst/$lab] px py
-    via metal1 metal3 $px $py
+    rect metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+    via metal2 metal3 $px $py
     if {$n eq "vbn"} {
       rect metal3 [expr {$px - 0.4}] [expr {$py - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
       set VBNXY [list $px $py]
@@ -282,8 +283,9 @@ foreach b $BOTTOM {
   set len [expr {$by2 - $by1}]
   foreach fx {0.25 0.5 0.75} {
     set x [expr {$xc - $by2 + $len * $fx}]
-    rect metal1 [expr {$x - 0.15}] [expr {$rtop - 0.25}] [expr {$x + 0.15}] $vy
+    rect metal1 [expr {$x - 0.15}] [expr {$rtop - 0.2}] [expr {$x + 0.15}] $vy
     via metal1 metal2 $x $vy
+    lappend PINS [list vss strap $x $vy]
   }
 }
 
@@ -296,6 +298,10 @@ foreach p $PINS {
   lassign $TY($n) yt wd
   switch $kind {
     sd {
+      # Metal1 and Metal2 grown up the stripe (away from the gate pads) so that the stripe of
+      # a narrow device keeps the least metal area (M1.d, M2.d)
+      rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.4}]
+      rect metal2 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.5}]
       via metal2 metal3 $x $y
       rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
       via metal2 metal3 $x $yt
@@ -308,6 +314,7 @@ foreach p $PINS {
       rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
       via metal2 metal3 $x $yt
     }
+    strap {}
     m3up {
       rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
       via metal2 metal3 $x $yt
@@ -328,6 +335,7 @@ set xa [expr {($bx1 + $sx0) / 2.0}]
 lassign $TY(anode) ya wd
 via metal2 metal3 $xa $ya
 via metal3 metal4 $xa $ya
+rect metal3 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
 rect metal4 [expr {$xa - 1.0}] [expr {$ya - 1.0}] [expr {$xa + 1.0}] [expr {$ya + 1.0}]
 
 # ---- ports (in the subcircuit's order) and probe labels, on metal in the top cell ----
