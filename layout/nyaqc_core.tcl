@@ -26,6 +26,7 @@
 # MOS: path  type(n|p hv)  w(um, total)  l(um)  ng  drain gate source  group
 # Bodies: every hv NMOS on vss, every hv PMOS on vddh (taps of its group).
 set DEVICES {
+  Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_c
   Xrst.XMcp   p  1    0.4   1  r_cx     r_c      vddh     reset_p
   Xrst.XMabp  p  1    0.4   1  r_arm_hb arm_h    vddh     reset_p
   Xrst.XMs1p  p  4    0.4   1  r_ns1    r_arm_hb vddh     reset_p
@@ -35,7 +36,6 @@ set DEVICES {
   Xrst.XMp2p  p  4    0.4   1  r_pl     r_sb     r_np1    reset_p
   Xrst.XMr1p  p  8    0.4   1  r_rstb   r_pl     vddh     reset_p
   Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     reset_p
-  Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_n
   Xrst.XMabn  n  0.5  0.45  1  r_arm_hb arm_h    vss      reset_n
   Xrst.XMs1n  n  1    0.45  1  r_s      ho       vss      reset_n
   Xrst.XMs2n  n  1    0.45  1  r_s      r_arm_hb vss      reset_n
@@ -87,20 +87,21 @@ set DEVICES {
 #   laid along x below the channel; an end that joins a strap must lie outside the MOS row.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2); beside the row.
 set PASSIVES {
-  Xrst.XRd  rppd      0.5   40    r_sb  r_c    -25
-  Xrst.XCd  cap_cmim  3     3     r_c   vss    -10
-  Xbal.XRf  rhigh     0.5   72    b_vgb vbn    212
-  Xbal.XCf  cap_cmim  18.3  18.3  b_vgb vss    254
+  Xrst.XRd  rppd      0.5   40    r_sb  r_c    -35
+  Xrst.XCd  cap_cmim  3     3     r_c   vss    -15
+  Xbal.XRf  rhigh     0.5   72    b_vgb vbn    180
+  Xbal.XCf  cap_cmim  18.3  18.3  b_vgb vss    225
 }
 # Group regions along the row: name  type(n|p)  x0  x1  (um). Devices are packed from x0.
 set GROUPS {
-  reset_p    p    0     38
-  reset_n    n   41     80
-  ballast_n  n   81     88
-  sense_n    n   89    103
-  sense_p    p  106    124
-  quench_p   p  127    184
-  quench_n   n  187    240
+  reset_c    n  -10    -3
+  reset_p    p    0    32
+  reset_n    n   35    66
+  ballast_n  n   67    75
+  sense_n    n   76    91
+  sense_p    p   94   110
+  quench_p   p  111   160
+  quench_n   n  163   198
 }
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
@@ -240,58 +241,105 @@ foreach {path type w l n1 n2 xc} $PASSIVES {
   }
 }
 
-# ---- the channel: one Metal2 strap a net ----
-set NETS {anode}
-foreach p $PINS { set n [lindex $p 0]; if {[lsearch $NETS $n] < 0 && $n ne "vddh" && $n ne "vss"} { lappend NETS $n } }
-# resistor ends join the straps from below
-foreach b $BOTTOM { foreach n [lrange $b 3 4] { if {[lsearch $NETS $n] < 0 && $n ne "vbn"} { lappend NETS $n } } }
-lappend NETS vddh vss
-array set TY {}
-set y $CH_TOP
-foreach n $NETS {
-  set wd [expr {$n eq "vddh" || $n eq "vss" ? $SUPPLY_W : 0.3}]
-  if {$wd > 0.3} { set y [expr {$y - 0.35 - 0.2}] }
-  set TY($n) [list $y $wd]
-  set y [expr {$y - $CH_PITCH - ($wd > 0.3 ? 0.35 + 0.2 : 0)}]
-}
-set CH_BOT [expr {$y + $CH_PITCH - 0.5 * $SUPPLY_W}]
-
-# ---- resistors below the channel, laid along x (rotated 90) ----
+# ---- resistor ends and guard ties: their x (a trial placement gives the labels) ----
+# The resistors lie along x below the channel (rotated 90). Their guard rings (bulk) are tied
+# to the vss strap by Metal1 risers where no device of the row drops its Metal1 gate lines.
+lassign $GX([lindex $GROUPS 0]) t ROW_X0
+lassign $GX([lindex $GROUPS end-3]) t a ROW_X1
+set RPINS {}
 foreach b $BOTTOM {
   lassign $b inst def xc n1 n2
-  lassign [defbbox $def] bx1 by1 bx2 by2
-  # rotated 90: the cell's x extent becomes its height; top edge 1 um under the vss strap
-  set ytop [expr {$CH_BOT - 1.0}]
-  set yc [expr {$ytop - $bx2}]
-  getcell $def 90 child 0 0 parent [fmt $xc] [fmt $yc]
+  getcell $def 90 child 0 0 parent [fmt $xc] -200
   identify $inst
   foreach lab {R1 R2} n [list $n1 $n2] {
     lassign [labelxy $inst/$lab] px py
-    rect metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
-    via metal2 metal3 $px $py
-    if {$n eq "vbn"} {
-      rect metal3 [expr {$px - 0.4}] [expr {$py - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
-      set VBNXY [list $px $py]
-    } else {
-      lappend PINS [list $n m3up $px $py]
-    }
+    if {$n ne "vbn"} { lappend PINS [list $n m3up $px 0] }
+    lappend RPINS [list $inst $lab $n [expr {[llength $PINS] - 1}]]
   }
-  # guard ring (bulk B) to the vss strap: Metal1 from the ring's top side up to the strap,
-  # one via1 there, at a quarter, half and three quarters of the resistor's length
-  lassign $TY(vss) vy vw
+  select cell $inst
+  delete
+}
+set TIES {}
+foreach b $BOTTOM {
+  lassign $b inst def xc
+  lassign [defbbox $def] bx1 by1 bx2 by2
+  set n 0
+  for {set k 1} {$k < 10} {incr k} {
+    set x [expr {$xc + $by1 + ($by2 - $by1) * $k / 10.0}]
+    if {$x > $ROW_X0 - 1.0 && $x < $ROW_X1 + 1.0} continue
+    lappend TIES [list $inst $x]
+    lappend PINS [list vss strap $x 0]
+    incr n
+  }
+  if {$n == 0} { error "$inst lies wholly under the MOS row: move it so that part of it is outside" }
+}
+
+# ---- the channel: Metal2 straps, anode nearest the devices, then vss and vddh, then the
+# other nets; nets whose spans do not overlap share a track (left to right) ----
+array set XMIN {}
+array set XMAX {}
+foreach p $PINS {
+  lassign $p n kind x y
+  if {![info exists XMIN($n)] || $x < $XMIN($n)} { set XMIN($n) $x }
+  if {![info exists XMAX($n)] || $x > $XMAX($n)} { set XMAX($n) $x }
+}
+set NETS [lsort -command {apply {{a b} {
+  global XMIN
+  expr {$XMIN($a) < $XMIN($b) ? -1 : ($XMIN($a) > $XMIN($b) ? 1 : 0)}
+}}} [array names XMIN]]
+set TRACKS {}      ;# each track: {right end so far}
+array set TRK {}
+foreach n {anode vss vddh} { set TRK($n) [llength $TRACKS]; lappend TRACKS 1e9 }
+foreach n $NETS {
+  if {[info exists TRK($n)]} continue
+  set t 3
+  while {$t < [llength $TRACKS] && [lindex $TRACKS $t] + 1.2 > $XMIN($n)} { incr t }
+  if {$t == [llength $TRACKS]} { lappend TRACKS 0 }
+  lset TRACKS $t $XMAX($n)
+  set TRK($n) $t
+}
+array set TY {}
+set TRACK_Y {}
+set y $CH_TOP
+for {set t 0} {$t < [llength $TRACKS]} {incr t} {
+  set wd [expr {$t == 1 || $t == 2 ? $SUPPLY_W : 0.3}]
+  if {$wd > 0.3} { set y [expr {$y - 0.35 - 0.2}] }
+  lappend TRACK_Y [list $y $wd]
+  set y [expr {$y - $CH_PITCH - ($wd > 0.3 ? 0.35 + 0.2 : 0)}]
+}
+set CH_BOT [expr {$y + $CH_PITCH - 0.15}]
+foreach n $NETS { set TY($n) [lindex $TRACK_Y $TRK($n)] }
+
+# ---- resistors below the channel, top edge 1.5 um under the last strap ----
+foreach b $BOTTOM {
+  lassign $b inst def xc n1 n2
+  lassign [defbbox $def] bx1 by1 bx2 by2
+  set yc [expr {$CH_BOT - 1.5 - $bx2}]
+  getcell $def 90 child 0 0 parent [fmt $xc] [fmt $yc]
+  identify $inst
   set rtop [expr {$yc + $bx2}]
-  set len [expr {$by2 - $by1}]
-  foreach fx {0.25 0.5 0.75} {
-    set x [expr {$xc - $by2 + $len * $fx}]
+  lassign $TY(vss) vy vw
+  foreach tie $TIES {
+    lassign $tie ti x
+    if {$ti ne $inst} continue
     rect metal1 [expr {$x - 0.15}] [expr {$rtop - 0.2}] [expr {$x + 0.15}] $vy
     via metal1 metal2 $x $vy
-    lappend PINS [list vss strap $x $vy]
+  }
+}
+foreach rp $RPINS {
+  lassign $rp inst lab n k
+  lassign [labelxy $inst/$lab] px py
+  rect metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+  via metal2 metal3 $px $py
+  if {$n eq "vbn"} {
+    rect metal3 [expr {$px - 0.4}] [expr {$py - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
+    set VBNXY [list $px $py]
+  } else {
+    lset PINS $k [list $n m3up $px $py]    ;# the end's real y
   }
 }
 
 # ---- straps and the drops from each pin to its strap ----
-array set XMIN {}
-array set XMAX {}
 foreach p $PINS {
   lassign $p n kind x y
   if {![info exists TY($n)]} { error "net $n has no strap" }
@@ -320,8 +368,6 @@ foreach p $PINS {
       via metal2 metal3 $x $yt
     }
   }
-  if {![info exists XMIN($n)] || $x < $XMIN($n)} { set XMIN($n) $x }
-  if {![info exists XMAX($n)] || $x > $XMAX($n)} { set XMAX($n) $x }
 }
 foreach n $NETS {
   lassign $TY($n) yt wd
@@ -367,7 +413,8 @@ foreach n $PROBES {
 # ---- write ----
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
-puts "nyaqc_core: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, [llength $NETS] straps, [llength $PINS] pins"
+puts "nyaqc_core: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, [llength $NETS] nets on [llength $TRACKS] tracks, [llength $PINS] pins"
+foreach {g type x0 x1} $GROUPS { puts "group $g: region $x0..$x1, devices end at [fmt [expr {[lindex $GX($g) 3]}]]" }
 file mkdir build/layout
 cd build/layout
 writeall force
