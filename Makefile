@@ -18,7 +18,11 @@ SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),b
   $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
   $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
 
-.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff
+.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png
+
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 help:
 	@echo "make sim CORNER=tt            the whole channel on transistors with a 10 MHz photon train and"
@@ -28,6 +32,10 @@ help:
 	@echo "                              then signoff/pending (the README's test command)"
 	@echo "make rtl                      compile the gate controller for d_cosim"
 	@echo "make gatectl-tb               the gate controller's SystemVerilog testbench"
+	@echo "make layout                   draw the core (Magic, layout/nyaqc_core.tcl), complete its resistors"
+	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
+	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
+	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -64,3 +72,21 @@ signoff: rtl
 test: rtl pytest gatectl-tb
 	@rc=0; signoff run $(CONFIG) || rc=$$?; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$rc
+
+# The drawn core: Magic writes build/layout/nyaqc_core.gds, the KLayout step completes the
+# resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
+layout-gds:
+	@mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -E '^(nyaqc_core|group)' $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/nyaqc_core.gds || { echo "make layout: Magic wrote no GDS (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_core.gds $(BUILD)/layout/nyaqc_core_fixed.gds
+
+layout: layout-gds
+	@rc=0; signoff run signoff/core.toml || rc=$$?; \
+	  echo "reports: build/signoff/core (report.json; drc/ for KLayout's DRC, netlists/nyaqc_core.spice the extraction); layout build/layout/nyaqc_core_fixed.gds"; \
+	  exit $$rc
+
+layout-png: layout-gds
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png

@@ -253,7 +253,11 @@ foreach b $BOTTOM {
   identify $inst
   foreach lab {R1 R2} n [list $n1 $n2] {
     lassign [labelxy $inst/$lab] px py
-    if {$n ne "vbn"} { lappend PINS [list $n m3up $px 0] }
+    if {$n ne "vbn"} {
+      # its Metal3 rise would meet the drops of the row's devices
+      if {$px > $ROW_X0 - 1.0 && $px < $ROW_X1 + 1.0} { error "$inst end $lab ($n) lies under the MOS row: move $inst in PASSIVES" }
+      lappend PINS [list $n m3up $px 0]
+    }
     lappend RPINS [list $inst $lab $n [expr {[llength $PINS] - 1}]]
   }
   select cell $inst

@@ -24,6 +24,30 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
+## Core layout (layout/nyaqc_core.tcl)
+
+- **LVS: xbal/vgb shorted to xqch/qg in the first drawn core.** `signoff extract
+  signoff/core.toml nyaqc_core` found one net with the ballast cap's top plate and the quench
+  driver's output. Cause: the ballast rhigh lay under the quench NMOS group, and its end's Metal3
+  rise to the vgb strap met a drain's Metal3 drop at the same x. Fix: every resistor end that joins
+  a strap lies outside the MOS row (the vbn end, a port pad only, may lie under it); the script now
+  stops when one does not.
+- **DRC of the first drawn core: 45 items.** Stripes of the narrow devices (w 0.3-0.6 um) and the
+  resistor heads held less than the least Metal1/Metal2/Metal3 area (M1.d, M2.d, M3.d); the vddh
+  and vss straps were 0.15 um apart (M2.b); a Metal1-Metal3 via stack on a resistor head met the
+  head's own via1 off its grid (V1.a); the guard-ring ties started 0.13 um short of the ring's Metal1
+  (M1.b notch). Fix: a Metal1/Metal2 patch up each stripe, a Metal2 pad on each resistor head with
+  a via2 only, a Metal3 pad under the SPAD pad's via, 0.4 um more around each supply strap, the ties
+  start inside the ring; `signoff run signoff/core.toml --only drc,lvs,pex` then passed.
+- **480 fF of wiring in the first clean core (rst 52 fF, qg 34 fF, the reset's delay node c
+  15 fF).** Cause: one strap a net, the supplies at the bottom of the channel so that every
+  supply drop crossed every strap, group regions ~30% wider than their devices, and the reset's
+  delay NMOS 40 um from its cmim. Fix: the supply straps next to the row, nets whose spans do not
+  overlap share a track (33 nets on 14 tracks), regions 2-3 um wider than their devices, the delay
+  NMOS in a group of its own beside the cmim: 385 fF (rst 45 fF, c 10.5 fF; `signoff run
+  signoff/core.toml --only drc,lvs,pex`, 2026-12-24). Still above the design allowance of 3 fF on
+  each internal net: see the core layout's report.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
