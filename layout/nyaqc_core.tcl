@@ -87,8 +87,8 @@ set DEVICES {
 #   laid along x below the channel; an end that joins a strap must lie outside the MOS row.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2); beside the row.
 set PASSIVES {
-  Xrst.XRd  rppd      0.5   40    r_sb  r_c    -35
-  Xrst.XCd  cap_cmim  3     3     r_c   vss    -15
+  Xrst.XRd  rppd      0.5   40    r_c   r_sb   -35
+  Xrst.XCd  cap_cmim  3     3     r_c   vss    -18
   Xbal.XRf  rhigh     0.5   72    b_vgb vbn    180
   Xbal.XCf  cap_cmim  18.3  18.3  b_vgb vss    225
 }
@@ -418,6 +418,7 @@ foreach n $PROBES {
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
 puts "nyaqc_core: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, [llength $NETS] nets on [llength $TRACKS] tracks, [llength $PINS] pins"
+puts "anode strap: x [fmt $XMIN(anode)] to [fmt $XMAX(anode)] um; rst strap: x [fmt $XMIN(rst)] to [fmt $XMAX(rst)] um"
 foreach {g type x0 x1} $GROUPS { puts "group $g: region $x0..$x1, devices end at [fmt [expr {[lindex $GX($g) 3]}]]" }
 file mkdir build/layout
 cd build/layout
