@@ -87,8 +87,8 @@ set DEVICES {
 #   laid along x below the channel; an end that joins a strap must lie outside the MOS row.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2); beside the row.
 set PASSIVES {
-  Xrst.XRd  rppd      0.5   40    r_c   r_sb   -35
-  Xrst.XCd  cap_cmim  3     3     r_c   vss    -18
+  Xrst.XRd  rppd      0.5   40    r_sb  r_c    -35
+  Xrst.XCd  cap_cmim  3     3     r_c   vss    -15
   Xbal.XRf  rhigh     0.5   72    b_vgb vbn    180
   Xbal.XCf  cap_cmim  18.3  18.3  b_vgb vss    225
 }

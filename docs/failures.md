@@ -48,6 +48,19 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   signoff/core.toml --only drc,lvs,pex`, 2026-12-24). Still above the design allowance of 3 fF on
   each internal net: see the core layout's report.
 
+- **The extracted core misses the reset rows that the schematic met.** `signoff run
+  signoff/core.toml` (2026-12-24, the layout of commit 38ee5a2) printed from `core_blk`: rstw_ns
+  0.937 tt, 1.170 ss_hot, 0.782 ff_cold (row reset_width 0.5-0.8 ns); margin_ns -0.047 ns at
+  ss_hot (row reset_outlasts_det_event >= 0.05 ns); charge2_pc 0.904 tt, 0.969 ss_hot, 0.823
+  ff_cold (0.8 pC); quench2_ns 3.66 ns at ss_hot. Cause: wiring on the reset's delay node c
+  (10.5 fF against 13.5 fF of cmim: rst ~50% wider) and on det, sb, rst, qg (13-45 fF, where
+  the allowance was 3 fF). Turning the rppd so that c is shorter (8.5 fF) made rst shorter at
+  ss_hot and then det fell after the arming reset ended (margin_arm_ns -0.016 ns), a spurious event
+  left the channel dead and quench_ns was not measured (`signoff sim signoff/core.toml core_blk
+  --corner ss_hot --samples 0`): so that change was taken back. Not fixed: det must fall faster
+  on the extracted loads (sense and quench sizes, or a layout with far less wire on det, sb and
+  rst), and the reset's RC retuned to the extracted c.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
