@@ -4,123 +4,142 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/nyaqc_core.tcl          (or: make layout)
 #
-# Floorplan (x to the right, y up):
-#   - one row of MOS devices, block by block, each block's NMOS and PMOS in their own group
-#     region (GROUPS) with hv taps on three sides (ptap hvpsc in hvpsd; ntap hvnsc in hvnsd in
-#     the group's nwell). Every device has its gate contacts at its bottom edge (y = 0).
-#   - below the row a channel of horizontal Metal2 straps, one a net (anode first, nearest the
-#     devices; vddh and vss last). Each source/drain stripe drops a Metal3 line and each gate a
-#     Metal1 line straight down to its net's strap, with one via there. So a device that grows
-#     only moves its neighbours inside its own group region.
-#   - the four anode drains (Xbal.XMb, Xrst.XMrst, Xqch.XMq) and the sense inputs (Xsen.XMn1,
-#     XMn2, XMp1, XMp2) sit next to each other in the middle, on the shortest strap; the SPAD pad
-#     (Metal4, port anode) lands on it. The reset's rppd and cmim sit at the left edge, the
-#     ballast's rhigh and cmim at the right edge, away from the anode.
+# Floorplan (x to the right, y up), blocks side by side: reset | sense + ballast | quench.
+#   - upper row: every block's hv PMOS, gate contacts on their bottom edge (y = 0);
+#     lower row: every block's hv NMOS, gate contacts on their top edge (y = Y_L), facing the
+#     PMOS across one short channel of horizontal Metal2 straps. Each group region (GROUPS) has
+#     hv taps on three sides (ptap hvpsc in hvpsd; ntap hvnsc in hvnsd in the group's nwell).
+#   - the channel has an upper half, whose straps only the PMOS row drops to, and a lower half,
+#     only for the NMOS row, so that no drop from one row crosses a drop from the other. A net
+#     with pins in both rows has a strap in each half, joined by one Metal1 link where no
+#     gate line runs. Source/drain stripes drop in Metal3, gates in Metal1, one via at the strap.
+#     Straps span only their own net's pins; nets whose spans do not overlap share a track.
+#   - the anode's devices meet at the block edges: Xrst.XMrst at the reset's right end, the
+#     sense inputs and Xbal.XMb in the middle, Xqch.XMq at the quench's left end; the SPAD pad
+#     (Metal4, port anode) sits on the anode strap there. rst runs from the reset's driver at
+#     the reset's right end to the quench's rst gates at its left end; det from the sense's
+#     right end to the quench's event gate.
+#   - below the NMOS row, the passives (PASSIVES: x and a level, 0 nearest the row): the reset's
+#     cmim and rppd (c end under the reset's c devices), and one level lower the ballast's cmim
+#     and rhigh (vgb end next to Xbal.XMb). Their ends rise in Metal4 over the NMOS row to their
+#     net's lower strap; guard rings and cmim bottom plates tie in Metal1/Metal5 to the NMOS
+#     row's vss tap stripe.
 #
 # To change a device size: edit its row in DEVICES or PASSIVES (w is the total width, as in
 # the schematic; the generator gets w/ng a finger) and rerun `make layout`. If a group no
-# longer fits its region the script stops and names it: widen that region in GROUPS.
+# longer fits its region the script stops and names it: widen that region in GROUPS (the
+# regions of one row must not overlap). If a half of the channel needs more tracks than
+# NTRK_U or NTRK_L the script stops and says so.
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance path (spice/nyaqc_core.spice and blocks).
 # MOS: path  type(n|p hv)  w(um, total)  l(um)  ng  drain gate source  group
 # Bodies: every hv NMOS on vss, every hv PMOS on vddh (taps of its group).
+# Devices are packed left to right in the order of this table within their group.
 set DEVICES {
-  Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_c
   Xrst.XMcp   p  1    0.4   1  r_cx     r_c      vddh     reset_p
-  Xrst.XMabp  p  1    0.4   1  r_arm_hb arm_h    vddh     reset_p
-  Xrst.XMs1p  p  4    0.4   1  r_ns1    r_arm_hb vddh     reset_p
-  Xrst.XMs2p  p  4    0.4   1  r_s      ho       r_ns1    reset_p
-  Xrst.XMsbp  p  4    0.4   1  r_sb     r_s      vddh     reset_p
   Xrst.XMp1p  p  4    0.4   1  r_np1    r_cx     vddh     reset_p
   Xrst.XMp2p  p  4    0.4   1  r_pl     r_sb     r_np1    reset_p
+  Xrst.XMsbp  p  4    0.4   1  r_sb     r_s      vddh     reset_p
+  Xrst.XMs2p  p  4    0.4   1  r_s      ho       r_ns1    reset_p
+  Xrst.XMs1p  p  4    0.4   1  r_ns1    r_arm_hb vddh     reset_p
+  Xrst.XMabp  p  1    0.4   1  r_arm_hb arm_h    vddh     reset_p
   Xrst.XMr1p  p  8    0.4   1  r_rstb   r_pl     vddh     reset_p
   Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     reset_p
-  Xrst.XMabn  n  0.5  0.45  1  r_arm_hb arm_h    vss      reset_n
+  Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_n
+  Xrst.XMp2n  n  2    0.45  1  r_pl     r_cx     vss      reset_n
+  Xrst.XMp1n  n  2    0.45  1  r_pl     r_sb     vss      reset_n
+  Xrst.XMsbn  n  4    0.45  1  r_sb     r_s      vss      reset_n
   Xrst.XMs1n  n  1    0.45  1  r_s      ho       vss      reset_n
   Xrst.XMs2n  n  1    0.45  1  r_s      r_arm_hb vss      reset_n
-  Xrst.XMsbn  n  4    0.45  1  r_sb     r_s      vss      reset_n
-  Xrst.XMp1n  n  2    0.45  1  r_pl     r_sb     vss      reset_n
-  Xrst.XMp2n  n  2    0.45  1  r_pl     r_cx     vss      reset_n
+  Xrst.XMabn  n  0.5  0.45  1  r_arm_hb arm_h    vss      reset_n
   Xrst.XMr1n  n  4    0.45  1  r_rstb   r_pl     vss      reset_n
   Xrst.XMdn   n  8    0.45  2  rst      r_rstb   vss      reset_n
   Xrst.XMrst  n  20   0.45  8  anode    rst      vss      reset_n
-  Xbal.XMb    n  0.6  2     1  anode    b_vgb    vss      ballast_n
-  Xsen.XMn1   n  2    0.45  1  s_x      anode    vss      sense_n
-  Xsen.XMn2   n  2    0.45  1  s_sb     anode    s_x      sense_n
-  Xsen.XMnf   n  0.3  2     1  vddh     s_sb     s_x      sense_n
-  Xsen.XMn3   n  0.6  0.45  1  det      s_sb     vss      sense_n
   Xsen.XMp1   p  1    0.4   1  s_y      anode    vddh     sense_p
   Xsen.XMp2   p  1    0.4   1  s_sb     anode    s_y      sense_p
   Xsen.XMpf   p  0.3  0.4   1  vss      s_sb     s_y      sense_p
   Xsen.XMp3   p  1.2  0.4   1  det      s_sb     vddh     sense_p
+  Xsen.XMn1   n  2    0.45  1  s_x      anode    vss      sense_n
+  Xsen.XMn2   n  2    0.45  1  s_sb     anode    s_x      sense_n
+  Xsen.XMnf   n  0.3  2     1  vddh     s_sb     s_x      sense_n
+  Xsen.XMn3   n  0.6  0.45  1  det      s_sb     vss      sense_n
+  Xbal.XMb    n  0.6  2     1  anode    b_vgb    vss      sense_n
   Xqch.XMq    p  30   0.4   6  anode    q_qg     vddh     quench_p
   Xqch.XMqp   p  20   0.4   4  q_qg     q_qx     vddh     quench_p
-  Xqch.XMx1p  p  4    0.4   1  q_qx     arm_h    vddh     quench_p
   Xqch.XMx2p  p  8    0.4   1  q_nx2    rst      vddh     quench_p
   Xqch.XMx3p  p  8    0.4   1  q_qx     q_evb    q_nx2    quench_p
-  Xqch.XMevp  p  2    0.4   1  ev       q_evb    vddh     quench_p
+  Xqch.XMx1p  p  4    0.4   1  q_qx     arm_h    vddh     quench_p
+  Xqch.XMrbp  p  2    0.4   1  q_rstb   rst      vddh     quench_p
   Xqch.XMe1p  p  1    0.4   1  q_evb    det      vddh     quench_p
   Xqch.XMe2p  p  2    0.4   1  q_evb    q_rstb   vddh     quench_p
   Xqch.XMe3p  p  1    0.4   1  q_evb    q_armed  vddh     quench_p
-  Xqch.XMrbp  p  2    0.4   1  q_rstb   rst      vddh     quench_p
+  Xqch.XMevp  p  2    0.4   1  ev       q_evb    vddh     quench_p
   Xqch.XMa1p  p  0.5  0.4   1  q_armed  q_rstb   vddh     quench_p
   Xqch.XMa2p  p  0.5  0.4   1  q_armed  q_armedb vddh     quench_p
   Xqch.XMb1p  p  0.5  0.4   1  q_armedb q_armed  vddh     quench_p
   Xqch.XMb2p  p  0.5  0.4   1  q_armedb arm_h    vddh     quench_p
   Xqch.XMqn   n  12   0.45  4  q_qg     q_qx     vss      quench_n
-  Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
-  Xqch.XMx2n  n  4    0.45  1  q_nx1    q_evb    vss      quench_n
   Xqch.XMx3n  n  6    0.45  1  q_nx1    rst      vss      quench_n
-  Xqch.XMevn  n  1    0.45  1  ev       q_evb    vss      quench_n
+  Xqch.XMx2n  n  4    0.45  1  q_nx1    q_evb    vss      quench_n
+  Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
+  Xqch.XMrbn  n  1    0.45  1  q_rstb   rst      vss      quench_n
   Xqch.XMe1n  n  2    0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMe2n  n  2    0.45  1  q_ne1    q_rstb   q_ne2    quench_n
   Xqch.XMe3n  n  2    0.45  1  q_ne2    q_armed  vss      quench_n
-  Xqch.XMrbn  n  1    0.45  1  q_rstb   rst      vss      quench_n
+  Xqch.XMevn  n  1    0.45  1  ev       q_evb    vss      quench_n
   Xqch.XMa1n  n  0.5  0.45  1  q_armed  q_rstb   q_na1    quench_n
   Xqch.XMa2n  n  0.5  0.45  1  q_na1    q_armedb vss      quench_n
   Xqch.XMb1n  n  0.5  0.45  1  q_armedb q_armed  q_nb1    quench_n
   Xqch.XMb2n  n  0.5  0.45  1  q_nb1    arm_h    vss      quench_n
 }
-# Resistors and capacitors: path  type  w(um)  l(um)  first second  x(um, centre)
-#   rppd/rhigh: first = R1 (right end), second = R2 (left end), guard ring (bulk) on vss;
-#   laid along x below the channel; an end that joins a strap must lie outside the MOS row.
-#   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2); beside the row.
+# Resistors and capacitors below the NMOS row: path  type  w(um)  l(um)  first second
+#   x(um, centre)  level (0 nearest the row; 5 um a level)
+#   rppd/rhigh: first = R1, second = R2, laid along x; R1 on the right unless the type is
+#   followed by "/r1left"; guard ring (bulk) on vss. An end on vbn is a port pad only.
+#   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2, vss here).
 set PASSIVES {
-  Xrst.XRd  rppd      0.5   40    r_sb  r_c    -35
-  Xrst.XCd  cap_cmim  3     3     r_c   vss    -15
-  Xbal.XRf  rhigh     0.5   72    b_vgb vbn    180
-  Xbal.XCf  cap_cmim  18.3  18.3  b_vgb vss    225
+  Xrst.XCd  cap_cmim        3     3     r_c   vss     4.5   1
+  Xrst.XRd  rppd            0.5   40    r_sb  r_c    23.5   0
+  Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    40.5   1
+  Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    88.5   1
 }
-# Group regions along the row: name  type(n|p)  x0  x1  (um). Devices are packed from x0.
+# Group regions: name  type(p: upper row | n: lower row)  x0  x1  (um). Packed from x0.
 set GROUPS {
-  reset_c    n  -10    -3
-  reset_p    p    0    32
-  reset_n    n   35    66
-  ballast_n  n   67    75
-  sense_n    n   76    91
-  sense_p    p   94   110
-  quench_p   p  111   160
-  quench_n   n  163   198
+  reset_p    p    0    30
+  sense_p    p   31    47.5
+  quench_p   p   48.5  97.5
+  reset_n    n    0    31
+  sense_n    n   32    51
+  quench_n   n   52    87.5
 }
+set NTRK_U 9       ;# tracks in the channel's upper half (PMOS row)
+set NTRK_L 9       ;# tracks in the channel's lower half (NMOS row)
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
 set PROBES {det rst}
 
 # ---------------------------------------------------------------------------------------
 # Drawing rules used by the wiring below (um).
-set ROW_TOP   11.0   ;# top of the device row; the top tap stripe sits above it
+set ROW_P     11.0   ;# height of the PMOS row; its top tap stripe sits above it
+set ROW_N      8.0   ;# height of the NMOS row; its bottom tap stripe sits below it
 set TAP_W      1.0   ;# tap diffusion width (ntap1 1 um wide: NBL.a)
 set TAP_GAP    1.0   ;# tap diffusion to the nearest device
 set DEV_GAP_N  1.0   ;# between NMOS bounding boxes
 set DEV_GAP_P  0.3   ;# between PMOS bounding boxes (each already carries its nwell margin)
 set NW_MARGIN  1.0   ;# group nwell beyond its taps
-set CH_TOP    -1.4   ;# centre of the first strap
-set CH_PITCH   0.8   ;# strap pitch (Metal2 0.3 wide)
-set SUPPLY_W   1.0   ;# vddh and vss straps
+set CH_EDGE    1.25  ;# row edge (gate contacts) to the nearest strap's edge
+set CH_SPACE   0.5   ;# between straps (Metal2 0.3 wide: 0.8 pitch)
+set SUPPLY_W   1.0   ;# vddh strap (upper half) and vss strap (lower half)
+set PGAP       3.0   ;# NMOS row's tap stripe to the passives' first level
+set LEVEL_H    5.0   ;# pitch of the passive levels
+set SEP_M1     0.5   ;# least centre distance of a Metal1 link from another Metal1 line
+set SEP_M3     0.8   ;# least centre distance of a Metal3 landing from a Metal3 drop
 
 proc fmt {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
+  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+  if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
   box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
   paint $layer
 }
@@ -148,27 +167,53 @@ proc labelxy {name} {
   set b [box values]
   return [list [lindex $b 0] [lindex $b 1]]
 }
+# First x from pref outwards (0.05 um steps, at most 15 um) at least sep from every x in xs
+# (and sep2 from every x in xs2).
+proc freex {pref xs sep {xs2 {}} {sep2 0}} {
+  for {set k 0} {$k < 600} {incr k} {
+    set x [expr {$pref + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]
+    set ok 1
+    foreach o $xs { if {abs($o - $x) < $sep} { set ok 0; break } }
+    foreach o $xs2 { if {abs($o - $x) < $sep2} { set ok 0; break } }
+    if {$ok} { return $x }
+  }
+  error "no free x within 15 um of $pref"
+}
 
 cellname rename (UNNAMED) nyaqc_core
 load nyaqc_core
 
-set PINS {}        ;# {net kind x y}: kind sd (Metal2 stripe), g (Metal1 gate pad), m3 (Metal3 end)
-proc pin {net kind x y} { global PINS; lappend PINS [list $net $kind $x $y] }
+# PINS: {net kind x y half}; kind sd (Metal2 stripe: Metal3 drop), g (Metal1 gate line),
+# half u (PMOS row, upper straps) or l (NMOS row, lower straps). Lower-row y are relative to
+# the row's top edge until the row is placed.
+set PINS {}
+proc pin {net kind x y half} { global PINS; lappend PINS [list $net $kind $x $y $half] }
 
-# ---- MOS devices, group by group ----
+# ---- MOS devices, group by group (the NMOS row first at a trial height, for its pins) ----
+set YT_TRIAL -1000.0
 array set GX {}
 foreach {g type x0 x1} $GROUPS { set GX($g) [list $type $x0 $x1 [expr {$x0 + $TAP_W + $TAP_GAP}]] }
+set LOWER {}       ;# {def bx1 by2 x inst}: NMOS cells to place once the channel is known
 foreach {path type w l ng d gnet s group} $DEVICES {
   lassign $GX($group) gtype x0 x1 cursor
   if {$gtype ne $type} { error "$path is $type but group $group is $gtype" }
   set wf [fmt [expr {double($w) / $ng}]]
-  set kind [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-  set def [magic::gencell_makecell sg13g2::$kind w $wf l $l nf $ng topc 0 botc 1 viagate 0]
+  set up [expr {$type eq "p"}]
+  set kind [expr {$up ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+  set def [magic::gencell_makecell sg13g2::$kind w $wf l $l nf $ng \
+               topc [expr {!$up}] botc $up viagate 0]
   lassign [defbbox $def] bx1 by1 bx2 by2
-  if {$by2 - $by1 > $ROW_TOP} { error "$path is [expr {$by2 - $by1}] um tall: raise ROW_TOP" }
-  set gap [expr {$type eq "n" ? $DEV_GAP_N : $DEV_GAP_P}]
-  getcell $def child $bx1 $by1 parent [fmt $cursor] 0
+  if {$by2 - $by1 > ($up ? $ROW_P : $ROW_N)} { error "$path is [expr {$by2 - $by1}] um tall: raise ROW_P/ROW_N" }
+  set gap [expr {$up ? $DEV_GAP_P : $DEV_GAP_N}]
   set inst [string map {. _} $path]
+  if {$up} {
+    getcell $def child $bx1 $by1 parent [fmt $cursor] 0
+    set half u; set y0 0
+  } else {
+    getcell $def child $bx1 $by2 parent [fmt $cursor] $YT_TRIAL
+    lappend LOWER [list $def $bx1 $by2 $cursor $inst]
+    set half l; set y0 $YT_TRIAL
+  }
   identify $inst
   set cursor [expr {$cursor + ($bx2 - $bx1) + $gap}]
   if {$cursor - $gap > $x1 - $TAP_W - $TAP_GAP} { error "group $group overflows its region: widen it in GROUPS" }
@@ -178,182 +223,266 @@ foreach {path type w l ng d gnet s group} $DEVICES {
     lassign [labelxy $inst/D] sx0 sy
     lassign [labelxy $inst/S] sx1 sy
     lassign [labelxy $inst/G] gx gy
-    pin $gnet g $gx $gy
+    pin $gnet g $gx [expr {$gy - $y0}] $half
   } else {
     lassign [labelxy $inst/D0] sx0 sy
     lassign [labelxy $inst/S1] sx1 sy
     for {set k 0} {$k < $ng} {incr k} {
       lassign [labelxy $inst/G$k] gx gy
-      pin $gnet g $gx $gy
+      pin $gnet g $gx [expr {$gy - $y0}] $half
     }
   }
   set pitch [expr {$sx1 - $sx0}]
   for {set k 0} {$k <= $ng} {incr k} {
     set isd [expr {$ng % 2 == 0 ? $k % 2 == 1 : $k % 2 == 0}]
-    pin [expr {$isd ? $d : $s}] sd [expr {$sx0 + $k * $pitch}] $sy
+    pin [expr {$isd ? $d : $s}] sd [expr {$sx0 + $k * $pitch}] [expr {$sy - $y0}] $half
+  }
+  if {!$up} { select cell $inst; delete }
+}
+# tap columns of each group reach their supply strap in Metal1
+foreach {g type x0 x1} $GROUPS {
+  set up [expr {$type eq "p"}]
+  foreach x [list [expr {$x0 + $TAP_W / 2.0}] [expr {$x1 - $TAP_W / 2.0}]] {
+    pin [expr {$up ? "vddh" : "vss"}] g $x [expr {$up ? 0.3 : -0.3}] [expr {$up ? "u" : "l"}]
   }
 }
 
-# ---- taps around each group: a stripe above the row and a column at each side ----
-set TAPPINS {}
+# ---- passives: cells and the x of their ends (the y follow once the rows are placed) ----
+set PASS {}        ;# {inst type def xc level n1 n2 orient}
+set RISERS {}      ;# {net x}: ends that rise in Metal4 to their net's lower strap
+foreach {path type w l n1 n2 xc level} $PASSIVES {
+  set inst [string map {. _} $path]
+  set orient 90
+  if {[string match */r1left $type]} { set orient 270; set type [lindex [split $type /] 0] }
+  if {$type eq "cap_cmim"} {
+    set def [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+    lappend RISERS [list $n1 $xc]
+  } else {
+    set def [magic::gencell_makecell sg13g2::$type w $w l $l bar 0]
+    getcell $def $orient child 0 0 parent [fmt $xc] $YT_TRIAL
+    identify $inst
+    foreach lab {R1 R2} n [list $n1 $n2] {
+      lassign [labelxy $inst/$lab] px py
+      if {$n ne "vbn"} { lappend RISERS [list $n $px] }
+    }
+    select cell $inst
+    delete
+  }
+  lappend PASS [list $inst $type $def $xc $level $n1 $n2 $orient]
+}
+
+# ---- nets of each half; links between halves; riser landings; the SPAD pad ----
+array set XMIN {}
+array set XMAX {}
+proc span {key x} {
+  global XMIN XMAX
+  if {![info exists XMIN($key)] || $x < $XMIN($key)} { set XMIN($key) $x }
+  if {![info exists XMAX($key)] || $x > $XMAX($key)} { set XMAX($key) $x }
+}
+foreach p $PINS { lassign $p n kind x y h; span $n,$h $x }
+# Metal1 lines of both rows and Metal3 drops of the lower row, for the links and landings
+set M1X {}
+set M3X_U {}
+set M3X_L {}
+foreach p $PINS {
+  lassign $p n kind x y h
+  if {$kind eq "g"} { lappend M1X $x } elseif {$h eq "l"} { lappend M3X_L $x } else { lappend M3X_U $x }
+}
+set LINKS {}
+foreach key [lsort [array names XMIN *,u]] {
+  set n [lindex [split $key ,] 0]
+  if {![info exists XMIN($n,l)]} continue
+  set lo [expr {max($XMIN($n,u), $XMIN($n,l))}]
+  set hi [expr {min($XMAX($n,u), $XMAX($n,l))}]
+  set x [freex [expr {($lo + $hi) / 2.0}] $M1X $SEP_M1]
+  lappend M1X $x
+  lappend LINKS [list $n $x]
+  span $n,u $x
+  span $n,l $x
+}
+set LANDS {}       ;# {net x_from x_landing}
+set M4X {}
+foreach r $RISERS {
+  lassign $r n px
+  if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
+  set x [freex $px $M3X_L $SEP_M3 $M4X 1.2]
+  lappend M4X $x
+  lappend LANDS [list $n $px $x]
+  puts "riser $n: from x [fmt $px], lands at x [fmt $x]"
+  span $n,l $x
+}
+# the SPAD pad on the upper anode strap, between the sense and the quench PMOS groups
+lassign $GX(sense_p) t a sx1
+lassign $GX(quench_p) t qx0
+set XPAD [freex [expr {($sx1 + $qx0) / 2.0}] $M3X_U 1.0]
+span anode,u $XPAD
+
+# ---- tracks: in each half the supply strap nearest its row, then the anode, then the
+# other nets left to right, sharing a track where spans do not overlap ----
+array set TRK {}
+foreach {h first} {u vddh l vss} {
+  set keys [lsort -command {apply {{a b} {
+    global XMIN
+    expr {$XMIN($a) < $XMIN($b) ? -1 : ($XMIN($a) > $XMIN($b) ? 1 : 0)}
+  }}} [array names XMIN *,$h]]
+  set TRACKS($h) {}
+  foreach n [list $first anode] {
+    if {[info exists XMIN($n,$h)]} { set TRK($n,$h) [llength $TRACKS($h)]; lappend TRACKS($h) 1e9 }
+  }
+  set t0 [llength $TRACKS($h)]
+  foreach key $keys {
+    if {[info exists TRK($key)]} continue
+    set t $t0
+    while {$t < [llength $TRACKS($h)] && [lindex $TRACKS($h) $t] + 1.2 > $XMIN($key)} { incr t }
+    if {$t == [llength $TRACKS($h)]} { lappend TRACKS($h) 0 }
+    lset TRACKS($h) $t $XMAX($key)
+    set TRK($key) $t
+  }
+}
+if {[llength $TRACKS(u)] > $NTRK_U} { error "the upper half needs [llength $TRACKS(u)] tracks: raise NTRK_U" }
+if {[llength $TRACKS(l)] > $NTRK_L} { error "the lower half needs [llength $TRACKS(l)] tracks: raise NTRK_L" }
+# y of each track, top down: upper tracks 0..NTRK_U-1, then lower tracks NTRK_L-1..0
+set SLOTS {}
+for {set t 0} {$t < $NTRK_U} {incr t} { lappend SLOTS [list u $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
+for {set t [expr {$NTRK_L - 1}]} {$t >= 0} {incr t -1} { lappend SLOTS [list l $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
+array set SLOTY {}
+set y [expr {-$CH_EDGE}]
+set prev 0.3
+foreach sl $SLOTS {
+  lassign $sl h t wd
+  if {$y < -$CH_EDGE} { set y [expr {$y - $CH_SPACE - ($wd > 0.3 || $prev > 0.3 ? 0.2 : 0)}] }
+  set SLOTY($h,$t) [list [expr {$y - $wd / 2.0}] $wd]
+  set y [expr {$y - $wd}]
+  set prev $wd
+}
+set Y_L [expr {$y - $CH_EDGE}]
+array set TY {}
+foreach key [array names TRK] {
+  lassign [split $key ,] n h
+  set TY($key) $SLOTY($h,$TRK($key))
+}
+
+# ---- the NMOS row at its place; lower pins to absolute y ----
+foreach c $LOWER {
+  lassign $c def bx1 by2 x inst
+  getcell $def child $bx1 $by2 parent [fmt $x] [fmt $Y_L]
+  identify $inst
+}
+set P2 {}
+foreach p $PINS {
+  lassign $p n kind x y h
+  if {$h eq "l"} { set y [expr {$y + $Y_L}] }
+  lappend P2 [list $n $kind $x $y $h]
+}
+set PINS $P2
+
+# ---- taps around each group: a stripe on the outer edge and a column at each side ----
+set Y_TB [expr {$Y_L - $ROW_N - $TAP_W}]      ;# bottom of the NMOS row's tap stripe
 foreach {g type x0 x1} $GROUPS {
-  set diff [expr {$type eq "n" ? "hvpsd" : "hvnsd"}]
-  set cont [expr {$type eq "n" ? "hvpsc" : "hvnsc"}]
-  set net  [expr {$type eq "n" ? "vss" : "vddh"}]
-  set yt [expr {$ROW_TOP + $TAP_W}]
-  foreach {a1 b1 a2 b2} [list $x0 0 [expr {$x0 + $TAP_W}] $yt \
-                             [expr {$x1 - $TAP_W}] 0 $x1 $yt \
-                             $x0 $ROW_TOP $x1 $yt] {
+  if {$type eq "p"} {
+    set diff hvnsd; set cont hvnsc
+    set ya 0; set yb [expr {$ROW_P + $TAP_W}]; set ys [expr {$ROW_P}]
+  } else {
+    set diff hvpsd; set cont hvpsc
+    set ya $Y_TB; set yb $Y_L; set ys $Y_TB
+  }
+  foreach {a1 b1 a2 b2} [list $x0 $ya [expr {$x0 + $TAP_W}] $yb \
+                             [expr {$x1 - $TAP_W}] $ya $x1 $yb \
+                             $x0 $ys $x1 [expr {$ys + $TAP_W}]] {
     rect $diff $a1 $b1 $a2 $b2
     rect $cont [expr {$a1 + 0.2}] [expr {$b1 + 0.2}] [expr {$a2 - 0.2}] [expr {$b2 - 0.2}]
   }
   if {$type eq "p"} {
-    rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yt + $NW_MARGIN}]
+    rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yb + $NW_MARGIN}]
   }
-  # the side columns reach their supply strap in Metal1
-  pin $net g [expr {$x0 + $TAP_W / 2.0}] 0.3
-  pin $net g [expr {$x1 - $TAP_W / 2.0}] 0.3
+}
+# x ranges of the NMOS row's tap stripes (where guard rings and cmim plates tie to vss)
+proc on_stripe {x} {
+  global GROUPS
+  foreach {g type x0 x1} $GROUPS {
+    if {$type eq "n" && $x > $x0 + 0.6 && $x < $x1 - 0.6} { return 1 }
+  }
+  return 0
 }
 
-# ---- passives ----
-set BOTTOM {}      ;# guard rings to tie to vss from below the channel
-foreach {path type w l n1 n2 xc} $PASSIVES {
-  set inst [string map {. _} $path]
+# ---- passives below the NMOS row ----
+set YP0 [expr {$Y_TB - $PGAP}]                 ;# top of level 0
+set YSTRIPE [expr {$Y_TB + $TAP_W / 2.0}]      ;# centre of the vss tap stripe
+set RISEFROM {}    ;# {net x y}: where each Metal4 riser starts
+set VBNXY {}
+foreach ps $PASS {
+  lassign $ps inst type def xc level n1 n2 orient
+  set ytop [expr {$YP0 - $level * $LEVEL_H}]
+  lassign [defbbox $def] bx1 by1 bx2 by2
   if {$type eq "cap_cmim"} {
-    set def [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
-    # plate bottom edge 4 um above the row's base; tabs drop out of the plate to y = 1
-    set half [expr {$l / 2.0 + 0.6}]
-    set yc [expr {4.0 + $half}]
+    set yc [expr {$ytop - $by2}]
     getcell $def child 0 0 parent [fmt $xc] [fmt $yc]
     identify $inst
-    # top plate: TopMetal1 (metal6) tab over the MIM edge down to a metal6-metal3 stack
-    rect metal6 [expr {$xc - 0.82}] 0.2 [expr {$xc + 0.82}] $yc
-    via metal3 metal6 $xc 1.02
-    pin $n1 m3 $xc 1.02
-    # bottom plate: Metal5 tab from the plate's lower right corner to a metal5-metal3 stack
-    set xb [expr {$xc + $w / 2.0 + 0.3}]
-    rect metal5 [expr {$xb - 0.3}] 0.6 [expr {$xb + 0.3}] [expr {$yc - $half + 0.1}]
-    via metal3 metal5 $xb 1.0
-    pin $n2 m3 $xb 1.0
+    # top plate: TopMetal1 (metal6) tab from the plate's centre to a metal6-metal4 stack above it
+    set ys [expr {$ytop + 1.0}]
+    rect metal6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$ys + 0.82}]
+    via metal4 metal6 $xc $ys
+    lappend RISEFROM [list $n1 $xc $ys]
+    # bottom plate: Metal5 tab from the plate's upper right corner to the vss tap stripe
+    set xb [expr {$xc + $bx2 - 0.3}]
+    if {![on_stripe $xb]} { error "$inst: its bottom-plate tab at x $xb finds no NMOS tap stripe: move it" }
+    rect metal5 [expr {$xb - 0.3}] [expr {$ytop - 0.1}] [expr {$xb + 0.3}] $YSTRIPE
+    via metal1 metal5 $xb $YSTRIPE
   } else {
-    set def [magic::gencell_makecell sg13g2::$type w $w l $l bar 0]
-    lappend BOTTOM [list $inst $def $xc $n1 $n2]
-  }
-}
-
-# ---- resistor ends and guard ties: their x (a trial placement gives the labels) ----
-# The resistors lie along x below the channel (rotated 90). Their guard rings (bulk) are tied
-# to the vss strap by Metal1 risers where no device of the row drops its Metal1 gate lines.
-lassign $GX([lindex $GROUPS 0]) t ROW_X0
-lassign $GX([lindex $GROUPS end-3]) t a ROW_X1
-set RPINS {}
-foreach b $BOTTOM {
-  lassign $b inst def xc n1 n2
-  getcell $def 90 child 0 0 parent [fmt $xc] -200
-  identify $inst
-  foreach lab {R1 R2} n [list $n1 $n2] {
-    lassign [labelxy $inst/$lab] px py
-    if {$n ne "vbn"} {
-      # its Metal3 rise would meet the drops of the row's devices
-      if {$px > $ROW_X0 - 1.0 && $px < $ROW_X1 + 1.0} { error "$inst end $lab ($n) lies under the MOS row: move $inst in PASSIVES" }
-      lappend PINS [list $n m3up $px 0]
+    set yc [expr {$ytop - $bx2}]
+    getcell $def $orient child 0 0 parent [fmt $xc] [fmt $yc]
+    identify $inst
+    foreach lab {R1 R2} n [list $n1 $n2] {
+      lassign [labelxy $inst/$lab] px py
+      rect metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+      via metal2 metal3 $px $py
+      if {$n eq "vbn"} {
+        rect metal3 [expr {$px - 0.4}] [expr {$py - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
+        set VBNXY [list $px $py]
+      } else {
+        rect metal3 [expr {$px - 0.25}] [expr {$py - 0.3}] [expr {$px + 0.25}] [expr {$py + 0.3}]
+        via metal3 metal4 $px $py
+        lappend RISEFROM [list $n $px $py]
+      }
     }
-    lappend RPINS [list $inst $lab $n [expr {[llength $PINS] - 1}]]
+    # guard ring ties: Metal1 from inside the ring's top edge to the vss tap stripe
+    set nt 0
+    for {set k 1} {$k < 10} {incr k} {
+      set x [expr {$xc + $by1 + ($by2 - $by1) * $k / 10.0}]
+      if {![on_stripe $x]} continue
+      set bad 0
+      foreach m $M4X { if {abs($m - $x) < 1.0} { set bad 1 } }
+      if {$bad} continue
+      rect metal1 [expr {$x - 0.15}] [expr {$yc + $bx2 - 0.2}] [expr {$x + 0.15}] [expr {$Y_TB + 0.5}]
+      incr nt
+    }
+    if {$nt == 0} { error "$inst: no guard-ring tie reaches an NMOS tap stripe: move it" }
   }
-  select cell $inst
-  delete
-}
-set TIES {}
-foreach b $BOTTOM {
-  lassign $b inst def xc
-  lassign [defbbox $def] bx1 by1 bx2 by2
-  set n 0
-  for {set k 1} {$k < 10} {incr k} {
-    set x [expr {$xc + $by1 + ($by2 - $by1) * $k / 10.0}]
-    if {$x > $ROW_X0 - 1.0 && $x < $ROW_X1 + 1.0} continue
-    lappend TIES [list $inst $x]
-    lappend PINS [list vss strap $x 0]
-    incr n
-  }
-  if {$n == 0} { error "$inst lies wholly under the MOS row: move it so that part of it is outside" }
 }
 
-# ---- the channel: Metal2 straps, anode nearest the devices, then vss and vddh, then the
-# other nets; nets whose spans do not overlap share a track (left to right) ----
-array set XMIN {}
-array set XMAX {}
+# ---- Metal4 risers from the passives to their net's lower strap ----
+foreach ld $LANDS rf $RISEFROM {
+  lassign $ld n px x
+  lassign $rf n2 rx ry
+  lassign $TY($n,l) yt wd
+  if {abs($x - $rx) > 0.001} {
+    rect metal4 [expr {min($rx, $x) - 0.15}] [expr {$ry - 0.15}] [expr {max($rx, $x) + 0.15}] [expr {$ry + 0.15}]
+  }
+  rect metal4 [expr {$x - 0.15}] $ry [expr {$x + 0.15}] $yt
+  via metal2 metal4 $x $yt
+}
+
+# ---- drops from each pin to its strap, links, straps ----
 foreach p $PINS {
-  lassign $p n kind x y
-  if {![info exists XMIN($n)] || $x < $XMIN($n)} { set XMIN($n) $x }
-  if {![info exists XMAX($n)] || $x > $XMAX($n)} { set XMAX($n) $x }
-}
-set NETS [lsort -command {apply {{a b} {
-  global XMIN
-  expr {$XMIN($a) < $XMIN($b) ? -1 : ($XMIN($a) > $XMIN($b) ? 1 : 0)}
-}}} [array names XMIN]]
-set TRACKS {}      ;# each track: {right end so far}
-array set TRK {}
-foreach n {anode vss vddh} { set TRK($n) [llength $TRACKS]; lappend TRACKS 1e9 }
-foreach n $NETS {
-  if {[info exists TRK($n)]} continue
-  set t 3
-  while {$t < [llength $TRACKS] && [lindex $TRACKS $t] + 1.2 > $XMIN($n)} { incr t }
-  if {$t == [llength $TRACKS]} { lappend TRACKS 0 }
-  lset TRACKS $t $XMAX($n)
-  set TRK($n) $t
-}
-array set TY {}
-set TRACK_Y {}
-set y $CH_TOP
-for {set t 0} {$t < [llength $TRACKS]} {incr t} {
-  set wd [expr {$t == 1 || $t == 2 ? $SUPPLY_W : 0.3}]
-  if {$wd > 0.3} { set y [expr {$y - 0.35 - 0.2}] }
-  lappend TRACK_Y [list $y $wd]
-  set y [expr {$y - $CH_PITCH - ($wd > 0.3 ? 0.35 + 0.2 : 0)}]
-}
-set CH_BOT [expr {$y + $CH_PITCH - 0.15}]
-foreach n $NETS { set TY($n) [lindex $TRACK_Y $TRK($n)] }
-
-# ---- resistors below the channel, top edge 1.5 um under the last strap ----
-foreach b $BOTTOM {
-  lassign $b inst def xc n1 n2
-  lassign [defbbox $def] bx1 by1 bx2 by2
-  set yc [expr {$CH_BOT - 1.5 - $bx2}]
-  getcell $def 90 child 0 0 parent [fmt $xc] [fmt $yc]
-  identify $inst
-  set rtop [expr {$yc + $bx2}]
-  lassign $TY(vss) vy vw
-  foreach tie $TIES {
-    lassign $tie ti x
-    if {$ti ne $inst} continue
-    rect metal1 [expr {$x - 0.15}] [expr {$rtop - 0.2}] [expr {$x + 0.15}] $vy
-    via metal1 metal2 $x $vy
-  }
-}
-foreach rp $RPINS {
-  lassign $rp inst lab n k
-  lassign [labelxy $inst/$lab] px py
-  rect metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
-  via metal2 metal3 $px $py
-  if {$n eq "vbn"} {
-    rect metal3 [expr {$px - 0.4}] [expr {$py - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
-    set VBNXY [list $px $py]
-  } else {
-    lset PINS $k [list $n m3up $px $py]    ;# the end's real y
-  }
-}
-
-# ---- straps and the drops from each pin to its strap ----
-foreach p $PINS {
-  lassign $p n kind x y
-  if {![info exists TY($n)]} { error "net $n has no strap" }
-  lassign $TY($n) yt wd
+  lassign $p n kind x y h
+  lassign $TY($n,$h) yt wd
+  set dir [expr {$h eq "u" ? 1 : -1}]
   switch $kind {
     sd {
-      # Metal1 and Metal2 grown up the stripe (away from the gate pads) so that the stripe of
-      # a narrow device keeps the least metal area (M1.d, M2.d)
-      rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.4}]
-      rect metal2 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+      # Metal1 and Metal2 grown along the stripe away from the gate contacts so that the
+      # stripe of a narrow device keeps the least metal area (M1.d, M2.d)
+      rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1 * $dir}] [expr {$x + 0.13}] [expr {$y + 0.4 * $dir}]
+      rect metal2 [expr {$x - 0.13}] [expr {$y - 0.1 * $dir}] [expr {$x + 0.13}] [expr {$y + 0.5 * $dir}]
       via metal2 metal3 $x $y
       rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
       via metal2 metal3 $x $yt
@@ -362,63 +491,64 @@ foreach p $PINS {
       rect metal1 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
       via metal1 metal2 $x $yt
     }
-    m3 {
-      rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
-      via metal2 metal3 $x $yt
-    }
-    strap {}
-    m3up {
-      rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
-      via metal2 metal3 $x $yt
-    }
   }
 }
-foreach n $NETS {
-  lassign $TY($n) yt wd
-  rect metal2 [expr {$XMIN($n) - 0.3}] [expr {$yt - $wd / 2.0}] [expr {$XMAX($n) + 0.3}] [expr {$yt + $wd / 2.0}]
+foreach lk $LINKS {
+  lassign $lk n x
+  lassign $TY($n,u) yu wd
+  lassign $TY($n,l) yl wd
+  rect metal1 [expr {$x - 0.1}] $yl [expr {$x + 0.1}] $yu
+  via metal1 metal2 $x $yu
+  via metal1 metal2 $x $yl
+}
+foreach key [array names TY] {
+  lassign $TY($key) yt wd
+  rect metal2 [expr {$XMIN($key) - 0.3}] [expr {$yt - $wd / 2.0}] [expr {$XMAX($key) + 0.3}] [expr {$yt + $wd / 2.0}]
 }
 
-# ---- SPAD pad on the anode strap (Metal4), between the ballast and the sense groups ----
-lassign $GX(ballast_n) t bx0 bx1
-lassign $GX(sense_n) t sx0 sx1
-set xa [expr {($bx1 + $sx0) / 2.0}]
-lassign $TY(anode) ya wd
-via metal2 metal3 $xa $ya
-via metal3 metal4 $xa $ya
-rect metal3 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
-rect metal4 [expr {$xa - 1.0}] [expr {$ya - 1.0}] [expr {$xa + 1.0}] [expr {$ya + 1.0}]
+# ---- SPAD pad on the upper anode strap (Metal4) ----
+lassign $TY(anode,u) ya wd
+via metal2 metal3 $XPAD $ya
+via metal3 metal4 $XPAD $ya
+rect metal3 [expr {$XPAD - 0.2}] [expr {$ya - 0.2}] [expr {$XPAD + 0.2}] [expr {$ya + 0.2}]
+rect metal4 [expr {$XPAD - 1.0}] [expr {$ya - 1.0}] [expr {$XPAD + 1.0}] [expr {$ya + 1.0}]
 
 # ---- ports (in the subcircuit's order) and probe labels, on metal in the top cell ----
+proc strap_label {n} {
+  global TY XMIN
+  set key [expr {[info exists TY($n,u)] ? "$n,u" : "$n,l"}]
+  if {$n eq "vss"} { set key vss,l }
+  lassign $TY($key) yt wd
+  set x [expr {$XMIN($key) - 0.2}]
+  box values [fmt [expr {$x - 0.05}]] [fmt [expr {$yt - 0.1}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$yt + 0.1}]]
+  label $n c metal2
+}
 set i 0
 foreach n $PORTS {
   incr i
   if {$n eq "anode"} {
-    box values [fmt [expr {$xa - 0.2}]] [fmt [expr {$ya - 0.2}]] [fmt [expr {$xa + 0.2}]] [fmt [expr {$ya + 0.2}]]
+    box values [fmt [expr {$XPAD - 0.2}]] [fmt [expr {$ya - 0.2}]] [fmt [expr {$XPAD + 0.2}]] [fmt [expr {$ya + 0.2}]]
     label $n c metal4
   } elseif {$n eq "vbn"} {
     lassign $VBNXY px py
     box values [fmt [expr {$px - 0.2}]] [fmt [expr {$py - 0.2}]] [fmt [expr {$px + 0.2}]] [fmt [expr {$py + 0.2}]]
     label $n c metal3
   } else {
-    lassign $TY($n) yt wd
-    set x [expr {$XMIN($n) - 0.2}]
-    box values [fmt [expr {$x - 0.05}]] [fmt [expr {$yt - 0.1}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$yt + 0.1}]]
-    label $n c metal2
+    strap_label $n
   }
   port make $i
 }
-foreach n $PROBES {
-  lassign $TY($n) yt wd
-  set x [expr {$XMIN($n) - 0.2}]
-  box values [fmt [expr {$x - 0.05}]] [fmt [expr {$yt - 0.1}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$yt + 0.1}]]
-  label $n c metal2
-}
+foreach n $PROBES { strap_label $n }
 
 # ---- write ----
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
-puts "nyaqc_core: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, [llength $NETS] nets on [llength $TRACKS] tracks, [llength $PINS] pins"
-puts "anode strap: x [fmt $XMIN(anode)] to [fmt $XMAX(anode)] um; rst strap: x [fmt $XMIN(rst)] to [fmt $XMAX(rst)] um"
+puts "nyaqc_core: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, channel tracks [llength $TRACKS(u)] upper + [llength $TRACKS(l)] lower, [llength $LINKS] links, [llength $PINS] pins"
+foreach n {anode rst det arm_h} {
+  foreach h {u l} {
+    if {[info exists XMIN($n,$h)]} { puts "strap $n ($h): x [fmt $XMIN($n,$h)] to [fmt $XMAX($n,$h)] um" }
+  }
+}
 foreach {g type x0 x1} $GROUPS { puts "group $g: region $x0..$x1, devices end at [fmt [expr {[lindex $GX($g) 3]}]]" }
 file mkdir build/layout
 cd build/layout
