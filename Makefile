@@ -79,7 +79,7 @@ layout-gds:
 	@mkdir -p $(BUILD)/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
-	@grep -E '^(nyaqc_core|group|strap|riser)' $(BUILD)/layout/magic.log
+	@grep -E '^(nyaqc_core|group|strap|riser|shared)' $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/nyaqc_core.gds || { echo "make layout: Magic wrote no GDS (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_core.gds $(BUILD)/layout/nyaqc_core_fixed.gds
 

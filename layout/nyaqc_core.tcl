@@ -113,8 +113,6 @@ set GROUPS {
   sense_n    n   32    51
   quench_n   n   52    87.5
 }
-set NTRK_U 9       ;# tracks in the channel's upper half (PMOS row)
-set NTRK_L 9       ;# tracks in the channel's lower half (NMOS row)
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
 set PROBES {det rst}
@@ -135,6 +133,8 @@ set PGAP       3.0   ;# NMOS row's tap stripe to the passives' first level
 set LEVEL_H    5.0   ;# pitch of the passive levels
 set SEP_M1     0.5   ;# least centre distance of a Metal1 link from another Metal1 line
 set SEP_M3     0.8   ;# least centre distance of a Metal3 landing from a Metal3 drop
+set SEP_SD     0.6   ;# least distance of two stripes' Metal3 drops that pass each other
+set SEP_G      0.55  ;# least distance of two gates' Metal1 lines that pass each other
 
 proc fmt {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -271,7 +271,7 @@ foreach {path type w l n1 n2 xc level} $PASSIVES {
   lappend PASS [list $inst $type $def $xc $level $n1 $n2 $orient]
 }
 
-# ---- nets of each half; links between halves; riser landings; the SPAD pad ----
+# ---- nets, riser landings, the SPAD pad; which nets get one strap for both rows ----
 array set XMIN {}
 array set XMAX {}
 proc span {key x} {
@@ -280,18 +280,94 @@ proc span {key x} {
   if {![info exists XMAX($key)] || $x > $XMAX($key)} { set XMAX($key) $x }
 }
 foreach p $PINS { lassign $p n kind x y h; span $n,$h $x }
-# Metal1 lines of both rows and Metal3 drops of the lower row, for the links and landings
+# Metal1 lines (gates, tap columns) and Metal3 drops (stripes) of both rows
 set M1X {}
-set M3X_U {}
-set M3X_L {}
+set M3X {}
+array set PK {}    ;# PK(net,half): {kind x} of each pin
 foreach p $PINS {
   lassign $p n kind x y h
-  if {$kind eq "g"} { lappend M1X $x } elseif {$h eq "l"} { lappend M3X_L $x } else { lappend M3X_U $x }
+  if {$kind eq "g"} { lappend M1X $x } else { lappend M3X $x }
+  lappend PK($n,$h) [list $kind $x]
 }
-set LINKS {}
-foreach key [lsort [array names XMIN *,u]] {
+set LANDS {}       ;# {net x_from x_landing}
+set M4X {}
+foreach r $RISERS {
+  lassign $r n px
+  if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
+  set x [freex $px $M3X $SEP_M3 $M4X 1.2]
+  lappend M4X $x
+  lappend LANDS [list $n $px $x]
+  puts "riser $n: from x [fmt $px], lands at x [fmt $x]"
+  span $n,l $x
+}
+# the SPAD pad on the anode strap, between the sense and the quench PMOS groups
+lassign $GX(sense_p) t a sx1
+lassign $GX(quench_p) t qx0
+set XPAD [freex [expr {($sx1 + $qx0) / 2.0}] $M3X 1.0]
+span anode,u $XPAD
+
+# A net with pins in both rows gets one strap in the middle of the channel (a "shared level")
+# when no drop of it crosses a drop of another shared net on the same layer: a PMOS drop to a
+# level passes every level above it, an NMOS drop every level below it. Otherwise it gets one
+# strap in each half, joined by a Metal1 link.
+proc clash {above below} {
+  # PMOS pins of the lower net against NMOS pins of the upper net
+  global PK SEP_SD SEP_G
+  if {![info exists PK($below,u)] || ![info exists PK($above,l)]} { return 0 }
+  foreach a $PK($below,u) {
+    lassign $a ka xa
+    foreach b $PK($above,l) {
+      lassign $b kb xb
+      if {$ka eq $kb && abs($xa - $xb) < ($ka eq "g" ? $SEP_G : $SEP_SD)} { return 1 }
+    }
+  }
+  return 0
+}
+proc fits {lev n} {
+  # spans on one level must not overlap
+  global XMIN XMAX
+  foreach m $lev {
+    if {$XMIN($n,s) < $XMAX($m,s) + 1.2 && $XMIN($m,s) < $XMAX($n,s) + 1.2} { return 0 }
+  }
+  return 1
+}
+set CAND {}
+foreach key [array names XMIN *,u] {
   set n [lindex [split $key ,] 0]
-  if {![info exists XMIN($n,l)]} continue
+  if {$n in {vddh vss} || ![info exists XMIN($n,l)]} continue
+  set XMIN($n,s) [expr {min($XMIN($n,u), $XMIN($n,l))}]
+  set XMAX($n,s) [expr {max($XMAX($n,u), $XMAX($n,l))}]
+  lappend CAND [list $n [expr {[llength $PK($n,u)] + [llength $PK($n,l)]}]]
+}
+set LEVELS {}      ;# top down, each a list of nets
+set SPLIT {}
+foreach c [lsort -integer -decreasing -index 1 [lsort -index 0 $CAND]] {
+  set n [lindex $c 0]
+  set done 0
+  # an existing level first, then a new level at each place, top down
+  set nl [llength $LEVELS]
+  for {set i 0} {$i < 2 * $nl + 1 && !$done} {incr i} {
+    if {$i < $nl} {
+      set at $i
+      if {![fits [lindex $LEVELS $at] $n]} continue
+      set trial [lreplace $LEVELS $at $at [concat [lindex $LEVELS $at] $n]]
+    } else {
+      set at [expr {$i - $nl}]
+      set trial [linsert $LEVELS $at [list $n]]
+    }
+    set ok 1
+    for {set j 0} {$j < [llength $trial] && $ok} {incr j} {
+      if {$j < $at} { foreach m [lindex $trial $j] { if {[clash $m $n]} { set ok 0 } } }
+      if {$j > $at} { foreach m [lindex $trial $j] { if {[clash $n $m]} { set ok 0 } } }
+    }
+    if {$ok} { set LEVELS $trial; set done 1 }
+  }
+  if {!$done} { lappend SPLIT $n }
+}
+# links of the split nets (and of the supplies' few pins in the other row)
+set LINKS {}
+foreach n [lsort [concat $SPLIT vddh vss]] {
+  if {![info exists XMIN($n,u)] || ![info exists XMIN($n,l)]} continue
   set lo [expr {max($XMIN($n,u), $XMIN($n,l))}]
   set hi [expr {min($XMAX($n,u), $XMAX($n,l))}]
   set x [freex [expr {($lo + $hi) / 2.0}] $M1X $SEP_M1]
@@ -300,51 +376,34 @@ foreach key [lsort [array names XMIN *,u]] {
   span $n,u $x
   span $n,l $x
 }
-set LANDS {}       ;# {net x_from x_landing}
-set M4X {}
-foreach r $RISERS {
-  lassign $r n px
-  if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
-  set x [freex $px $M3X_L $SEP_M3 $M4X 1.2]
-  lappend M4X $x
-  lappend LANDS [list $n $px $x]
-  puts "riser $n: from x [fmt $px], lands at x [fmt $x]"
-  span $n,l $x
-}
-# the SPAD pad on the upper anode strap, between the sense and the quench PMOS groups
-lassign $GX(sense_p) t a sx1
-lassign $GX(quench_p) t qx0
-set XPAD [freex [expr {($sx1 + $qx0) / 2.0}] $M3X_U 1.0]
-span anode,u $XPAD
+set SHARED [concat {*}$LEVELS]
+puts "shared levels: [llength $LEVELS] ([join $LEVELS { | }]); split: $SPLIT"
 
-# ---- tracks: in each half the supply strap nearest its row, then the anode, then the
-# other nets left to right, sharing a track where spans do not overlap ----
+# ---- tracks of each half: the supply strap nearest its row, then the other nets left to
+# right, sharing a track where spans do not overlap ----
 array set TRK {}
 foreach {h first} {u vddh l vss} {
   set keys [lsort -command {apply {{a b} {
     global XMIN
     expr {$XMIN($a) < $XMIN($b) ? -1 : ($XMIN($a) > $XMIN($b) ? 1 : 0)}
   }}} [array names XMIN *,$h]]
-  set TRACKS($h) {}
-  foreach n [list $first anode] {
-    if {[info exists XMIN($n,$h)]} { set TRK($n,$h) [llength $TRACKS($h)]; lappend TRACKS($h) 1e9 }
-  }
-  set t0 [llength $TRACKS($h)]
+  set TRACKS($h) [list 1e9]
+  set TRK($first,$h) 0
   foreach key $keys {
-    if {[info exists TRK($key)]} continue
-    set t $t0
+    set n [lindex [split $key ,] 0]
+    if {[info exists TRK($key)] || $n in $SHARED} continue
+    set t 1
     while {$t < [llength $TRACKS($h)] && [lindex $TRACKS($h) $t] + 1.2 > $XMIN($key)} { incr t }
     if {$t == [llength $TRACKS($h)]} { lappend TRACKS($h) 0 }
     lset TRACKS($h) $t $XMAX($key)
     set TRK($key) $t
   }
 }
-if {[llength $TRACKS(u)] > $NTRK_U} { error "the upper half needs [llength $TRACKS(u)] tracks: raise NTRK_U" }
-if {[llength $TRACKS(l)] > $NTRK_L} { error "the lower half needs [llength $TRACKS(l)] tracks: raise NTRK_L" }
-# y of each track, top down: upper tracks 0..NTRK_U-1, then lower tracks NTRK_L-1..0
+# y of each track, top down: upper tracks, shared levels, lower tracks (last one the vss strap)
 set SLOTS {}
-for {set t 0} {$t < $NTRK_U} {incr t} { lappend SLOTS [list u $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
-for {set t [expr {$NTRK_L - 1}]} {$t >= 0} {incr t -1} { lappend SLOTS [list l $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
+for {set t 0} {$t < [llength $TRACKS(u)]} {incr t} { lappend SLOTS [list u $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
+for {set t 0} {$t < [llength $LEVELS]} {incr t} { lappend SLOTS [list s $t 0.3] }
+for {set t [expr {[llength $TRACKS(l)] - 1}]} {$t >= 0} {incr t -1} { lappend SLOTS [list l $t [expr {$t == 0 ? $SUPPLY_W : 0.3}]] }
 array set SLOTY {}
 set y [expr {-$CH_EDGE}]
 set prev 0.3
@@ -360,6 +419,14 @@ array set TY {}
 foreach key [array names TRK] {
   lassign [split $key ,] n h
   set TY($key) $SLOTY($h,$TRK($key))
+}
+for {set t 0} {$t < [llength $LEVELS]} {incr t} {
+  foreach n [lindex $LEVELS $t] {
+    set TY($n,u) $SLOTY(s,$t)
+    set TY($n,l) $SLOTY(s,$t)
+    set XMIN($n,u) $XMIN($n,s); set XMAX($n,u) $XMAX($n,s)
+    set XMIN($n,l) $XMIN($n,s); set XMAX($n,l) $XMAX($n,s)
+  }
 }
 
 # ---- the NMOS row at its place; lower pins to absolute y ----
@@ -473,6 +540,22 @@ foreach ld $LANDS rf $RISEFROM {
 }
 
 # ---- drops from each pin to its strap, links, straps ----
+# A drop whose via would come within 0.6 um of a via of the same layers on the same strap
+# (drops of one net from both rows on a shared level) joins that via with a short stub.
+array set VIAS {}
+proc strapvia {bot top layer x yt hw} {
+  global VIAS
+  if {[info exists VIAS($bot,$yt)]} {
+    foreach v $VIAS($bot,$yt) {
+      if {abs($v - $x) < 0.6} {
+        rect $layer [expr {min($v, $x) - $hw}] [expr {$yt - $hw}] [expr {max($v, $x) + $hw}] [expr {$yt + $hw}]
+        return
+      }
+    }
+  }
+  lappend VIAS($bot,$yt) $x
+  via $bot $top $x $yt
+}
 foreach p $PINS {
   lassign $p n kind x y h
   lassign $TY($n,$h) yt wd
@@ -485,11 +568,11 @@ foreach p $PINS {
       rect metal2 [expr {$x - 0.13}] [expr {$y - 0.1 * $dir}] [expr {$x + 0.13}] [expr {$y + 0.5 * $dir}]
       via metal2 metal3 $x $y
       rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
-      via metal2 metal3 $x $yt
+      strapvia metal2 metal3 metal3 $x $yt 0.145
     }
     g {
       rect metal1 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
-      via metal1 metal2 $x $yt
+      strapvia metal1 metal2 metal1 $x $yt 0.145
     }
   }
 }
