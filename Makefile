@@ -77,6 +77,7 @@ test: rtl pytest gatectl-tb
 # resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
 layout-gds:
 	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/nyaqc_core.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 	@grep -E '^(nyaqc_core|group|strap|riser|shared)' $(BUILD)/layout/magic.log

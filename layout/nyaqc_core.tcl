@@ -45,7 +45,6 @@ set DEVICES {
   Xrst.XMs1p  p  4    0.4   1  r_ns1    r_arm_hb vddh     reset_p
   Xrst.XMabp  p  1    0.4   1  r_arm_hb arm_h    vddh     reset_p
   Xrst.XMr1p  p  8    0.4   1  r_rstb   r_pl     vddh     reset_p
-  Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     reset_p
   Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_n
   Xrst.XMp2n  n  2    0.45  1  r_pl     r_cx     vss      reset_n
   Xrst.XMp1n  n  2    0.45  1  r_pl     r_sb     vss      reset_n
@@ -54,8 +53,6 @@ set DEVICES {
   Xrst.XMs2n  n  1    0.45  1  r_s      r_arm_hb vss      reset_n
   Xrst.XMabn  n  0.5  0.45  1  r_arm_hb arm_h    vss      reset_n
   Xrst.XMr1n  n  4    0.45  1  r_rstb   r_pl     vss      reset_n
-  Xrst.XMdn   n  8    0.45  2  rst      r_rstb   vss      reset_n
-  Xrst.XMrst  n  20   0.45  8  anode    rst      vss      reset_n
   Xsen.XMp1   p  1    0.4   1  s_y      anode    vddh     sense_p
   Xsen.XMp2   p  1    0.4   1  s_sb     anode    s_y      sense_p
   Xsen.XMpf   p  0.3  0.4   1  vss      s_sb     s_y      sense_p
@@ -65,10 +62,11 @@ set DEVICES {
   Xsen.XMnf   n  0.3  2     1  vddh     s_sb     s_x      sense_n
   Xsen.XMn3   n  0.6  0.45  1  det      s_sb     vss      sense_n
   Xbal.XMb    n  0.6  2     1  anode    b_vgb    vss      sense_n
+  Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     quench_p
   Xqch.XMq    p  30   0.4   6  anode    q_qg     vddh     quench_p
   Xqch.XMqp   p  20   0.4   4  q_qg     q_qx     vddh     quench_p
-  Xqch.XMx2p  p  8    0.4   1  q_nx2    rst      vddh     quench_p
   Xqch.XMx3p  p  8    0.4   1  q_qx     q_evb    q_nx2    quench_p
+  Xqch.XMx2p  p  8    0.4   1  q_nx2    rst      vddh     quench_p
   Xqch.XMx1p  p  4    0.4   1  q_qx     arm_h    vddh     quench_p
   Xqch.XMrbp  p  2    0.4   1  q_rstb   rst      vddh     quench_p
   Xqch.XMe1p  p  1    0.4   1  q_evb    det      vddh     quench_p
@@ -79,10 +77,12 @@ set DEVICES {
   Xqch.XMa2p  p  0.5  0.4   1  q_armed  q_armedb vddh     quench_p
   Xqch.XMb1p  p  0.5  0.4   1  q_armedb q_armed  vddh     quench_p
   Xqch.XMb2p  p  0.5  0.4   1  q_armedb arm_h    vddh     quench_p
+  Xrst.XMdn   n  8    0.45  2  rst      r_rstb   vss      quench_n
+  Xrst.XMrst  n  20   0.45  8  anode    rst      vss      quench_n
   Xqch.XMqn   n  12   0.45  4  q_qg     q_qx     vss      quench_n
+  Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
   Xqch.XMx3n  n  6    0.45  1  q_nx1    rst      vss      quench_n
   Xqch.XMx2n  n  4    0.45  1  q_nx1    q_evb    vss      quench_n
-  Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
   Xqch.XMrbn  n  1    0.45  1  q_rstb   rst      vss      quench_n
   Xqch.XMe1n  n  2    0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMe2n  n  2    0.45  1  q_ne1    q_rstb   q_ne2    quench_n
@@ -101,17 +101,17 @@ set DEVICES {
 set PASSIVES {
   Xrst.XCd  cap_cmim        3     3     r_c   vss     4.5   1
   Xrst.XRd  rppd            0.5   40    r_sb  r_c    23.5   0
-  Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    40.5   1
-  Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    88.5   1
+  Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    34.5   1
+  Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    83     1
 }
 # Group regions: name  type(p: upper row | n: lower row)  x0  x1  (um). Packed from x0.
 set GROUPS {
-  reset_p    p    0    30
-  sense_p    p   31    47.5
-  quench_p   p   48.5  97.5
-  reset_n    n    0    31
-  sense_n    n   32    51
-  quench_n   n   52    87.5
+  reset_p    p    0    25
+  sense_p    p   26    42.5
+  quench_p   p   43.5  99
+  reset_n    n    0    25
+  sense_n    n   26    45
+  quench_n   n   46    96
 }
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
@@ -200,8 +200,9 @@ foreach {path type w l ng d gnet s group} $DEVICES {
   set wf [fmt [expr {double($w) / $ng}]]
   set up [expr {$type eq "p"}]
   set kind [expr {$up ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+  # the gate contacts of all fingers joined in the cell (conn_gates): one gate line a device
   set def [magic::gencell_makecell sg13g2::$kind w $wf l $l nf $ng \
-               topc [expr {!$up}] botc $up viagate 0]
+               topc [expr {!$up}] botc $up viagate 0 conn_gates [expr {$ng > 1}]]
   lassign [defbbox $def] bx1 by1 bx2 by2
   if {$by2 - $by1 > ($up ? $ROW_P : $ROW_N)} { error "$path is [expr {$by2 - $by1}] um tall: raise ROW_P/ROW_N" }
   set gap [expr {$up ? $DEV_GAP_P : $DEV_GAP_N}]
@@ -227,10 +228,10 @@ foreach {path type w l ng d gnet s group} $DEVICES {
   } else {
     lassign [labelxy $inst/D0] sx0 sy
     lassign [labelxy $inst/S1] sx1 sy
-    for {set k 0} {$k < $ng} {incr k} {
-      lassign [labelxy $inst/G$k] gx gy
-      pin $gnet g $gx [expr {$gy - $y0}] $half
-    }
+    lassign [labelxy $inst/G] gx gy
+    # the gate line from the middle finger
+    set gx [expr {$gx + ($sx1 - $sx0) * ($ng / 2)}]
+    pin $gnet g $gx [expr {$gy - $y0}] $half
   }
   set pitch [expr {$sx1 - $sx0}]
   for {set k 0} {$k <= $ng} {incr k} {
@@ -283,28 +284,34 @@ foreach p $PINS { lassign $p n kind x y h; span $n,$h $x }
 # Metal1 lines (gates, tap columns) and Metal3 drops (stripes) of both rows
 set M1X {}
 set M3X {}
+set M3X_L {}
 array set PK {}    ;# PK(net,half): {kind x} of each pin
 foreach p $PINS {
   lassign $p n kind x y h
-  if {$kind eq "g"} { lappend M1X $x } else { lappend M3X $x }
+  if {$kind eq "g"} { lappend M1X $x } else { lappend M3X $x; if {$h eq "l"} { lappend M3X_L $x } }
   lappend PK($n,$h) [list $kind $x]
-}
-set LANDS {}       ;# {net x_from x_landing}
-set M4X {}
-foreach r $RISERS {
-  lassign $r n px
-  if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
-  set x [freex $px $M3X $SEP_M3 $M4X 1.2]
-  lappend M4X $x
-  lappend LANDS [list $n $px $x]
-  puts "riser $n: from x [fmt $px], lands at x [fmt $x]"
-  span $n,l $x
 }
 # the SPAD pad on the anode strap, between the sense and the quench PMOS groups
 lassign $GX(sense_p) t a sx1
 lassign $GX(quench_p) t qx0
 set XPAD [freex [expr {($sx1 + $qx0) / 2.0}] $M3X 1.0]
 span anode,u $XPAD
+set LANDS {}       ;# {net x_from x_landing}
+set M4X {}
+foreach ps $PASS {
+  lassign $ps inst type def xc
+  if {$type eq "cap_cmim"} { lassign [defbbox $def] bx1 by1 bx2 by2; lappend M4X [expr {$xc + $bx2 - 0.3}] }
+}
+lappend M4X $XPAD   ;# risers pass the pad (Metal4, 2 um) at least 1.6 um off its centre
+foreach r $RISERS {
+  lassign $r n px
+  if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
+  set x [freex $px $M3X_L $SEP_M3 $M4X 1.6]
+  lappend M4X $x
+  lappend LANDS [list $n $px $x]
+  puts "riser $n: from x [fmt $px], lands at x [fmt $x]"
+  span $n,l $x
+}
 
 # A net with pins in both rows gets one strap in the middle of the channel (a "shared level")
 # when no drop of it crosses a drop of another shared net on the same layer: a PMOS drop to a
@@ -334,7 +341,9 @@ proc fits {lev n} {
 set CAND {}
 foreach key [array names XMIN *,u] {
   set n [lindex [split $key ,] 0]
-  if {$n in {vddh vss} || ![info exists XMIN($n,l)]} continue
+  # the nets that rise from the passives land in the lower half (their Metal3 landing there
+  # meets only NMOS drops), so they keep a strap in each half
+  if {$n in {vddh vss} || ![info exists XMIN($n,l)] || [lsearch -index 0 $RISERS $n] >= 0} continue
   set XMIN($n,s) [expr {min($XMIN($n,u), $XMIN($n,l))}]
   set XMAX($n,s) [expr {max($XMAX($n,u), $XMAX($n,l))}]
   lappend CAND [list $n [expr {[llength $PK($n,u)] + [llength $PK($n,l)]}]]
@@ -364,10 +373,32 @@ foreach c [lsort -integer -decreasing -index 1 [lsort -index 0 $CAND]] {
   }
   if {!$done} { lappend SPLIT $n }
 }
+# Order the levels so that a net with more PMOS pins sits higher (shorter drops), swapping
+# neighbours while that shortens the drops and no drop crosses another (bounded passes).
+proc levelcost {lev k nl} {
+  global PK
+  set c 0
+  foreach n $lev { set c [expr {$c + [llength $PK($n,u)] * $k + [llength $PK($n,l)] * ($nl - 1 - $k)}] }
+  return $c
+}
+set nl [llength $LEVELS]
+for {set pass 0} {$pass < $nl} {incr pass} {
+  for {set k 0} {$k < $nl - 1} {incr k} {
+    set a [lindex $LEVELS $k]
+    set b [lindex $LEVELS [expr {$k + 1}]]
+    set gain [expr {[levelcost $a $k $nl] + [levelcost $b [expr {$k + 1}] $nl] - [levelcost $b $k $nl] - [levelcost $a [expr {$k + 1}] $nl]}]
+    if {$gain <= 0} continue
+    set ok 1
+    foreach m $b { foreach n $a { if {[clash $m $n]} { set ok 0 } } }
+    if {$ok} { set LEVELS [lreplace $LEVELS $k [expr {$k + 1}] $b $a] }
+  }
+}
 # links of the split nets (and of the supplies' few pins in the other row)
+set SHARED [concat {*}$LEVELS]
 set LINKS {}
-foreach n [lsort [concat $SPLIT vddh vss]] {
-  if {![info exists XMIN($n,u)] || ![info exists XMIN($n,l)]} continue
+foreach key [lsort [array names XMIN *,u]] {
+  set n [lindex [split $key ,] 0]
+  if {![info exists XMIN($n,l)] || $n in $SHARED} continue
   set lo [expr {max($XMIN($n,u), $XMIN($n,l))}]
   set hi [expr {min($XMAX($n,u), $XMAX($n,l))}]
   set x [freex [expr {($lo + $hi) / 2.0}] $M1X $SEP_M1]
@@ -377,7 +408,7 @@ foreach n [lsort [concat $SPLIT vddh vss]] {
   span $n,l $x
 }
 set SHARED [concat {*}$LEVELS]
-puts "shared levels: [llength $LEVELS] ([join $LEVELS { | }]); split: $SPLIT"
+puts "shared levels: [llength $LEVELS] ([join $LEVELS { | }]); linked: [lsort -index 0 $LINKS]"
 
 # ---- tracks of each half: the supply strap nearest its row, then the other nets left to
 # right, sharing a track where spans do not overlap ----
@@ -541,17 +572,15 @@ foreach ld $LANDS rf $RISEFROM {
 
 # ---- drops from each pin to its strap, links, straps ----
 # A drop whose via would come within 0.6 um of a via of the same layers on the same strap
-# (drops of one net from both rows on a shared level) joins that via with a short stub.
+# (drops of one net from both rows on a shared level) lands on that via; drops of one net
+# closer than 0.9 um on one strap are joined by a bar of their own metal along the strap.
 array set VIAS {}
-proc strapvia {bot top layer x yt hw} {
-  global VIAS
+array set ENDS {}
+proc strapvia {bot top layer x yt} {
+  global VIAS ENDS
+  lappend ENDS($layer,$yt) $x
   if {[info exists VIAS($bot,$yt)]} {
-    foreach v $VIAS($bot,$yt) {
-      if {abs($v - $x) < 0.6} {
-        rect $layer [expr {min($v, $x) - $hw}] [expr {$yt - $hw}] [expr {max($v, $x) + $hw}] [expr {$yt + $hw}]
-        return
-      }
-    }
+    foreach v $VIAS($bot,$yt) { if {abs($v - $x) < 0.6} return }
   }
   lappend VIAS($bot,$yt) $x
   via $bot $top $x $yt
@@ -568,12 +597,24 @@ foreach p $PINS {
       rect metal2 [expr {$x - 0.13}] [expr {$y - 0.1 * $dir}] [expr {$x + 0.13}] [expr {$y + 0.5 * $dir}]
       via metal2 metal3 $x $y
       rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
-      strapvia metal2 metal3 metal3 $x $yt 0.145
+      strapvia metal2 metal3 metal3 $x $yt
     }
     g {
       rect metal1 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
-      strapvia metal1 metal2 metal1 $x $yt 0.145
+      strapvia metal1 metal2 metal1 $x $yt
     }
+  }
+}
+foreach key [array names ENDS] {
+  lassign [split $key ,] layer yt
+  set xs [lsort -real $ENDS($key)]
+  set a [lindex $xs 0]
+  set b $a
+  foreach x [concat [lrange $xs 1 end] 1e9] {
+    if {$x - $b < 0.9} { set b $x; continue }
+    if {$b > $a} { rect $layer [expr {$a - 0.145}] [expr {$yt - 0.145}] [expr {$b + 0.145}] [expr {$yt + 0.145}] }
+    set a $x
+    set b $x
   }
 }
 foreach lk $LINKS {
