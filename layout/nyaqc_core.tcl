@@ -234,6 +234,8 @@ foreach {path type w l ng d gnet s group} $DEVICES {
     pin $gnet g $gx [expr {$gy - $y0}] $half
   }
   set pitch [expr {$sx1 - $sx0}]
+  # each stripe's via sits near the stripe's channel end (the label is at its middle)
+  set sy [expr {$sy - ($up ? 1 : -1) * max(0.0, $wf / 2.0 - 0.45)}]
   for {set k 0} {$k <= $ng} {incr k} {
     set isd [expr {$ng % 2 == 0 ? $k % 2 == 1 : $k % 2 == 0}]
     pin [expr {$isd ? $d : $s}] sd [expr {$sx0 + $k * $pitch}] [expr {$sy - $y0}] $half
@@ -250,21 +252,21 @@ foreach {g type x0 x1} $GROUPS {
 
 # ---- passives: cells and the x of their ends (the y follow once the rows are placed) ----
 set PASS {}        ;# {inst type def xc level n1 n2 orient}
-set RISERS {}      ;# {net x}: ends that rise in Metal4 to their net's lower strap
+set RISERS {}      ;# {net x level}: ends that rise in Metal4 to their net's lower strap
 foreach {path type w l n1 n2 xc level} $PASSIVES {
   set inst [string map {. _} $path]
   set orient 90
   if {[string match */r1left $type]} { set orient 270; set type [lindex [split $type /] 0] }
   if {$type eq "cap_cmim"} {
     set def [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
-    lappend RISERS [list $n1 $xc]
+    lappend RISERS [list $n1 $xc $level]
   } else {
     set def [magic::gencell_makecell sg13g2::$type w $w l $l bar 0]
     getcell $def $orient child 0 0 parent [fmt $xc] $YT_TRIAL
     identify $inst
     foreach lab {R1 R2} n [list $n1 $n2] {
       lassign [labelxy $inst/$lab] px py
-      if {$n ne "vbn"} { lappend RISERS [list $n $px] }
+      if {$n ne "vbn"} { lappend RISERS [list $n $px $level] }
     }
     select cell $inst
     delete
@@ -303,8 +305,21 @@ foreach ps $PASS {
   if {$type eq "cap_cmim"} { lassign [defbbox $def] bx1 by1 bx2 by2; lappend M4X [expr {$xc + $bx2 - 0.3}] }
 }
 lappend M4X $XPAD   ;# risers pass the pad (Metal4, 2 um) at least 1.6 um off its centre
-foreach r $RISERS {
+# An end within 4 um of a higher end (or an earlier one on its level) of the same net joins
+# that end in Metal4 below the NMOS row instead of rising itself.
+set JOIN {}
+for {set i 0} {$i < [llength $RISERS]} {incr i} {
+  lassign [lindex $RISERS $i] n px lv
+  set to -1
+  for {set j 0} {$j < [llength $RISERS] && $to < 0} {incr j} {
+    lassign [lindex $RISERS $j] m qx lw
+    if {$j != $i && $m eq $n && abs($qx - $px) < 4.0 && ($lw < $lv || ($lw == $lv && $j < $i))} { set to $j }
+  }
+  lappend JOIN $to
+}
+foreach r $RISERS to $JOIN {
   lassign $r n px
+  if {$to >= 0} { lappend LANDS [list $n $px join$to]; continue }
   if {![info exists XMIN($n,l)]} { error "$n rises from a passive but has no device in the NMOS row" }
   set x [freex $px $M3X_L $SEP_M3 $M4X 1.6]
   lappend M4X $x
@@ -562,6 +577,12 @@ foreach ps $PASS {
 foreach ld $LANDS rf $RISEFROM {
   lassign $ld n px x
   lassign $rf n2 rx ry
+  if {[string match join* $x]} {
+    lassign [lindex $RISEFROM [string range $x 4 end]] n3 jx jy
+    rect metal4 [expr {$rx - 0.15}] [expr {min($ry, $jy) - 0.15}] [expr {$rx + 0.15}] [expr {max($ry, $jy) + 0.15}]
+    rect metal4 [expr {min($rx, $jx) - 0.15}] [expr {$jy - 0.15}] [expr {max($rx, $jx) + 0.15}] [expr {$jy + 0.15}]
+    continue
+  }
   lassign $TY($n,l) yt wd
   if {abs($x - $rx) > 0.001} {
     rect metal4 [expr {min($rx, $x) - 0.15}] [expr {$ry - 0.15}] [expr {max($rx, $x) + 0.15}] [expr {$ry + 0.15}]
