@@ -259,7 +259,7 @@ foreach {path type w l n1 n2 xc level} $PASSIVES {
   if {[string match */r1left $type]} { set orient 270; set type [lindex [split $type /] 0] }
   if {$type eq "cap_cmim"} {
     set def [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
-    lappend RISERS [list $n1 $xc $level]
+    lappend RISERS [list $n1 [expr {$xc + max(0.0, $w / 2.0 - 2.0)}] $level]
   } else {
     set def [magic::gencell_makecell sg13g2::$type w $w l $l bar 0]
     getcell $def $orient child 0 0 parent [fmt $xc] $YT_TRIAL
@@ -305,7 +305,7 @@ foreach ps $PASS {
   if {$type eq "cap_cmim"} { lassign [defbbox $def] bx1 by1 bx2 by2; lappend M4X [expr {$xc + $bx2 - 0.3}] }
 }
 lappend M4X $XPAD   ;# risers pass the pad (Metal4, 2 um) at least 1.6 um off its centre
-# An end within 4 um of a higher end (or an earlier one on its level) of the same net joins
+# An end within 6 um of a higher end (or an earlier one on its level) of the same net joins
 # that end in Metal4 below the NMOS row instead of rising itself.
 set JOIN {}
 for {set i 0} {$i < [llength $RISERS]} {incr i} {
@@ -313,7 +313,7 @@ for {set i 0} {$i < [llength $RISERS]} {incr i} {
   set to -1
   for {set j 0} {$j < [llength $RISERS] && $to < 0} {incr j} {
     lassign [lindex $RISERS $j] m qx lw
-    if {$j != $i && $m eq $n && abs($qx - $px) < 4.0 && ($lw < $lv || ($lw == $lv && $j < $i))} { set to $j }
+    if {$j != $i && $m eq $n && abs($qx - $px) < 6.0 && ($lw < $lv || ($lw == $lv && $j < $i))} { set to $j }
   }
   lappend JOIN $to
 }
@@ -531,11 +531,13 @@ foreach ps $PASS {
     set yc [expr {$ytop - $by2}]
     getcell $def child 0 0 parent [fmt $xc] [fmt $yc]
     identify $inst
-    # top plate: TopMetal1 (metal6) tab from the plate's centre to a metal6-metal4 stack above it
+    # top plate: TopMetal1 (metal6) tab from the plate, 2 um in from its right edge (towards
+    # the next passive), to a metal6-metal4 stack above it
     set ys [expr {$ytop + 1.0}]
-    rect metal6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$ys + 0.82}]
-    via metal4 metal6 $xc $ys
-    lappend RISEFROM [list $n1 $xc $ys]
+    set xt [expr {$xc + max(0.0, $w / 2.0 - 2.0)}]
+    rect metal6 [expr {$xt - 0.82}] $yc [expr {$xt + 0.82}] [expr {$ys + 0.82}]
+    via metal4 metal6 $xt $ys
+    lappend RISEFROM [list $n1 $xt $ys]
     # bottom plate: Metal5 tab from the plate's upper right corner to the vss tap stripe
     set xb [expr {$xc + $bx2 - 0.3}]
     if {![on_stripe $xb]} { error "$inst: its bottom-plate tab at x $xb finds no NMOS tap stripe: move it" }
