@@ -4,32 +4,38 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/nyaqc_core.tcl          (or: make layout)
 #
-# Floorplan (x to the right, y up), blocks side by side: reset | sense + ballast | quench.
-#   - upper row: every block's hv PMOS, gate contacts on their bottom edge (y = 0);
-#     lower row: every block's hv NMOS, gate contacts on their top edge (y = Y_L), facing the
-#     PMOS across one short channel of horizontal Metal2 straps. Each group region (GROUPS) has
-#     hv taps on three sides (ptap hvpsc in hvpsd; ntap hvnsc in hvnsd in the group's nwell).
-#   - the channel has an upper half, whose straps only the PMOS row drops to, and a lower half,
-#     only for the NMOS row, so that no drop from one row crosses a drop from the other. A net
-#     with pins in both rows has a strap in each half, joined by one Metal1 link where no
-#     gate line runs. Source/drain stripes drop in Metal3, gates in Metal1, one via at the strap.
-#     Straps span only their own net's pins; nets whose spans do not overlap share a track.
-#   - the anode's devices meet at the block edges: Xrst.XMrst at the reset's right end, the
-#     sense inputs and Xbal.XMb in the middle, Xqch.XMq at the quench's left end; the SPAD pad
-#     (Metal4, port anode) sits on the anode strap there. rst runs from the reset's driver at
-#     the reset's right end to the quench's rst gates at its left end; det from the sense's
-#     right end to the quench's event gate.
-#   - below the NMOS row, the passives (PASSIVES: x and a level, 0 nearest the row): the reset's
-#     cmim and rppd (c end under the reset's c devices), and one level lower the ballast's cmim
-#     and rhigh (vgb end next to Xbal.XMb). Their ends rise in Metal4 over the NMOS row to their
-#     net's lower strap; guard rings and cmim bottom plates tie in Metal1/Metal5 to the NMOS
-#     row's vss tap stripe.
+# Floorplan (x to the right, y up), blocks side by side, left to right: the reset's logic,
+# the sense with the ballast NMOS, then the drivers and the quench logic:
+#   - upper row: every hv PMOS, gate contacts on its bottom edge (y = 0); lower row: every
+#     hv NMOS, gate contacts on its top edge (y = Y_L), facing the PMOS across one channel of
+#     horizontal Metal2 straps. Each group region (GROUPS) has hv taps on three sides (ptap
+#     hvpsc in hvpsd; ntap hvnsc in hvnsd in the group's nwell).
+#   - source/drain stripes drop in Metal3, gates in Metal1 (the gates of a multi-finger device
+#     are joined in the cell: one line a device), one via at the strap. A strap spans only
+#     its own net's pins; nets whose spans do not overlap share a track.
+#   - the channel, top down: straps that only the PMOS row reaches (vddh first), "shared
+#     levels" that both rows reach, straps that only the NMOS row reaches (vss last). A net
+#     of both rows sits on a shared level unless one of its drops would pass a drop of
+#     another shared net on the same layer (a PMOS drop passes every level above its own, an
+#     NMOS drop every level below); then it has one strap in each half joined by a Metal1 link.
+#   - the anode's devices meet in the middle: the sense inputs and Xbal.XMb, then Xqch.XMq
+#     over Xrst.XMrst at the left of the driver group; the SPAD pad (Metal4, port anode) sits
+#     on the anode strap between the sense and the drivers. The reset's driver (XMdp over
+#     XMdn) sits next to the switch, the quench's rst gates and its driver chain (XMqp/XMqn,
+#     x1-x3) right after it, the event gate next to them (det from the sense's right end).
+#   - below the NMOS row, the passives (PASSIVES: x and a level, 0 nearest the row): the
+#     reset's rppd (c end under the reset's c devices) with its cmim one level lower, the
+#     ballast's cmim and rhigh side by side one level lower (vgb ends next to Xbal.XMb). Ends
+#     of one net near each other join in Metal4 below the row; the rest rise in Metal4 over the
+#     NMOS row to their net's lower strap. Guard rings and cmim bottom plates tie in
+#     Metal1/Metal5 to the NMOS row's vss tap stripe.
 #
 # To change a device size: edit its row in DEVICES or PASSIVES (w is the total width, as in
-# the schematic; the generator gets w/ng a finger) and rerun `make layout`. If a group no
-# longer fits its region the script stops and names it: widen that region in GROUPS (the
-# regions of one row must not overlap). If a half of the channel needs more tracks than
-# NTRK_U or NTRK_L the script stops and says so.
+# the schematic; the generator gets w/ng a finger) and rerun `make layout`. The channel's
+# tracks and levels follow by themselves. If a group no longer fits its region the script
+# stops and names it: widen that region in GROUPS (regions of one row must not overlap; the
+# next ones may move right). A taller device than ROW_P/ROW_N, or a passive whose tie finds
+# no tap stripe, also stops the script with its name.
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance path (spice/nyaqc_core.spice and blocks).
