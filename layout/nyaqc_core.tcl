@@ -71,11 +71,11 @@ set DEVICES {
   Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     quench_p
   Xqch.XMq    p  30   0.4   6  anode    q_qg     vddh     quench_p
   Xqch.XMqp   p  20   0.4   4  q_qg     q_qx     vddh     quench_p
-  Xqch.XMe1p  p  1    0.4   1  q_evb    det      vddh     quench_p
   Xqch.XMx3p  p  8    0.4   1  q_qx     q_evb    q_nx2    quench_p
   Xqch.XMx2p  p  8    0.4   1  q_nx2    rst      vddh     quench_p
   Xqch.XMx1p  p  4    0.4   1  q_qx     arm_h    vddh     quench_p
   Xqch.XMrbp  p  2    0.4   1  q_rstb   rst      vddh     quench_p
+  Xqch.XMe1p  p  1    0.4   1  q_evb    det      vddh     quench_p
   Xqch.XMe2p  p  2    0.4   1  q_evb    q_rstb   vddh     quench_p
   Xqch.XMe3p  p  1    0.4   1  q_evb    q_armed  vddh     quench_p
   Xqch.XMevp  p  2    0.4   1  ev       q_evb    vddh     quench_p
@@ -86,11 +86,11 @@ set DEVICES {
   Xrst.XMdn   n  8    0.45  2  rst      r_rstb   vss      quench_n
   Xrst.XMrst  n  20   0.45  8  anode    rst      vss      quench_n
   Xqch.XMqn   n  12   0.45  4  q_qg     q_qx     vss      quench_n
-  Xqch.XMe1n  n  2    0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
   Xqch.XMx3n  n  6    0.45  1  q_nx1    rst      vss      quench_n
   Xqch.XMx2n  n  4    0.45  1  q_nx1    q_evb    vss      quench_n
   Xqch.XMrbn  n  1    0.45  1  q_rstb   rst      vss      quench_n
+  Xqch.XMe1n  n  2    0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMe2n  n  2    0.45  1  q_ne1    q_rstb   q_ne2    quench_n
   Xqch.XMe3n  n  2    0.45  1  q_ne2    q_armed  vss      quench_n
   Xqch.XMevn  n  1    0.45  1  ev       q_evb    vss      quench_n
@@ -367,74 +367,33 @@ foreach key [array names XMIN *,u] {
   if {$n in {vddh vss} || ![info exists XMIN($n,l)] || [lsearch -index 0 $RISERS $n] >= 0} continue
   set XMIN($n,s) [expr {min($XMIN($n,u), $XMIN($n,l))}]
   set XMAX($n,s) [expr {max($XMAX($n,u), $XMAX($n,l))}]
-  lappend CAND [list $n [expr {$XMAX($n,s) - $XMIN($n,s)}] [expr {[llength $PK($n,u)] + [llength $PK($n,l)]}]]
+  lappend CAND [list $n [expr {[llength $PK($n,u)] + [llength $PK($n,l)]}]]
 }
-# Levels are filled greedily, net by net: an existing level first, then a new level at each
-# place, top down. The result depends on the order of the nets, so a few orders are tried
-# (by span, by pin count, and eight fixed-seed shuffles) and the one with the least
-# estimated wire kept: straps plus drops in track pitches, a split net paying two straps and
-# a link. det, rst, anode and the reset's c count double.
-proc fill {order} {
-  set levels {}
-  set split {}
-  foreach n $order {
-    set done 0
-    set nl [llength $levels]
-    for {set i 0} {$i < 2 * $nl + 1 && !$done} {incr i} {
-      if {$i < $nl} {
-        set at $i
-        if {![fits [lindex $levels $at] $n]} continue
-        set trial [lreplace $levels $at $at [concat [lindex $levels $at] $n]]
-      } else {
-        set at [expr {$i - $nl}]
-        set trial [linsert $levels $at [list $n]]
-      }
-      set ok 1
-      for {set j 0} {$j < [llength $trial] && $ok} {incr j} {
-        if {$j < $at} { foreach m [lindex $trial $j] { if {[clash $m $n]} { set ok 0 } } }
-        if {$j > $at} { foreach m [lindex $trial $j] { if {[clash $n $m]} { set ok 0 } } }
-      }
-      if {$ok} { set levels $trial; set done 1 }
+set LEVELS {}      ;# top down, each a list of nets
+set SPLIT {}
+foreach c [lsort -integer -decreasing -index 1 [lsort -index 0 $CAND]] {
+  set n [lindex $c 0]
+  set done 0
+  # an existing level first, then a new level at each place, top down
+  set nl [llength $LEVELS]
+  for {set i 0} {$i < 2 * $nl + 1 && !$done} {incr i} {
+    if {$i < $nl} {
+      set at $i
+      if {![fits [lindex $LEVELS $at] $n]} continue
+      set trial [lreplace $LEVELS $at $at [concat [lindex $LEVELS $at] $n]]
+    } else {
+      set at [expr {$i - $nl}]
+      set trial [linsert $LEVELS $at [list $n]]
     }
-    if {!$done} { lappend split $n }
-  }
-  return [list $levels $split]
-}
-proc wirecost {levels split} {
-  global XMIN XMAX PK CH_SPACE
-  set p [expr {0.3 + $CH_SPACE}]
-  set nl [llength $levels]
-  set c 0.0
-  for {set k 0} {$k < $nl} {incr k} {
-    foreach n [lindex $levels $k] {
-      set w [expr {$n in {det rst anode r_c} ? 2.0 : 1.0}]
-      set c [expr {$c + $w * ($XMAX($n,s) - $XMIN($n,s) + $p * ([llength $PK($n,u)] * ($k + 1) + [llength $PK($n,l)] * ($nl - $k)))}]
+    set ok 1
+    for {set j 0} {$j < [llength $trial] && $ok} {incr j} {
+      if {$j < $at} { foreach m [lindex $trial $j] { if {[clash $m $n]} { set ok 0 } } }
+      if {$j > $at} { foreach m [lindex $trial $j] { if {[clash $n $m]} { set ok 0 } } }
     }
+    if {$ok} { set LEVELS $trial; set done 1 }
   }
-  foreach n $split {
-    set w [expr {$n in {det rst anode r_c} ? 2.0 : 1.0}]
-    set c [expr {$c + $w * ($XMAX($n,u) - $XMIN($n,u) + $XMAX($n,l) - $XMIN($n,l) + $p * ($nl + 4) + $p * ([llength $PK($n,u)] + [llength $PK($n,l)]))}]
-  }
-  return [expr {$c + 10.0 * $nl}]
+  if {!$done} { lappend SPLIT $n }
 }
-set ORDERS [list [lmap c [lsort -real -decreasing -index 1 [lsort -index 0 $CAND]] {lindex $c 0}] \
-                 [lmap c [lsort -integer -decreasing -index 2 [lsort -index 0 $CAND]] {lindex $c 0}]]
-set seed 12345
-for {set t 0} {$t < 8} {incr t} {
-  set keyed {}
-  foreach c [lsort -index 0 $CAND] {
-    set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-    lappend keyed [list [lindex $c 0] $seed]
-  }
-  lappend ORDERS [lmap c [lsort -integer -index 1 $keyed] {lindex $c 0}]
-}
-set BEST {}
-foreach order $ORDERS {
-  lassign [fill $order] lv sp
-  set cost [wirecost $lv $sp]
-  if {$BEST eq {} || $cost < [lindex $BEST 0]} { set BEST [list $cost $lv $sp] }
-}
-lassign $BEST cost LEVELS SPLIT
 # Order the levels so that a net with more PMOS pins sits higher (shorter drops), swapping
 # neighbours while that shortens the drops and no drop crosses another (bounded passes).
 proc levelcost {lev k nl} {
