@@ -60,6 +60,23 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   --corner ss_hot --samples 0`): so that change was taken back. Not fixed: det must fall faster
   on the extracted loads (sense and quench sizes, or a layout with far less wire on det, sb and
   rst), and the reset's RC retuned to the extracted c.
+- **The single-row core's wiring (385 fF) failed the core at ss_hot.** On the layout of b252ac9
+  (59 devices in one 291 um row over one channel of Metal2 straps) the extraction gave rst
+  45.0 fF, arm_h 37.1, vgb 30.4, qg 27.5, qx 26.9, det 22.9, anode 22.7, evb 21.8, sb 19.0, c 10.5;
+  with it rst was 1.17 ns wide, det fell 0.047 ns after rst ended and quench2_ns was 3.66 ns
+  (`signoff sim signoff/core.toml core_blk --corner ss_hot --samples 0`). Cause: each block's
+  NMOS and PMOS sat in separate regions of the one row, so every CMOS net ran the width of its
+  block or more, every drop crossed a 14-track channel, and every finger of a multi-finger
+  device had its own gate line. Fix: the PMOS row over the NMOS row facing one channel, blocks
+  side by side (reset logic, sense, drivers and quench logic); nets of both rows on shared
+  levels in the channel's middle where their drops cross no other drop on the same layer;
+  joined gates in multi-finger cells; stripe vias at the channel end; passives below the NMOS
+  row rising in Metal4; 225 fF in 7719 um2 (was 12047 um2): rst 21.3, arm_h 18.1, qg 14.2, qx
+  14.4, det 9.9, anode 24.5, evb 13.0, sb 13.2, c 5.4, vgb 8.4 fF (`make layout`, 2026-12-24).
+  Not reached: anode <= 20, rst and arm_h <= 15, and 8 fF on qg, qx, evb, sb, rstb, det, pl
+  (see the core layout's report). A floorplan with the event gate's det inputs next to the
+  driver gave det 8.0 fF but moved sb and det to other levels and det then fell ~0.03 ns later:
+  margin_ns -0.013 ns at ss_hot against 0.028 ns, so it was taken back.
 
 ## Hold-off (nyaqc_holdoff)
 
