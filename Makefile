@@ -69,9 +69,15 @@ pytest:
 signoff: rtl
 	signoff run $(CONFIG)
 
-test: rtl pytest gatectl-tb
-	@rc=0; signoff run $(CONFIG) || rc=$$?; \
-	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$rc
+# The sign-off runs simulate the drawn core's extraction: the layout GDS is built first. Both
+# verdicts are printed last; the test fails if either run fails.
+test: rtl pytest gatectl-tb layout-gds
+	@rc=0; signoff run $(CONFIG) > $(BUILD)/signoff_nyaqc.log 2>&1 || rc=$$?; cat $(BUILD)/signoff_nyaqc.log; \
+	  rc2=0; signoff run signoff/core.toml > $(BUILD)/signoff_core.log 2>&1 || rc2=$$?; cat $(BUILD)/signoff_core.log; \
+	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
+	  echo "signoff/nyaqc.toml: $$(tail -n 1 $(BUILD)/signoff_nyaqc.log)"; \
+	  echo "signoff/core.toml: $$(tail -n 1 $(BUILD)/signoff_core.log)"; \
+	  [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
 
 # The drawn core: Magic writes build/layout/nyaqc_core.gds, the KLayout step completes the
 # resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.

@@ -43,61 +43,62 @@
 # Bodies: every hv NMOS on vss, every hv PMOS on vddh (taps of its group).
 # Devices are packed left to right in the order of this table within their group.
 set DEVICES {
-  Xrst.XMcp   p  1    0.4   1  r_cx     r_c      vddh     reset_p
-  Xrst.XMp1p  p  4    0.4   1  r_np1    r_cx     vddh     reset_p
-  Xrst.XMp2p  p  4    0.4   1  r_pl     r_sb     r_np1    reset_p
-  Xrst.XMsbp  p  4    0.4   1  r_sb     r_s      vddh     reset_p
-  Xrst.XMs2p  p  4    0.4   1  r_s      ho       r_ns1    reset_p
-  Xrst.XMs1p  p  4    0.4   1  r_ns1    r_arm_hb vddh     reset_p
-  Xrst.XMabp  p  1    0.4   1  r_arm_hb arm_h    vddh     reset_p
-  Xrst.XMr1p  p  8    0.4   1  r_rstb   r_pl     vddh     reset_p
-  Xrst.XMcn   n  1    0.45  1  r_cx     r_c      vss      reset_n
-  Xrst.XMp2n  n  2    0.45  1  r_pl     r_cx     vss      reset_n
-  Xrst.XMp1n  n  2    0.45  1  r_pl     r_sb     vss      reset_n
-  Xrst.XMsbn  n  4    0.45  1  r_sb     r_s      vss      reset_n
-  Xrst.XMs1n  n  1    0.45  1  r_s      ho       vss      reset_n
-  Xrst.XMs2n  n  1    0.45  1  r_s      r_arm_hb vss      reset_n
-  Xrst.XMabn  n  0.5  0.45  1  r_arm_hb arm_h    vss      reset_n
-  Xrst.XMr1n  n  4    0.45  1  r_rstb   r_pl     vss      reset_n
-  Xsen.XMp1   p  1    0.4   1  s_y      anode    vddh     sense_p
-  Xsen.XMp2   p  1    0.4   1  s_sb     anode    s_y      sense_p
-  Xsen.XMpf   p  0.3  0.4   1  vss      s_sb     s_y      sense_p
-  Xsen.XMp3   p  1.2  0.4   1  det      s_sb     vddh     sense_p
-  Xsen.XMn1   n  2    0.45  1  s_x      anode    vss      sense_n
-  Xsen.XMn2   n  2    0.45  1  s_sb     anode    s_x      sense_n
-  Xsen.XMnf   n  0.3  2     1  vddh     s_sb     s_x      sense_n
-  Xsen.XMn3   n  0.6  0.45  1  det      s_sb     vss      sense_n
-  Xbal.XMb    n  0.6  2     1  anode    b_vgb    vss      sense_n
-  Xrst.XMdp   p  24   0.4   4  rst      r_rstb   vddh     quench_p
-  Xqch.XMq    p  30   0.4   6  anode    q_qg     vddh     quench_p
-  Xqch.XMqp   p  20   0.4   4  q_qg     q_qx     vddh     quench_p
-  Xqch.XMx3p  p  8    0.4   1  q_qx     q_evb    q_nx2    quench_p
-  Xqch.XMx2p  p  8    0.4   1  q_nx2    rst      vddh     quench_p
-  Xqch.XMx1p  p  4    0.4   1  q_qx     arm_h    vddh     quench_p
-  Xqch.XMrbp  p  2    0.4   1  q_rstb   rst      vddh     quench_p
-  Xqch.XMe1p  p  1    0.4   1  q_evb    det      vddh     quench_p
-  Xqch.XMe2p  p  2    0.4   1  q_evb    q_rstb   vddh     quench_p
-  Xqch.XMe3p  p  1    0.4   1  q_evb    q_armed  vddh     quench_p
-  Xqch.XMevp  p  2    0.4   1  ev       q_evb    vddh     quench_p
-  Xqch.XMa1p  p  0.5  0.4   1  q_armed  q_rstb   vddh     quench_p
-  Xqch.XMa2p  p  0.5  0.4   1  q_armed  q_armedb vddh     quench_p
-  Xqch.XMb1p  p  0.5  0.4   1  q_armedb q_armed  vddh     quench_p
-  Xqch.XMb2p  p  0.5  0.4   1  q_armedb arm_h    vddh     quench_p
-  Xrst.XMdn   n  8    0.45  2  rst      r_rstb   vss      quench_n
-  Xrst.XMrst  n  20   0.45  8  anode    rst      vss      quench_n
-  Xqch.XMqn   n  12   0.45  4  q_qg     q_qx     vss      quench_n
-  Xqch.XMx1n  n  6    0.45  1  q_qx     arm_h    q_nx1    quench_n
-  Xqch.XMx3n  n  6    0.45  1  q_nx1    rst      vss      quench_n
-  Xqch.XMx2n  n  4    0.45  1  q_nx1    q_evb    vss      quench_n
-  Xqch.XMrbn  n  1    0.45  1  q_rstb   rst      vss      quench_n
-  Xqch.XMe1n  n  2    0.45  1  q_evb    det      q_ne1    quench_n
-  Xqch.XMe2n  n  2    0.45  1  q_ne1    q_rstb   q_ne2    quench_n
-  Xqch.XMe3n  n  2    0.45  1  q_ne2    q_armed  vss      quench_n
-  Xqch.XMevn  n  1    0.45  1  ev       q_evb    vss      quench_n
-  Xqch.XMa1n  n  0.5  0.45  1  q_armed  q_rstb   q_na1    quench_n
-  Xqch.XMa2n  n  0.5  0.45  1  q_na1    q_armedb vss      quench_n
-  Xqch.XMb1n  n  0.5  0.45  1  q_armedb q_armed  q_nb1    quench_n
-  Xqch.XMb2n  n  0.5  0.45  1  q_nb1    arm_h    vss      quench_n
+  Xrst.XMcp   p  1     0.4   1  r_cx     r_c      vddh     reset_p
+  Xrst.XMp1p  p  4     0.4   1  r_np1    r_cx     vddh     reset_p
+  Xrst.XMp2p  p  4     0.4   1  r_pl     r_sb     r_np1    reset_p
+  Xrst.XMsbp  p  4     0.4   1  r_sb     r_s      vddh     reset_p
+  Xrst.XMs2p  p  4     0.4   1  r_s      ho       r_ns1    reset_p
+  Xrst.XMs1p  p  4     0.4   1  r_ns1    r_arm_hb vddh     reset_p
+  Xrst.XMabp  p  1     0.4   1  r_arm_hb arm_h    vddh     reset_p
+  Xrst.XMr1p  p  8     0.4   1  r_rstb   r_pl     vddh     reset_p
+  Xrst.XCd    n  3     1     1  vss      r_c      vss      reset_n
+  Xrst.XMcn   n  1     0.45  1  r_cx     r_c      vss      reset_n
+  Xrst.XMp2n  n  2     0.45  1  r_pl     r_cx     vss      reset_n
+  Xrst.XMp1n  n  2     0.45  1  r_pl     r_sb     vss      reset_n
+  Xrst.XMsbn  n  4     0.45  1  r_sb     r_s      vss      reset_n
+  Xrst.XMs1n  n  1     0.45  1  r_s      ho       vss      reset_n
+  Xrst.XMs2n  n  1     0.45  1  r_s      r_arm_hb vss      reset_n
+  Xrst.XMabn  n  0.5   0.45  1  r_arm_hb arm_h    vss      reset_n
+  Xrst.XMr1n  n  4     0.45  1  r_rstb   r_pl     vss      reset_n
+  Xsen.XMp1   p  3     0.4   1  s_y      anode    vddh     sense_p
+  Xsen.XMp2   p  3     0.4   1  s_sb     anode    s_y      sense_p
+  Xsen.XMpf   p  0.3   1.2   1  vss      s_sb     s_y      sense_p
+  Xsen.XMp3   p  3     0.4   1  det      s_sb     vddh     sense_p
+  Xsen.XMn1   n  12    0.45  2  s_x      anode    vss      sense_n
+  Xsen.XMn2   n  8     0.45  2  s_sb     anode    s_x      sense_n
+  Xsen.XMnf   n  0.3   2     1  vddh     s_sb     s_x      sense_n
+  Xsen.XMn3   n  2     0.45  1  det      s_sb     vss      sense_n
+  Xbal.XMb    n  0.6   2     1  anode    b_vgb    vss      sense_n
+  Xrst.XMdp   p  24    0.4   4  rst      r_rstb   vddh     quench_p
+  Xqch.XMq    p  16    0.4   4  anode    q_qg     vddh     quench_p
+  Xqch.XMqp   p  16    0.4   4  q_qg     q_qx     vddh     quench_p
+  Xqch.XMx3p  p  20    0.4   4  q_qx     q_evb    q_nx2    quench_p
+  Xqch.XMx2p  p  20    0.4   4  q_nx2    rst      vddh     quench_p
+  Xqch.XMx1p  p  4     0.4   1  q_qx     arm_h    vddh     quench_p
+  Xqch.XMrbp  p  2     0.4   1  q_rstb   rst      vddh     quench_p
+  Xqch.XMe1p  p  1     0.4   1  q_evb    det      vddh     quench_p
+  Xqch.XMe2p  p  2     0.4   1  q_evb    q_rstb   vddh     quench_p
+  Xqch.XMe3p  p  1     0.4   1  q_evb    q_armed  vddh     quench_p
+  Xqch.XMevp  p  2     0.4   1  ev       q_evb    vddh     quench_p
+  Xqch.XMa1p  p  0.5   0.4   1  q_armed  q_rstb   vddh     quench_p
+  Xqch.XMa2p  p  0.5   0.4   1  q_armed  q_armedb vddh     quench_p
+  Xqch.XMb1p  p  0.5   0.4   1  q_armedb q_armed  vddh     quench_p
+  Xqch.XMb2p  p  0.5   0.4   1  q_armedb arm_h    vddh     quench_p
+  Xrst.XMdn   n  4     0.45  1  rst      r_rstb   vss      quench_n
+  Xrst.XMrst  n  16    0.45  4  anode    rst      vss      quench_n
+  Xqch.XMqn   n  6     0.45  2  q_qg     q_qx     vss      quench_n
+  Xqch.XMx1n  n  16    0.45  4  q_qx     arm_h    q_nx1    quench_n
+  Xqch.XMx3n  n  16    0.45  4  q_nx1    rst      vss      quench_n
+  Xqch.XMx2n  n  4     0.45  1  q_nx1    q_evb    vss      quench_n
+  Xqch.XMrbn  n  1     0.45  1  q_rstb   rst      vss      quench_n
+  Xqch.XMe1n  n  3     0.45  1  q_evb    det      q_ne1    quench_n
+  Xqch.XMe2n  n  3     0.45  1  q_ne1    q_rstb   q_ne2    quench_n
+  Xqch.XMe3n  n  3     0.45  1  q_ne2    q_armed  vss      quench_n
+  Xqch.XMevn  n  1     0.45  1  ev       q_evb    vss      quench_n
+  Xqch.XMa1n  n  0.5   0.45  1  q_armed  q_rstb   q_na1    quench_n
+  Xqch.XMa2n  n  0.5   0.45  1  q_na1    q_armedb vss      quench_n
+  Xqch.XMb1n  n  0.5   0.45  1  q_armedb q_armed  q_nb1    quench_n
+  Xqch.XMb2n  n  0.5   0.45  1  q_nb1    arm_h    vss      quench_n
 }
 # Resistors and capacitors below the NMOS row: path  type  w(um)  l(um)  first second
 #   x(um, centre)  level (0 nearest the row; 5 um a level)
@@ -105,8 +106,7 @@ set DEVICES {
 #   followed by "/r1left"; guard ring (bulk) on vss. An end on vbn is a port pad only.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2, vss here).
 set PASSIVES {
-  Xrst.XCd  cap_cmim        3     3     r_c   vss     4.5   1
-  Xrst.XRd  rppd            0.5   40    r_sb  r_c    23.5   0
+  Xrst.XRd  rppd            0.5   27    r_sb  r_c    17.5   0
   Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    34.5   1
   Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    83     1
 }
