@@ -121,7 +121,11 @@ set GROUPS {
 }
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
+# Inner nets of the blocks that a bench probes (bench/oxide.sp): labelled with the name that
+# the extraction gives them after LVS (instance and net joined by "_"), so that the name holds
+# under a layout fault too: {script net  label}. A deck probes them as v(xcore.xqch_qg).
 set PROBES {det rst}
+set PROBES_INNER {q_qg xqch_qg  q_qx xqch_qx  q_evb xqch_evb  s_sb xsen_sb  r_c xrst_c}
 
 # ---------------------------------------------------------------------------------------
 # Drawing rules used by the wiring below (um).
@@ -667,14 +671,15 @@ rect metal3 [expr {$XPAD - 0.2}] [expr {$ya - 0.2}] [expr {$XPAD + 0.2}] [expr {
 rect metal4 [expr {$XPAD - 1.0}] [expr {$ya - 1.0}] [expr {$XPAD + 1.0}] [expr {$ya + 1.0}]
 
 # ---- ports (in the subcircuit's order) and probe labels, on metal in the top cell ----
-proc strap_label {n} {
+proc strap_label {n {text ""}} {
   global TY XMIN
+  if {$text eq ""} { set text $n }
   set key [expr {[info exists TY($n,u)] ? "$n,u" : "$n,l"}]
   if {$n eq "vss"} { set key vss,l }
   lassign $TY($key) yt wd
   set x [expr {$XMIN($key) - 0.2}]
   box values [fmt [expr {$x - 0.05}]] [fmt [expr {$yt - 0.1}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$yt + 0.1}]]
-  label $n c metal2
+  label $text c metal2
 }
 set i 0
 foreach n $PORTS {
@@ -692,6 +697,7 @@ foreach n $PORTS {
   port make $i
 }
 foreach n $PROBES { strap_label $n }
+foreach {n text} $PROBES_INNER { strap_label $n $text }
 
 # ---- write ----
 select top cell
