@@ -106,7 +106,7 @@ set DEVICES {
 #   followed by "/r1left"; guard ring (bulk) on vss. An end on vbn is a port pad only.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2, vss here).
 set PASSIVES {
-  Xrst.XRd  rppd            0.5   27    r_sb  r_c    17.5   0
+  Xrst.XRd  rppd            0.5   28    r_sb  r_c    18   0
   Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    34.5   1
   Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    83     1
 }

@@ -26,7 +26,7 @@ XMsbn sb s vss vss sg13_hv_nmos w=4u l=0.45u
 XMsbp sb s vddh vddh sg13_hv_pmos w=4u l=0.4u
 * Delay RC: rppd 260 Ohm/sq, 0.5u x 27u (~14 kOhm); an hv NMOS gate 3u x 1u (~14 fF in
 * inversion, c > 1 V over the whole discharge) plus the threshold gate (~5 fF): tau ~0.3 ns.
-XRd sb c vss rppd w=0.5u l=27u
+XRd sb c vss rppd w=0.5u l=28u
 XCd vss c vss vss sg13_hv_nmos w=3u l=1u
 * Threshold cx = !c, NMOS-heavy so it trips low on the falling c: RC ln(VDDH/V_trip) shrinks
 * at ss (2.97 V, higher Vtn) and grows at ff, against R x C moving the other way.
