@@ -40,7 +40,8 @@ XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
 * two gates after rst instead of four (it otherwise fights the reset switch for ~0.5 ns):
 * qx low when arm_h . (evb + rst); high when !arm_h + (!evb . !rst).
 * Release path (qx falling on rst): 16u each, so that the quench PMOS stops fighting the reset
-* switch early; det then falls 0.10 ns before rst ends at ss_hot (core_blk margin_ns, R3-3).
+* switch early; det then falls 0.136 ns before rst ends at ss_hot on the extracted core
+* (core_blk margin_ns, signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot, R3-3).
 XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
 XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
@@ -56,6 +57,7 @@ XMqn qg qx vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 XMqp qg qx vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 * Quench PMOS: ~2 mA into C_A ~ 350 fF once its gate is down; 16u rather than 30u: a lighter
 * gate lets go of the anode sooner in the reset and turns on sooner in an event. Onset to anode
-* > 2.5 V: 2.16 ns at ss_hot, 1.61 ns at ff_cold (core_blk quench_ns).
+* > 2.5 V on the extracted core: 1.88 ns at ss_hot, 1.39 ns at ff_cold (core_blk quench_ns,
+* signoff sim -j 1 signoff/core.toml core_blk --corner CORNER --samples 0, 2026-12-24).
 XMq anode qg vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 .ends nyaqc_quench

@@ -9,8 +9,9 @@
 * by det, and it ends at once if arm_h falls. The width is an RC on rppd (+-10%) and an hv
 * NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves 10%: the
 * cmim's RC spread 1.55x from ff_cold to ss_hot, the MOS gate's 1.35x), read by one gate.
-* rst width 0.608 ns tt, 0.646 ss_cold, 0.722 ss_hot, 0.537 ff_cold, 0.591 ff_hot, with the
-* design allowances (signoff sim signoff/nyaqc.toml core_blk --corner CORNER, 2026-12-24).
+* rst width on the extracted core (rppd 28u): 0.612 ns tt, 0.714 ss_hot, 0.548 ff_cold
+* (signoff sim -j 1 signoff/core.toml core_blk --corner CORNER --samples 0), 0.643 ss_cold,
+* 0.598 ff_hot (the same through signoff/nyaqc.toml), 2026-12-24.
 .subckt nyaqc_reset anode ho arm_h rst vddh vss
 * arm_hb = !arm_h
 XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -24,8 +25,10 @@ XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.4u
 * rises. sb also opens the pulse (NOR below), so its own delay is common to both edges.
 XMsbn sb s vss vss sg13_hv_nmos w=4u l=0.45u
 XMsbp sb s vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Delay RC: rppd 260 Ohm/sq, 0.5u x 27u (~14 kOhm); an hv NMOS gate 3u x 1u (~14 fF in
-* inversion, c > 1 V over the whole discharge) plus the threshold gate (~5 fF): tau ~0.3 ns.
+* Delay RC: rppd 260 Ohm/sq, 0.5u x 28u (~14.5 kOhm; on the extracted core 27u gave rst
+* 0.533 ns at ff_cold, 28u 0.548 ns: margin on the 0.5 ns floor, R3-8); an hv NMOS gate
+* 3u x 1u (~14 fF in inversion, c > 1 V over the whole discharge) plus the threshold gate and
+* the drawn c (~5 fF each): tau ~0.3 ns.
 XRd sb c vss rppd w=0.5u l=28u
 XCd vss c vss vss sg13_hv_nmos w=3u l=1u
 * Threshold cx = !c, NMOS-heavy so it trips low on the falling c: RC ln(VDDH/V_trip) shrinks

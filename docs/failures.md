@@ -101,6 +101,24 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   4u (rst falls in ~0.25 ns, slow against R_on C_A ~ 50 ps) and the switch 20u -> 16u: the least
   anode value after a reset is -0.04 V at ss_hot and -0.06 V at ff_cold and ff_hot.
 
+- **Issue 6's core sizes did not fit the drawn rows.** The resized sense pull-down (12u and 8u),
+  the quench release pair XMx1n/XMx3n (16u) and turn-on pair XMx2p/XMx3p (20u) were single
+  fingers, taller than the 8 um NMOS and 11 um PMOS rows. Fix: the schematic gives them fingers
+  (ng=2 for the sense pair, 4 for the others), which the layout table copies; LVS matches them
+  (`signoff run -j 2 signoff/core.toml`, 2026-12-24).
+- **bench/oxide.sp gives no value on the drawn core.** It probes v(xch.xcore.xqch.qg) and other
+  inner nets of the blocks by their schematic paths; the extraction is one flat subcircuit whose
+  nets are named instance and net joined by "_" (xqch_qg), so ngspice refuses the vectors
+  (`signoff sim -j 1 signoff/nyaqc.toml oxide --corner ff_cold --samples 0`, 2026-12-24). Fix
+  here: the five probed inner nets are labelled xqch_qg, xqch_qx, xqch_evb, xsen_sb, xrst_c in
+  the core's top cell (so the names hold under a layout fault too). Open: the bench must probe
+  them as v(xch.xcore.xqch_qg) and so on (bench/oxide.sp is not this layout's file).
+- **rst 0.533 ns at ff_cold on the extracted core with A's rppd of 27u** (`signoff run -j 2
+  signoff/core.toml`, 2026-12-24), inside the 0.5-0.8 ns row but short of the 0.55 ns aim that
+  keeps mismatch off the floor (R3-8). Cause: the drawn c and sb nets differ from the 3 fF
+  allowances the 27u was tuned with. Fix: rppd 28u: 0.548 ns ff_cold, 0.714 ns ss_hot, and the
+  avalanche in the reset at ss_hot 0.767 pC (was 0.758).
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
