@@ -28,8 +28,9 @@ help:
 	@echo "make sim CORNER=tt            the whole channel on transistors with a 10 MHz photon train and"
 	@echo "                              the gate controller; prints counted against expected, dead time"
 	@echo "make sim CORNER=ss TEMP=-40   the same at the slow, cold corner (ss|ff with TEMP=-40|125)"
-	@echo "make test                     unit tests, gate-controller testbench, the whole sign-off run,"
-	@echo "                              then signoff/pending (the README's test command)"
+	@echo "make test                     unit tests, gate-controller testbench, the core's layout GDS, the"
+	@echo "                              sign-off runs of signoff/nyaqc.toml and signoff/core.toml, then"
+	@echo "                              signoff/pending and both verdicts (the README's test command)"
 	@echo "make rtl                      compile the gate controller for d_cosim"
 	@echo "make gatectl-tb               the gate controller's SystemVerilog testbench"
 	@echo "make layout                   draw the core (Magic, layout/nyaqc_core.tcl), complete its resistors"
@@ -54,7 +55,7 @@ sim-corner:
 	@if [ "$(SIM_CORNER)" = bad ]; then \
 	  echo "make sim: no corner CORNER=$(CORNER) TEMP=$(TEMP); use CORNER=tt, or CORNER=ss|ff with TEMP=-40|125" >&2; exit 2; fi
 
-sim: sim-corner rtl
+sim: sim-corner rtl layout-gds
 	@mkdir -p $(BUILD); rc=0; signoff sim $(CONFIG) channel --corner $(SIM_CORNER) --samples 0 \
 	  > $(BUILD)/sim_$(SIM_CORNER).log 2>&1 || rc=$$?; \
 	  post=$(BUILD)/signoff/nyaqc.sim.channel/spec/channel/$(SIM_CORNER)/post.log; \
@@ -66,18 +67,18 @@ pytest:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout-gds
 	signoff run $(CONFIG)
 
 # The sign-off runs simulate the drawn core's extraction: the layout GDS is built first. Both
 # verdicts are printed last; the test fails if either run fails.
 test: rtl pytest gatectl-tb layout-gds
-	@rc=0; signoff run $(CONFIG) > $(BUILD)/signoff_nyaqc.log 2>&1 || rc=$$?; cat $(BUILD)/signoff_nyaqc.log; \
-	  rc2=0; signoff run signoff/core.toml > $(BUILD)/signoff_core.log 2>&1 || rc2=$$?; cat $(BUILD)/signoff_core.log; \
+	@{ signoff run $(CONFIG) 2>&1; echo $$? > $(BUILD)/signoff_nyaqc.rc; } | tee $(BUILD)/signoff_nyaqc.log; \
+	  { signoff run signoff/core.toml 2>&1; echo $$? > $(BUILD)/signoff_core.rc; } | tee $(BUILD)/signoff_core.log; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	  echo "signoff/nyaqc.toml: $$(tail -n 1 $(BUILD)/signoff_nyaqc.log)"; \
 	  echo "signoff/core.toml: $$(tail -n 1 $(BUILD)/signoff_core.log)"; \
-	  [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+	  [ "$$(cat $(BUILD)/signoff_nyaqc.rc)" = 0 ] && [ "$$(cat $(BUILD)/signoff_core.rc)" = 0 ]
 
 # The drawn core: Magic writes build/layout/nyaqc_core.gds, the KLayout step completes the
 # resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
