@@ -12,6 +12,8 @@ core_blk: nyaqc_core with the SPAD model: arming, one photon, avalanches in the 
 *   270 ns   disarm; 280 ns re-arm with a photon while the arming reset pulls the anode through
 *            2.0 V (R3-8): charge2_pc, quench2_ns; its end-of-hold-off reset in the dark:
 *            rstw_ns, margin_ns, anode_min_v
+* evb_under_v, evb_over_v: how far the quench's event-gate output evb goes below vss and above
+* VDDH (it drives the 20u release pair, whose Cgd kicks it).
 * ev_spurious counts ev rises beyond the seven photons' events. The 5 ps step gives the same
 * margins and charges as 2 ps to 0.1 ps and 0.1 fC (build/exp runs at ss_hot, 2026-12-24).
 * anode_min_v: least anode value from each dark reset's rst fall to the next photon or disarm
@@ -63,6 +65,7 @@ Xcw_evload ev 0 cparasitic c=10f
 
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
++ v(xcore.xqch_evb)
 tran 5p 325n
 let vd = v(vddh)[0]
 let half = vd/2
@@ -168,5 +171,13 @@ while k < nn
 end
 let ev_spurious = ev_rises - 7
 echo "ev_spurious = $&ev_spurious"
+* --- the event gate's output evb (drawn core's label xqch_evb), kicked by the release pair's
+* Cgd: how far it goes below vss and above VDDH over the whole run ---
+meas tran evb_lo min v(xcore.xqch_evb)
+meas tran evb_hi max v(xcore.xqch_evb)
+let evb_under_v = -evb_lo
+let evb_over_v = evb_hi - vd
+echo "evb_under_v = $&evb_under_v"
+echo "evb_over_v = $&evb_over_v"
 .endc
 .end

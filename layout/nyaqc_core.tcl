@@ -72,8 +72,8 @@ set DEVICES {
   Xrst.XMdp   p  24    0.4   4  rst      r_rstb   vddh     quench_p
   Xqch.XMq    p  16    0.4   4  anode    q_qg     vddh     quench_p
   Xqch.XMqp   p  16    0.4   4  q_qg     q_qx     vddh     quench_p
-  Xqch.XMx3p  p  20    0.4   4  q_qx     q_evb    q_nx2    quench_p
-  Xqch.XMx2p  p  20    0.4   4  q_nx2    rst      vddh     quench_p
+  Xqch.XMx3p  p  20    0.4   4  q_nx2    q_evb    vddh     quench_p
+  Xqch.XMx2p  p  20    0.4   4  q_qx     rst      q_nx2    quench_p
   Xqch.XMx1p  p  4     0.4   1  q_qx     arm_h    vddh     quench_p
   Xqch.XMrbp  p  2     0.4   1  q_rstb   rst      vddh     quench_p
   Xqch.XMe1p  p  1     0.4   1  q_evb    det      vddh     quench_p

@@ -47,9 +47,13 @@ XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
 XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx1p qx arm_h vddh vddh sg13_hv_pmos w=4u l=0.4u
 * Turn-on path (qx rising): two series PMOS, 20u each (8u took 0.41 ns at ss_hot with the
-* design allowances, the slowest step of the quench loop in the first cut).
-XMx2p nx2 rst vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
-XMx3p qx evb nx2 vddh sg13_hv_pmos w=20u l=0.4u ng=4
+* design allowances, the slowest step of the quench loop in the first cut). The evb gate sits
+* at vddh, the rst gate at qx: with evb's device on qx, its Cgd kicked evb 0.83 V below vss
+* when qx fell in the reset (ff_cold); from nx2, which stays at vddh then, 0.07 V, with the
+* same quench and charge figures (core_blk evb_under_v, signoff sim -j 1 signoff/core.toml
+* core_blk --corner ff_cold --samples 0, 2026-12-24).
+XMx3p nx2 evb vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
+XMx2p qx rst nx2 vddh sg13_hv_pmos w=20u l=0.4u ng=4
 * Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down (turn-on, the
 * critical edge), PMOS 16u turns it off after rst. Both are sized down with the quench PMOS, so
 * that qx (their gates) is light.
