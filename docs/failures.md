@@ -119,6 +119,16 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   allowances the 27u was tuned with. Fix: rppd 28u: 0.548 ns ff_cold, 0.714 ns ss_hot, and the
   avalanche in the reset at ss_hot 0.767 pC (was 0.758).
 
+- **evb 0.83 V below vss at ff_cold on the extracted core.** The event gate's output evb, the
+  gate of the 20u turn-on PMOS XMx3p whose drain was qx, was kicked below ground each time the
+  release pair pulled qx down in a reset (core_blk evb_under_v, `signoff sim -j 1
+  signoff/core.toml core_blk --corner ff_cold --samples 0`, 2026-12-24); it drives the drains of
+  the NAND's NMOS below their p-body. Cause: XMx3p's gate-drain capacitance to the node with the
+  largest, fastest swing, and only the 3u NAND stack to hold evb. Fix: the series pair swapped
+  (evb's device at vddh, rst's at qx): its drain is now nx2, which stays at vddh in the reset:
+  0.07 V below vss, with quench, charge and margin figures within 1% (0.136 ns margin, 0.767 pC
+  at ss_hot); the anode's least value after a reset moved from -0.083 to -0.091 V at ff_hot.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
