@@ -24,8 +24,9 @@
 #     XMdn) sits next to the switch, the quench's rst gates and its driver chain (XMqp/XMqn,
 #     x1-x3) right after it, the event gate next to them (det from the sense's right end).
 #   - below the NMOS row, the passives (PASSIVES: x and a level, 0 nearest the row): the
-#     reset's rppd (c end under the reset's c devices) with its cmim one level lower, the
-#     ballast's cmim and rhigh side by side one level lower (vgb ends next to Xbal.XMb). Ends
+#     reset's rppd (c end under the reset's c devices: its delay capacitor Xrst.XCd is an hv
+#     NMOS gate, first in the reset's NMOS group), the ballast's cmim and rhigh side by side
+#     one level lower (vgb ends next to Xbal.XMb). Ends
 #     of one net near each other join in Metal4 below the row; the rest rise in Metal4 over the
 #     NMOS row to their net's lower strap. Guard rings and cmim bottom plates tie in
 #     Metal1/Metal5 to the NMOS row's vss tap stripe.
