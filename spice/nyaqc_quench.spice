@@ -40,15 +40,20 @@ XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
 * two gates after rst instead of four (it otherwise fights the reset switch for ~0.5 ns):
 * qx low when arm_h . (evb + rst); high when !arm_h + (!evb . !rst).
 * Release path (qx falling on rst): 16u each, so that the quench PMOS stops fighting the reset
-* switch early; det then falls 0.10 ns before rst ends at ss_hot (core_blk margin_ns, R3-3).
-XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u
+* switch early; det then falls 0.136 ns before rst ends at ss_hot on the extracted core
+* (core_blk margin_ns, signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot, R3-3).
+XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
-XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u
+XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx1p qx arm_h vddh vddh sg13_hv_pmos w=4u l=0.4u
 * Turn-on path (qx rising): two series PMOS, 20u each (8u took 0.41 ns at ss_hot with the
-* design allowances, the slowest step of the quench loop in the first cut).
-XMx2p nx2 rst vddh vddh sg13_hv_pmos w=20u l=0.4u
-XMx3p qx evb nx2 vddh sg13_hv_pmos w=20u l=0.4u
+* design allowances, the slowest step of the quench loop in the first cut). The evb gate sits
+* at vddh, the rst gate at qx: with evb's device on qx, its Cgd kicked evb 0.83 V below vss
+* when qx fell in the reset (ff_cold); from nx2, which stays at vddh then, 0.07 V, with the
+* same quench and charge figures (core_blk evb_under_v, signoff sim -j 1 signoff/core.toml
+* core_blk --corner ff_cold --samples 0, 2026-12-24).
+XMx3p nx2 evb vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
+XMx2p qx rst nx2 vddh sg13_hv_pmos w=20u l=0.4u ng=4
 * Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down (turn-on, the
 * critical edge), PMOS 16u turns it off after rst. Both are sized down with the quench PMOS, so
 * that qx (their gates) is light.
@@ -56,20 +61,7 @@ XMqn qg qx vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 XMqp qg qx vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 * Quench PMOS: ~2 mA into C_A ~ 350 fF once its gate is down; 16u rather than 30u: a lighter
 * gate lets go of the anode sooner in the reset and turns on sooner in an event. Onset to anode
-* > 2.5 V: 2.16 ns at ss_hot, 1.61 ns at ff_cold (core_blk quench_ns).
+* > 2.5 V on the extracted core: 1.88 ns at ss_hot, 1.39 ns at ff_cold (core_blk quench_ns,
+* signoff sim -j 1 signoff/core.toml core_blk --corner CORNER --samples 0, 2026-12-24).
 XMq anode qg vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
-* ---- design allowance (issue 6): deleted when the core is drawn ----
-* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
-Xcwrstb rstb vss cparasitic c=3f
-Xcwarmed armed vss cparasitic c=3f
-Xcwna1 na1 vss cparasitic c=3f
-Xcwarmedb armedb vss cparasitic c=3f
-Xcwnb1 nb1 vss cparasitic c=3f
-Xcwevb evb vss cparasitic c=3f
-Xcwne1 ne1 vss cparasitic c=3f
-Xcwne2 ne2 vss cparasitic c=3f
-Xcwqx qx vss cparasitic c=3f
-Xcwnx1 nx1 vss cparasitic c=3f
-Xcwnx2 nx2 vss cparasitic c=3f
-Xcwqg qg vss cparasitic c=3f
 .ends nyaqc_quench

@@ -9,8 +9,9 @@
 * by det, and it ends at once if arm_h falls. The width is an RC on rppd (+-10%) and an hv
 * NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves 10%: the
 * cmim's RC spread 1.55x from ff_cold to ss_hot, the MOS gate's 1.35x), read by one gate.
-* rst width 0.608 ns tt, 0.646 ss_cold, 0.722 ss_hot, 0.537 ff_cold, 0.591 ff_hot, with the
-* design allowances (signoff sim signoff/nyaqc.toml core_blk --corner CORNER, 2026-12-24).
+* rst width on the extracted core (rppd 28u): 0.612 ns tt, 0.714 ss_hot, 0.548 ff_cold
+* (signoff sim -j 1 signoff/core.toml core_blk --corner CORNER --samples 0), 0.643 ss_cold,
+* 0.598 ff_hot (the same through signoff/nyaqc.toml), 2026-12-24.
 .subckt nyaqc_reset anode ho arm_h rst vddh vss
 * arm_hb = !arm_h
 XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -24,9 +25,11 @@ XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.4u
 * rises. sb also opens the pulse (NOR below), so its own delay is common to both edges.
 XMsbn sb s vss vss sg13_hv_nmos w=4u l=0.45u
 XMsbp sb s vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Delay RC: rppd 260 Ohm/sq, 0.5u x 27u (~14 kOhm); an hv NMOS gate 3u x 1u (~14 fF in
-* inversion, c > 1 V over the whole discharge) plus the threshold gate (~5 fF): tau ~0.3 ns.
-XRd sb c vss rppd w=0.5u l=27u
+* Delay RC: rppd 260 Ohm/sq, 0.5u x 28u (~14.5 kOhm; on the extracted core 27u gave rst
+* 0.533 ns at ff_cold, 28u 0.548 ns: margin on the 0.5 ns floor, R3-8); an hv NMOS gate
+* 3u x 1u (~14 fF in inversion, c > 1 V over the whole discharge) plus the threshold gate and
+* the drawn c (~5 fF each): tau ~0.3 ns.
+XRd sb c vss rppd w=0.5u l=28u
 XCd vss c vss vss sg13_hv_nmos w=3u l=1u
 * Threshold cx = !c, NMOS-heavy so it trips low on the falling c: RC ln(VDDH/V_trip) shrinks
 * at ss (2.97 V, higher Vtn) and grows at ff, against R x C moving the other way.
@@ -52,15 +55,4 @@ XMdp rst rstb vddh vddh sg13_hv_pmos w=24u l=0.4u ng=4
 * avalanche in the reset sits higher on the anode (less charge to quench it, R3-1) and the
 * smaller channel kicks the anode less when it turns off (R3-4).
 XMrst anode rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
-* ---- design allowance (issue 6): deleted when the core is drawn ----
-* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
-Xcwarm_hb arm_hb vss cparasitic c=3f
-Xcws s vss cparasitic c=3f
-Xcwns1 ns1 vss cparasitic c=3f
-Xcwsb sb vss cparasitic c=3f
-Xcwc c vss cparasitic c=3f
-Xcwcx cx vss cparasitic c=3f
-Xcwpl pl vss cparasitic c=3f
-Xcwnp1 np1 vss cparasitic c=3f
-Xcwrstb rstb vss cparasitic c=3f
 .ends nyaqc_reset

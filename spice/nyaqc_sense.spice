@@ -15,8 +15,8 @@
 .subckt nyaqc_sense in det vddh vss
 * Pull-down pair 12u + 8u: ~4x the pull-up pair's strength, so V_T+ ~1.1 V at ss_hot; Mn1 the
 * wider, as it first has to pull x down from the ~2 V that Mnf leaves on it.
-XMn1 x in vss vss sg13_hv_nmos w=12u l=0.45u
-XMn2 sb in x vss sg13_hv_nmos w=8u l=0.45u
+XMn1 x in vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+XMn2 sb in x vss sg13_hv_nmos w=8u l=0.45u ng=2
 * Feedback NMOS, long (0.3u/2u): lifts x only a little, so V_T+ stays near 1.2 V.
 XMnf vddh sb x vss sg13_hv_nmos w=0.3u l=2u
 * Pull-up pair 3u/0.4u: ~250 uA from the kicked sb at in = 0 for a fast det fall (margin over
@@ -29,9 +29,4 @@ XMpf vss sb y vddh sg13_hv_pmos w=0.3u l=1.2u
 * (~12 fF); 2u/3u: det edges ~0.1 ns at ss_hot.
 XMn3 det sb vss vss sg13_hv_nmos w=2u l=0.45u
 XMp3 det sb vddh vddh sg13_hv_pmos w=3u l=0.4u
-* ---- design allowance (issue 6): deleted when the core is drawn ----
-* 3 fF more on each internal net, for the drawn wiring (kit cparasitic, follows the cap corner).
-Xcwx x vss cparasitic c=3f
-Xcwsb sb vss cparasitic c=3f
-Xcwy y vss cparasitic c=3f
 .ends nyaqc_sense

@@ -24,6 +24,59 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
+## Core layout (layout/nyaqc_core.tcl)
+
+- **LVS: xbal/vgb shorted to xqch/qg in the first drawn core.** `signoff extract
+  signoff/core.toml nyaqc_core` found one net with the ballast cap's top plate and the quench
+  driver's output. Cause: the ballast rhigh lay under the quench NMOS group, and its end's Metal3
+  rise to the vgb strap met a drain's Metal3 drop at the same x. Fix: every resistor end that joins
+  a strap lies outside the MOS row (the vbn end, a port pad only, may lie under it); the script now
+  stops when one does not.
+- **DRC of the first drawn core: 45 items.** Stripes of the narrow devices (w 0.3-0.6 um) and the
+  resistor heads held less than the least Metal1/Metal2/Metal3 area (M1.d, M2.d, M3.d); the vddh
+  and vss straps were 0.15 um apart (M2.b); a Metal1-Metal3 via stack on a resistor head met the
+  head's own via1 off its grid (V1.a); the guard-ring ties started 0.13 um short of the ring's Metal1
+  (M1.b notch). Fix: a Metal1/Metal2 patch up each stripe, a Metal2 pad on each resistor head with
+  a via2 only, a Metal3 pad under the SPAD pad's via, 0.4 um more around each supply strap, the ties
+  start inside the ring; `signoff run signoff/core.toml --only drc,lvs,pex` then passed.
+- **480 fF of wiring in the first clean core (rst 52 fF, qg 34 fF, the reset's delay node c
+  15 fF).** Cause: one strap a net, the supplies at the bottom of the channel so that every
+  supply drop crossed every strap, group regions ~30% wider than their devices, and the reset's
+  delay NMOS 40 um from its cmim. Fix: the supply straps next to the row, nets whose spans do not
+  overlap share a track (33 nets on 14 tracks), regions 2-3 um wider than their devices, the delay
+  NMOS in a group of its own beside the cmim: 385 fF (rst 45 fF, c 10.5 fF; `signoff run
+  signoff/core.toml --only drc,lvs,pex`, 2026-12-24). Still above the design allowance of 3 fF on
+  each internal net: see the core layout's report.
+
+- **The extracted core misses the reset rows that the schematic met.** `signoff run
+  signoff/core.toml` (2026-12-24, the layout of commit 38ee5a2) printed from `core_blk`: rstw_ns
+  0.937 tt, 1.170 ss_hot, 0.782 ff_cold (row reset_width 0.5-0.8 ns); margin_ns -0.047 ns at
+  ss_hot (row reset_outlasts_det_event >= 0.05 ns); charge2_pc 0.904 tt, 0.969 ss_hot, 0.823
+  ff_cold (0.8 pC); quench2_ns 3.66 ns at ss_hot. Cause: wiring on the reset's delay node c
+  (10.5 fF against 13.5 fF of cmim: rst ~50% wider) and on det, sb, rst, qg (13-45 fF, where
+  the allowance was 3 fF). Turning the rppd so that c is shorter (8.5 fF) made rst shorter at
+  ss_hot and then det fell after the arming reset ended (margin_arm_ns -0.016 ns), a spurious event
+  left the channel dead and quench_ns was not measured (`signoff sim signoff/core.toml core_blk
+  --corner ss_hot --samples 0`): so that change was taken back. Not fixed: det must fall faster
+  on the extracted loads (sense and quench sizes, or a layout with far less wire on det, sb and
+  rst), and the reset's RC retuned to the extracted c.
+- **The single-row core's wiring (385 fF) failed the core at ss_hot.** On the layout of b252ac9
+  (59 devices in one 291 um row over one channel of Metal2 straps) the extraction gave rst
+  45.0 fF, arm_h 37.1, vgb 30.4, qg 27.5, qx 26.9, det 22.9, anode 22.7, evb 21.8, sb 19.0, c 10.5;
+  with it rst was 1.17 ns wide, det fell 0.047 ns after rst ended and quench2_ns was 3.66 ns
+  (`signoff sim signoff/core.toml core_blk --corner ss_hot --samples 0`). Cause: each block's
+  NMOS and PMOS sat in separate regions of the one row, so every CMOS net ran the width of its
+  block or more, every drop crossed a 14-track channel, and every finger of a multi-finger
+  device had its own gate line. Fix: the PMOS row over the NMOS row facing one channel, blocks
+  side by side (reset logic, sense, drivers and quench logic); nets of both rows on shared
+  levels in the channel's middle where their drops cross no other drop on the same layer;
+  joined gates in multi-finger cells; stripe vias at the channel end; passives below the NMOS
+  row rising in Metal4; 225 fF in 7719 um2 (was 12047 um2): rst 21.3, arm_h 18.1, qg 14.2, qx
+  14.4, det 9.9, anode 24.5, evb 13.0, sb 13.2, c 5.4, vgb 8.4 fF (`make layout`, 2026-12-24).
+  Not reached: anode <= 20, rst and arm_h <= 15, and 8 fF on qg, qx, evb, sb, rstb, det, pl
+  (see the core layout's report). A floorplan with the event gate's det inputs next to the
+  driver gave det 8.0 fF but moved sb and det to other levels and det then fell ~0.03 ns later:
+  margin_ns -0.013 ns at ss_hot against 0.028 ns, so it was taken back.
 - **The first cut lost its margins to the design allowances (issue 6).** With 30 fF more on the
   anode and 3 fF on every internal net, at ss_hot: rst width 0.897 ns (row <= 0.8), det 64 ps
   before rst ends, an avalanche in the reset 0.93-0.96 pC and 3.05-3.25 ns to quench (limits
@@ -47,6 +100,34 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   channel charge, released by an 80 ps rst fall, lands on the anode. Fix: rst's pull-down 8u ->
   4u (rst falls in ~0.25 ns, slow against R_on C_A ~ 50 ps) and the switch 20u -> 16u: the least
   anode value after a reset is -0.04 V at ss_hot and -0.06 V at ff_cold and ff_hot.
+
+- **Issue 6's core sizes did not fit the drawn rows.** The resized sense pull-down (12u and 8u),
+  the quench release pair XMx1n/XMx3n (16u) and turn-on pair XMx2p/XMx3p (20u) were single
+  fingers, taller than the 8 um NMOS and 11 um PMOS rows. Fix: the schematic gives them fingers
+  (ng=2 for the sense pair, 4 for the others), which the layout table copies; LVS matches them
+  (`signoff run -j 2 signoff/core.toml`, 2026-12-24).
+- **bench/oxide.sp gives no value on the drawn core.** It probes v(xch.xcore.xqch.qg) and other
+  inner nets of the blocks by their schematic paths; the extraction is one flat subcircuit whose
+  nets are named instance and net joined by "_" (xqch_qg), so ngspice refuses the vectors
+  (`signoff sim -j 1 signoff/nyaqc.toml oxide --corner ff_cold --samples 0`, 2026-12-24). Fix
+  here: the five probed inner nets are labelled xqch_qg, xqch_qx, xqch_evb, xsen_sb, xrst_c in
+  the core's top cell (so the names hold under a layout fault too). Open: the bench must probe
+  them as v(xch.xcore.xqch_qg) and so on (bench/oxide.sp is not this layout's file).
+- **rst 0.533 ns at ff_cold on the extracted core with A's rppd of 27u** (`signoff run -j 2
+  signoff/core.toml`, 2026-12-24), inside the 0.5-0.8 ns row but short of the 0.55 ns aim that
+  keeps mismatch off the floor (R3-8). Cause: the drawn c and sb nets differ from the 3 fF
+  allowances the 27u was tuned with. Fix: rppd 28u: 0.548 ns ff_cold, 0.714 ns ss_hot, and the
+  avalanche in the reset at ss_hot 0.767 pC (was 0.758).
+
+- **evb 0.83 V below vss at ff_cold on the extracted core.** The event gate's output evb, the
+  gate of the 20u turn-on PMOS XMx3p whose drain was qx, was kicked below ground each time the
+  release pair pulled qx down in a reset (core_blk evb_under_v, `signoff sim -j 1
+  signoff/core.toml core_blk --corner ff_cold --samples 0`, 2026-12-24); it drives the drains of
+  the NAND's NMOS below their p-body. Cause: XMx3p's gate-drain capacitance to the node with the
+  largest, fastest swing, and only the 3u NAND stack to hold evb. Fix: the series pair swapped
+  (evb's device at vddh, rst's at qx): its drain is now nx2, which stays at vddh in the reset:
+  0.07 V below vss, with quench, charge and margin figures within 1% (0.136 ns margin, 0.767 pC
+  at ss_hot); the anode's least value after a reset moved from -0.083 to -0.091 V at ff_hot.
 
 ## Hold-off (nyaqc_holdoff)
 
