@@ -68,7 +68,7 @@ sim: sim-corner rtl layout-gds
 	  grep -q '^channel $(SIM_CORNER): ' $(BUILD)/sim_$(SIM_CORNER).log || rc=1; exit $$rc
 
 pytest:
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c 'import pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout-gds
