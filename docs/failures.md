@@ -111,8 +111,9 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   nets are named instance and net joined by "_" (xqch_qg), so ngspice refuses the vectors
   (`signoff sim -j 1 signoff/nyaqc.toml oxide --corner ff_cold --samples 0`, 2026-12-24). Fix
   here: the five probed inner nets are labelled xqch_qg, xqch_qx, xqch_evb, xsen_sb, xrst_c in
-  the core's top cell (so the names hold under a layout fault too). Open: the bench must probe
-  them as v(xch.xcore.xqch_qg) and so on (bench/oxide.sp is not this layout's file).
+  the core's top cell (so the names hold under a layout fault too), and bench/oxide.sp probes
+  them as v(xch.xcore.xqch_qg) and so on: lv_over_v 0.045 V, armh_over_v 0.180 V at ff_cold on
+  the extracted core (`signoff sim -j 1 signoff/nyaqc.toml oxide --corner ff_cold --samples 0`).
 - **rst 0.533 ns at ff_cold on the extracted core with A's rppd of 27u** (`signoff run -j 2
   signoff/core.toml`, 2026-12-24), inside the 0.5-0.8 ns row but short of the 0.55 ns aim that
   keeps mismatch off the floor (R3-8). Cause: the drawn c and sb nets differ from the 3 fF
@@ -274,5 +275,5 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   2026-12-24): with no VDDL the lsup latch comes up with arm_h high, and gates only once VDDL
   reaches ~0.6 V. At the end of the ramps both orders are gated and no det_l pulse is seen (VDDL
   is down while it is armed). Cause: the level shifter has no defined state without VDDL (R3-8).
-  Fix: not made here; it needs a circuit change in nyaqc_lsup (e.g. a pull-down of arm_h
-  that holds while VDDL is absent), and a row on pu_ungated_us.
+  Fix: a circuit change in nyaqc_lsup, not in the bench (see "VDDH before VDDL left the channel
+  armed" under the level shifters), judged by the row powerup_ungated.
