@@ -1,7 +1,9 @@
-"""The supply bench's schedule (bench/supply.sp, bench/gen_supply_noise.py, bench/supply_post.py):
-the committed square wave is the generator's, and the dark windows and the photons meet eight
-phases of its 10 ns period, 1.25 ns apart (R3-5)."""
+"""The supply bench's schedule (bench/supply_dark.sp, bench/supply_photon.sp, bench/gen_supply_noise.py,
+bench/supply.py): the committed square wave is the generator's, the dark windows meet eight phases
+of its 10 ns period 1.25 ns apart and keep the channel armed 2 us or more (R3-5), and the photons
+meet eight phases of the photon deck's square wave."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,19 +12,39 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import gen_supply_noise as gen  # noqa: E402
-import supply_post as post  # noqa: E402
+import supply  # noqa: E402
 
-WINDOW_OPEN = 20.0   # ns into each block: arm rises at the trig's clock edge
+WINDOW_OPEN = 20.0   # ns into each block (and into the photon deck): arm rises at the trig's clock edge
+CLOCK_NS = 4.0
 
 
-def rises():
+def rises(points):
     """Times (ns) where the square wave starts a period (its low-to-high edge begins)."""
-    pts = gen.corners()
-    return [t0 for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 < 0 < v1]
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < 0 < v1]
 
 
 def phase(t, starts):
     return round(t - max(s for s in starts if s <= t), 6)
+
+
+def deck(name):
+    return (ROOT / "bench" / f"{name}.sp").read_text()
+
+
+def pwl_starts(text, source):
+    """Times (ns) where the PWL of `source` steps from 0 to its high value."""
+    body = text[text.index(f"{source} "):]
+    body = body[body.index("pwl(") + 4:body.index(")")].replace("+", " ").split()
+    pairs = list(zip(body[0::2], body[1::2]))
+    return [float(t1.rstrip("n")) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 == "0" and v1 != "0"]
+
+
+def width_code(text):
+    """The window width (cycles) the deck's Ain line gives the controller (w7..w0 inputs)."""
+    line = re.search(r"^Ain \[([^\]]*)\]", text, re.MULTILINE).group(1).split()
+    bits = line[11:19]
+    assert all(b in ("hi_a", "lo_a") for b in bits)
+    return int("".join("1" if b == "hi_a" else "0" for b in bits), 2)
 
 
 def test_committed_wave_is_the_generators():
@@ -32,27 +54,41 @@ def test_committed_wave_is_the_generators():
 
 
 def test_dark_windows_open_at_eight_phases():
-    starts = rises()
+    starts = rises(gen.corners())
     phases = [phase(b * gen.BLOCK + WINDOW_OPEN, starts) for b in range(gen.DARK)]
     assert sorted(phases) == [1.25 * k for k in range(8)]
 
 
+def test_dark_deck_triggers_each_block():
+    """One trig a block, its rise 3 ns before the window's clock edge."""
+    trig = pwl_starts(deck("supply_dark"), "Vtrig")
+    assert trig == [round(b * gen.BLOCK + WINDOW_OPEN - 3.0 + 0.05, 2) for b in range(gen.DARK)]
+
+
+def test_dark_armed_at_least_2us():
+    """Eight windows of the dark deck's width keep the channel armed 2 us or more, and each
+    closes (with the controller's 60 ns guard) before the next trig."""
+    width_ns = width_code(deck("supply_dark")) * CLOCK_NS
+    assert gen.DARK * width_ns >= 2000.0
+    assert WINDOW_OPEN + width_ns + 60.0 <= gen.BLOCK + WINDOW_OPEN
+    assert supply.DARK == gen.DARK and supply.BLOCK * 1e9 == gen.BLOCK
+    # each block's count is read after its window closes and before the next trig
+    assert WINDOW_OPEN + width_ns < supply.READ * 1e9 < gen.BLOCK + WINDOW_OPEN - 3.0
+
+
 def test_photons_at_eight_phases():
-    starts = rises()
-    phases = [phase(p, starts) for p in post.PHOTONS]
+    """The photon deck's square wave is a PULSE of period 10 ns starting its rise at 0."""
+    text = deck("supply_photon")
+    assert re.search(r"^Vsq sq 0 pulse\(\{-sq_pp/2\} \{sq_pp/2\} 0 1n 1n 4n 10n\)", text, re.MULTILINE)
+    phases = [round(p % 10.0, 6) for p in supply.PHOTONS]
     assert sorted(phases) == [1.25 * k for k in range(8)]
 
 
-def test_post_and_generator_share_the_block():
-    assert post.BLOCK * 1e9 == gen.BLOCK and post.DARK == gen.DARK
-    assert post.PHOTONS[-1] < gen.STOP
-
-
-def test_deck_photons_are_the_posts():
-    """The photon PWL in bench/supply.sp starts its pulses where supply_post.py expects them."""
-    text = (ROOT / "bench" / "supply.sp").read_text()
-    body = text[text.index("Vph ph 0 pwl("):]
-    body = body[:body.index(")")].replace("Vph ph 0 pwl(", "").replace("+", " ").split()
-    pairs = list(zip(body[0::2], body[1::2]))
-    starts = [float(t0.rstrip("n")) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 == "0" and v1 == "1"]
-    assert starts == [round(p, 2) for p in post.PHOTONS]
+def test_photon_deck_photons_are_the_scripts():
+    """The photon PWL in bench/supply_photon.sp starts its pulses where bench/supply.py expects
+    them, all inside the window, the last re-armed before it closes."""
+    text = deck("supply_photon")
+    assert pwl_starts(text, "Vph") == [round(p + 0.01, 2) for p in supply.PHOTONS]
+    width_ns = width_code(text) * CLOCK_NS
+    assert WINDOW_OPEN < supply.PHOTONS[0] and supply.PHOTONS[-1] + 34.5 < WINDOW_OPEN + width_ns
+    assert WINDOW_OPEN + width_ns < supply.READ_PHOTONS * 1e9

@@ -277,3 +277,22 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   is down while it is armed). Cause: the level shifter has no defined state without VDDL (R3-8).
   Fix: a circuit change in nyaqc_lsup, not in the bench (see "VDDH before VDDL left the channel
   armed" under the level shifters), judged by the row powerup_ungated.
+
+## CI time: the supply bench on the extracted core (issue 6, R3-5)
+
+- **What failed:** CI run 5 (a clean clone of 13642cf, 2026-12-24) was still running at 39 minutes.
+  The 3.06 us `supply` deck took 35-40 minutes a corner on the extracted core under CI's load
+  (19 minutes at one corner alone), and CI's run must stay under 45 minutes. The run was cut off by
+  the machine's shut-down; its log is lost.
+- **Cause:** the 1 nH ground returns ring at ~5 GHz under the switching cells for the whole run, so
+  ngspice steps at ~10 ps throughout; at that step every device of both copies of the channel is
+  evaluated, and the clean copy, which only the photons need, was in the deck for all 3.06 us.
+  Measured on 400 ns of the deck at ss_hot (ngspice `rusage`, 2026-12-24): 36,442 time points, 158 s
+  with both copies; 36,445 points, 83 s with the noisy copy alone; a larger maximum step (0.5 ns)
+  or trtol = 20 changed neither.
+- **Fix:** `supply` is a command bench, `bench/supply.py`, that runs two decks side by side:
+  `bench/supply_dark.sp` (the eight dark windows, 2.048 us armed, the noisy channel alone, 2.59 us)
+  and `bench/supply_photon.sp` (the eight photons into the noisy channel and its clean copy,
+  0.47 us). `signoff sim signoff/nyaqc.toml supply --corner ss_hot -j 1` took 605 s with the
+  machine loaded (six other simulations), with the same figures as before: 0 false counts,
+  2.039 us armed, 8 of 8 photons, dead-time shift 0.005 ns.
