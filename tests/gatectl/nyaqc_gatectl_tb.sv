@@ -1,6 +1,13 @@
-// nyaqc_gatectl_tb: self-checking testbench of the gate controller (make gatectl-tb).
-// Prints "failures = N" and "checks = N" as its last two lines; a watchdog ends a hung run
-// as a failure.
+// nyaqc_gatectl_tb: self-checking testbench of the gate controller (make gatectl-tb), and of
+// the OpenROAD flow's final netlist with the kit's standard-cell models (make flow, compiled
+// with -DNETLIST). Prints "failures = N" and "checks = N" as its last two lines; a watchdog ends
+// a hung run as a failure.
+//
+// X and Z (review R4-4): the gate-level flops start at X, and a check written with != or with a
+// 2-state argument would pass on X. Every check compares 4-state values with !== after an
+// explicit $isunknown test, and a monitor checks arm, count and done at every sampling time from
+// the first cycle on: any X or Z there is a failure. The bench reads only the ports, so the RTL
+// and the netlist runs make the same checks.
 //
 // Clock edges are counted: edge k is the k-th rising clk edge, at 4k - 2 ns. The bench drives
 // and checks 0.1 ns after a falling edge, half a cycle away from the edges it tests. Timing
@@ -18,7 +25,11 @@ module nyaqc_gatectl_tb;
     logic       arm, done;
     logic [7:0] count;
 
+`ifdef NETLIST
+    nyaqc_gatectl dut (.*);               // the flow's netlist, built with the default GUARD_CYCLES
+`else
     nyaqc_gatectl #(.GUARD_CYCLES(GUARD)) dut (.*);
+`endif
 
     always #2 clk = ~clk;
 
@@ -42,12 +53,45 @@ module nyaqc_gatectl_tb;
         t_edge = 4.0 * k - 2.0;
     endfunction
 
-    task automatic check(input string what, input longint got, input longint want);
+    // 4-state arguments: a longint would turn an X into 0 and pass (R4-4).
+    task automatic check(input string what, input logic signed [63:0] got,
+                         input logic signed [63:0] want);
         checks++;
-        if (got !== want) begin
+        if ($isunknown(got)) begin
+            failures++;
+            $display("FAIL %s: got X or Z (%0b), want %0d (t = %0.1f ns)", what, got, want, $realtime);
+        end else if (got !== want) begin
             failures++;
             $display("FAIL %s: got %0d, want %0d (t = %0.1f ns)", what, got, want, $realtime);
         end
+    endtask
+
+    // X/Z monitor: arm, count and done at every sampling time (0.1 ns after each falling edge).
+    // Reset is asserted from time 0, so every output has a value from the first cycle on.
+    // One check, judged at the end: a failure if any sample held an X or Z.
+    int   unknown_samples = 0;
+    real  first_unknown_ns = -1.0;
+    always @(negedge clk) begin
+        #0.1;
+        if ($isunknown(arm) || $isunknown(count) || $isunknown(done)) begin
+            if (unknown_samples == 0) begin
+                first_unknown_ns = $realtime;
+                $display("FAIL outputs X or Z: arm %b count %b done %b (t = %0.1f ns)",
+                         arm, count, done, $realtime);
+            end
+            unknown_samples++;
+        end
+    end
+
+    task automatic report;
+        checks++;
+        if (unknown_samples != 0) begin
+            failures++;
+            $display("FAIL outputs X or Z in %0d samples, the first at %0.1f ns",
+                     unknown_samples, first_unknown_ns);
+        end
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
     endtask
 
     task automatic next(input int cycles = 1);
@@ -140,23 +184,29 @@ module nyaqc_gatectl_tb;
         #(WATCHDOG_NS);
         failures++;
         $display("FAIL watchdog: the bench hung at %0.1f ns", $realtime);
-        $display("failures = %0d", failures);
-        $display("checks = %0d", checks);
+        report();
         $finish(0);
     end
 
     initial begin : tests
         int t, t2, b, k;
 
-        // ---- reset: every output defined, det_l ignored while in reset ----
+        // ---- reset: every output defined, det_l ignored while in reset; the first window
+        //      counts exactly its own det_l edge (a det_l counter or synchroniser left
+        //      undefined by reset would make count X here) ----
         det_pulse(3.0, 1.0);
         next(3);
         check("reset: arm", arm, 0);
         check("reset: count", count, 0);
         check("reset: done", done, 0);
-        check("reset: det_l counter held", dut.det_gray, 0);
         rst_n = 1'b1;
         next(2);
+        fire(0, 4, t);
+        det_pulse(t_edge(t + 2) + 1.0, 0.6);     // inside the window
+        wait_until_edge(t + 8);
+        check("first window: count", count, 1);
+        check("first window: done", done, 1);
+        finish_window(t, 0, 4);
 
         // ---- reset with det_l counted before it and held high across its release (DR3) ----
         det_pulse($realtime + 1.0, 1.0);         // one edge while idle: not counted, advances det_gray
@@ -165,8 +215,9 @@ module nyaqc_gatectl_tb;
         next(1);
         rst_n = 1'b0;
         next(1);
-        check("reset again: det_l counter cleared", dut.det_gray, 0);
-        check("reset again: synchroniser cleared", dut.sync2, 0);
+        check("reset again: arm", arm, 0);
+        check("reset again: count cleared", count, 0);
+        check("reset again: done cleared", done, 0);
         rst_n = 1'b1;
         fire(0, 4, t);                            // a window right after reset
         wait_until_edge(t + 8);
@@ -279,8 +330,7 @@ module nyaqc_gatectl_tb;
         check("next window: done", done, 1);
         check("next window: count", count, 0);
 
-        $display("failures = %0d", failures);
-        $display("checks = %0d", checks);
+        report();
         $finish(0);
     end
 
