@@ -22,7 +22,7 @@ SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),b
   $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
   $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
 
-.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png
+.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png flow
 
 MAGIC ?= magic
 PYTHON_EXE ?= python3
@@ -41,6 +41,9 @@ help:
 	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
 	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
+	@echo "make flow                     the gate controller through the OpenROAD flow on ihp-sg13g2 (flow/,"
+	@echo "                              2 cores) into build/flow, then its testbench on the final netlist;"
+	@echo "                              prints slack per corner, DRC items, cells, netlist failures/checks"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -102,3 +105,36 @@ layout: layout-gds
 
 layout-png: layout-gds
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png
+
+# ---- the gate controller through the OpenROAD flow (ORFS at $(FLOW_HOME)) ----
+# A fresh run each time into build/flow: one make job (ORFS's Makefile has no rule for the
+# 2_1_floorplan.sdc that its floorplan step writes, so a parallel make stops there; see
+# docs/failures.md), each tool on 2 threads (NUM_CORES). Then the controller's testbench on the RTL and on
+# the flow's final netlist with the kit's cell models, then flow/report.py prints the figures
+# that the flow command bench of signoff/nyaqc.toml judges. ORFS runs as its own make, so none
+# of this Makefile's variables reach it.
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/nyaqc_gatectl/base
+STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+flow:
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make flow: no OpenROAD flow at FLOW_HOME='$(FLOW_HOME)'" >&2; exit 1; }
+	@test -f "$(STDCELL_VERILOG)/sg13g2_stdcell.v" || { echo "make flow: no cell models under $(STDCELL_VERILOG)" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@start=$$(date +%s); \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -C $(FLOW_HOME) NUM_CORES=2 \
+	    DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) finish drc \
+	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; echo "make flow: the flow failed (log $(FLOW_WORK)/flow.log)" >&2; exit 1; }; \
+	  echo "flow: finish and drc in $$(( $$(date +%s) - start )) s on 2 cores (log $(FLOW_WORK)/flow.log)"
+	$(IVERILOG) -g2012 -o $(FLOW_WORK)/rtl_tb.vvp $(RTL) $(TB)
+	$(VVP) -n $(FLOW_WORK)/rtl_tb.vvp > $(FLOW_WORK)/rtl_tb.log 2>&1 || true
+	@# Zero-delay gate level: -gno-specify (Icarus's default, stated) leaves the models' specify blocks
+	@# out; timing is the flow's STA above. Icarus says "sorry" once for each of the models' ifnone edge
+	@# paths (a note, not an error); a compile error prints the log without those lines.
+	$(IVERILOG) -g2012 -gno-specify -DNETLIST -o $(FLOW_WORK)/netlist_tb.vvp \
+	  $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $(FLOW_RESULTS)/6_final.v $(TB) \
+	  > $(FLOW_WORK)/netlist_tb_compile.log 2>&1 || { grep -v 'sorry: ifnone' $(FLOW_WORK)/netlist_tb_compile.log; exit 1; }
+	$(VVP) -n $(FLOW_WORK)/netlist_tb.vvp > $(FLOW_WORK)/netlist_tb.log 2>&1 || true
+	@grep '^FAIL' $(FLOW_WORK)/netlist_tb.log | head -n 20 || true
+	@$(PYTHON) flow/report.py $(FLOW_WORK) $(FLOW_WORK)/rtl_tb.log $(FLOW_WORK)/netlist_tb.log
