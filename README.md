@@ -86,6 +86,7 @@ thresholds and input capacitance come from the sense block's sweeps while it was
     make sim CORNER=tt            # the whole channel on transistors, 10 MHz photon train, gate controller
     make sim CORNER=ss TEMP=-40   # the same at the slow, cold corner (CORNER=ss|ff, TEMP=-40|125)
     make layout                   # draw the core (Magic), check DRC and LVS, extract it (signoff/core.toml)
+    make flow                     # the gate controller through the OpenROAD flow, and its testbench on the netlist
     make test                     # the test command: unit tests, controller testbench, both sign-off runs
 
 `make test` installs its Python requirements if they are missing, compiles the gate controller,
@@ -94,8 +95,42 @@ layout GDS, then runs the two sign-off configurations, `signoff run signoff/nyaq
 channel, with the drawn core's extraction) and `signoff run signoff/core.toml` (the drawn core
 alone: DRC, LVS, extraction and its row), prints `signoff/pending` and both verdicts last, and
 fails if either run fails. `make layout` draws the core and runs `signoff/core.toml` alone, and says
-where the reports are; `make layout-png` redraws `docs/nyaqc_core_layout.png`. `make help` lists
+where the reports are; `make layout-png` redraws `docs/nyaqc_core_layout.png`. `make flow` takes
+the gate controller through the OpenROAD flow on ihp-sg13g2 into `build/flow` (2 cores; the
+`flow` bench of `signoff/nyaqc.toml` runs it), reruns the controller's testbench on the flow's
+final netlist with the kit's cell models, and prints setup and hold slack per corner, DRC items
+with their rules, the cell count and the netlist run's failures and checks. `make help` lists
 every target.
+
+`make flow` printed this on 2026-12-24 (this commit's `flow/`, ORFS at `/opt/orfs/flow`; the flow
+took 123 s, the whole target 2 min 3 s; FAIL lines of the netlist run, if any, come before
+the figures):
+
+    flow: finish and drc in 123 s on 2 cores (log build/flow/flow.log)
+    setup_slack_ns = 0.2350          worst over both corners (slow, group det_clk: the Gray counter)
+    hold_slack_ns = 0.1281           worst over both corners (fast, group clk)
+    hold_slack_fast_ns = 0.1281
+    setup_slack_fast_ns = 0.6962
+    hold_slack_slow_ns = 0.3036
+    setup_slack_slow_ns = 0.2350
+    drc_items = 0                    the flow's KLayout deck (sg13g2_minimal), density rules aside
+    drc_density_items = 10           the deck's global density rules: see below
+    drc density AFil.g/g1: 1 items   (and one line for each rule with items)
+    cells = 315                      cell instances of 6_final.v (fill, decap and tap cells aside)
+    rtl_failures = 0
+    rtl_checks = 81
+    netlist_failures = 0             the same testbench on 6_final.v with the kit's cell models
+    netlist_checks = 81
+    netlist_checks_over_rtl = 0
+
+(The notes after the figures are added here; `make flow` prints the figures alone.) The netlist
+run is zero-delay gate level in Icarus; timing is the flow's static analysis at its slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) library corners, with clk at 4 ns, det_l as a clock of 1 ns and
+the det_l-to-clk crossing bounded to 1 ns (`flow/constraint.sdc`). The ten density items are the
+whole-chip rules AFil.g/g1, AFil.g2/g3, M1.j/k to M5.j/k, M2Fil.h/k to M4Fil.h/k: on a
+146 x 146 um block Metal1 to Metal5 reach 12-27 % with the flow's metal fill and Activ stays at
+23 % against a 35 % minimum; they are judged on the chip, after its fill, and stay on the pending
+list (`docs/failures.md`).
 
 ## What it needs
 
@@ -106,6 +141,8 @@ every target.
   kit's magicrc and device generators), Python 3 with pytest and the klayout module (the layout's
   resistor step), GNU make.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- OpenROAD-flow-scripts at `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys (with its built-in
+  slang reader), OpenROAD and KLayout (`make flow`).
 
 `.ci/run` installs what is missing from the package registries and runs `make test`.
 
@@ -119,5 +156,6 @@ every target.
 | `tools/` | product code: `deadtime.py`, dead and blind time from an anode waveform |
 | `tests/` | unit tests, the controller's testbench, test inputs in `tests/cases/`, and the deliberate test bugs of the sign-off's faults in `tests/faults/` |
 | `layout/` | `nyaqc_core.tcl` (the core drawn by a Magic script from the kit's device generators), `fix_resistors.py` (the KLayout step that completes the resistors), `plot_layout.py` (the layout picture) |
+| `flow/` | the gate controller through the OpenROAD flow: `config.mk`, `constraint.sdc`, `corner_slack.tcl` (slack per corner, run by the flow), `report.py` (the figures of `make flow`) |
 | `signoff/` | `nyaqc.toml` (cells, benches, project rows, faults), `core.toml` (the drawn core alone, kind analog), the locked `nyaqc.limits.toml`, `pending` |
 | `docs/` | `review.md` (design review table), `failures.md` (design failures, cause and fix) |

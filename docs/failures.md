@@ -232,6 +232,27 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   pair 1 us apart does not fit in one window (255 cycles = 1020 ns, plus a dead time). Fix: the
   1 us idle runs from the last photon of window 2 to one photon in window 3.
 
+## Gate controller through the OpenROAD flow (flow/)
+
+- **ORFS stopped at once under a parallel make.** `make -C $FLOW_HOME -j2 ... finish drc` ended
+  in 1.5 s with "No rule to make target .../2_1_floorplan.sdc, needed by .../2_floorplan.sdc"
+  (2026-12-24). Cause: ORFS's Makefile has no rule for 2_1_floorplan.sdc, which its floorplan
+  step writes beside 2_1_floorplan.odb; a serial make reaches it only after that step has run, a
+  parallel one asks for it first. Fix: `make flow` runs ORFS as one make job and gives each tool
+  two threads (NUM_CORES=2); the flow then took 123 s.
+- **The whole-chip density rules fail on the block (10 items, not met).** The flow's KLayout deck
+  (sg13g2_minimal) flags AFil.g/g1, AFil.g2/g3, M1.j/k, M2.j/k, M3.j/k, M4.j/k, M5.j/k,
+  M2Fil.h/k, M3Fil.h/k and M4Fil.h/k, one item each, all minimum densities (`make flow`,
+  2026-12-24). Measured on its 6_final.gds (146.4 x 146.4 um, KLayout, drawn plus filler):
+  Activ 23.4 %, Metal1 26.1 %, Metal2 11.6 %, Metal3 13.8 %, Metal4 23.5 %, Metal5 26.8 %,
+  against 35 % (and 25 % for the Fil rules, judged here on a window larger than the block).
+  Cause: these rules are judged over the chip; a 146 um block holds few cells and little
+  routing, the platform's fill (2 x 5 um tiles 1.2 um apart, 1 um from other metal; USE_FILL=1)
+  adds 7-26 % on Metal2 to Metal5, and no Activ fill. Fix: none in the block; they are met by the
+  chip's fill around it. The items stay as the figure drc_density_items and the row
+  flow_drc_density, on the pending list with their count and rule names; drc_items (every other
+  rule) is 0.
+
 ## Benches
 
 - **The supply bench took over 20 minutes at tt.** Cause: the square wave was a behavioural source
