@@ -126,7 +126,7 @@ flow:
 	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -C $(FLOW_HOME) NUM_CORES=2 \
 	    DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) finish drc \
 	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; echo "make flow: the flow failed (log $(FLOW_WORK)/flow.log)" >&2; exit 1; }; \
-	  echo "flow: finish and drc in $$(( $$(date +%s) - start )) s on 2 cores (log $(FLOW_WORK)/flow.log)"
+	  echo "flow: finish and drc in $$(( $$(date +%s) - start )) s, tools on 2 threads (log $(FLOW_WORK)/flow.log)"
 	$(IVERILOG) -g2012 -o $(FLOW_WORK)/rtl_tb.vvp $(RTL) $(TB)
 	$(VVP) -n $(FLOW_WORK)/rtl_tb.vvp > $(FLOW_WORK)/rtl_tb.log 2>&1 || true
 	@# Zero-delay gate level: -gno-specify (Icarus's default, stated) leaves the models' specify blocks

@@ -103,10 +103,10 @@ with their rules, the cell count and the netlist run's failures and checks. `mak
 every target.
 
 `make flow` printed this on 2026-12-24 (this commit's `flow/`, ORFS at `/opt/orfs/flow`; the flow
-took 123 s, the whole target 2 min 3 s; FAIL lines of the netlist run, if any, come before
-the figures):
+took 123 s, the whole target 2 min 3 s on two cores, 3 min 14 s under `taskset -c 3` on one core,
+with the same figures; FAIL lines of the netlist run, if any, come before the figures):
 
-    flow: finish and drc in 123 s on 2 cores (log build/flow/flow.log)
+    flow: finish and drc in 123 s, tools on 2 threads (log build/flow/flow.log)
     setup_slack_ns = 0.2350          worst over both corners (slow, group det_clk: the Gray counter)
     hold_slack_ns = 0.1281           worst over both corners (fast, group clk)
     hold_slack_fast_ns = 0.1281
@@ -125,12 +125,16 @@ the figures):
 
 (The notes after the figures are added here; `make flow` prints the figures alone.) The netlist
 run is zero-delay gate level in Icarus; timing is the flow's static analysis at its slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) library corners, with clk at 4 ns, det_l as a clock of 1 ns and
+125 C) and fast (1.32 V, -40 C) library corners (the ends of the specification's 1.2 V +-10 %
+and -40 to 125 C), with clk at 4 ns, det_l as a clock of 1 ns and
 the det_l-to-clk crossing bounded to 1 ns (`flow/constraint.sdc`). The ten density items are the
 whole-chip rules AFil.g/g1, AFil.g2/g3, M1.j/k to M5.j/k, M2Fil.h/k to M4Fil.h/k: on a
 146 x 146 um block Metal1 to Metal5 reach 12-27 % with the flow's metal fill and Activ stays at
 23 % against a 35 % minimum; they are judged on the chip, after its fill, and stay on the pending
-list (`docs/failures.md`).
+list (`docs/failures.md`). The flow's deck is the platform's short one; a one-off run of the kit's
+full KLayout deck on the same 6_final.gds (`run_drc.py --no_density` of
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc`, sg13g2_maximal, 72 s, 2026-12-24) found 0
+items. `make flow` does not run it.
 
 ## What it needs
 
