@@ -13,7 +13,9 @@
 // definitions). For an avalanche with onset t0 on an armed, ready channel:
 //
 //   det_l rises        t0 + T_DET                        (sense, ev, lsdown)
-//   below breakdown    t0 + T_Q                          (quench delay; recorded, not on a pin)
+//   above V_EX         t_ev0 + T_Q                       (quench delay, t_ev0 = t0 unless the
+//                                                         photon came in a reset, below; kept
+//                                                         as ev_quench, not on a pin)
 //   hold-off           t_ho(code) = C(code) K vddh / (5 iref)
 //                      C(code) = C_B + code[0] C_0 + code[1] C_1
 //   end of hold-off    t_end = t0 + T_EV + t_ho(code)    (ho falls; T_EV: onset to ev)
@@ -39,8 +41,8 @@
 // its blind end at t_b = t_arm + T_ABL and re-arm at t_b + T_ARB: the channel re-arms in the
 // state of a fresh power-up, with no hold-off and no pending event.
 //
-// The figures of the last event are kept for testbenches: events, ev_onset, ev_blind_end,
-// ev_rearm (ns).
+// The figures of the last event are kept for testbenches: events, ev_onset, ev_quench,
+// ev_blind_end, ev_rearm (ns).
 `timescale 1ns / 1ps
 
 module nyaqc_channel #(
@@ -85,7 +87,7 @@ module nyaqc_channel #(
 
     // figures of the last event, for testbenches
     int unsigned events = 0;
-    realtime   ev_onset = 0.0, ev_blind_end = 0.0, ev_rearm = 0.0;
+    realtime   ev_onset = 0.0, ev_quench = 0.0, ev_blind_end = 0.0, ev_rearm = 0.0;
 
     // det_l edges to come, in time order, in a ring written here and read by the edge process
     // below; an edge of an older epoch (before a disarm) is dropped
@@ -132,6 +134,7 @@ module nyaqc_channel #(
         put_edge(t_b + T_CUT, 1'b0);
         events = events + 1;
         ev_onset = t0;
+        ev_quench = t_ev0 + T_Q;
         ev_blind_end = t_b;
         ev_rearm = t_rearm;
     endtask

@@ -56,7 +56,7 @@ SCRIPT = [
 
 
 def reference(script):
-    """det_l edges [(t, v)] and events [(onset, blind_end, rearm)] by the model's equations."""
+    """det_l edges [(t, v)] and events [(onset, blind_end, rearm, quench)] by the model's equations."""
     live, t_b, t_rst = False, 0.0, 0.0
     code, vddh, iref = 1, 3.3, 2e-6
     edges = []          # scheduled: [t, v, valid]
@@ -76,7 +76,7 @@ def reference(script):
         t_rst = t_b + P["T_RT"] - P["T_DET"]
         edges.append([tev + P["T_DET"], 1, True])
         edges.append([t_b + P["T_CUT"], 0, True])
-        events.append((t0, t_b, t_b + P["T_RB"]))
+        events.append((t0, t_b, t_b + P["T_RB"], tev + P["T_Q"]))
 
     for t, action, value in script:
         if action == "arm" and value and not live:
@@ -115,7 +115,7 @@ def parse(stdout):
         if f and f[0] == "edge":
             edges.append((float(f[1]), int(f[2])))
         elif f and f[0] == "event":
-            events.append(tuple(float(x) for x in f[2:5]))
+            events.append(tuple(float(x) for x in f[2:6]))
     assert "end" in stdout.splitlines(), stdout[-500:]
     return edges, events
 
@@ -168,21 +168,24 @@ def test_known_answers_by_hand(icarus, tmp_path):
     """A few of the answers worked out by hand from the header's equations (P above)."""
     edges, events = parse(icarus(write_script(tmp_path)))
     # photon at 22.1 ns in the arming reset (blind end 22, reset end 22 + 2.4 - 1.5 = 22.9):
-    # det_l at 22 + T_RT = 24.4; hold-off from 22.9: 0.8 + 26.4 (160 fF x 0.5 x 3.3 V / 10 uA)
+    # det_l at 22 + T_RT = 24.4; hold-off from 22.9: 0.8 + 26.4 (160 fF x 0.5 x 3.3 V / 10 uA);
+    # quenched T_Q after the reset's end, 22.9 + 1.7
     assert edges[0] == (pytest.approx(24.4, abs=1e-3), 1)
-    assert events[0] == pytest.approx((22.1, 22.9 + 0.8 + 26.4 + 0.3, 22.9 + 0.8 + 26.4 + 0.3 + 0.25), abs=1e-3)
-    # the plain event at 80 ns: dead time T_EV + t_ho + T_HB + T_RB = 27.75 ns
-    onset, blind_end, rearm = events[1]
+    assert events[0] == pytest.approx((22.1, 22.9 + 0.8 + 26.4 + 0.3, 22.9 + 0.8 + 26.4 + 0.3 + 0.25,
+                                       22.9 + 1.7), abs=1e-3)
+    # the plain event at 80 ns: dead time T_EV + t_ho + T_HB + T_RB = 27.75 ns, quenched at 81.7
+    onset, blind_end, rearm, quench = events[1]
     assert onset == pytest.approx(80) and rearm - onset == pytest.approx(27.75, abs=1e-3)
     assert blind_end - onset == pytest.approx(27.5, abs=1e-3)
+    assert quench == pytest.approx(81.7, abs=1e-3)
     # the photon at 107.6 ns in its reset [107.5, 108.4): det_l at 107.5 + 2.4 = 109.9
     assert (pytest.approx(109.9, abs=1e-3), 1) in edges
     assert events[2][0] == pytest.approx(107.6)
     # code 11 at 2.97 V: t_ho = 280 fF x 0.5 x 2.97 / 10 uA = 41.58 ns
-    onset, blind_end, _ = [e for e in events if e[0] == pytest.approx(240)][0]
+    onset, blind_end, _, _ = [e for e in events if e[0] == pytest.approx(240)][0]
     assert blind_end - onset == pytest.approx(0.8 + 41.58 + 0.3, abs=1e-3)
     # code 00 at 1 uA: t_ho = 100 fF x 0.5 x 2.97 / 5 uA = 29.7 ns
-    onset, blind_end, _ = [e for e in events if e[0] == pytest.approx(320)][0]
+    onset, blind_end, _, _ = [e for e in events if e[0] == pytest.approx(320)][0]
     assert blind_end - onset == pytest.approx(0.8 + 29.7 + 0.3, abs=1e-3)
 
 

@@ -3,7 +3,7 @@
 // action a line, in time order:
 //   T arm 0|1      T photon      T code N      T vddh V      T iref A
 // (T in ns). Prints each det_l edge as `edge T V` and each event the model starts as
-// `event N ONSET BLIND_END REARM` (ns), then `end`.
+// `event N ONSET BLIND_END REARM QUENCH` (ns), then `end`.
 `timescale 1ns / 1ps
 
 module nyaqc_channel_script_tb;
@@ -48,7 +48,8 @@ module nyaqc_channel_script_tb;
     end
 
     always @(dut.events)
-        if (dut.events > 0) $display("event %0d %.4f %.4f %.4f", dut.events, dut.ev_onset, dut.ev_blind_end, dut.ev_rearm);
+        if (dut.events > 0) $display("event %0d %.4f %.4f %.4f %.4f", dut.events, dut.ev_onset, dut.ev_blind_end, dut.ev_rearm,
+                                   dut.ev_quench);
 
     string  script, action;
     integer fd = 0;
