@@ -1,5 +1,5 @@
 // nyaqc_channel_tb: drives the channel model from a file of photon times, for the model bench
-// (bench/model_dead.py) and the rate sweep (tools/rate_sweep.py). The model's parameters are
+// (bench/model_dead.py) and the rate sweep (bench/rate_sweep.py). The model's parameters are
 // this top's real parameters (-P in Icarus, -G in Verilator, from model/nyaqc_channel_params.csv),
 // passed down; Icarus ignores -P on a parameter below the top.
 //
@@ -13,6 +13,11 @@
 //   +wave=FILE      det_l as a waveform: time (s) and volts, two samples an edge (a 1 ps step),
 //                   as ngspice's wrdata writes it, for tools/rate.py
 //   +vddl=V         det_l's high level in that file (default 1.2)
+//   +window_cycles=W +gap_cycles=G +counts=FILE
+//                   gate as the controller does, on a 4 ns clock: from arm_ns, arm high for W
+//                   cycles and low for G, over and over while photons come; each window's count
+//                   (det_l rising edges from arm's rise to one clock after its fall, the
+//                   controller's count window) is written to FILE, one a line
 // Prints photons (delivered), det_l rising edges, and the first event's figures:
 //   photons = N, det_edges = N, events = N, first_onset_ns, first_blind_ns, first_dead_ns
 `timescale 1ns / 1ps
@@ -48,8 +53,11 @@ module nyaqc_channel_tb;
         .photon(photon), .arm(arm), .code(code), .vddh(vddh), .iref(iref), .det_l(det_l)
     );
 
-    string     photons_file, wave_file;
-    integer    fd_ph = 0, fd_wave = 0, code_arg = 1, got = 0;
+    string     photons_file, wave_file, counts_file;
+    integer    fd_ph = 0, fd_wave = 0, fd_counts = 0, code_arg = 1, got = 0;
+    integer    window_cycles = 0, gap_cycles = 15;
+    logic      photons_done = 1'b0, win_open = 1'b0;
+    int unsigned win_count = 0, n_windows = 0;
     real       arm_ns = 20.0, stop_ns = -1.0, vddl = 1.2, t_next = 0.0, t_last = 0.0;
     int unsigned n_photons = 0, n_edges = 0;
     logic      first_seen = 1'b0;
@@ -61,8 +69,11 @@ module nyaqc_channel_tb;
     always @(det_l) begin
         if (det_l !== det_q && (det_l === 1'b0 || det_l === 1'b1)) begin
             t_edge = $realtime;
-            if (det_l === 1'b1)
+            if (det_l === 1'b1) begin
                 n_edges = n_edges + 1;
+                if (win_open)
+                    win_count = win_count + 1;
+            end
             if (fd_wave != 0) begin
                 $fwrite(fd_wave, "%.12e %.4f\n", t_edge * 1.0e-9, det_l === 1'b1 ? 0.0 : vddl);
                 $fwrite(fd_wave, "%.12e %.4f\n", (t_edge + 0.001) * 1.0e-9, det_l === 1'b1 ? vddl : 0.0);
@@ -96,6 +107,15 @@ module nyaqc_channel_tb;
         fd_ph = $fopen(photons_file, "r");
         if (fd_ph == 0)
             $fatal(1, "nyaqc_channel_tb: can't read %s", photons_file);
+        void'($value$plusargs("window_cycles=%d", window_cycles));
+        void'($value$plusargs("gap_cycles=%d", gap_cycles));
+        if (window_cycles > 0) begin
+            if (gap_cycles < 2 || !$value$plusargs("counts=%s", counts_file))
+                $fatal(1, "nyaqc_channel_tb: +window_cycles needs +gap_cycles >= 2 and +counts=FILE");
+            fd_counts = $fopen(counts_file, "w");
+            if (fd_counts == 0)
+                $fatal(1, "nyaqc_channel_tb: can't write %s", counts_file);
+        end
         if ($value$plusargs("wave=%s", wave_file)) begin
             fd_wave = $fopen(wave_file, "w");
             if (fd_wave == 0)
@@ -104,7 +124,22 @@ module nyaqc_channel_tb;
         end
         fork
             begin
-                #(arm_ns) arm = 1'b1;
+                #(arm_ns);
+                if (window_cycles == 0)
+                    arm = 1'b1;
+                else
+                    while (!photons_done) begin
+                        arm = 1'b1;
+                        win_count = 0;
+                        win_open = 1'b1;
+                        #(window_cycles * 4.0);
+                        arm = 1'b0;
+                        #(4.0);
+                        win_open = 1'b0;
+                        $fwrite(fd_counts, "%0d\n", win_count);
+                        n_windows = n_windows + 1;
+                        #(gap_cycles * 4.0 - 4.0);
+                    end
             end
             begin
                 // photons: a 1 ps pulse at each time; one within 1 ps of the last is not delivered
@@ -120,9 +155,12 @@ module nyaqc_channel_tb;
                         n_photons = n_photons + 1;
                     end
                 end
+                photons_done = 1'b1;
             end
         join
         $fclose(fd_ph);
+        if (fd_counts != 0)
+            $fclose(fd_counts);
         if (stop_ns < 0)
             stop_ns = t_last + 200.0;
         if (stop_ns > $realtime)
@@ -135,6 +173,8 @@ module nyaqc_channel_tb;
         $display("photons = %0d", n_photons);
         $display("det_edges = %0d", n_edges);
         $display("events = %0d", dut.events);
+        if (window_cycles > 0)
+            $display("windows = %0d", n_windows);
         if (first_seen) begin
             $display("first_onset_ns = %.4f", first_onset);
             $display("first_blind_ns = %.4f", first_blind);
