@@ -22,7 +22,7 @@ SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),b
   $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
   $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
 
-.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png
+.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png model rate
 
 MAGIC ?= magic
 PYTHON_EXE ?= python3
@@ -41,6 +41,12 @@ help:
 	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
 	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
+	@echo "make model                    fit the channel model (model/nyaqc_channel.sv) at the five corners"
+	@echo "                              from signoff sim runs of holdoff_blk, event and retrigger on"
+	@echo "                              transistors; writes model/nyaqc_channel_params.csv"
+	@echo "make rate                     counted and corrected rate against photon rate on the model"
+	@echo "                              (seeded Poisson photons, tools/rate.py); prints rate_err_pct at"
+	@echo "                              n_c T_D = 0.2, writes build/rate/curve.csv"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -102,3 +108,12 @@ layout: layout-gds
 
 layout-png: layout-gds
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png
+
+# The channel model's parameters, fitted per corner from transistor runs of the block benches
+# (which simulate the drawn core: its GDS is built first).
+model: layout-gds
+	$(PYTHON) tools/fit_model.py
+
+# Rate correction on the model: seeded Poisson photons, tools/rate.py, build/rate/curve.csv.
+rate:
+	@$(PYTHON) bench/rate_sweep.py
