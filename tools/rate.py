@@ -36,8 +36,8 @@ import sys
 
 CLOCK_NS = 4.0          # the gate controller's clock: 250 MHz
 # arm rising to the arming reset's blind end (the SPAD above breakdown again) at tt, from the
-# fitted model (model/nyaqc_channel_params.csv: T_ABL at tt, make model)
-ARM_NS_DEFAULT = 1.9
+# fitted model (model/nyaqc_channel_params.csv: T_ABL at tt, 1.472 ns, make model of 2026-12-24)
+ARM_NS_DEFAULT = 1.47
 COUNT_MAX = 255         # the controller's 8-bit count saturates here
 
 
