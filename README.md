@@ -86,6 +86,8 @@ thresholds and input capacitance come from the sense block's sweeps while it was
     make sim CORNER=tt            # the whole channel on transistors, 10 MHz photon train, gate controller
     make sim CORNER=ss TEMP=-40   # the same at the slow, cold corner (CORNER=ss|ff, TEMP=-40|125)
     make layout                   # draw the core (Magic), check DRC and LVS, extract it (signoff/core.toml)
+    make model                    # fit the SystemVerilog channel model at the five corners (transistor runs)
+    make rate                     # counted and corrected rate against photon rate on the model
     make test                     # the test command: unit tests, controller testbench, both sign-off runs
 
 `make test` installs its Python requirements if they are missing, compiles the gate controller,
@@ -97,14 +99,34 @@ fails if either run fails. `make layout` draws the core and runs `signoff/core.t
 where the reports are; `make layout-png` redraws `docs/nyaqc_core_layout.png`. `make help` lists
 every target.
 
+`make model` fits the timed real-number model `model/nyaqc_channel.sv` (its equations are in its
+header) at each corner from `signoff sim` runs of the block benches `holdoff_blk`, `event` and
+`retrigger` on transistors (15 runs, one at a time on one core, about 7 minutes), and writes
+`model/nyaqc_channel_params.csv` (generated; committed). It prints, per corner, the fit's residual
+at each code and a check the fit does not use: the dead time of each `retrigger` avalanche in the
+reset on transistors and by the model. The sign-off's `model` bench then runs the whole channel on
+transistors (extracted core) and the model at each code and prints `dead_err_pct`, the worst of
+the four codes (row model_dead_time, at most 5 %).
+
+`make rate` drives the model at tt (code 01, 3.3 V, 2 uA) with seeded Poisson photons, at least
+2e5 counts a point at n_c T_D = 0.02, 0.05, 0.1, 0.2, 0.3, 0.4 and 0.5, corrects each point's
+counted rate with `tools/rate.py` and the model's blind time (DR8), and prints one line a point,
+`blind_ns`, two count-mode points (the model gated in windows of 255 and 50 cycles, each window's
+count through `tools/rate.py --counts`; printed, not judged) and last `rate_err_pct` at
+n_c T_D = 0.2 (stretch row rate_recovery, at most 1 %). It writes the curve to
+`build/rate/curve.csv` for the datasheet. `tools/rate.py` is product code:
+
+    python3 tools/rate.py DET_L_WAVE --dead-ns T_D                            # a det_l waveform
+    python3 tools/rate.py --counts FILE --width W --dead-ns T_D [--arm-ns A]  # the controller's counts
+
 ## What it needs
 
 - `signoff`, the project's sign-off tool (on this kind of machine at /usr/local/bin). Its last line
   is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   fails is on the pending list `signoff/pending`, with its reason.
-- ngspice (45, with XSPICE d_cosim and its Icarus bridge ivlng), Icarus Verilog, Magic (with the
-  kit's magicrc and device generators), Python 3 with pytest and the klayout module (the layout's
-  resistor step), GNU make.
+- ngspice (45, with XSPICE d_cosim and its Icarus bridge ivlng), Icarus Verilog, Verilator 5
+  (the model's tests build it in both simulators), Magic (with the kit's magicrc and device
+  generators), Python 3 with pytest and the klayout module (the layout's resistor step), GNU make.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
 `.ci/run` installs what is missing from the package registries and runs `make test`.
@@ -115,8 +137,9 @@ every target.
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `nyaqc_ballast`, `nyaqc_sense`, `nyaqc_quench`, `nyaqc_reset`, `nyaqc_core`, `nyaqc_holdoff`, `nyaqc_lsup`, `nyaqc_lsdown`, `nyaqc_channel` |
 | `rtl/` | the gate controller `nyaqc_gatectl.sv` and its d_cosim wrapper |
-| `bench/` | plain ngspice decks, the SPAD bench model `spad.sp`, and the benches' post scripts |
-| `tools/` | product code: `deadtime.py`, dead and blind time from an anode waveform |
+| `bench/` | plain ngspice decks, the SPAD bench model `spad.sp`, the benches' post scripts, and the command benches' scripts `model_dead.py` (the model against the transistors) and `rate_sweep.py` (`make rate`) |
+| `model/` | `nyaqc_channel.sv`, the timed real-number model of the channel; its generated per-corner parameters `nyaqc_channel_params.csv` (`make model`, `tools/fit_model.py`); its photon-file testbench and `sim.py`, which runs it |
+| `tools/` | product code: `deadtime.py`, dead and blind time from an anode waveform; `rate.py`, the rate correction. `fit_model.py`, the model's fit |
 | `tests/` | unit tests, the controller's testbench, test inputs in `tests/cases/`, and the deliberate test bugs of the sign-off's faults in `tests/faults/` |
 | `layout/` | `nyaqc_core.tcl` (the core drawn by a Magic script from the kit's device generators), `fix_resistors.py` (the KLayout step that completes the resistors), `plot_layout.py` (the layout picture) |
 | `signoff/` | `nyaqc.toml` (cells, benches, project rows, faults), `core.toml` (the drawn core alone, kind analog), the locked `nyaqc.limits.toml`, `pending` |

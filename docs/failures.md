@@ -276,3 +276,37 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   is down while it is armed). Cause: the level shifter has no defined state without VDDL (R3-8).
   Fix: not made here; it needs a circuit change in nyaqc_lsup (e.g. a pull-down of arm_h
   that holds while VDDL is absent), and a row on pu_ungated_us.
+
+## Model (model/nyaqc_channel.sv) and rate (tools/rate.py)
+
+- **Icarus ran a task's forked edges with the last call's arguments.** The first model scheduled
+  each det_l edge from an automatic task with `fork ... join_none`; two calls in one time step
+  (rise and fall of one event) both fired with the second call's time and level, so det_l never
+  rose (Icarus 13, a scratch test, 2026-12-24). Cause: Icarus shares the task's automatic
+  variables between threads forked from separate calls. Fix: no fork in a task; the edges go
+  into a ring of (time, level, epoch) entries that one process applies in time order.
+- **Verilator lost non-blocking assignments with intra-assignment real delays.**
+  `tok <= #(d) v` with `d` a real variable changed before the first one matured: either nothing
+  was assigned or the run stopped with "Encountered process that should've been resumed at an
+  earlier simulation time" (Verilator 5.046, a scratch test). Fix: the same ring; the one
+  process waits with `fork #(t - now); @(resched); join_any; disable fork`, which Icarus and
+  Verilator ran alike.
+- **Verilator printed `$realtime * 1e-9` rounded down to whole ns** inside `$fwrite` of the
+  model's testbench (det_l edges at 61.85 ns written as 61 ns; Icarus wrote 61.85). Fix: copy
+  `$realtime` into a real variable first, then scale it. `always @(dut.events)` also fires at time
+  0 in Verilator and not in Icarus: the testbenches ignore events = 0.
+- **A photon within 0.5 ps of the last made Verilator stop** ("#0 delay executed at runtime",
+  `--no-sched-zero-delay`) in a 4e5-photon Poisson run: its delay rounded to 0 on the 1 ps grid.
+  Fix: photon times are written on the 1 ps grid, and the testbench delivers a photon only if it
+  is at least 0.5 ps after the time now (one within that of the last is not delivered and not
+  counted as delivered).
+- **The count mode reads high on short windows.** make rate's count-mode points (the model gated
+  as the controller gates it, each window's count through `tools/rate.py --counts`, n_c T_D = 0.2,
+  make rate of 2026-12-24) read +0.73 % at 50-cycle windows and +0.13 % at 255 (no row judges
+  them; rate_recovery is the waveform mode). Cause: each window starts with the channel ready,
+  with no dead time carried in, so a window holds about (n_c T_D)^2 / 2 more counts than the
+  stationary law n_p = n_c / (1 - n_c T_D) expects (+1.7 % at 200 ns in a scratch Monte Carlo
+  of a non-paralysable counter, seed 1, 2e5 windows, not committed); the model's loss of the
+  last T_DET before arm falls takes back about 1 %. Fix: not made here; the count mode would
+  subtract the ready-start term per window (or the datasheet bounds the window width for a 1 %
+  error).
