@@ -22,7 +22,7 @@ SIM_CORNER = $(strip $(if $(filter tt,$(CORNER)),$(if $(filter-out 27,$(TEMP)),b
   $(if $(filter ss ff,$(CORNER)),$(if $(filter -40,$(TEMP)),$(CORNER)_cold,$(if $(filter 125,$(TEMP)),$(CORNER)_hot,bad)),\
   $(if $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(TEMP),bad,$(CORNER)),bad))))
 
-.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png flow
+.PHONY: help rtl gatectl-tb sim sim-corner test pytest signoff layout layout-gds layout-png flow model rate
 
 MAGIC ?= magic
 PYTHON_EXE ?= python3
@@ -44,6 +44,12 @@ help:
 	@echo "make flow                     the gate controller through the OpenROAD flow on ihp-sg13g2 (flow/,"
 	@echo "                              2 cores) into build/flow, then its testbench on the final netlist;"
 	@echo "                              prints slack per corner, DRC items, cells, netlist failures/checks"
+	@echo "make model                    fit the channel model (model/nyaqc_channel.sv) at the five corners"
+	@echo "                              from signoff sim runs of holdoff_blk, event and retrigger on"
+	@echo "                              transistors; writes model/nyaqc_channel_params.csv"
+	@echo "make rate                     counted and corrected rate against photon rate on the model"
+	@echo "                              (seeded Poisson photons, tools/rate.py); prints rate_err_pct at"
+	@echo "                              n_c T_D = 0.2, writes build/rate/curve.csv"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -138,3 +144,12 @@ flow:
 	$(VVP) -n $(FLOW_WORK)/netlist_tb.vvp > $(FLOW_WORK)/netlist_tb.log 2>&1 || true
 	@grep '^FAIL' $(FLOW_WORK)/netlist_tb.log | head -n 20 || true
 	@$(PYTHON) flow/report.py $(FLOW_WORK) $(FLOW_WORK)/rtl_tb.log $(FLOW_WORK)/netlist_tb.log
+
+# The channel model's parameters, fitted per corner from transistor runs of the block benches
+# (which simulate the drawn core: its GDS is built first).
+model: layout-gds
+	$(PYTHON) tools/fit_model.py
+
+# Rate correction on the model: seeded Poisson photons, tools/rate.py, build/rate/curve.csv.
+rate:
+	@$(PYTHON) bench/rate_sweep.py
