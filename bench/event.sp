@@ -31,7 +31,7 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 .include powerup.inc
 
 .control
-save v(anode) v(im) v(xch.ho) v(vddh)
+save v(anode) v(im) v(xch.ho) v(vddh) v(det_l)
 tran 50p 140n
 set wr_singlescale
 * The measures use the deck's numbers: photon at 60 ns, V_EX = 2.5 V, 5% of it 0.125 V.
@@ -50,5 +50,7 @@ echo "charge_pc = $&charge_pc"
 * reset
 wrdata anode.dat v(anode)
 wrdata event.dat v(anode) v(im) v(xch.ho) v(vddh)
+* det_l at the kit buffer's output, for the datasheet's event waveform (tools/plot_datasheet.py)
+wrdata event_detl.dat v(det_l)
 .endc
 .end
