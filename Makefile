@@ -41,6 +41,10 @@ help:
 	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
 	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
+	@echo "make datasheet RUN=\"TEXT\"     redraw the datasheet's curves (docs/nyaqc_*.png) and its table of"
+	@echo "                              results (docs/datasheet.md) from the sign-off run in build/signoff/nyaqc"
+	@echo "                              (RUNDIR=... for another); TEXT names that run (e.g. \"CI run 5, commit"
+	@echo "                              13642cf\"); the rate curve needs build/rate/curve.csv (make rate)"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -68,7 +72,7 @@ sim: sim-corner rtl layout-gds
 	  grep -q '^channel $(SIM_CORNER): ' $(BUILD)/sim_$(SIM_CORNER).log || rc=1; exit $$rc
 
 pytest:
-	@$(PYTHON) -c 'import pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c 'import pytest, klayout.db, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout-gds
@@ -102,3 +106,17 @@ layout: layout-gds
 
 layout-png: layout-gds
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png
+
+# The datasheet's curves and table of results, from the sign-off run in RUNDIR: the script
+# reads its values, waveforms and the core's GDS, and simulates nothing. RUN names the run (every
+# plot and the table carry it). Without RATE_CURVE (make rate) the rate plot says 'not built'.
+RUN ?=
+RUNDIR ?= $(BUILD)/signoff/nyaqc
+RATE_CURVE ?= $(BUILD)/rate/curve.csv
+.PHONY: datasheet
+datasheet:
+	@if [ -z "$(strip $(RUN))" ]; then \
+	  echo "make datasheet: name the sign-off run, e.g. make datasheet RUN=\"CI run 5, commit 13642cf\"" >&2; exit 2; fi
+	@$(PYTHON) -c 'import matplotlib, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE)
+	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md
