@@ -276,3 +276,13 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   is down while it is armed). Cause: the level shifter has no defined state without VDDL (R3-8).
   Fix: not made here; it needs a circuit change in nyaqc_lsup (e.g. a pull-down of arm_h
   that holds while VDDL is absent), and a row on pu_ungated_us.
+
+## Datasheet
+
+- **The layout plot came out at 277 kB, over the datasheet's 150 kB a plot.** Cause: the kit's
+  layer colours hatch every well and implant, and a full-colour PNG of that hatching compresses
+  poorly. Fix: `tools/plot_datasheet.py` stores the layout plot with a 128-colour palette (57 kB
+  on the first draft, 2026-12-24); the script refuses any plot of 150 kB or more.
+- **The event bench kept no det_l.** The datasheet's event waveform needs anode, ho and det_l of
+  one run; `event.dat` held anode, SPAD current, ho and VDDH only. Fix: `bench/event.sp` also
+  writes `event_detl.dat` (det_l at the kit buffer); its figures and post script are unchanged.

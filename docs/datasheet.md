@@ -1,0 +1,250 @@
+# nyaqc datasheet: gated SPAD quench channel, IHP SG13G2
+
+nyaqc is one pixel's front end for the receiver of a SPAD LiDAR chip, on IHP SG13G2. It takes
+the anode of one single-photon avalanche diode (SPAD), quenches each avalanche (mixed
+active-passive quenching with active reset), holds the SPAD off for a dead time set by a 2-bit
+code (nominal 30 ns), and gives one 1.2 V pulse per avalanche on `det_l`. While its `arm` input is
+low the SPAD is held below breakdown (gated) and no event is made. A synthesisable SystemVerilog
+gate controller arms the channel a programmed number of clock cycles after a laser trigger and
+counts the avalanches inside the window.
+
+The IP is delivered as hand-written SPICE subcircuits (`spice/`, top `nyaqc_channel`), a drawn
+layout of the front-end core (`layout/nyaqc_core.tcl`, Magic, cell `nyaqc_core`) and the gate
+controller (`rtl/nyaqc_gatectl.sv`), with a timed real-number SystemVerilog model of the channel
+for chip simulations (`model/nyaqc_channel.sv`). Every figure below except the rate curve was
+simulated on transistors with the kit's models and the core's extracted layout, against the
+bench SPAD model of the specification; the rate curve runs on the model. Nothing here was
+measured on silicon.
+
+The results table and every curve come from one `signoff run signoff/nyaqc.toml`: the table's
+first line and each plot's footnote name it. `make datasheet RUN="..."` redraws them from a run
+(see "How this sheet is made"); the text outside the table quotes no figure of a run.
+
+## Block diagram
+
+```
+             VK = VBD + 2.5 V (off the IP)
+                 |
+               SPAD  (bench model: VBD + 5 kOhm + ideal diode, 200 fF)
+                 |
+  anode o--------+--------------+---------------+---------------+
+                 |              |               |               |
+            [ballast]        [sense]         [quench]        [reset]
+       hv NMOS ~2 uA sink  Schmitt inv.   hv PMOS to VDDH   hv NMOS to VSS,
+                           -> det         on at an event    one-shot rst at
+                 ^ vbn          |                 |         the end of hold-off
+                 |              +--> ev ----------+---------------+---> [3.3 -> 1.2 V] --> det_l
+  iref o--> [hold-off: iref mirror x5, cap_cmim ramp, code1 code0] <-- ev;   ho --> reset
+  arm  o--> [1.2 -> 3.3 V] --> arm_h: gates quench, reset and hold-off
+```
+
+`nyaqc_core` (ballast, sense, quench, reset) is the drawn cell; hold-off and the two level
+shifters are schematic blocks of `nyaqc_channel`.
+
+## Pins
+
+### `nyaqc_channel` (analog, transistor level)
+
+Port order: `anode iref arm code1 code0 det_l vddh vss vddl vssl`.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `anode` | analog | 0 V armed, VDDH gated; rises above 2.5 V (below breakdown) at each avalanche | SPAD anode. The SPAD's cathode is held off the IP at VBD + 2.5 V (excess bias 2.5 V) |
+| `iref` | current in | 2 uA into the pin | Bias reference: sets the hold-off current (x5 mirror) and the ballast's current. All runs used 2 uA from an ideal source |
+| `arm` | in | VDDL logic | High: armed (an arming reset pulls the anode to 0 V). Low: gated (anode at VDDH; no event, no `det_l` edge) |
+| `code1`, `code0` | in | static, VDDH levels (0 or VDDH) | Hold-off code: 00, 01 (nominal), 10, 11 for about 20, 30, 40, 50 ns dead time. Change only while gated |
+| `det_l` | out | VDDL logic | One pulse per avalanche; its rising edge is the event |
+| `vddh` | supply | 3.3 V +-10% | Supply of the sg13_hv (3.3 V) devices |
+| `vss` | ground | 0 V | Analog ground |
+| `vddl` | supply | 1.2 V +-10% | Supply of the sg13_lv (1.2 V) level-shifter logic |
+| `vssl` | ground | 0 V | Logic ground, a separate return from `vss` |
+
+As benched, `arm` is driven and `det_l` is loaded by one kit `sg13g2_buf_1` on VDDL each.
+
+### `nyaqc_gatectl` (SystemVerilog, synthesisable)
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | in | 250 MHz clock (4 ns) |
+| `rst_n` | in | Asynchronous reset, active low; defines every flop, including the `det_l` domain |
+| `trig` | in | Laser trigger, one clock cycle, synchronous |
+| `delay[7:0]` | in | `arm` rises `delay` cycles after the cycle that samples `trig` (0: the next cycle) |
+| `width[7:0]` | in | `arm` stays high `width` cycles (0: no window, `done` at once) |
+| `det_l` | in | The channel's `det_l`, asynchronous: each rising edge is counted while the count window is open |
+| `arm` | out | To the channel's `arm` |
+| `count[7:0]` | out | Avalanches counted in the window, saturating at 255; held until the next accepted `trig` |
+| `done` | out | High when `count` is final (3 cycles after `arm` falls) |
+
+A `trig` is ignored while a window is pending or open and for a guard after `arm` falls, so
+that `arm` stays low at least 15 cycles (60 ns), longer than the longest dead time (code 11 at the
+slow corner): a reopened window never re-arms a SPAD that is still in its hold-off. The count window is `arm` delayed by the detection
+latency (3 cycles), so an avalanche just before `arm` falls is still counted. The window's live
+time is `width` x 4 ns less the arming reset. The guard is the parameter `GUARD_CYCLES` (default 15,
+3 to 255).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDH | 2.97 | 3.3 | 3.63 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| `iref` | | 2 | | uA (only 2 uA was run; the hold-off scales as VDDH / iref) |
+| Clock of the gate controller | | 250 | | MHz |
+| SPAD excess bias | | 2.5 | | V |
+| SPAD (bench model) | | | | breakdown source + 5 kOhm + ideal diode, self-quenching below 100 uA; 200 fF across its terminals |
+
+The results were run at five corners, the specification's:
+
+| Corner | Process (MOS) | Passives (res, cap) | VDDH | VDDL | Temp |
+|---|---|---|---|---|---|
+| tt | tt | typ | 3.3 V | 1.2 V | 27 C |
+| ss_cold | ss | wcs | 2.97 V | 1.08 V | -40 C |
+| ss_hot | ss | wcs | 2.97 V | 1.08 V | 125 C |
+| ff_cold | ff | bcs | 3.63 V | 1.32 V | -40 C |
+| ff_hot | ff | bcs | 3.63 V | 1.32 V | 125 C |
+
+**Corner pairing of the dead time.** The hold-off is a ramp on cap_cmim whose current is mirrored
+from `iref` and whose threshold is a fixed fraction of VDDH: T_ho = C dV / I with dV ~ VDDH. The
+capacitor moves about +-10% with the process corner, and so does T_ho at a fixed VDDH. The
+specification's corners pair the slow process (cap wcs, +10%) with VDDH -10% and the fast process
+(cap bcs, -10%) with VDDH +10%, so the two cancel. **The 30 ns +-15% dead time, untrimmed, holds
+when VDDH tracks the corner in this way.** With VDDH independent of the process corner the dead
+time moves further: the capacitor's +-10% is then no longer cancelled by the supply. The
+sign-off run prints both off-pairings as stretch rows (`dead_time_offpair_ss`, `dead_time_offpair_ff` in the table; red in the curve of
+dead time against temperature): they gate nothing, and the locked rows keep the pairing.
+
+## Operation
+
+| State | Entered by | Anode | Leaves when |
+|---|---|---|---|
+| Gated | power-up, `arm` low | VDDH (SPAD 0.8 V below breakdown) | `arm` rises: arming reset |
+| Armed | the arming reset ends | 0 V | a photon: avalanche onset |
+| Quench | onset | rises past 2.5 V (below breakdown); `det_l` rises | hold-off starts |
+| Hold-off | the event | held at VDDH | the ramp reaches its threshold (`ho` falls) |
+| Reset | `ho` falls | pulled to 0 V through the reset switch | the one-shot ends: armed |
+
+Definitions used throughout (benches and `tools/deadtime.py`): onset = SPAD current above
+100 uA; quench delay = onset to anode above 2.5 V; dead time = onset to re-arm, the anode back
+within 5% of the excess bias (-0.125..+0.125 V) and staying there; blind time = onset to the
+anode back below 2.5 V, when the SPAD can fire again; reset time = `ho` falling through VDDH/2
+to re-arm. A photon that arrives during the reset, once the anode is below 2.5 V, starts a new
+avalanche: it is quenched, held off and counted like any other (see the retrigger curve).
+
+## Results
+
+The table is written by `docs/gen_results_table.py` from the run's `spec/table.md` and
+`spec/values.csv`: limit, worst value, its corner and status are signoff's own; the tt column is
+the value at the typical corner (or the range of its samples). Rows marked stretch gate nothing;
+"pending" marks a row on `signoff/pending`. "met on the schematic" is signoff's wording while any
+block of the channel is simulated from its schematic: the core (ballast, sense, quench, reset) is
+the extraction of its drawn layout; hold-off, the level shifters and the kit buffers of the benches
+are schematics.
+
+<!-- results -->
+Not filled yet: `make datasheet RUN="..."` writes the table here from the final CI run's sign-off.
+<!-- /results -->
+
+## Curves
+
+Each plot is drawn by `tools/plot_datasheet.py` from the files of the sign-off run named in
+its footnote; it simulates nothing.
+
+### Event waveform
+
+![event](nyaqc_event.png)
+
+Bench `event` at tt, code 01: the channel gated (anode at VDDH) until `arm` rises at 20 ns, the
+arming reset pulls the anode to 0 V, and one photon arrives at 60 ns. The anode rises above
+V_EX = 2.5 V (the SPAD below breakdown: quench delay), `ho` holds it there for the hold-off, the
+reset pulls it back to 0 V (re-arm: end of the dead time). `det_l` (at a kit buffer on VDDL)
+rises once. The right-hand panels zoom on the quench, from the onset (SPAD current above
+100 uA).
+
+### Dead time against code and temperature
+
+![dead time against code](nyaqc_dead_code.png)
+
+Bench `codes`: dead time of the first and of the second event after arming at each hold-off code
+and corner (stretch rows `codes_c00` .. `codes_c11_second`, each within 15% of its design value).
+
+![dead time against temperature](nyaqc_dead_temp.png)
+
+Bench `event`, code 01: dead time at the five corners (black, the specification's pairing of
+process and VDDH) and with VDDH off that pairing (red, DR7). The grey band is the row
+`dead_time`, 30 ns +-15%.
+
+### Avalanche in a reset
+
+![retrigger](nyaqc_retrigger.png)
+
+A photon that arrives while a reset is pulling the anode down fires the SPAD once the anode is
+below V_EX; the avalanche fights the reset switch until the one-shot ends, then is quenched, held
+off and counted like any other (DR2). Benches `retrigger` (arming reset at 1.5 V; end-of-hold-off
+reset at 2.0, 1.5, 1.0, 0.5 V) and `event` (the armed channel, anode at 0 V): charge and quench
+delay against the anode's voltage when the photon arrives, at the five corners, against the limits
+0.8 pC and 3 ns. The charge of an avalanche in a reset is higher than an armed event's: the
+avalanche current flows through the reset switch until the one-shot ends.
+
+### Counted and corrected rate
+
+![rate](nyaqc_rate.png)
+
+`make rate`: the model at tt (its fitted typical parameters) with seeded Poisson photons, at least
+2e5 counts a point; `tools/rate.py` counts det_l and corrects with n_p = n_c / (1 - n_c T_D), T_D
+the blind time (onset to the SPAD above breakdown again, DR8). Left: counted and corrected rate
+against the photon rate; right: the corrected rate's error against n_c T_D, with the stretch row
+`rate_recovery` (at most 1% at n_c T_D = 0.2). The plot says "not built" where the run had no curve.
+
+### Dead-time mismatch
+
+![mismatch](nyaqc_mismatch.png)
+
+Bench `event` over its fixed-seed mismatch samples: 30 a corner at each corner where a row asks
+for them (tt for the stretch row `dead_time_sigma`, at most 2% sigma/mean; ss_cold and ff_hot for
+`dead_time_mismatch`, ss_hot for the quench delay's and charge's). Mean and sigma in the legend are
+computed by the plotting script from the samples' dead times.
+
+## Layout of the core
+
+![layout](nyaqc_layout.png)
+
+`nyaqc_core` (ballast, sense, quench and reset on one anode strap), drawn by a Magic script from
+the kit's device generators (`layout/nyaqc_core.tcl`) and completed over its resistors by
+`layout/fix_resistors.py` (`make layout-gds`). `signoff run signoff/core.toml` checks its DRC and
+LVS and extracts it (`make layout`); the channel's benches above simulate that extraction. The
+picture is the GDS as the named run extracted it.
+
+## Model
+
+`model/nyaqc_channel.sv` is a timed real-number SystemVerilog model of the channel for chip
+simulations (Icarus and Verilator): ports `photon` (an event input), `arm`, `code[1:0]`,
+real `vddh` and `iref`, and `det_l`. Its equations are in its header: quench delay, hold-off
+C(code) K VDDH / (5 iref), reset, blind time, a photon in the reset that retriggers, and no
+event while gated. Its parameters per corner are fitted by `make model` from transistor runs of
+the block benches into `model/nyaqc_channel_params.csv`. Its dead-time error against the
+transistors, the worst of the four codes at each corner, is the row `model_dead_time` of the table
+(at most 5%).
+
+## Rate correction
+
+`tools/rate.py` is product code: it counts the rising edges of a det_l waveform (ngspice wrdata)
+or reads the gate controller's count a window (`--counts FILE --width W`, each window's live time
+W x 4 ns less the arming reset), and prints `counts`, `counted_rate_mhz` and `photon_rate_mhz` =
+n_c / (1 - n_c T_D) with `--dead-ns` T_D, the blind time. A missing or garbled input, T_D <= 0,
+n_c T_D >= 1, a window width below 2 or a saturated count of 255 is refused with exit status 2.
+
+## How this sheet is made
+
+    make layout-gds rtl
+    signoff run signoff/nyaqc.toml        # or take the build/signoff/nyaqc of a CI run
+    make rate                             # optional: build/rate/curve.csv for the rate curve
+    make datasheet RUN="CI run 5, commit 13642cf"
+
+`make datasheet` draws the curves (`docs/nyaqc_*.png`) with `tools/plot_datasheet.py` from the
+sign-off run in `build/signoff/nyaqc` (`RUNDIR=` names another folder): its `spec/values.csv`, the
+benches' waveform files and post logs in `spec/BENCH/CORNER/`, and the core's GDS in
+`cells/nyaqc_core/`. It then writes the table above with `docs/gen_results_table.py`. `RUN` is
+the text that names the run in the table and in every plot. A missing or garbled file of the run
+stops it with an error; a missing rate curve gives a plot that says "not built". The text outside
+the table and the plots' captions quote no figure of a run.
