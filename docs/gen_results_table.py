@@ -61,6 +61,9 @@ def main(argv):
         argv = argv[:at] + argv[at + 2:]
     spec_dir = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/nyaqc/spec"
     run = argv[2] if len(argv) > 2 else "signoff run signoff/nyaqc.toml"
+    for need in (spec_dir / "table.md", spec_dir / "values.csv", into):
+        if not need.is_file():
+            raise SystemExit(f"gen_results_table: {need}: no such file")
     table, tt = signoff_table(spec_dir / "table.md"), tt_values(spec_dir / "values.csv")
     pending = (ROOT / "signoff/pending").read_text().split()
     lines = [f"Run: {run}. Limit, worst, corner and status are signoff's (its spec/table.md).", "",

@@ -322,15 +322,18 @@ def retrigger_cases(post_log):
 
 def plot_retrigger(spec, out, run, values):
     base = spec / "retrigger"
-    fig, (a, b) = plt.subplots(1, 2, figsize=(7.8, 4.3))
+    fig, (a, b) = plt.subplots(1, 2, figsize=(8.2, 4.6))
     samples = sample_folders(base)
-    count = 0
     for corner in sorted(samples):
+        # each case's range over the corner's mismatch samples: a grey bar beside its level
+        spread = {}
         for folder in samples[corner]:
-            for _, level, charge, quench in retrigger_cases(folder / "post.log"):
-                a.plot(level, charge, ".", color="0.7", ms=3, zorder=1)
-                b.plot(level, quench, ".", color="0.7", ms=3, zorder=1)
-            count += 1
+            for label, level, charge, quench in retrigger_cases(folder / "post.log"):
+                spread.setdefault((label, level), []).append((charge, quench))
+        for (label, level), got in spread.items():
+            for ax, k in ((a, 0), (b, 1)):
+                ax.plot([level + 0.07] * 2, [min(g[k] for g in got), max(g[k] for g in got)], "-",
+                        color="0.55", lw=2.5, solid_capstyle="butt", zorder=2)
     for name, _, _, _ in corners():
         cases = retrigger_cases(base / name / "post.log")
         pairs = [c for c in cases if c[0] != "arming"]
@@ -357,13 +360,15 @@ def plot_retrigger(spec, out, run, values):
     a.set_ylim(0, CHARGE_MAX * 1.1)
     b.set_ylim(0, QUENCH_MAX * 1.1)
     a.legend(fontsize=7, loc="lower right")
-    note = f"; grey: {count} mismatch samples ({', '.join(sorted(samples))})" if count else ""
-    fig.suptitle("Avalanche in a reset: o end-of-hold-off reset, v arming reset; square: armed event"
-                 + note + "; dashed: limit", fontsize=8.5)
+    counts = ", ".join(f"{len(samples[c])} at {c}" for c in sorted(samples))
+    note = f"; grey bar: range over the mismatch samples ({counts})" if samples else ""
+    fig.suptitle("Charge and quench delay against the anode's voltage when the photon arrives\n"
+                 "square: armed (bench event); v: in the arming reset; o: in the end-of-hold-off reset\n"
+                 "dashed: limit" + note, fontsize=8.5)
     footnote(fig, run, "Benches retrigger (charge_pc, quench_ns and the photon's anode level from "
-             "spec/retrigger/*/post.log) and event (rows avalanche_charge, quench_delay; anode at the photon "
-             "from event.dat), extracted core.")
-    fig.tight_layout(rect=(0, 0.06, 1, 0.95))
+             "spec/retrigger/*/post.log) and event (rows avalanche_charge and\nquench_delay of spec/values.csv, "
+             "the anode at the photon from spec/event/CORNER/event.dat), extracted core.")
+    fig.tight_layout(rect=(0, 0.07, 1, 0.91))
     save(fig, out / "nyaqc_retrigger.png")
 
 
