@@ -110,6 +110,8 @@ layout-png: layout-gds
 # The datasheet's curves and table of results, from the sign-off run in RUNDIR: the script
 # reads its values, waveforms and the core's GDS, and simulates nothing. RUN names the run (every
 # plot and the table carry it). Without RATE_CURVE (make rate) the rate plot says 'not built'.
+# The layout plot reads RUNDIR/cells/nyaqc_core/flat.gds, the GDS as the run extracted it; GDS=...
+# names another.
 RUN ?=
 RUNDIR ?= $(BUILD)/signoff/nyaqc
 RATE_CURVE ?= $(BUILD)/rate/curve.csv
@@ -118,5 +120,5 @@ datasheet:
 	@if [ -z "$(strip $(RUN))" ]; then \
 	  echo "make datasheet: name the sign-off run, e.g. make datasheet RUN=\"CI run 5, commit 13642cf\"" >&2; exit 2; fi
 	@$(PYTHON) -c 'import matplotlib, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
-	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE)
+	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE) $(if $(GDS),--gds $(GDS))
 	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md

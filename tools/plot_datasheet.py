@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves (docs/datasheet.md) from a sign-off run. It simulates nothing.
 
-    python3 tools/plot_datasheet.py SIGNOFF_DIR OUTDIR "RUN TEXT" [--rate CURVE.csv] [--only NAME ...]
+    python3 tools/plot_datasheet.py SIGNOFF_DIR OUTDIR "RUN TEXT" [--rate CURVE.csv] [--gds GDS] [--only NAME ...]
 
 SIGNOFF_DIR is the folder that `signoff run signoff/nyaqc.toml` leaves (build/signoff/nyaqc). The
 script reads its spec/values.csv, the waveform files and post logs that the benches wrote into
@@ -27,7 +27,8 @@ carries it in a footnote with the files it was drawn from. `make datasheet` runs
                          error against n_c T_D, from the curve of make rate (--rate, default
                          build/rate/curve.csv); if that file does not exist the plot says
                          'not built' and the script goes on
-    nyaqc_layout.png     the drawn core as the run extracted it, to scale in um
+    nyaqc_layout.png     the drawn core as the run extracted it, to scale in um (--gds names
+                         another GDS of the core, e.g. build/layout/nyaqc_core_fixed.gds)
 
 Every other figure comes from a file of the run: a missing, empty or garbled input stops the
 script with a one-line error and exit status 2, as does a PNG of 150 kB or more.
@@ -467,8 +468,8 @@ def plot_rate(curve, out, run):
     save(fig, out / "nyaqc_rate.png")
 
 
-def plot_layout(signoff_dir, out, run):
-    gds = need(signoff_dir / "cells" / "nyaqc_core" / "flat.gds")
+def plot_layout(gds, out, run, signoff_dir):
+    gds = need(gds)
     try:
         import klayout.db as kdb
         import klayout.lay as klay
@@ -510,8 +511,9 @@ def plot_layout(signoff_dir, out, run):
     ax.tick_params(labelsize=7)
     ax.set_title(f"nyaqc_core as drawn (ballast, sense, quench, reset): {box.width():.1f} um x "
                  f"{box.height():.1f} um", fontsize=9)
-    footnote(fig, run, f"The GDS that the run extracted ({gds.relative_to(signoff_dir)} of the run folder), "
-             "drawn with the kit's layer colours (sg13g2.lyp), all levels flattened.")
+    where = (f"{gds.relative_to(signoff_dir)} of the run folder" if gds.is_relative_to(signoff_dir) else str(gds))
+    footnote(fig, run, f"The core's GDS ({where}), drawn with the kit's layer colours (sg13g2.lyp), "
+             "all levels flattened.")
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     save(fig, out / "nyaqc_layout.png", palette=True)
 
@@ -523,6 +525,8 @@ def main(argv):
     parser.add_argument("run", help='the run that made SIGNOFF_DIR, e.g. "CI run 5, commit 13642cf"')
     parser.add_argument("--rate", type=Path, default=ROOT / "build" / "rate" / "curve.csv",
                         help="the curve of make rate (default build/rate/curve.csv)")
+    parser.add_argument("--gds", type=Path, help="the core's GDS (default: SIGNOFF_DIR/cells/nyaqc_core/flat.gds, "
+                        "the layout as the run extracted it)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, help="draw these plots only")
     args = parser.parse_args(argv)
     wanted = args.only or list(PLOTS)
@@ -537,7 +541,8 @@ def main(argv):
             if name == "rate":
                 plot_rate(args.rate, args.outdir, args.run)
             elif name == "layout":
-                plot_layout(args.signoff_dir, args.outdir, args.run)
+                gds = args.gds or args.signoff_dir / "cells" / "nyaqc_core" / "flat.gds"
+                plot_layout(gds, args.outdir, args.run, args.signoff_dir)
             else:
                 globals()[f"plot_{name}"](spec, args.outdir, args.run, values)
     except InputError as err:

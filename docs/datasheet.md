@@ -243,8 +243,8 @@ n_c T_D >= 1, a window width below 2 or a saturated count of 255 is refused with
 
 `make datasheet` draws the curves (`docs/nyaqc_*.png`) with `tools/plot_datasheet.py` from the
 sign-off run in `build/signoff/nyaqc` (`RUNDIR=` names another folder): its `spec/values.csv`, the
-benches' waveform files and post logs in `spec/BENCH/CORNER/`, and the core's GDS in
-`cells/nyaqc_core/`. It then writes the table above with `docs/gen_results_table.py`. `RUN` is
+benches' waveform files and post logs in `spec/BENCH/CORNER/`, and the core's GDS as the run
+extracted it, `cells/nyaqc_core/flat.gds` (`GDS=` names another). It then writes the table above with `docs/gen_results_table.py`. `RUN` is
 the text that names the run in the table and in every plot. A missing or garbled file of the run
 stops it with an error; a missing rate curve gives a plot that says "not built". The text outside
 the table and the plots' captions quote no figure of a run.
