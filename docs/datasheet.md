@@ -75,12 +75,12 @@ As benched, `arm` is driven and `det_l` is loaded by one kit `sg13g2_buf_1` on V
 | `count[7:0]` | out | Avalanches counted in the window, saturating at 255; held until the next accepted `trig` |
 | `done` | out | High when `count` is final (3 cycles after `arm` falls) |
 
-A `trig` is ignored while a window is pending or open and for a guard after `arm` falls, so
-that `arm` stays low at least 15 cycles (60 ns), longer than the longest dead time (code 11 at the
-slow corner): a reopened window never re-arms a SPAD that is still in its hold-off. The count window is `arm` delayed by the detection
-latency (3 cycles), so an avalanche just before `arm` falls is still counted. The window's live
-time is `width` x 4 ns less the arming reset. The guard is the parameter `GUARD_CYCLES` (default 15,
-3 to 255).
+A `trig` is ignored while a window is pending or open and for a guard after `arm` falls, so that
+`arm` stays low at least 15 cycles (60 ns), longer than the longest dead time (code 11 at the slow
+corner): a reopened window never re-arms a SPAD that is still in its hold-off. The count window is
+`arm` delayed by the detection latency (3 cycles), so an avalanche just before `arm` falls is
+still counted. The window's live time is `width` x 4 ns less the arming reset. The guard is the
+parameter `GUARD_CYCLES` (default 15, 3 to 255).
 
 ## Operating conditions
 
@@ -110,9 +110,10 @@ capacitor moves about +-10% with the process corner, and so does T_ho at a fixed
 specification's corners pair the slow process (cap wcs, +10%) with VDDH -10% and the fast process
 (cap bcs, -10%) with VDDH +10%, so the two cancel. **The 30 ns +-15% dead time, untrimmed, holds
 when VDDH tracks the corner in this way.** With VDDH independent of the process corner the dead
-time moves further: the capacitor's +-10% is then no longer cancelled by the supply. The
-sign-off run prints both off-pairings as stretch rows (`dead_time_offpair_ss`, `dead_time_offpair_ff` in the table; red in the curve of
-dead time against temperature): they gate nothing, and the locked rows keep the pairing.
+time moves further: the capacitor's +-10% is then no longer cancelled by the supply. The sign-off
+run prints both off-pairings as stretch rows (`dead_time_offpair_ss`, `dead_time_offpair_ff` in
+the table; red in the curve of dead time against temperature): they gate nothing, and the locked
+rows keep the pairing.
 
 ## Operation
 
@@ -136,10 +137,11 @@ avalanche: it is quenched, held off and counted like any other (see the retrigge
 The table is written by `docs/gen_results_table.py` from the run's `spec/table.md` and
 `spec/values.csv`: limit, worst value, its corner and status are signoff's own; the tt column is
 the value at the typical corner (or the range of its samples). Rows marked stretch gate nothing;
-"pending" marks a row on `signoff/pending`. "met on the schematic" is signoff's wording while any
-block of the channel is simulated from its schematic: the core (ballast, sense, quench, reset) is
-the extraction of its drawn layout; hold-off, the level shifters and the kit buffers of the benches
-are schematics.
+"pending" marks a row on `signoff/pending`. The status "met on the schematic" goes with cells
+that the run simulates from their schematics, which signoff lists ("Schematic of sg13g2_buf_1,
+nyaqc_holdoff, nyaqc_lsup, nyaqc_lsdown" in the development runs of this sheet): the hold-off,
+the level shifters and the benches' kit buffers. The core (ballast, sense, quench, reset) is
+simulated as the extraction of its drawn layout.
 
 <!-- results -->
 Not filled yet: `make datasheet RUN="..."` writes the table here from the final CI run's sign-off.
@@ -244,7 +246,8 @@ n_c T_D >= 1, a window width below 2 or a saturated count of 255 is refused with
 `make datasheet` draws the curves (`docs/nyaqc_*.png`) with `tools/plot_datasheet.py` from the
 sign-off run in `build/signoff/nyaqc` (`RUNDIR=` names another folder): its `spec/values.csv`, the
 benches' waveform files and post logs in `spec/BENCH/CORNER/`, and the core's GDS as the run
-extracted it, `cells/nyaqc_core/flat.gds` (`GDS=` names another). It then writes the table above with `docs/gen_results_table.py`. `RUN` is
-the text that names the run in the table and in every plot. A missing or garbled file of the run
+extracted it, `cells/nyaqc_core/flat.gds` (`GDS=` names another). It then writes the table above
+with `docs/gen_results_table.py`. `RUN` is the text that names the run in the table and in every
+plot. A missing or garbled file of the run
 stops it with an error; a missing rate curve gives a plot that says "not built". The text outside
 the table and the plots' captions quote no figure of a run.
