@@ -50,6 +50,10 @@ help:
 	@echo "make rate                     counted and corrected rate against photon rate on the model"
 	@echo "                              (seeded Poisson photons, tools/rate.py); prints rate_err_pct at"
 	@echo "                              n_c T_D = 0.2, writes build/rate/curve.csv"
+	@echo "make datasheet RUN=\"TEXT\"     redraw the datasheet's curves (docs/nyaqc_*.png) and its table of"
+	@echo "                              results (docs/datasheet.md) from the sign-off run in build/signoff/nyaqc"
+	@echo "                              (RUNDIR=... for another); TEXT names that run (e.g. \"CI run 5, commit"
+	@echo "                              13642cf\"); the rate curve needs build/rate/curve.csv (make rate)"
 
 rtl: $(BUILD)/rtl/nyaqc_gatectl_cosim.vvp
 
@@ -77,7 +81,7 @@ sim: sim-corner rtl layout-gds
 	  grep -q '^channel $(SIM_CORNER): ' $(BUILD)/sim_$(SIM_CORNER).log || rc=1; exit $$rc
 
 pytest:
-	@$(PYTHON) -c 'import pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c 'import pytest, klayout.db, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout-gds
@@ -153,3 +157,19 @@ model: layout-gds
 # Rate correction on the model: seeded Poisson photons, tools/rate.py, build/rate/curve.csv.
 rate:
 	@$(PYTHON) bench/rate_sweep.py
+
+# The datasheet's curves and table of results, from the sign-off run in RUNDIR: the script
+# reads its values, waveforms and the core's GDS, and simulates nothing. RUN names the run (every
+# plot and the table carry it). Without RATE_CURVE (make rate) the rate plot says 'not built'.
+# The layout plot reads RUNDIR/cells/nyaqc_core/flat.gds, the GDS as the run extracted it; GDS=...
+# names another.
+RUN ?=
+RUNDIR ?= $(BUILD)/signoff/nyaqc
+RATE_CURVE ?= $(BUILD)/rate/curve.csv
+.PHONY: datasheet
+datasheet:
+	@if [ -z "$(strip $(RUN))" ]; then \
+	  echo "make datasheet: name the sign-off run, e.g. make datasheet RUN=\"CI run 5, commit 13642cf\"" >&2; exit 2; fi
+	@$(PYTHON) -c 'import matplotlib, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE) $(if $(GDS),--gds $(GDS))
+	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md

@@ -351,3 +351,13 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   last T_DET before arm falls takes back about 1 %. Fix: not made here; the count mode would
   subtract the ready-start term per window (or the datasheet bounds the window width for a 1 %
   error).
+
+## Datasheet
+
+- **The layout plot came out at 277 kB, over the datasheet's 150 kB a plot.** Cause: the kit's
+  layer colours hatch every well and implant, and a full-colour PNG of that hatching compresses
+  poorly. Fix: `tools/plot_datasheet.py` stores the layout plot with a 128-colour palette (57 kB
+  on the first draft, 2026-12-24); the script refuses any plot of 150 kB or more.
+- **The event bench kept no det_l.** The datasheet's event waveform needs anode, ho and det_l of
+  one run; `event.dat` held anode, SPAD current, ho and VDDH only. Fix: `bench/event.sp` also
+  writes `event_detl.dat` (det_l at the kit buffer); its figures and post script are unchanged.
