@@ -16,8 +16,8 @@ ngspice at once (one thread each), and prints:
     photon_counts   the controller's count of the photon window
     dead_shift_ns   largest |noisy - clean| dead time over the eight photons
 
-It exits non-zero if a run fails (exit status, an ngspice error line, a missing or garbled
-waveform): a figure is never made from a run that did not finish.
+It exits non-zero if a run fails (exit status, an ngspice error line, a missing, garbled or
+short waveform): a figure is never made from a run that did not finish.
 """
 
 import os
@@ -36,8 +36,10 @@ READ = 317e-9           # count read within each dark block: after done (288 ns)
 READ_PHOTONS = 466e-9   # count of the photon window: after done (464 ns), before the end (468 ns)
 PHOTONS = [40 + 51.25 * k for k in range(8)]   # ns
 CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix",
-                    re.IGNORECASE)
+# lines of an ngspice log that void a run; a "Warning: singular matrix" that gmin stepping gets
+# past in the operating point is not one of them (the run goes on, and its end is checked below)
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+STOP = {"supply_dark": 2592e-9, "supply_photon": 468e-9}   # each deck's tran stop (s)
 
 
 def env(name):
@@ -90,8 +92,16 @@ def armed_time(anode, stop):
                if t1 <= stop and abs(v0) < low and abs(v1) < low)
 
 
+def finished(name, wave):
+    """Raises WaveError unless the waveform reaches its deck's stop time."""
+    last = wave[next(iter(wave))][-1][0]
+    if last < STOP[name] * (1 - 1e-6):
+        raise WaveError(f"{name}.dat ends at {last:g} s, before the deck's stop {STOP[name]:g} s")
+
+
 def figures(folder, vddl):
     dark = read_columns(folder / "supply_dark.dat", ["anode", "det_l", "vssl_n", "count"])
+    finished("supply_dark", dark)
     det = [(t, v - g) for (t, v), (_, g) in zip(dark["det_l"], dark["vssl_n"])]
     edges = len(rising(det, vddl / 2, 0, DARK * BLOCK))
     counts = [round(value_at(dark["count"], b * BLOCK + READ)) for b in range(DARK)]
@@ -99,6 +109,7 @@ def figures(folder, vddl):
     print(f"false_counts = {max(edges, sum(counts))}")
     print(f"dark_armed_us = {armed_time(dark['anode'], DARK * BLOCK) * 1e6:.4f}")
     ph = read_columns(folder / "supply_photon.dat", ["anode", "im", "anode_c", "im_c", "count"])
+    finished("supply_photon", ph)
     print(f"photon_counts = {round(value_at(ph['count'], READ_PHOTONS))}")
     shifts = []
     for p in PHOTONS:

@@ -92,3 +92,12 @@ def test_photon_deck_photons_are_the_scripts():
     width_ns = width_code(text) * CLOCK_NS
     assert WINDOW_OPEN < supply.PHOTONS[0] and supply.PHOTONS[-1] + 34.5 < WINDOW_OPEN + width_ns
     assert WINDOW_OPEN + width_ns < supply.READ_PHOTONS * 1e9
+
+
+def test_short_waveform_is_refused():
+    """A run that stopped before its deck's end gives no figure (bench/supply.py)."""
+    import pytest
+    wave = {"anode": [(0.0, 2.5), (1e-7, 0.0)]}
+    with pytest.raises(supply.WaveError):
+        supply.finished("supply_photon", wave)
+    supply.finished("supply_photon", {"anode": [(0.0, 2.5), (supply.STOP["supply_photon"], 0.0)]})
