@@ -65,8 +65,13 @@ def main(argv):
         if not need.is_file():
             raise SystemExit(f"gen_results_table: {need}: no such file")
     table, tt = signoff_table(spec_dir / "table.md"), tt_values(spec_dir / "values.csv")
-    pending = (ROOT / "signoff/pending").read_text().split()
-    lines = [f"Run: {run}. Limit, worst, corner and status are signoff's (its spec/table.md).", "",
+    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
+               if line.strip() and not line.lstrip().startswith("#")}
+    lines = [f"Run: {run}. Limit, worst, corner and status are signoff's (its spec/table.md). "
+             "Every channel bench simulates the drawn core's extraction (ballast, sense, quench, "
+             "reset) with the hold-off and the level shifters, which are not drawn, from their "
+             "schematics; signoff's status says 'on the schematic' wherever any simulated cell is "
+             "a schematic. 'pending' marks a row that signoff/pending lists.", "",
              "| Row | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|"]
     for name, about in spec_rows():
         row = table.get(about)
@@ -77,7 +82,7 @@ def main(argv):
         tt_text = (f"{min(got):.4g} to {max(got):.4g} ({len(got)} values)" if len(got) > 1
                    else "".join(f"{v:.4g}" for v in got))
         worst = f"{row['Worst']}{unit} ({row['Where']})" if row["Worst"] else ""
-        status = row["Status"] + (", pending" if f"nyaqc:spec:{name}" in pending else "")
+        status = row["Status"] + (", pending" if {f"nyaqc:spec:{name}", name} & pending else "")
         lines.append(f"| {name} | {row['Limit']}{unit} | {tt_text} | {worst} | {status} |")
     readme = into.read_text()
     if "<!-- results -->" not in readme or "<!-- /results -->" not in readme:
