@@ -11,14 +11,15 @@ counts the avalanches inside the window.
 The IP is delivered as hand-written SPICE subcircuits (`spice/`, top `nyaqc_channel`), a drawn
 layout of the front-end core (`layout/nyaqc_core.tcl`, Magic, cell `nyaqc_core`) and the gate
 controller (`rtl/nyaqc_gatectl.sv`), with a timed real-number SystemVerilog model of the channel
-for chip simulations (`model/nyaqc_channel.sv`). Every figure below except the rate curve was
+for chip simulations (`model/nyaqc_channel.sv`). Every figure of the channel below was
 simulated on transistors with the kit's models and the core's extracted layout, against the
-bench SPAD model of the specification; the rate curve runs on the model. Nothing here was
-measured on silicon.
+bench SPAD model of the specification; the rate curve and the rate rows run on the model, and the
+gate controller's rows on its RTL and on its routed netlist. Nothing here was measured on silicon.
 
 The results table and every curve come from one `signoff run signoff/nyaqc.toml`: the table's
 first line and each plot's footnote name it. `make datasheet RUN="..."` redraws them from a run
-(see "How this sheet is made"); the text outside the table quotes no figure of a run.
+(see "How this sheet is made"); the text outside the table quotes no figure of a run but the two
+count-mode points under "Rate correction", which name theirs.
 
 ## Block diagram
 
