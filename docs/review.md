@@ -19,7 +19,10 @@ runs 4-7 on 2026-12-24):
 - run 7, commit 1f2da53: whole run 1647 s, `signoff/nyaqc.toml` SIGNOFF OPEN (only the flow's
   whole-chip density items fail, on the pending list), `signoff/core.toml` SIGNOFF PASS; the drawn
   core's extraction in every channel bench, the model, the rate correction and the flow. It made
-  the README's table and the datasheet.
+  the README's table and the datasheet;
+- run 8, commit 0ffb18d (run 7's tree with the model's parameter file as a fresh clone's `make
+  model` rewrote it: the same values): whole run 1541 s, the same verdicts, and a values.csv equal
+  to run 7's.
 
 Runs 1-4 simulated the core's schematic; runs 6 and 7 its extraction, with the hold-off and the
 level shifters (not drawn) from their schematics. Results below are run 7's unless another is
