@@ -29,7 +29,6 @@ It reads no other bench's results, and exits non-zero if a simulation fails or a
 missing.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -37,7 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from waves import WaveError, photon_dead_ns, read_columns  # noqa: E402
+from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns  # noqa: E402
 import sim  # noqa: E402
 
 CODES = ("00", "01", "10", "11")
@@ -85,13 +84,6 @@ reset
 tran 50p 230n
 wrdata model_c{code}.dat v(anode) v(im)
 """
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WaveError(f"{name} is not set (signoff runs this bench)")
-    return value
 
 
 def transistors(folder):

@@ -65,20 +65,12 @@ def photons(path, rate_per_ns, record_ns, seed):
     return len(lines)
 
 
-def rate_py(wave, dead_ns):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "rate.py"), str(wave), "--dead-ns",
-                             f"{dead_ns:.6f}", "--vddl", str(VDDL)], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SweepError(f"tools/rate.py: {result.stderr.strip()}")
-    return {k: float(v) for k, v in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def rate_count_mode(counts_file, width, dead_ns, arm_ns):
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "rate.py"), "--counts", str(counts_file),
-                             "--width", str(width), "--dead-ns", f"{dead_ns:.6f}", "--arm-ns", f"{arm_ns:.4f}"],
+def rate_py(*args):
+    """tools/rate.py with these arguments; its printed figures {name: float}."""
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "rate.py"), *map(str, args)],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise SweepError(f"tools/rate.py --counts: {result.stderr.strip()}")
+        raise SweepError(f"tools/rate.py: {result.stderr.strip()}")
     return {k: float(v) for k, v in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
@@ -105,7 +97,7 @@ def main():
             n_set = photons(ph, rate, record, SEED + k)
             out = sim.run(vvp, ph, arm_ns=ARM_NS, code=CODE, vddh=VDDH, iref=IREF, stop_ns=f"{record:.3f}",
                           wave=wave, vddl=VDDL)
-            fixed = rate_py(wave, blind)
+            fixed = rate_py(wave, "--dead-ns", f"{blind:.6f}", "--vddl", VDDL)
             delivered = out["photons"]
             true_mhz = delivered / record * 1e3
             err = 100 * abs(fixed["photon_rate_mhz"] - true_mhz) / true_mhz
@@ -140,7 +132,8 @@ def main():
             photons(ph, rate, record, SEED + 100 + k)
             out = sim.run(vvp, ph, arm_ns=ARM_NS, code=CODE, vddh=VDDH, iref=IREF, stop_ns=f"{record:.3f}",
                           window_cycles=width, gap_cycles=GAP, counts=counts_file)
-            fixed = rate_count_mode(counts_file, width, blind, params["tt"]["T_ABL"])
+            fixed = rate_py("--counts", counts_file, "--width", width, "--dead-ns", f"{blind:.6f}",
+                            "--arm-ns", f"{params['tt']['T_ABL']:.4f}")
             true_mhz = out["photons"] / record * 1e3
             err = 100 * (fixed["photon_rate_mhz"] - true_mhz) / true_mhz
             print(f"count mode, windows of {width} cycles ({int(out['windows'])} windows, {int(fixed['counts'])} "

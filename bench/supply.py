@@ -20,7 +20,6 @@ It exits non-zero if a run fails (exit status, an ngspice error line, a missing,
 short waveform): a figure is never made from a run that did not finish.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -28,7 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-from waves import WaveError, photon_dead_ns, read_columns, rising, value_at  # noqa: E402
+from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns, rising, value_at  # noqa: E402
 
 DECKS = ("supply_dark", "supply_photon")
 BLOCK, DARK, VEX = 324e-9, 8, 2.5
@@ -40,13 +39,6 @@ CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
 # past in the operating point is not one of them (the run goes on, and its end is checked below)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 STOP = {"supply_dark": 2592e-9, "supply_photon": 468e-9}   # each deck's tran stop (s)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WaveError(f"{name} is not set (signoff runs this bench)")
-    return value
 
 
 def run_copy(name, folder):

@@ -7,41 +7,26 @@ turns into a non-zero exit: a figure is never made from a missing or garbled wav
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from deadtime import WaveError, crossings, rearm_after  # noqa: E402  (product code, shared on purpose)
+from deadtime import WaveError, crossings, read_rows, rearm_after  # noqa: E402  (product code, shared on purpose)
+
+
+def signoff_env(name):
+    """A variable that signoff sets for a bench's command or post script (SIGNOFF_DIR, ...)."""
+    value = os.environ.get(name)
+    if not value:
+        raise WaveError(f"{name} is not set (signoff runs this bench)")
+    return value
 
 
 def read_columns(path, names):
     """{name: [(t, v)]} from a wr_singlescale wrdata file with len(names) vector columns."""
-    try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
-    except (OSError, UnicodeDecodeError) as err:
-        raise WaveError(f"{path}: unreadable ({err.__class__.__name__})")
-    cols = {name: [] for name in names}
-    last = None
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 1 + len(names):
-            raise WaveError(f"{path}:{number}: {len(fields)} columns, expected {1 + len(names)}")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number")
-        if any(math.isnan(v) or math.isinf(v) for v in values):
-            raise WaveError(f"{path}:{number}: NaN or infinite value")
-        if last is not None and values[0] <= last:
-            raise WaveError(f"{path}:{number}: time does not increase")
-        last = values[0]
-        for name, value in zip(names, values[1:]):
-            cols[name].append((values[0], value))
-    if last is None or len(cols[names[0]]) < 2:
-        raise WaveError(f"{path}: empty waveform")
-    return cols
+    rows = read_rows(path, 1 + len(names), "time, " + ", ".join(names))
+    return {name: [(r[0], r[k]) for r in rows] for k, name in enumerate(names, 1)}
 
 
 def rising(rows, level, start=-math.inf, stop=math.inf):

@@ -40,34 +40,45 @@ class WaveError(Exception):
     """The waveform can't be measured."""
 
 
-def read_wave(path):
-    """[(t, v)] from a two-column wrdata file; raises WaveError on anything else."""
+def read_lines(path):
+    """The lines of a text file; raises WaveError if it is missing or unreadable."""
     try:
         with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except FileNotFoundError:
         raise WaveError(f"{path}: no such file")
     except (OSError, UnicodeDecodeError) as err:
         raise WaveError(f"{path}: unreadable ({err.__class__.__name__})")
+
+
+def read_rows(path, columns, what):
+    """[(t, v1, ...)] from a wrdata file of `columns` columns (time first; `what` names them in
+    an error); raises WaveError on a line of another width, a non-number, NaN or infinity, time
+    that does not rise, or fewer than two samples. Lines that start with '#' are comments."""
     rows = []
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(read_lines(path), 1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 2:
-            raise WaveError(f"{path}:{number}: {len(fields)} columns, expected 2 (time, anode volts)")
+        if len(fields) != columns:
+            raise WaveError(f"{path}:{number}: {len(fields)} columns, expected {columns} ({what})")
         try:
-            t, v = float(fields[0]), float(fields[1])
+            values = tuple(float(f) for f in fields)
         except ValueError:
             raise WaveError(f"{path}:{number}: not a number: {line.strip()[:60]!r}")
-        if math.isnan(t) or math.isnan(v) or math.isinf(t) or math.isinf(v):
+        if not all(math.isfinite(v) for v in values):
             raise WaveError(f"{path}:{number}: NaN or infinite value")
-        if rows and t <= rows[-1][0]:
-            raise WaveError(f"{path}:{number}: time does not increase ({t:g} after {rows[-1][0]:g})")
-        rows.append((t, v))
+        if rows and values[0] <= rows[-1][0]:
+            raise WaveError(f"{path}:{number}: time does not increase ({values[0]:g} after {rows[-1][0]:g})")
+        rows.append(values)
     if len(rows) < 2:
         raise WaveError(f"{path}: empty waveform ({len(rows)} samples)")
     return rows
+
+
+def read_wave(path, what="time, anode volts"):
+    """[(t, v)] from a two-column wrdata file; raises WaveError on anything else."""
+    return read_rows(path, 2, what)
 
 
 def crossings(rows, level):

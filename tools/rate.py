@@ -30,9 +30,10 @@ T_D <= 0; and n_c T_D >= 1 (no photon rate gives it).
 """
 
 import argparse
-import math
 import re
 import sys
+
+import deadtime   # tools/deadtime.py, beside this file: the waveform reader
 
 CLOCK_NS = 4.0          # the gate controller's clock: 250 MHz
 # arm rising to the arming reset's blind end (the SPAD above breakdown again) at tt, from the
@@ -54,35 +55,17 @@ class Parser(argparse.ArgumentParser):
 
 def read_lines(path):
     try:
-        with open(path, encoding="ascii") as handle:
-            return handle.read().splitlines()
-    except FileNotFoundError:
-        raise RateError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError) as err:
-        raise RateError(f"{path}: unreadable ({err.__class__.__name__})")
+        return deadtime.read_lines(path)
+    except deadtime.WaveError as err:
+        raise RateError(str(err))
 
 
 def read_wave(path):
-    """[(t, v)] from a two-column wrdata file."""
-    rows = []
-    for number, line in enumerate(read_lines(path), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != 2:
-            raise RateError(f"{path}:{number}: {len(fields)} columns, expected 2 (time, det_l volts)")
-        try:
-            t, v = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise RateError(f"{path}:{number}: not a number: {line.strip()[:60]!r}")
-        if not (math.isfinite(t) and math.isfinite(v)):
-            raise RateError(f"{path}:{number}: NaN or infinite value")
-        if rows and t <= rows[-1][0]:
-            raise RateError(f"{path}:{number}: time does not increase ({t:g} after {rows[-1][0]:g})")
-        rows.append((t, v))
-    if len(rows) < 2:
-        raise RateError(f"{path}: empty waveform ({len(rows)} samples)")
-    return rows
+    """[(t, v)] from a two-column wrdata file (tools/deadtime.py's reader)."""
+    try:
+        return deadtime.read_wave(path, "time, det_l volts")
+    except deadtime.WaveError as err:
+        raise RateError(str(err))
 
 
 def count_rises(rows, vddl):
