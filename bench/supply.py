@@ -21,6 +21,7 @@ short waveform): a figure is never made from a run that did not finish.
 """
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,14 +38,21 @@ PHOTONS = [40 + 51.25 * k for k in range(8)]   # ns
 CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
 # lines of an ngspice log that void a run; a "Warning: singular matrix" that gmin stepping gets
 # past in the operating point is not one of them (the run goes on, and its end is checked below)
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+# (a co-simulator that could not start leaves the controller dead: no arm, no count)
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open"
+                    r"|mismatched xspice/co-simulator", re.IGNORECASE)
+# The decks name the controller's Icarus image by the project's root. ngspice lower-cases the
+# netlist, the string of sim_args too, so a root with capitals (mktemp -d) names no file: the run
+# takes a copy of the image in its own folder, under a lower-case name, as signoff does for decks.
+COSIM = "$ROOT/build/rtl/nyaqc_gatectl_cosim.vvp"
+COSIM_COPY = "gatectl_cosim.vvp"
 STOP = {"supply_dark": 2592e-9, "supply_photon": 468e-9}   # each deck's tran stop (s)
 
 
 def run_copy(name, folder):
     """The deck bench/NAME.sp as run here: the corner's header and the listed cells first, its own
     includes by absolute path, the core's schematic include dropped (the netlist has its
-    extraction), $ROOT the project's root."""
+    extraction), the controller's image copied into the run folder."""
     lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
     out = [lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     for line in lines[1:]:
@@ -52,7 +60,15 @@ def run_copy(name, folder):
             continue
         if line.startswith(".include "):
             line = f".include {(ROOT / 'bench' / line.split(None, 1)[1]).resolve()}"
-        out.append(line.replace("$ROOT", str(ROOT)))
+        if COSIM in line:
+            image = Path(COSIM.replace("$ROOT", str(ROOT)))
+            if not image.is_file():
+                raise WaveError(f"{image}: no such file (make rtl)")
+            shutil.copyfile(image, folder / COSIM_COPY)
+            line = line.replace(COSIM, f"./{COSIM_COPY}")
+        if "$ROOT" in line:
+            raise WaveError(f"bench/{name}.sp: a $ROOT path other than the controller's image: {line.strip()}")
+        out.append(line)
     (folder / f"{name}.sp").write_text("\n".join(out) + "\n")
 
 
