@@ -101,3 +101,36 @@ def test_short_waveform_is_refused():
     with pytest.raises(supply.WaveError):
         supply.finished("supply_photon", wave)
     supply.finished("supply_photon", {"anode": [(0.0, 2.5), (supply.STOP["supply_photon"], 0.0)]})
+
+
+def test_controller_image_is_copied_lower_case(tmp_path, monkeypatch):
+    """ngspice lower-cases sim_args: the run copy of a deck names the controller's image by a
+    lower-case name in its own folder, whatever the root (here one with capitals)."""
+    import shutil
+    import pytest
+    root = tmp_path / "CloneWithCapitals"
+    (root / "bench").mkdir(parents=True)
+    shutil.copy(ROOT / "bench" / "supply_dark.sp", root / "bench")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setattr(supply, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(supply.WaveError):          # no image built: the run can't start
+        supply.run_copy("supply_dark", run)
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "nyaqc_gatectl_cosim.vvp").write_text("image\n")
+    supply.run_copy("supply_dark", run)
+    deck = (run / "supply_dark.sp").read_text()
+    args = [line for line in deck.splitlines() if "sim_args" in line]
+    assert args and all('sim_args=["./gatectl_cosim.vvp"]' in line for line in args)
+    assert (run / "gatectl_cosim.vvp").read_text() == "image\n"
+    assert "$ROOT" not in deck and ".include ../spice/nyaqc_core.spice" not in deck
+
+
+def test_a_dead_cosimulator_fails_the_run():
+    """The lines ngspice printed when the controller's image could not be opened (CI run 9)."""
+    for line in ("/tmp/tmp.9pljxflf0h/build/rtl/nyaqc_gatectl_cosim.vvp: Unable to open input file.",
+                 "Instance: agatectl   Message: Warning: mismatched XSPICE/co-simulator input counts: 20/0."):
+        assert supply.ERRORS.search(line)
+    assert not supply.ERRORS.search("Warning: singular matrix:  check node xchc.vbn")

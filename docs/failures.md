@@ -318,6 +318,18 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   machine loaded (six other simulations), with the same figures as before: 0 false counts,
   2.039 us armed, 8 of 8 photons, dead-time shift 0.005 ns.
 
+- **The supply bench's controller did not start in a clone under `mktemp -d`.** CI run 9
+  (`CI=true HOME=$(mktemp -d) bash .ci/run` in a clone at /tmp/tmp.9PljXFLf0h, commit a747ae9,
+  2026-12-24) gave no supply figure at any corner: "0 avalanches at the 40.0 ns photon", with
+  dark_armed_us 0 and the dark tally 0. Cause: bench/supply.py wrote the controller's image into
+  sim_args by its absolute path, and ngspice lower-cases the netlist, that string too, so
+  /tmp/tmp.9pljxflf0h/... named no file; ngspice printed "Unable to open input file" and
+  "mismatched XSPICE/co-simulator input counts: 20/0" and ran on with the controller dead (no
+  arm). Runs 6-8 passed only because their clones' paths were lower-case. signoff's own deck
+  benches copy the image into the run folder under a lower-case name; the command bench did not.
+  Fix: bench/supply.py does the same (./gatectl_cosim.vvp in the run folder), and those two
+  ngspice lines fail the run; tests/test_supply_schedule.py checks both.
+
 ## Model (model/nyaqc_channel.sv) and rate (tools/rate.py)
 
 - **Icarus ran a task's forked edges with the last call's arguments.** The first model scheduled

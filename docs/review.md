@@ -5,7 +5,7 @@ of the second review of the plan (`R2-1` to `R2-4`, issue 4), of the review of t
 (`R3-1` to `R3-8`) and of the review of the plan for the core and model issues (`R4-1` to
 `R4-5`), with the test or run that covers it and its result now. Results name the run that made
 them. The runs are `bash .ci/run` on a clean clone with an empty HOME (runs 1-3 on 2026-12-23,
-runs 4-8 on 2026-12-24):
+runs 4-9 on 2026-12-24):
 
 - run 1, commit 3a413e7: `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail;
 - run 2, commit bde031c: whole run 1808 s, SIGNOFF OPEN (adds the benches' operating-point seed);
@@ -22,9 +22,12 @@ runs 4-8 on 2026-12-24):
   the README's table and the datasheet;
 - run 8, commit 0ffb18d (run 7's tree with the model's parameter file as a fresh clone's `make
   model` rewrote it: the same values): whole run 1541 s, the same verdicts, and a values.csv equal
-  to run 7's.
+  to run 7's;
+- run 9, commit a747ae9, in a clone under `mktemp -d` with `HOME=$(mktemp -d)`: SIGNOFF FAIL, the
+  supply bench gave no figure (its controller's image path held capitals, which ngspice
+  lower-cased; docs/failures.md), every other item as run 7. Fixed in bench/supply.py.
 
-Runs 1-4 simulated the core's schematic; runs 6-8 its extraction, with the hold-off and the
+Runs 1-4 simulated the core's schematic; runs 6-9 its extraction, with the hold-off and the
 level shifters (not drawn) from their schematics. Results below are run 7's unless another is
 named.
 
