@@ -5,7 +5,7 @@ of the second review of the plan (`R2-1` to `R2-4`, issue 4), of the review of t
 (`R3-1` to `R3-8`) and of the review of the plan for the core and model issues (`R4-1` to
 `R4-5`), with the test or run that covers it and its result now. Results name the run that made
 them. The runs are `bash .ci/run` on a clean clone with an empty HOME (runs 1-3 on 2026-12-23,
-runs 4-9 on 2026-12-24):
+runs 4-10 on 2026-12-24):
 
 - run 1, commit 3a413e7: `signoff run` 1753 s, SIGNOFF FAIL on one pending row that could not fail;
 - run 2, commit bde031c: whole run 1808 s, SIGNOFF OPEN (adds the benches' operating-point seed);
@@ -18,17 +18,20 @@ runs 4-9 on 2026-12-24):
   (fixed in bench/supply.py: the run's end is checked instead); every other item as run 7;
 - run 7, commit 1f2da53: whole run 1647 s, `signoff/nyaqc.toml` SIGNOFF OPEN (only the flow's
   whole-chip density items fail, on the pending list), `signoff/core.toml` SIGNOFF PASS; the drawn
-  core's extraction in every channel bench, the model, the rate correction and the flow. It made
-  the README's table and the datasheet;
+  core's extraction in every channel bench, the model, the rate correction and the flow;
 - run 8, commit 0ffb18d (run 7's tree with the model's parameter file as a fresh clone's `make
   model` rewrote it: the same values): whole run 1541 s, the same verdicts, and a values.csv equal
   to run 7's;
 - run 9, commit a747ae9, in a clone under `mktemp -d` with `HOME=$(mktemp -d)`: SIGNOFF FAIL, the
   supply bench gave no figure (its controller's image path held capitals, which ngspice
-  lower-cased; docs/failures.md), every other item as run 7. Fixed in bench/supply.py.
+  lower-cased; docs/failures.md), every other item as run 7. Fixed in bench/supply.py;
+- run 10, commit 07d6fa5, the same way (`CI=true HOME=$(mktemp -d) bash .ci/run` in a clone under
+  `mktemp -d`): whole run 1775 s, `signoff/nyaqc.toml` SIGNOFF OPEN (only the flow's density
+  items), `signoff/core.toml` SIGNOFF PASS, a values.csv equal to run 7's, all five faults caught.
+  It made the README's table and the datasheet.
 
-Runs 1-4 simulated the core's schematic; runs 6-9 its extraction, with the hold-off and the
-level shifters (not drawn) from their schematics. Results below are run 7's unless another is
+Runs 1-4 simulated the core's schematic; runs 6-10 its extraction, with the hold-off and the
+level shifters (not drawn) from their schematics. Results below are run 7's (run 10's are equal) unless another is
 named.
 
 ## First review (DR1 to DR9)
@@ -74,7 +77,7 @@ schematics), unless another run is named.
 | R3-3 | The det-before-rst-end margin vanished with a few fF or mismatch at ss_hot | `core_blk` rows reset_outlasts_det_arming and _event at every corner; `core_rst` (the core's two resets alone) with 30 mismatch samples at ss_hot; fault `r3_3_det_load` (60 fF from det to ground in `core_blk`) | Margins 0.176 / 0.136 ns at ss_hot, the least; with mismatch at ss_hot at least 0.162 / 0.124 ns, no spurious event in any sample (limit 0.05 ns). The fault is caught: -0.038 ns at ss_hot |
 | R3-4 | The anode undershot the 5% band after the reset (-0.143 V at ff_hot) | `tools/deadtime.py` takes re-arm where the anode enters -0.125..+0.125 V and stays (its tests gain an undershoot case of known answer); `event` row anode_undershoot (least anode value after each reset >= -0.125 V) at every corner; fault `r3_4_rst_kick` (25 fF from rst to the anode in `event`) | Fixed: rst falls in ~0.25 ns and the switch is 16u (docs/failures.md, core): least value -0.063 to -0.091 V (ff_hot). The fault is caught: -0.215 V at ff_hot |
 | R3-5 | The supply bench's dark was 1.2 us | `supply`: eight dark windows of 64 cycles, 2.048 us armed, at eight phases of the 10 ns period; row noise_dark_armed (>= 2 us). Split into a dark deck (the noisy channel alone) and a photon deck (with the clean copy), run side by side by `bench/supply.py`, to keep CI under 45 minutes (docs/failures.md) | 2.04 us armed in the dark at every corner, 0 false counts, 8 of 8 photons, dead-time shift at most 0.050 ns (limit 1 ns) |
-| R3-6 | `make sim CORNER=ss TEMP=-40` failed on a fresh clone | The Makefile keeps TEMP out of the tools' environment (`unexport TEMP`); `tests/test_make.py` builds the RTL from an empty build folder with TEMP=-40 | The test passes in every CI run; `make sim CORNER=ss TEMP=-40` on a fresh clone of e91eea6 (2026-12-24) printed count_error 0 (12 of 12) and dead times 31.03 ns at ss_cold, in 145 s |
+| R3-6 | `make sim CORNER=ss TEMP=-40` failed on a fresh clone | The Makefile keeps TEMP out of the tools' environment (`unexport TEMP`); `tests/test_make.py` builds the RTL from an empty build folder with TEMP=-40 | The test passes in every CI run. From a fresh clone of 07d6fa5 under `mktemp -d` with an empty HOME (2026-12-24), `make sim CORNER=ss TEMP=-40` printed count_error 0 (12 of 12) and dead times 31.03 ns at ss_cold, in 155 s; `make layout` (SIGNOFF PASS, 76 s), `make rate` (rate_err_pct 0.2424, 79 s) and `make model` (450 s; the parameters it wrote equal the committed ones) ran there too |
 | R3-7 | The dead-time code rejected a valid noisy waveform | `tools/deadtime.py`: a rise through 5% that falls back without reaching breakdown is no event (hysteresis); `tests/gen_deadtime_cases.py` writes cases with seeded noise on every edge, of known answer, into `tests/cases/deadtime/`; missing and garbled files still fail (`tests/test_deadtime.py`) | The tests pass in every CI run |
 | R3-8 | Mode changes no bench exercised: an avalanche in the arming reset, power-up in either order, the reset width's floor | `retrigger`'s arming case (rows as R3-1); `powerup`: 10 us ramps, VDDH first and VDDL first (rows powerup_gated, powerup_false_pulses, powerup_armed, powerup_ungated); row reset_width_mismatch_ff_cold (30 samples at ff_cold) | The arming case is inside the R3-1 figures. Power-up: gated at the end of both ramps, no det_l pulse, armed within 20 ns, 0 us ungated, at every corner (the lsup holds arm_h low without VDDL: docs/failures.md). rst 0.544 ns at ff_cold, at least 0.536 ns over 30 samples (floor 0.5 ns) |
 | R4-1 | Faults in a drawn block plant nothing that is simulated | The core's faults are bench loads on nets labelled in the core's top cell (det, rst, ev, anode and the oxide bench's inner nets), so they stay planted on the extraction; the lsdown fault replaces a schematic that is still simulated | The four faults are caught (with R4-4's, five of five) |
