@@ -28,14 +28,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns, rising, value_at  # noqa: E402
+from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns, rising, run_lines, value_at  # noqa: E402
 
 DECKS = ("supply_dark", "supply_photon")
 BLOCK, DARK, VEX = 324e-9, 8, 2.5
 READ = 317e-9           # count read within each dark block: after done (288 ns), before the next trig (344 ns)
 READ_PHOTONS = 466e-9   # count of the photon window: after done (464 ns), before the end (468 ns)
 PHOTONS = [40 + 51.25 * k for k in range(8)]   # ns
-CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
 # lines of an ngspice log that void a run; a "Warning: singular matrix" that gmin stepping gets
 # past in the operating point is not one of them (the run goes on, and its end is checked below)
 # (a co-simulator that could not start leaves the controller dead: no arm, no count)
@@ -50,16 +49,11 @@ STOP = {"supply_dark": 2592e-9, "supply_photon": 468e-9}   # each deck's tran st
 
 
 def run_copy(name, folder):
-    """The deck bench/NAME.sp as run here: the corner's header and the listed cells first, its own
-    includes by absolute path, the core's schematic include dropped (the netlist has its
-    extraction), the controller's image copied into the run folder."""
-    lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
-    out = [lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
-    for line in lines[1:]:
-        if line.strip() == CORE_SCHEMATIC:
-            continue
-        if line.startswith(".include "):
-            line = f".include {(ROOT / 'bench' / line.split(None, 1)[1]).resolve()}"
+    """The deck bench/NAME.sp as run here (waves.run_lines: the corner's header and the listed
+    cells first, its own includes by absolute path, the core's schematic include dropped), with
+    the controller's image copied into the run folder."""
+    out = []
+    for line in run_lines(ROOT / "bench" / f"{name}.sp", env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")):
         if COSIM in line:
             image = Path(COSIM.replace("$ROOT", str(ROOT)))
             if not image.is_file():

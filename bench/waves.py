@@ -15,6 +15,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from deadtime import WaveError, crossings, read_rows, rearm_after  # noqa: E402  (product code, shared on purpose)
 
 
+CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
+
+
+def run_lines(deck, header, netlist):
+    """The lines of a bench deck as a command bench runs it: its title, then the corner's header
+    and the listed cells (SIGNOFF_HEADER, SIGNOFF_NETLIST), then the deck with its own includes
+    by absolute path and the core's schematic include dropped (the netlist has its extraction)."""
+    lines = Path(deck).read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if line.strip() == CORE_SCHEMATIC:
+            continue
+        if line.startswith(".include "):
+            line = f".include {(Path(deck).parent / line.split(None, 1)[1]).resolve()}"
+        out.append(line)
+    return out
+
+
 def signoff_env(name):
     """A variable that signoff sets for a bench's command or post script (SIGNOFF_DIR, ...)."""
     value = os.environ.get(name)
