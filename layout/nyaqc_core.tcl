@@ -9,7 +9,9 @@
 #   - upper row: every hv PMOS, gate contacts on its bottom edge (y = 0); lower row: every
 #     hv NMOS, gate contacts on its top edge (y = Y_L), facing the PMOS across one channel of
 #     horizontal Metal2 straps. Each group region (GROUPS) has hv taps on three sides (ptap
-#     hvpsc in hvpsd; ntap hvnsc in hvnsd in the group's nwell).
+#     hvpsc in hvpsd; ntap hvnsc in hvnsd in the group's nwell). The anode's quench PMOS and
+#     reset switch (RINGED) have full guard rings and a double ring between them (R5-4).
+#   - the anode's strap keeps QUIET_SP more from its neighbours (its wiring budget, 20 fF).
 #   - source/drain stripes drop in Metal3, gates in Metal1 (the gates of a multi-finger device
 #     are joined in the cell: one line a device), one via at the strap. A strap spans only
 #     its own net's pins; nets whose spans do not overlap share a track.
@@ -37,6 +39,9 @@
 # stops and names it: widen that region in GROUPS (regions of one row must not overlap; the
 # next ones may move right). A taller device than ROW_P/ROW_N, or a passive whose tie finds
 # no tap stripe, also stops the script with its name.
+# Figures of this layout (`make layout-gds`, `signoff run -j 1 signoff/core.toml`, 2026-12-24):
+# 121.45 x 65.3 um, 7912 um2 (signoff's area); anode wiring 18.2 fF (the pex netlist's
+# capacitors on anode, summed); DRC, LVS, pex and core_quench_delay (1.886 ns at ss_hot) pass.
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance path (spice/nyaqc_core.spice and blocks).
@@ -115,11 +120,24 @@ set PASSIVES {
 set GROUPS {
   reset_p    p    0    25
   sense_p    p   26    42.5
-  quench_p   p   43.5  99
+  quench_p   p   43.5  105
   reset_n    n    0    25
   sense_n    n   26    45
-  quench_n   n   46    96
+  quench_n   n   46    100
 }
+# Full guard rings (R5-4; "SG13G2 Layout Rules" 7.2.1: guard rings around devices tied to a
+# pad, a double ring of N-Well and P+ isolators between n- and p-channel devices on one), drawn
+# around each device listed here, in its place in its group:
+#   an hv PMOS: an n+ tap ring in its own n-well (vddh), then outside that n-well a p+ ring
+#     (vss) in the substrate, in a moat cut out of the group's n-well;
+#   an hv NMOS: a p+ tap ring (vss), then outside it an n-well ring with an n+ tap (vddh); the
+#     group's tap stripe breaks under it.
+# Between the quench PMOS and the reset switch there are so two rings of each kind. The device
+# sits farther from the channel (DY_RING) so that its rings close between it and the channel;
+# its gate line crosses their channel-side edges in Metal1 through a break in their contacts
+# (the diffusion stays whole). Its sources join the inner ring at the far end in Metal1; the
+# inner ring drops in Metal3 from its corner to its supply strap, the outer ring in Metal1.
+set RINGED {Xqch.XMq Xrst.XMrst}
 # Port order of the subcircuit, and nets a bench probes (plain labels in the top cell).
 set PORTS  {anode vbn ho arm_h ev vddh vss}
 # Inner nets of the blocks that a bench probes (bench/oxide.sp): labelled with the name that
@@ -139,6 +157,8 @@ set DEV_GAP_P  0.3   ;# between PMOS bounding boxes (each already carries its nw
 set NW_MARGIN  1.0   ;# group nwell beyond its taps
 set CH_EDGE    1.25  ;# row edge (gate contacts) to the nearest strap's edge
 set CH_SPACE   0.5   ;# between straps (Metal2 0.3 wide: 0.8 pitch)
+set QUIET      {anode} ;# the level of these nets keeps QUIET_SP more from its neighbours
+set QUIET_SP   0.8   ;# (the anode's wiring budget is 20 fF; a neighbour strap at 0.5 um adds ~0.1 fF/um)
 set SUPPLY_W   1.0   ;# vddh strap (upper half) and vss strap (lower half)
 set PGAP       3.0   ;# NMOS row's tap stripe to the passives' first level
 set LEVEL_H    5.0   ;# pitch of the passive levels
@@ -146,6 +166,15 @@ set SEP_M1     0.5   ;# least centre distance of a Metal1 link from another Meta
 set SEP_M3     0.8   ;# least centre distance of a Metal3 landing from a Metal3 drop
 set SEP_SD     0.6   ;# least distance of two stripes' Metal3 drops that pass each other
 set SEP_G      0.55  ;# least distance of two gates' Metal1 lines that pass each other
+# Guard rings of the ring groups (um; SG13G2 rules for thick-oxide wells: NW.e1 n-well
+# enclosure of an n-well tie 0.62, NW.f1 n-well to a substrate tie 0.62, NW.c1/NW.d1 0.62)
+set RING_GAP(p) 0.2  ;# PMOS box (its own n-well) to the n+ ring
+set RING_GAP(n) 0.45 ;# NMOS box (diffusion and poly) to the p+ ring (pSD.j1: pSD to a gate 0.40)
+set NRING_W    0.6   ;# n+ tap ring width
+set PRING_W    0.5   ;# p+ tap ring width
+set NW_ENC     0.65  ;# n-well beyond an n+ tap ring
+set NW_SP      0.65  ;# n-well edge to a p+ tap ring
+set RING_EDGE  1.1   ;# the outermost ring ends this far into the channel (straps start at CH_EDGE)
 
 proc fmt {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -202,11 +231,25 @@ proc pin {net kind x y half} { global PINS; lappend PINS [list $net $kind $x $y 
 
 # ---- MOS devices, group by group (the NMOS row first at a trial height, for its pins) ----
 set YT_TRIAL -1000.0
+# Ring stacks, from the device box out to the outer edge of the outermost ring: upper row n+
+# ring, n-well edge, p+ ring; lower row p+ ring, n-well ring with its n+ tap. The ringed device
+# sits that far from the region's side and DY_RING(type) away from the channel, so that its
+# outermost ring ends RING_EDGE into the channel.
+set RING_S(p) [expr {$RING_GAP(p) + $NRING_W + $NW_ENC + $NW_SP + $PRING_W}]
+set RING_S(n) [expr {$RING_GAP(n) + $PRING_W + $NW_SP + $NW_ENC + $NRING_W + $NW_ENC}]
+foreach t {p n} { set DY_RING($t) [expr {$RING_S($t) - $RING_EDGE}] }
+set RING_CLR   0.65  ;# outermost ring (p+ Activ, or n-well) to the next device or tap (NW.f1, NW.d1)
 array set GX {}
 foreach {g type x0 x1} $GROUPS { set GX($g) [list $type $x0 $x1 [expr {$x0 + $TAP_W + $TAP_GAP}]] }
-set LOWER {}       ;# {def bx1 by2 x inst}: NMOS cells to place once the channel is known
+array set RBOX {}  ;# ringed device: {x0 y0 x1 y1} of its box (lower row: y from the row's top)
+array set RTYPE {} ;# ringed device: p or n
+array set RGATE {} ;# ringed device: x of its gate line (it crosses the rings)
+array set RBRIDGE {} ;# ringed device: {x y} of its source stripes (y their middle), joined to the inner ring
+set LOWER {}       ;# {def bx1 by2 x inst dy}: NMOS cells to place once the channel is known
 foreach {path type w l ng d gnet s group} $DEVICES {
   lassign $GX($group) gtype x0 x1 cursor
+  set ringed [expr {$path in $RINGED}]
+  set dy [expr {$ringed ? $DY_RING($type) : 0.0}]
   if {$gtype ne $type} { error "$path is $type but group $group is $gtype" }
   set wf [fmt [expr {double($w) / $ng}]]
   set up [expr {$type eq "p"}]
@@ -218,24 +261,40 @@ foreach {path type w l ng d gnet s group} $DEVICES {
   if {$by2 - $by1 > ($up ? $ROW_P : $ROW_N)} { error "$path is [expr {$by2 - $by1}] um tall: raise ROW_P/ROW_N" }
   set gap [expr {$up ? $DEV_GAP_P : $DEV_GAP_N}]
   set inst [string map {. _} $path]
+  # a ringed device: its rings and their clearance before it
+  if {$ringed} {
+    set first [expr {$cursor < $x0 + $TAP_W + $TAP_GAP + 0.001}]
+    set cursor [expr {$cursor - ($first ? 0 : $gap) + $RING_CLR + ($first ? 0.7 : 0) + $RING_S($type)}]
+  }
   if {$up} {
-    getcell $def child $bx1 $by1 parent [fmt $cursor] 0
+    getcell $def child $bx1 $by1 parent [fmt $cursor] [fmt $dy]
     set half u; set y0 0
+    set box [list $cursor $dy [expr {$cursor + $bx2 - $bx1}] [expr {$dy + $by2 - $by1}]]
   } else {
-    getcell $def child $bx1 $by2 parent [fmt $cursor] $YT_TRIAL
-    lappend LOWER [list $def $bx1 $by2 $cursor $inst]
+    getcell $def child $bx1 $by2 parent [fmt $cursor] [fmt [expr {$YT_TRIAL - $dy}]]
+    lappend LOWER [list $def $bx1 $by2 $cursor $inst $dy]
     set half l; set y0 $YT_TRIAL
+    set box [list $cursor [expr {-$dy - ($by2 - $by1)}] [expr {$cursor + $bx2 - $bx1}] [expr {-$dy}]]
   }
   identify $inst
-  set cursor [expr {$cursor + ($bx2 - $bx1) + $gap}]
-  if {$cursor - $gap > $x1 - $TAP_W - $TAP_GAP} { error "group $group overflows its region: widen it in GROUPS" }
+  set cursor [expr {$cursor + ($bx2 - $bx1) + ($ringed ? $RING_S($type) + $RING_CLR : $gap)}]
+  if {$cursor - ($ringed ? 0 : $gap) > $x1 - $TAP_W - $TAP_GAP} { error "group $group overflows its region: widen it in GROUPS" }
   lset GX($group) 3 $cursor
+  if {$ringed} {
+    set RBOX($inst) $box
+    set RTYPE($inst) $type
+    lassign $box c0 d0 c1 d1
+    set top [expr {$up ? $ROW_P + $TAP_W : $ROW_N + $TAP_W}]
+    # above the upper row only the cell's edge; below the lower row the passives (PGAP)
+    if {($up ? $d1 : -$d0) + $RING_S($type) > $top + ($up ? 1.0 : $PGAP - 1.0)} { error "$path and its rings are taller than the row: raise ROW_P/ROW_N" }
+  }
   # stripes: k = 0..ng, drain on the inner stripes when ng is even, else on the even ones
   if {$ng == 1} {
     lassign [labelxy $inst/D] sx0 sy
     lassign [labelxy $inst/S] sx1 sy
     lassign [labelxy $inst/G] gx gy
     pin $gnet g $gx [expr {$gy - $y0}] $half
+    if {$ringed} { lappend RGATE($inst) $gx }
   } else {
     lassign [labelxy $inst/D0] sx0 sy
     lassign [labelxy $inst/S1] sx1 sy
@@ -243,21 +302,63 @@ foreach {path type w l ng d gnet s group} $DEVICES {
     # the gate line from the middle finger
     set gx [expr {$gx + ($sx1 - $sx0) * ($ng / 2)}]
     pin $gnet g $gx [expr {$gy - $y0}] $half
+    if {$ringed} { lappend RGATE($inst) $gx }
   }
   set pitch [expr {$sx1 - $sx0}]
   # each stripe's via sits near the stripe's channel end (the label is at its middle)
   set sy [expr {$sy - ($up ? 1 : -1) * max(0.0, $wf / 2.0 - 0.45)}]
   for {set k 0} {$k <= $ng} {incr k} {
     set isd [expr {$ng % 2 == 0 ? $k % 2 == 1 : $k % 2 == 0}]
-    pin [expr {$isd ? $d : $s}] sd [expr {$sx0 + $k * $pitch}] [expr {$sy - $y0}] $half
+    set n [expr {$isd ? $d : $s}]
+    set x [expr {$sx0 + $k * $pitch}]
+    # in a ring group a stripe on the inner ring's net (the sources) joins that ring in Metal1
+    # at its far end instead of dropping to the channel: no Metal3 beside the drains' drops
+    if {$ringed && $n eq ($up ? "vddh" : "vss")} {
+      lappend RBRIDGE($inst) [list $x [expr {$sy - $y0 + ($up ? 1 : -1) * max(0.0, $wf / 2.0 - 0.45)}]]
+      continue
+    }
+    pin $n sd $x [expr {$sy - $y0}] $half
   }
   if {!$up} { select cell $inst; delete }
 }
-# tap columns of each group reach their supply strap in Metal1
+# Rings of a ringed device, from its box (row coordinates): {inner outer nwell}, each
+# {net diff cont width box}, box the ring's outer edge; nwell: the n-well's outer box (upper
+# row: a plate under the n+ ring and the device; lower row: a ring, the last two the inner box).
+proc grow {b d} { lassign $b x0 y0 x1 y1; list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}] }
+proc ringgeom {inst} {
+  global RBOX RTYPE RING_GAP NRING_W PRING_W NW_ENC NW_SP
+  set b $RBOX($inst)
+  if {$RTYPE($inst) eq "p"} {
+    set n1 [grow $b [expr {$RING_GAP(p) + $NRING_W}]]
+    set nw [grow $n1 $NW_ENC]
+    set p1 [grow $nw [expr {$NW_SP + $PRING_W}]]
+    return [list [list vddh hvnsd hvnsc $NRING_W $n1] [list vss hvpsd hvpsc $PRING_W $p1] [list $nw]]
+  }
+  set p1 [grow $b [expr {$RING_GAP(n) + $PRING_W}]]
+  set nwi [grow $p1 $NW_SP]
+  set n1 [grow $nwi [expr {$NW_ENC + $NRING_W}]]
+  set nw [grow $n1 $NW_ENC]
+  return [list [list vss hvpsd hvpsc $PRING_W $p1] [list vddh hvnsd hvnsc $NRING_W $n1] [list $nw $nwi]]
+}
+# tap columns of each group reach their supply strap in Metal1; a ring group's inner ring drops
+# in Metal3 from its corner next to the channel (kind r: a via stack from Metal1), its outer
+# ring in Metal1 from its own corner there
+foreach inst [array names RBOX] {
+  set up [expr {$RTYPE($inst) eq "p"}]
+  set h [expr {$up ? "u" : "l"}]
+  lassign [ringgeom $inst] inner outer
+  foreach rg [list $inner $outer] kind {r g} {
+    lassign $rg net diff cont w rb
+    lassign $rb r0 s0 r1 s1
+    if {$up} { set y [expr {$s0 + $w / 2.0}] } else { set y [expr {$s1 - $w / 2.0}] }
+    pin $net $kind [expr {$r0 + $w / 2.0}] $y $h
+  }
+}
 foreach {g type x0 x1} $GROUPS {
   set up [expr {$type eq "p"}]
+  set h [expr {$up ? "u" : "l"}]
   foreach x [list [expr {$x0 + $TAP_W / 2.0}] [expr {$x1 - $TAP_W / 2.0}]] {
-    pin [expr {$up ? "vddh" : "vss"}] g $x [expr {$up ? 0.3 : -0.3}] [expr {$up ? "u" : "l"}]
+    pin [expr {$up ? "vddh" : "vss"}] g $x [expr {$up ? 0.3 : -0.3}] $h
   }
 }
 
@@ -302,7 +403,7 @@ array set PK {}    ;# PK(net,half): {kind x} of each pin
 foreach p $PINS {
   lassign $p n kind x y h
   if {$kind eq "g"} { lappend M1X $x } else { lappend M3X $x; if {$h eq "l"} { lappend M3X_L $x } }
-  lappend PK($n,$h) [list $kind $x]
+  lappend PK($n,$h) [list [expr {$kind eq "r" ? "sd" : $kind}] $x]
 }
 # the SPAD pad on the anode strap, between the sense and the quench PMOS groups
 lassign $GX(sense_p) t a sx1
@@ -464,12 +565,16 @@ for {set t [expr {[llength $TRACKS(l)] - 1}]} {$t >= 0} {incr t -1} { lappend SL
 array set SLOTY {}
 set y [expr {-$CH_EDGE}]
 set prev 0.3
+set prevq 0
 foreach sl $SLOTS {
   lassign $sl h t wd
-  if {$y < -$CH_EDGE} { set y [expr {$y - $CH_SPACE - ($wd > 0.3 || $prev > 0.3 ? 0.2 : 0)}] }
+  set q 0
+  if {$h eq "s"} { foreach n [lindex $LEVELS $t] { if {$n in $QUIET} { set q 1 } } }
+  if {$y < -$CH_EDGE} { set y [expr {$y - $CH_SPACE - ($wd > 0.3 || $prev > 0.3 ? 0.2 : 0) - ($q || $prevq ? $QUIET_SP : 0)}] }
   set SLOTY($h,$t) [list [expr {$y - $wd / 2.0}] $wd]
   set y [expr {$y - $wd}]
   set prev $wd
+  set prevq $q
 }
 set Y_L [expr {$y - $CH_EDGE}]
 array set TY {}
@@ -488,8 +593,8 @@ for {set t 0} {$t < [llength $LEVELS]} {incr t} {
 
 # ---- the NMOS row at its place; lower pins to absolute y ----
 foreach c $LOWER {
-  lassign $c def bx1 by2 x inst
-  getcell $def child $bx1 $by2 parent [fmt $x] [fmt $Y_L]
+  lassign $c def bx1 by2 x inst dy
+  getcell $def child $bx1 $by2 parent [fmt $x] [fmt [expr {$Y_L - $dy}]]
   identify $inst
 }
 set P2 {}
@@ -520,9 +625,90 @@ foreach {g type x0 x1} $GROUPS {
     rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yb + $NW_MARGIN}]
   }
 }
+# ---- the rings of the ring groups ----
+# One ring: diffusion of width w inside the outer box, contacts along it; on the channel side
+# (the bottom edge in the upper row, the top edge in the lower) the contacts (and so the
+# Metal1) break 0.4 um either side of each gate line that crosses there.
+proc ring {diff cont w box chan gaps} {
+  lassign $box x0 y0 x1 y1
+  set ci [expr {($w - 0.26) / 2.0}]
+  rect $diff $x0 $y0 $x1 [expr {$y0 + $w}]
+  rect $diff $x0 [expr {$y1 - $w}] $x1 $y1
+  rect $diff $x0 $y0 [expr {$x0 + $w}] $y1
+  rect $diff [expr {$x1 - $w}] $y0 $x1 $y1
+  rect $cont [expr {$x0 + $ci}] [expr {$y0 + $ci}] [expr {$x0 + $w - $ci}] [expr {$y1 - $ci}]
+  rect $cont [expr {$x1 - $w + $ci}] [expr {$y0 + $ci}] [expr {$x1 - $ci}] [expr {$y1 - $ci}]
+  foreach side {bottom top} ya [list [expr {$y0 + $ci}] [expr {$y1 - $w + $ci}]] {
+    set segs [list [list [expr {$x0 + $ci}] [expr {$x1 - $ci}]]]
+    if {$side eq $chan} {
+      foreach gx [lsort -real $gaps] {
+        set new {}
+        foreach sg $segs {
+          lassign $sg a b
+          if {$gx + 0.4 <= $a || $gx - 0.4 >= $b} { lappend new $sg; continue }
+          if {$gx - 0.4 - $a >= 0.3} { lappend new [list $a [expr {$gx - 0.4}]] }
+          if {$b - $gx - 0.4 >= 0.3} { lappend new [list [expr {$gx + 0.4}] $b] }
+        }
+        set segs $new
+      }
+    }
+    foreach sg $segs { lassign $sg a b; rect $cont $a $ya $b [expr {$ya + 0.26}] }
+  }
+}
+proc absbox {b off} { lassign $b x0 y0 x1 y1; list $x0 [expr {$y0 + $off}] $x1 [expr {$y1 + $off}] }
+set RZONE_N {}     ;# {x0 x1}: lower-row ring zones, where the tap stripe breaks
+foreach g [lsort [array names RBOX]] {
+  set up [expr {$RTYPE($g) eq "p"}]
+  set off [expr {$up ? 0.0 : $Y_L}]
+  lassign [ringgeom $g] inner outer wells
+  set nw [absbox [lindex $wells 0] $off]
+  lassign $nw a0 b0 a1 b1
+  if {$up} {
+    # the moat: the group's n-well cut back RING_CLR from the p+ ring, then the ring's own n-well
+    lassign [grow [absbox [lindex $outer 4] $off] $RING_CLR] m0 n0 m1 n1
+    if {$n1 > $ROW_P - 0.62} { error "$g: its p+ ring comes within 0.62 um of the group's top tap stripe: raise ROW_P" }
+    box values [fmt $m0] [fmt $n0] [fmt $m1] [fmt $n1]
+    erase nwell
+    rect nwell $a0 $b0 $a1 $b1
+  } else {
+    # the group's tap stripe breaks RING_CLR either side of the n-well ring
+    box values [fmt [expr {$a0 - $RING_CLR - $TAP_W}]] [fmt $Y_TB] [fmt [expr {$a1 + $RING_CLR + $TAP_W}]] [fmt [expr {$Y_TB + $TAP_W}]]
+    erase hvpsc
+    erase hvpsd
+    foreach {e0 e1} [list [expr {$a0 - $RING_CLR - $TAP_W}] [expr {$a0 - $RING_CLR}] [expr {$a1 + $RING_CLR}] [expr {$a1 + $RING_CLR + $TAP_W}]] {
+      rect hvpsd $e0 $Y_TB $e1 [expr {$Y_TB + $TAP_W}]
+      rect hvpsc [expr {$e0 + 0.2}] [expr {$Y_TB + 0.2}] [expr {$e1 - 0.2}] [expr {$Y_TB + $TAP_W - 0.2}]
+    }
+    lappend RZONE_N [list [expr {$a0 - $RING_CLR}] [expr {$a1 + $RING_CLR}]]
+    lassign [absbox [lindex $wells 1] $off] c0 d0 c1 d1
+    rect nwell $a0 $b0 $a1 $d0
+    rect nwell $a0 $d1 $a1 $b1
+    rect nwell $a0 $b0 $c0 $b1
+    rect nwell $c1 $b0 $a1 $b1
+  }
+  foreach rg [list $inner $outer] {
+    lassign $rg net diff cont w rb
+    ring $diff $cont $w [absbox $rb $off] [expr {$up ? "bottom" : "top"}] $RGATE($g)
+  }
+  # source stripes to the inner ring's far edge (its contacts' Metal1)
+  lassign [absbox [lindex $inner 4] $off] r0 s0 r1 s1
+  set w [lindex $inner 3]
+  if {[info exists RBRIDGE($g)]} {
+    foreach br $RBRIDGE($g) {
+      lassign $br x y
+      set y [expr {$y + $off}]
+      if {$up} { set ye [expr {$s1 - $w / 2.0}] } else { set ye [expr {$s0 + $w / 2.0}] }
+      rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ye
+    }
+  }
+  lassign [absbox [lindex $outer 4] $off] r0 s0 r1 s1
+  puts "rings $g: x [fmt $r0]..[fmt $r1], y [fmt $s0]..[fmt $s1] um"
+}
+
 # x ranges of the NMOS row's tap stripes (where guard rings and cmim plates tie to vss)
 proc on_stripe {x} {
-  global GROUPS
+  global GROUPS RZONE_N
+  foreach z $RZONE_N { lassign $z z0 z1; if {$x > $z0 - 0.6 && $x < $z1 + 0.6} { return 0 } }
   foreach {g type x0 x1} $GROUPS {
     if {$type eq "n" && $x > $x0 + 0.6 && $x < $x1 - 0.6} { return 1 }
   }
@@ -636,6 +822,11 @@ foreach p $PINS {
     g {
       rect metal1 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
       strapvia metal1 metal2 metal1 $x $yt
+    }
+    r {
+      via metal1 metal3 $x $y
+      rect metal3 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $y
+      strapvia metal2 metal3 metal3 $x $yt
     }
   }
 }

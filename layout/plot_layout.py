@@ -3,12 +3,14 @@
     $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]     (make layout-png)
 
 Defaults: build/layout/nyaqc_core_fixed.gds -> docs/nyaqc_core_layout.png, drawn with the
-kit's layer properties (sg13g2.lyp), all levels flattened in the view.
+kit's layer properties (sg13g2.lyp), all levels flattened in the view, and stored with 128
+colours (the hatching compresses poorly in full colour: 104 kB against ~50 kB).
 """
 import os
 import sys
 
 import klayout.lay as lay
+from PIL import Image
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/nyaqc_core_fixed.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "docs/nyaqc_core_layout.png"
@@ -23,4 +25,6 @@ view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 1400, 760)
+with Image.open(png) as image:
+    image.convert("RGB").quantize(colors=128).save(png, optimize=True)
 print(f"wrote {png} ({os.path.getsize(png)} bytes)")
