@@ -42,8 +42,10 @@ help:
 	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
 	@echo "make flow                     the gate controller through the OpenROAD flow on ihp-sg13g2 (flow/,"
-	@echo "                              2 cores) into build/flow, then its testbench on the final netlist;"
-	@echo "                              prints slack per corner, DRC items, cells, netlist failures/checks"
+	@echo "                              2 cores) into build/flow, the kit's fill (6_final_filled.gds) and"
+	@echo "                              the DRC with density rules on it, then its testbench on the final"
+	@echo "                              netlist; prints slack per corner, DRC items, fill densities, cells,"
+	@echo "                              netlist failures/checks"
 	@echo "make model                    fit the channel model (model/nyaqc_channel.sv) at the five corners"
 	@echo "                              from signoff sim runs of holdoff_blk, event and retrigger on"
 	@echo "                              transistors; writes model/nyaqc_channel_params.csv"
@@ -104,7 +106,7 @@ layout-gds:
 	rm -f $(BUILD)/layout/nyaqc_core.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
-	@grep -E '^(nyaqc_core|group|strap|riser|shared)' $(BUILD)/layout/magic.log
+	@grep -E '^(nyaqc_core|group|rings|strap|riser|shared)' $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/nyaqc_core.gds || { echo "make layout: Magic wrote no GDS (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_core.gds $(BUILD)/layout/nyaqc_core_fixed.gds
 
@@ -125,7 +127,16 @@ layout-png: layout-gds
 # of this Makefile's variables reach it.
 FLOW_WORK := $(BUILD)/flow
 FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/nyaqc_gatectl/base
+FLOW_REPORTS = $(FLOW_WORK)/reports/ihp-sg13g2/nyaqc_gatectl/base
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+# The kit's fill script and the flow's DRC deck (the platform's KLAYOUT_DRC_FILE). After ORFS's
+# own metal fill, flow/fill.py frames the final GDS with its outline as EdgeSeal (the kit's fill
+# macros fill only inside a seal ring), the filler adds Activ/GatPoly, Metal1-5 and TopMetal
+# fill, the frame comes out, and the deck, density rules on, judges the filled GDS
+# (6_final_filled.gds, 6_drc_filled.lyrdb). KLayout runs on one thread.
+KLAYOUT ?= klayout
+FILLER = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py
+FLOW_DRC_DECK = $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
 
 flow:
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make flow: no OpenROAD flow at FLOW_HOME='$(FLOW_HOME)'" >&2; exit 1; }
@@ -134,9 +145,23 @@ flow:
 	@mkdir -p $(FLOW_WORK)
 	@start=$$(date +%s); \
 	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -C $(FLOW_HOME) NUM_CORES=2 \
-	    DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) finish drc \
+	    DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	    FILL_CONFIG=$(abspath flow/fill.json) finish drc \
 	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; echo "make flow: the flow failed (log $(FLOW_WORK)/flow.log)" >&2; exit 1; }; \
 	  echo "flow: finish and drc in $$(( $$(date +%s) - start )) s, tools on 2 threads (log $(FLOW_WORK)/flow.log)"
+	@test -f "$(FILLER)" || { echo "make flow: no fill script $(FILLER)" >&2; exit 1; }
+	@$(PYTHON_EXE) flow/fill.py frame $(FLOW_RESULTS)/6_final.gds $(FLOW_WORK)/fill_framed.gds
+	@start=$$(date +%s); \
+	  PDK=ihp-sg13g2 $(KLAYOUT) -n sg13g2 -zz -r $(FILLER) -rd output_file=$(abspath $(FLOW_WORK)/fill_filled.gds) \
+	    $(FLOW_WORK)/fill_framed.gds > $(FLOW_WORK)/fill.log 2>&1 && test -s $(FLOW_WORK)/fill_filled.gds \
+	    || { tail -n 20 $(FLOW_WORK)/fill.log; echo "make flow: the kit's fill failed (log $(FLOW_WORK)/fill.log)" >&2; exit 1; }; \
+	  echo "flow: the kit's fill in $$(( $$(date +%s) - start )) s (log $(FLOW_WORK)/fill.log)"
+	@$(PYTHON_EXE) flow/fill.py unframe $(FLOW_WORK)/fill_filled.gds $(FLOW_RESULTS)/6_final_filled.gds
+	@rm -f $(FLOW_REPORTS)/6_drc_filled.lyrdb; \
+	  $(KLAYOUT) -b -r $(FLOW_DRC_DECK) -rd in_gds=$(abspath $(FLOW_RESULTS)/6_final_filled.gds) \
+	    -rd report_file=$(abspath $(FLOW_REPORTS)/6_drc_filled.lyrdb) -rd threads=1 \
+	    > $(FLOW_WORK)/drc_filled.log 2>&1 || { tail -n 20 $(FLOW_WORK)/drc_filled.log; echo "make flow: the DRC of the filled GDS failed" >&2; exit 1; }
+	@$(PYTHON_EXE) flow/fill.py density $(FLOW_RESULTS)/6_final_filled.gds
 	$(IVERILOG) -g2012 -o $(FLOW_WORK)/rtl_tb.vvp $(RTL) $(TB)
 	$(VVP) -n $(FLOW_WORK)/rtl_tb.vvp > $(FLOW_WORK)/rtl_tb.log 2>&1 || true
 	@# Zero-delay gate level: -gno-specify (Icarus's default, stated) leaves the models' specify blocks

@@ -31,7 +31,11 @@ export PLACE_DENSITY    = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Metal fill for the DRC deck's density rules (the platform's fill.json).
+# Metal fill for the DRC deck's density rules: the flow's own fill (flow/fill.json: the
+# platform's, with Metal1-5 tiles from 5 x 2 down to 1 x 1 um, 0.42 um apart and from other
+# metal, the kit's Mx:filler width and space), then make flow adds the kit's fill script.
+# The platform's config.mk sets FILL_CONFIG after this file is read, so make flow passes
+# FILL_CONFIG=flow/fill.json on ORFS's command line.
 export USE_FILL = 1
 
 # Worst slack of each path group at each corner, after the flow's own final report

@@ -6,16 +6,20 @@
 WORK_HOME is the flow's work folder (build/flow). Prints, as `name = number`:
   setup_slack_ns, hold_slack_ns        worst over the corners (ORFS 6_report.json, finish stage)
   setup_slack_CORNER_ns, hold_...      worst at each corner (6_corner_slack.rpt, flow/corner_slack.tcl)
-  drc_items                            items of the flow's KLayout DRC (6_drc.lyrdb) under rules
-                                       that are not density rules
-  drc_density_items                    items under the deck's density rules (those it runs only
-                                       with densityRules, the global fill rules)
+  drc_items                            items of the flow's KLayout DRC deck on the GDS filled by
+                                       the kit's fill script (6_drc_filled.lyrdb, make flow) under
+                                       rules that are not density rules
+  drc_density_items                    items of the same run under the deck's density rules (those
+                                       it runs only with densityRules, the global fill rules)
+  drc_items_unfilled, drc_density_items_unfilled
+                                       the same two counts from ORFS's own DRC step (6_drc.lyrdb),
+                                       on its final GDS before the kit's fill
   cells                                cell instances in the final netlist 6_final.v (the flow
                                        leaves physical-only fill, decap and tap cells out of it)
   rtl_failures, rtl_checks             the controller's testbench on the RTL
   netlist_failures, netlist_checks     the same testbench on 6_final.v with the kit's cell models
   netlist_checks_over_rtl              netlist_checks - rtl_checks
-and a line per DRC rule with items. Any missing report or value that can't be read is an error:
+and a line per DRC rule with items (the filled GDS's; "drc unfilled ..." for ORFS's step). Any missing report or value that can't be read is an error:
 the figures read so far are printed, then the errors, and the exit status is 1.
 """
 
@@ -198,20 +202,22 @@ def main(argv):
     for (corner, check), value in sorted(slacks.items()):
         rep.figure(f"{check}_slack_{corner}_ns", value)
 
-    # DRC
-    drc = drc_items(rep, reports / "6_drc.lyrdb")
-    counts, dens = None, set()
-    if drc is not None:
-        counts, deck = drc
-        dens = density_rules(rep, deck)
-    if counts is not None and dens:
-        other = sum(n for r, n in counts.items() if r not in dens)
-        dense = sum(n for r, n in counts.items() if r in dens)
-        rep.figure("drc_items", other, "{:d}")
-        rep.figure("drc_density_items", dense, "{:d}")
-        for rule, n in sorted(counts.items()):
-            kind = "density" if rule in dens else "rule"
-            print(f"drc {kind} {rule}: {n} items")
+    # DRC: the filled GDS (the figures the rows judge), then ORFS's own step before the fill
+    for lyrdb, suffix, tag in (("6_drc_filled.lyrdb", "", "drc"),
+                               ("6_drc.lyrdb", "_unfilled", "drc unfilled")):
+        drc = drc_items(rep, reports / lyrdb)
+        counts, dens = None, set()
+        if drc is not None:
+            counts, deck = drc
+            dens = density_rules(rep, deck)
+        if counts is not None and dens:
+            other = sum(n for r, n in counts.items() if r not in dens)
+            dense = sum(n for r, n in counts.items() if r in dens)
+            rep.figure("drc_items" + suffix, other, "{:d}")
+            rep.figure("drc_density_items" + suffix, dense, "{:d}")
+            for rule, n in sorted(counts.items()):
+                kind = "density" if rule in dens else "rule"
+                print(f"{tag} {kind} {rule}: {n} items")
 
     # cells
     cells = netlist_cells(rep, results / "6_final.v")

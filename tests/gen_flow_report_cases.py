@@ -5,11 +5,13 @@
 
 Each case is a small copy of what `make flow` leaves in build/flow: the finish metrics
 (6_report.json), the slack per corner (6_corner_slack.rpt, as flow/corner_slack.tcl writes it),
-the KLayout DRC report (6_drc.lyrdb) with a stand-in deck beside it (deck.lydrc: two density
-rules inside an `if $densityRules` block, two other rules outside), the final netlist
+the KLayout DRC reports of the GDS filled by the kit's fill script (6_drc_filled.lyrdb) and of
+ORFS's own DRC step before it (6_drc.lyrdb), with a stand-in deck beside them (deck.lydrc: two
+density rules inside an `if $densityRules` block, two other rules outside), the final netlist
 (6_final.v) and the two testbench logs. The good case's answers follow from the files alone:
 worst setup slack 0.2350 (slow, group det_clk), worst hold 0.1281 (fast, group clk), one density
-item under each of the two density rules, 3 cells. Every other case changes one file from the
+item (M1.j/k) on the filled GDS and one under each of the two density rules before the fill,
+3 cells. Every other case changes one file from the
 good one: a figure it moves, or a fault that must end in exit status 1 with a message naming
 the file (a check that can't run fails). answers.json holds the expected figures, exit status
 and message of every case.
@@ -123,7 +125,8 @@ GOOD_FIGURES = {
     "setup_slack_ns": 0.2350, "hold_slack_ns": 0.1281,
     "hold_slack_fast_ns": 0.1281, "setup_slack_fast_ns": 0.6962,
     "hold_slack_slow_ns": 0.3036, "setup_slack_slow_ns": 0.2350,
-    "drc_items": 0, "drc_density_items": 2, "cells": 3,
+    "drc_items": 0, "drc_density_items": 1, "cells": 3,
+    "drc_items_unfilled": 0, "drc_density_items_unfilled": 2,
     "rtl_failures": 0, "rtl_checks": 81, "netlist_failures": 0, "netlist_checks": 81,
     "netlist_checks_over_rtl": 0,
 }
@@ -133,6 +136,7 @@ def good_files():
     return {
         f"logs/{SUB}/6_report.json": metrics(),
         f"reports/{SUB}/6_corner_slack.rpt": corner_report(),
+        f"reports/{SUB}/6_drc_filled.lyrdb": lyrdb([("M1.j/k", 1)]),
         f"reports/{SUB}/6_drc.lyrdb": lyrdb([("AFil.g/g1", 1), ("M1.j/k", 1)]),
         f"reports/{SUB}/deck.lydrc": DECK,
         f"results/{SUB}/6_final.v": NETLIST,
@@ -147,17 +151,23 @@ def cases():
     return {
         "good": ({}, {"status": 0, "figures": fig}),
         # an item with no multiplicity counts once; multiplicity 3 counts three times
-        "drc_rule_items": ({f"reports/{SUB}/6_drc.lyrdb": lyrdb([("M1.a", 3), ("M2.a", None), ("M1.j/k", 1)])},
+        "drc_rule_items": ({f"reports/{SUB}/6_drc_filled.lyrdb": lyrdb([("M1.a", 3), ("M2.a", None), ("M1.j/k", 1)])},
                            {"status": 0, "figures": {**fig, "drc_items": 4, "drc_density_items": 1}}),
+        # the fill met every density rule; ORFS's own step (before it) still counts its items
+        "drc_filled_clean": ({f"reports/{SUB}/6_drc_filled.lyrdb": lyrdb([])},
+                             {"status": 0, "figures": {**fig, "drc_density_items": 0}}),
         # the X/Z failures of the netlist run and fewer checks than the RTL run are figures, not errors
         "netlist_x": ({"netlist_tb.log": tb_log(2, 79, "FAIL outputs X or Z in 5 samples, the first at 2.1 ns\n")},
                       {"status": 0, "figures": {**fig, "netlist_failures": 2, "netlist_checks": 79,
                                                 "netlist_checks_over_rtl": -2}}),
-        "drc_missing": ({f"reports/{SUB}/6_drc.lyrdb": None},
-                        {"status": 1, "message": "DRC report: cannot read"}),
-        "drc_garbled": ({f"reports/{SUB}/6_drc.lyrdb": "<report-database><items><item>\n"},
+        # a run without the fill step (or whose fill failed) has no filled report: an error
+        "drc_missing": ({f"reports/{SUB}/6_drc_filled.lyrdb": None},
+                        {"status": 1, "message": "6_drc_filled.lyrdb"}),
+        "drc_unfilled_missing": ({f"reports/{SUB}/6_drc.lyrdb": None},
+                                 {"status": 1, "message": "6_drc.lyrdb"}),
+        "drc_garbled": ({f"reports/{SUB}/6_drc_filled.lyrdb": "<report-database><items><item>\n"},
                         {"status": 1, "message": "not a report database"}),
-        "drc_bad_multiplicity": ({f"reports/{SUB}/6_drc.lyrdb": lyrdb([("M1.a", "two")])},
+        "drc_bad_multiplicity": ({f"reports/{SUB}/6_drc_filled.lyrdb": lyrdb([("M1.a", "two")])},
                                  {"status": 1, "message": "is not a number"}),
         "deck_no_density": ({f"reports/{SUB}/deck.lydrc": DECK_NO_DENSITY},
                             {"status": 1, "message": "no rule found in an 'if $densityRules' block"}),

@@ -44,7 +44,9 @@ def test_case(case):
                 figures[m.group(1)] = float(m.group(2))
         assert figures == pytest.approx(want["figures"], abs=1e-4)
         # a line per DRC rule with items, density rules named as such
-        assert "drc density AFil.g/g1: 1 items" in got.stdout or case != "good"
+        # the filled GDS's rules, then ORFS's own step's before the fill
+        assert case != "good" or ("drc density M1.j/k: 1 items" in got.stdout
+                                  and "drc unfilled density AFil.g/g1: 1 items" in got.stdout)
     else:
         assert want["message"] in got.stderr, got.stderr
         assert got.stderr.startswith("flow/report.py: ")

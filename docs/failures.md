@@ -130,6 +130,33 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   0.07 V below vss, with quench, charge and margin figures within 1% (0.136 ns margin, 0.767 pC
   at ss_hot); the anode's least value after a reset moved from -0.083 to -0.091 V at ff_hot.
 
+- **Guard rings (R5-4): the first rings cost the anode 1.9 fF and qg 3.2 fF.** With XMq and
+  XMrst moved into ring groups of their own beside the sense, the anode's wiring rose from 19.2
+  to 21.1 fF (budget 20), qg from 9.6 to 12.7 fF and rst to 24.5 fF (`signoff run -j 1
+  signoff/core.toml --only drc,lvs,pex`, the pex netlist's capacitors summed, 2026-12-24).
+  Causes: the rings set each device 1.5-2.4 um farther from the channel, so its drain drops ran
+  longer beside its source drops; the level order changed and put det's strap beside the
+  anode's (anode-det 1.6 fF); XMq sat 14 um from its driver. Fixes: the rings drawn around the
+  device in its place in its group (the group's n-well moated, its tap stripe broken under the
+  NMOS ring); the sources joined to the inner ring in Metal1 at the far end instead of dropping
+  beside the drains (-2.0 fF); the anode's strap 0.8 um farther from its neighbours. Anode 18.2,
+  qg 10.5, rst 25.0, det 12.9 fF; core_blk at ss_hot: quench_ns 1.886, margin_ns 0.128 (was
+  0.136), rstw_ns 0.713; ff_cold rstw_ns 0.546 (`signoff run -j 1 signoff/core.toml`, SIGNOFF
+  PASS); retrigger_charge 0.7667 pC at ss_hot (`signoff sim -j 1 signoff/nyaqc.toml retrigger
+  --corner ss_hot --samples 0`).
+- **The NMOS ring's p+ came 0.17 um from XMrst's gate (pSD.j1, 0.40) and 0.20 um from its
+  Activ (Act.b).** Cause: the generator's NMOS box is its diffusion and poly, the PMOS box its
+  own n-well. Fix: RING_GAP 0.45 um for an NMOS, 0.2 um for a PMOS.
+- **The two floating nets of the extraction are the resistors' bodies.** net_4_n29_32 (4.61 fF,
+  rppd Xrst.XRd) and net_47_n34_32 (11.57 fF, rhigh Xbal.XRf): Magic (8.3.629) extracts each
+  resistor's body (its pres/xres layer, "device rsubcircuit" in the kit's tech file) as a node of
+  its own with the kit's poly area capacitance to the substrate, and ext2spice, without
+  `ext2spice resistor tee on`, writes the resistor with its two ends only, so the body's
+  capacitors hang on a net that nothing drives (magic issues #250, #559). Not a layout fault: no
+  drawing removes them. The kit's rppd/rhigh models already carry that capacitance (r3_cmc,
+  ca = 90 aF/um2, cp = 25 aF/um, half at each end), so the floating copy holds nothing the
+  simulation lacks; the fix is in the extraction script (signoff's), not in the project.
+
 ## Hold-off (nyaqc_holdoff)
 
 - **Mirror gate fed straight from vbn.** First hold-off 17.9 ns instead of 26 ns; a second event
@@ -252,7 +279,28 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   adds 7-26 % on Metal2 to Metal5, and no Activ fill. Fix: none in the block; they are met by the
   chip's fill around it. The items stay as the figure drc_density_items and the row
   flow_drc_density, on the pending list with their count and rule names; drc_items (every other
-  rule) is 0.
+  rule) is 0. Closed by the fill of the next entry (R5-5).
+
+- **The kit's fill script filled nothing on the block, and alone it left 5 density items
+  (R5-5).** filler.py runs the kit's fill macros, which fill only inside the holes of EdgeSeal
+  (39/0), a chip's seal ring: the block has none. Fix: flow/fill.py frames the final GDS with
+  its outline as EdgeSeal, the filler runs (one thread), the frame comes out, and the deck, with
+  its density rules, judges the filled GDS. Three attempts (`make flow` or the same steps by
+  hand on its 6_final.gds, 2026-12-24, densities by `flow/fill.py density`, drawn plus filler
+  over the 146.4 um outline):
+  1. the kit's fill over the flow's own (the platform's fill.json: 2 x 5 um tiles, 1.2 um
+     apart, 1 um from metal): 5 items, M2.j/k, M3.j/k, M4.j/k, M2Fil.h/k, M3Fil.h/k; Activ
+     39.6, Metal1 37.1, Metal2 23.0, Metal3 23.6, Metal4 35.0, Metal5 36.7 %;
+  2. the flow's fill taken out, the kit's alone: 6 items (M5.j/k as well); Metal2 23.9,
+     Metal3 20.9, Metal4 31.8, Metal5 32.1 %. Cause of both: between the routed wires the kit's
+     1 um squares need 1.84 um of free metal (1.5-2 um apart, 0.42 um from metal), which
+     the routing seldom leaves, and the script takes no options in batch mode;
+  3. the flow's fill given tiles from 5 x 2 down to 1 x 1 um, 0.42 um apart and from metal (the
+     kit's Mx:filler width and space; flow/fill.json, passed on ORFS's command line because the
+     platform's config.mk sets FILL_CONFIG after the design's), then the kit's fill: 0 items,
+     drc_items 0; Activ 39.6, GatPoly 26.5, Metal1 37.3, Metal2 36.1, Metal3 39.0, Metal4 50.6,
+     Metal5 51.8, TopMetal1 37.1, TopMetal2 37.5 %; slack unchanged (setup 0.235, hold 0.128
+     ns; the flow's timing does not see the fill). Before the kit's fill: 5 items.
 
 ## Benches
 
