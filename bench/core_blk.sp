@@ -12,6 +12,13 @@ core_blk: nyaqc_core with the SPAD model: arming, one photon, avalanches in the 
 *   270 ns   disarm; 280 ns re-arm with a photon while the arming reset pulls the anode through
 *            2.0 V (R3-8): charge2_pc, quench2_ns; its end-of-hold-off reset in the dark:
 *            rstw_ns, margin_ns, anode_min_v
+* overlap_ns (R5-2, break-before-make): the time during which the quench PMOS's gate qg (drawn core's
+* label xqch_qg) is below VDDH - 0.5 V while the reset switch's gate rst is above 0.5 V, summed over
+* the whole run (every reset, the avalanches in resets, disarm and re-arm); both thresholds lie
+* below the hv threshold at ff_hot, so a pair that is partly on counts. ivddh_peak_arm_ma and
+* ivddh_peak_ho_ma: the largest VDDH current during the first arming reset (20 to 23 ns) and
+* during the first end-of-hold-off reset in the dark (ho's fall - 0.1 ns to + 2 ns), for the
+* datasheet.
 * evb_under_v, evb_over_v: how far the quench's event-gate output evb goes below vss and above
 * VDDH (it drives the 20u release pair, whose Cgd kicks it).
 * ev_spurious counts ev rises beyond the seven photons' events. The 5 ps step gives the same
@@ -65,7 +72,7 @@ Xcw_evload ev 0 cparasitic c=10f
 
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
-+ v(xcore.xqch_evb)
++ v(xcore.xqch_evb) v(xcore.xqch_qg)
 tran 5p 325n
 let vd = v(vddh)[0]
 let half = vd/2
@@ -179,5 +186,21 @@ let evb_under_v = -evb_lo
 let evb_over_v = evb_hi - vd
 echo "evb_under_v = $&evb_under_v"
 echo "evb_over_v = $&evb_over_v"
+* --- break-before-make (R5-2): qg below VDDH - 0.5 V while rst is above 0.5 V ---
+let qgon = v(xcore.xqch_qg) lt (vd - 0.5)
+let rston = v(xcore.rst) gt 0.5
+let both = qgon * rston
+let bothi = integ(both)
+let overlap_ns = bothi[length(bothi) - 1]*1e9
+echo "overlap_ns = $&overlap_ns"
+* --- peak VDDH current of the arming reset and of the first end-of-hold-off reset (datasheet) ---
+meas tran ipk_arm min i(vdd) from=20n to=23n
+let t_ho_a = t_hf1 - 0.1n
+let t_ho_b = t_hf1 + 2n
+meas tran ipk_ho min i(vdd) from=$&t_ho_a to=$&t_ho_b
+let ivddh_peak_arm_ma = -ipk_arm*1e3
+let ivddh_peak_ho_ma = -ipk_ho*1e3
+echo "ivddh_peak_arm_ma = $&ivddh_peak_arm_ma"
+echo "ivddh_peak_ho_ma = $&ivddh_peak_ho_ma"
 .endc
 .end
