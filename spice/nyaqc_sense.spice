@@ -4,9 +4,11 @@
 *   det   detection, VDDH level
 *   vddh  3.3 V supply, vss ground
 * Six-transistor Schmitt: V_T+ is set by the pull-down pair against the pull-up pair and the
-* feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. At ss_hot V_T+ =
-* 1.08 V, V_T- = 0.97 V (a slow triangle on the block alone while designing, 2026-12-24; no
-* committed bench prints them). V_T- stays far
+* feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. V_T+ / V_T- =
+* 1.087 / 1.039 V tt, 1.059 / 1.006 ss_cold, 1.060 / 0.999 ss_hot, 1.102 / 1.063 ff_cold,
+* 1.136 / 1.089 V ff_hot; input capacitance (charge over a 0-to-VDDH ramp / VDDH) 57-65 fF
+* (bench/sense.sp: signoff sim -j 1 signoff/nyaqc.toml sense --corner CORNER --samples 0,
+* 2026-12-24; the schematic, no wiring). V_T- stays far
 * above the ~0.1 V that an avalanche holds against the reset switch (DR2), so det falls in
 * every reset. Issue 6 (R3-1, R3-3): both pairs are ~3x the first cut's, so that det rises
 * earlier on the slow avalanche ramp (a lower V_T+ and more overdrive) and falls earlier in a
