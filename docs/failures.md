@@ -24,6 +24,50 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
+- **Every reset crowbars VDDH (R5-2), not fixed.** On the extracted core the reset switch's
+  gate rst rises with the quench PMOS's gate qg still low: qg below VDDH - 0.5 V while rst is
+  above 0.5 V for 0.725 ns in all (overlap_ns, summed over core_blk's resets) and a VDDH peak of
+  10.6 mA in an end-of-hold-off reset, 6.3 mA in the arming reset at ff_cold (`signoff sim -j 1
+  signoff/nyaqc.toml core_blk --corner ff_cold --samples 0`, 2026-12-24). Cause: rst drives the
+  switch and the PMOS's release at once, and the release (rst -> qx -> qg) is two gates longer.
+  Tried (build/exp scratch runs, 2026-12-24: the core's schematic with the extraction's wiring
+  capacitances, the core alone with an 8 ns hold-off stand-in: arming reset with an avalanche at
+  2.0 V, a photon, its reset with an avalanche at 1.0 V, a photon, disarm, re-arm), none landed:
+  (1) the switch's driver fed by NAND(pl, qg), a PMOS on qg sensing the quench PMOS's state, and
+  the quench's logic (ev mask, armed latch, release) fed from rqb = !pl: no overlap at ff_cold and
+  a 6.9 mA peak, but the switch's on-time fell from 0.61 to 0.42 ns (the release chain's ~0.25 ns),
+  the mask ended before the switch opened, and at ss_hot the 0.5u armed latch did not set within
+  the shorter rqb pulse, so the channel took no event after the arming avalanche; (2) the mask
+  from the NAND's output, the latch's set path 1.5u/1u, the delay gate XCd 3u -> 4u: no overlap
+  and rst 0.50 ns, margin 0.21 ns at ff_cold, but at ss_hot the chain pl -> rqb -> rq -> qx -> qg
+  -> NAND -> rst (~0.8 ns) outlasted the ~0.9 ns pulse: the switch never closed, ev stayed high and
+  the channel locked; (3) as (2) with the predriver's series PMOS on rq instead of rst: the same
+  lock at ss_hot, and the arming-reset avalanche 1.06 pC (arming pulse 0.92 ns). Cause: a plain
+  interlock leaves the pulse minus the chain's latency for the switch, and a pulse that ends
+  before the chain completes drops the reset altogether. Next: the switch's gate held by a latch
+  (set by pulse and qg high, cleared by the pulse's end), or the PMOS released at ho's fall,
+  before the pulse starts; either needs PMOS room in the drawn rows (quench_p has 0.5 um free;
+  XMdp, XMqp, XMx2p, XMx3p with fewer fingers free ~3.9 um: `make layout-gds` on a scratch copy).
+- **qx kicked above VDDH by rst's rise (R5-1), not fixed.** XMx2p (20u, gate rst, drain qx)
+  couples rst's ~60 ps rise into qx while the pull-down is only starting: qx 3.89 V at ff_cold in
+  the scratch run above (3.85 V on the channel, stress bench), so XMqn and XMqp see 3.86-3.94 V.
+  Tried in the same scratch runs: rst's pull-up 24u -> 8u: qx +0.17 V over VDDH; XMx2p dropped
+  and XMx3p (10u or 20u) on qx: +0.11 V, but evb then went 0.23-0.25 V below vss; XMx2p's gate on
+  rst delayed by an inverter: that gate was kicked 0.79 V below vss when qx fell. The BBM tries
+  (1) and (3) held qx within 0.07 and 0.15 V of VDDH at ff_cold, with the release started before rst.
+- **The sense's inner node x goes 0.4 V below vss in a reset (R5-1), not fixed.** Mn1 and Mn2
+  (12u, 8u) lose their channel charge into x as the anode falls, and x has nothing to hold it
+  (Mnf is off while sb is low): -0.43 V at ff_cold in the scratch runs, XMnf |Vds| 4.06 V. Not
+  tried beyond this reading (a pull-up on x during rst needs rst in the sense).
+- **Rated lengths (R5-1): not tried.** No hv device of the four blocks was moved to L >= 0.6 um
+  (NMOS) / 0.5 um (PMOS) in this round; the ones already rated are the ballast XMb (2 um), the
+  sense's feedback pair XMnf (2 um) and XMpf (1.2 um) and the reset's delay gate XCd (1 um).
+- **Sense thresholds and input capacitance off the plan (R5-6).** bench/sense.sp (a 200 ns
+  triangle on the sense alone): V_T+ 1.06-1.14 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five
+  corners (`signoff sim -j 1 signoff/nyaqc.toml sense --corner CORNER --samples 0`,
+  2026-12-24), against the plan's V_T- 0.3-0.6 V and C_in <= 5 fF. Cause: issue 6's ~3x pull-up and
+  pull-down pairs (20u of NMOS and 6u of PMOS gate on the anode), sized for det's fall within rst.
+
 ## Core layout (layout/nyaqc_core.tcl)
 
 - **LVS: xbal/vgb shorted to xqch/qg in the first drawn core.** `signoff extract
