@@ -72,7 +72,7 @@ Xcw_evload ev 0 cparasitic c=10f
 
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
-+ v(xcore.xqch_evb) v(xcore.xqch_qg)
++ v(xcore.xqch_evb) v(xcore.qg)
 tran 5p 325n
 let vd = v(vddh)[0]
 let half = vd/2
@@ -187,7 +187,7 @@ let evb_over_v = evb_hi - vd
 echo "evb_under_v = $&evb_under_v"
 echo "evb_over_v = $&evb_over_v"
 * --- break-before-make (R5-2): qg below VDDH - 0.5 V while rst is above 0.5 V ---
-let qgon = v(xcore.xqch_qg) lt (vd - 0.5)
+let qgon = v(xcore.qg) lt (vd - 0.5)
 let rston = v(xcore.rst) gt 0.5
 let both = qgon * rston
 let bothi = integ(both)

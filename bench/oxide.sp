@@ -42,7 +42,7 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 .control
 save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsdown.y) v(det_l)
 + v(xch.ev) v(xch.arm_h) v(xch.ho) v(xch.vbn) v(xch.xcore.det) v(xch.xcore.rst)
-+ v(xch.xcore.xqch_qg) v(xch.xcore.xqch_qx) v(xch.xcore.xqch_evb) v(xch.xcore.xsen_sb)
++ v(xch.xcore.qg) v(xch.xcore.xqch_qx) v(xch.xcore.xqch_evb) v(xch.xcore.xsen_sb)
 + v(xch.xcore.xrst_c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo) v(xch.xlsdown.inb)
 * The core is simulated from its extraction (R4-1): its inner nets are the names labelled in the
 * core's top cell (xqch_qg, xqch_qx, xqch_evb, xsen_sb, xrst_c; det, rst).
@@ -68,7 +68,7 @@ echo "lv_over_v = $&lv_over_v"
 * --- hv devices: highest minus lowest hv net at each instant (a bound) ---
 let hi = v(vddh)
 let lo = 0 * v(vddh)
-foreach n anode xch.ev xch.arm_h xch.ho xch.vbn xch.xcore.det xch.xcore.rst xch.xcore.xqch_qg xch.xcore.xqch_qx xch.xcore.xqch_evb xch.xcore.xsen_sb xch.xcore.xrst_c xch.xlsup.x xch.xlsup.xb xch.xlsup.xo xch.xlsdown.inb xch.xlsdown.y det_l
+foreach n anode xch.ev xch.arm_h xch.ho xch.vbn xch.xcore.det xch.xcore.rst xch.xcore.qg xch.xcore.xqch_qx xch.xcore.xqch_evb xch.xcore.xsen_sb xch.xcore.xrst_c xch.xlsup.x xch.xlsup.xb xch.xlsup.xo xch.xlsdown.inb xch.xlsdown.y det_l
   let hi = (hi + v($n) + abs(hi - v($n))) / 2
   let lo = (lo + v($n) - abs(lo - v($n))) / 2
   let nmax = vecmax(v($n))

@@ -49,23 +49,39 @@
 # Bodies: every hv NMOS on vss, every hv PMOS on vddh (taps of its group).
 # Devices are packed left to right in the order of this table within their group.
 set DEVICES {
-  Xrst.XMcp   p  1     0.4   1  r_cx     r_c      vddh     reset_p
-  Xrst.XMp1p  p  4     0.4   1  r_np1    r_cx     vddh     reset_p
-  Xrst.XMp2p  p  4     0.4   1  r_pl     r_sb     r_np1    reset_p
-  Xrst.XMsbp  p  4     0.4   1  r_sb     r_s      vddh     reset_p
-  Xrst.XMs2p  p  4     0.4   1  r_s      ho       r_ns1    reset_p
-  Xrst.XMs1p  p  4     0.4   1  r_ns1    r_arm_hb vddh     reset_p
-  Xrst.XMabp  p  1     0.4   1  r_arm_hb arm_h    vddh     reset_p
-  Xrst.XMr1p  p  8     0.4   1  r_rstb   r_pl     vddh     reset_p
+  Xrst.XMcp   p  2     0.5   1  r_cx     r_c      vddh     reset_p
+  Xrst.XMkp   p  2     0.5   1  r_ck     r_c      vddh     reset_p
+  Xrst.XMp1p  p  5.3   0.5   1  r_np1    r_ck     vddh     reset_p
+  Xrst.XMp2p  p  5.3   0.5   1  r_pl     r_sb     r_np1    reset_p
+  Xrst.XMsbp  p  2.6   0.5   1  r_sb     r_s      vddh     reset_p
+  Xrst.XMs2p  p  4     0.5   1  r_s      ho       r_ns1    reset_p
+  Xrst.XMs1p  p  4     0.5   1  r_ns1    r_arm_hb vddh     reset_p
+  Xrst.XMabp  p  1.3   0.5   1  r_arm_hb arm_h    vddh     reset_p
+  Xrst.XMr1p  p  5.3   0.5   1  r_relb   r_pl     vddh     reset_p
+  Xrst.XMm1p  p  2.6   0.5   1  r_mb     r_s      vddh     reset_p
+  Xrst.XMm2p  p  1     0.5   1  r_mb     qg       r_nm2    reset_p
+  Xrst.XMm4p  p  1     0.5   1  r_mb     rel      r_nm2    reset_p
+  Xrst.XMm3p  p  1     0.5   1  r_nm2    r_ck     vddh     reset_p
+  Xrst.XMw1p  p  5.3   0.5   1  r_nw1    r_cx     vddh     reset_p
+  Xrst.XMw2p  p  5.3   0.5   1  r_pw     r_mb     r_nw1    reset_p
+  Xrst.XMwbp  p  5.3   0.5   1  r_rstb   r_pw     vddh     reset_p
   Xrst.XCd    n  3     1     1  vss      r_c      vss      reset_n
-  Xrst.XMcn   n  1     0.45  1  r_cx     r_c      vss      reset_n
-  Xrst.XMp2n  n  2     0.45  1  r_pl     r_cx     vss      reset_n
-  Xrst.XMp1n  n  2     0.45  1  r_pl     r_sb     vss      reset_n
-  Xrst.XMsbn  n  4     0.45  1  r_sb     r_s      vss      reset_n
-  Xrst.XMs1n  n  1     0.45  1  r_s      ho       vss      reset_n
-  Xrst.XMs2n  n  1     0.45  1  r_s      r_arm_hb vss      reset_n
-  Xrst.XMabn  n  0.5   0.45  1  r_arm_hb arm_h    vss      reset_n
-  Xrst.XMr1n  n  4     0.45  1  r_rstb   r_pl     vss      reset_n
+  Xrst.XMcn   n  2     0.6   1  r_cx     r_c      vss      reset_n
+  Xrst.XMkn   n  2     0.6   1  r_ck     r_c      vss      reset_n
+  Xrst.XMp2n  n  2.6   0.6   1  r_pl     r_ck     vss      reset_n
+  Xrst.XMp1n  n  2.6   0.6   1  r_pl     r_sb     vss      reset_n
+  Xrst.XMsbn  n  1.3   0.6   1  r_sb     r_s      vss      reset_n
+  Xrst.XMs1n  n  1.3   0.6   1  r_s      ho       vss      reset_n
+  Xrst.XMs2n  n  1.3   0.6   1  r_s      r_arm_hb vss      reset_n
+  Xrst.XMabn  n  0.7   0.6   1  r_arm_hb arm_h    vss      reset_n
+  Xrst.XMr1n  n  2.6   0.6   1  r_relb   r_pl     vss      reset_n
+  Xrst.XMm1n  n  8     0.6   2  r_mb     r_s      r_nm     reset_n
+  Xrst.XMm2n  n  8     0.6   2  r_nm     qg       r_nq     reset_n
+  Xrst.XMm4n  n  8     0.6   2  r_nq     rel      vss      reset_n
+  Xrst.XMm3n  n  2     0.6   1  r_nm     r_ck     vss      reset_n
+  Xrst.XMw1n  n  2.6   0.6   1  r_pw     r_mb     vss      reset_n
+  Xrst.XMw2n  n  2.6   0.6   1  r_pw     r_cx     vss      reset_n
+  Xrst.XMwbn  n  2.6   0.6   1  r_rstb   r_pw     vss      reset_n
   Xsen.XMp1   p  3     0.4   1  s_y      anode    vddh     sense_p
   Xsen.XMp2   p  3     0.4   1  s_sb     anode    s_y      sense_p
   Xsen.XMpf   p  0.3   1.2   1  vss      s_sb     s_y      sense_p
@@ -75,13 +91,14 @@ set DEVICES {
   Xsen.XMnf   n  0.3   2     1  vddh     s_sb     s_x      sense_n
   Xsen.XMn3   n  2     0.45  1  det      s_sb     vss      sense_n
   Xbal.XMb    n  0.6   2     1  anode    b_vgb    vss      sense_n
-  Xrst.XMdp   p  24    0.4   4  rst      r_rstb   vddh     quench_p
-  Xqch.XMq    p  16    0.4   4  anode    q_qg     vddh     quench_p
-  Xqch.XMqp   p  16    0.4   4  q_qg     q_qx     vddh     quench_p
+  Xrst.XMrdp  p  12    0.4   2  rst      r_rstb   vddh     quench_p
+  Xrst.XMdp   p  16    0.4   4  rel      r_relb   vddh     quench_p
+  Xqch.XMq    p  16    0.4   4  anode    qg       vddh     quench_p
+  Xqch.XMqp   p  16    0.4   4  qg       q_qx     vddh     quench_p
   Xqch.XMx3p  p  20    0.4   4  q_nx2    q_evb    vddh     quench_p
-  Xqch.XMx2p  p  20    0.4   4  q_qx     rst      q_nx2    quench_p
+  Xqch.XMx2p  p  20    0.4   4  q_qx     rel      q_nx2    quench_p
   Xqch.XMx1p  p  4     0.4   1  q_qx     arm_h    vddh     quench_p
-  Xqch.XMrbp  p  2     0.4   1  q_rstb   rst      vddh     quench_p
+  Xqch.XMrbp  p  2     0.4   1  q_rstb   rel      vddh     quench_p
   Xqch.XMe1p  p  1     0.4   1  q_evb    det      vddh     quench_p
   Xqch.XMe2p  p  2     0.4   1  q_evb    q_rstb   vddh     quench_p
   Xqch.XMe3p  p  1     0.4   1  q_evb    q_armed  vddh     quench_p
@@ -90,13 +107,14 @@ set DEVICES {
   Xqch.XMa2p  p  0.5   0.4   1  q_armed  q_armedb vddh     quench_p
   Xqch.XMb1p  p  0.5   0.4   1  q_armedb q_armed  vddh     quench_p
   Xqch.XMb2p  p  0.5   0.4   1  q_armedb arm_h    vddh     quench_p
-  Xrst.XMdn   n  4     0.45  1  rst      r_rstb   vss      quench_n
+  Xrst.XMrdn  n  2     0.45  1  rst      r_rstb   vss      quench_n
+  Xrst.XMdn   n  4     0.45  1  rel      r_relb   vss      quench_n
   Xrst.XMrst  n  16    0.45  4  anode    rst      vss      quench_n
-  Xqch.XMqn   n  6     0.45  2  q_qg     q_qx     vss      quench_n
+  Xqch.XMqn   n  6     0.45  2  qg       q_qx     vss      quench_n
   Xqch.XMx1n  n  16    0.45  4  q_qx     arm_h    q_nx1    quench_n
-  Xqch.XMx3n  n  16    0.45  4  q_nx1    rst      vss      quench_n
+  Xqch.XMx3n  n  16    0.45  4  q_nx1    rel      vss      quench_n
   Xqch.XMx2n  n  4     0.45  1  q_nx1    q_evb    vss      quench_n
-  Xqch.XMrbn  n  1     0.45  1  q_rstb   rst      vss      quench_n
+  Xqch.XMrbn  n  1     0.45  1  q_rstb   rel      vss      quench_n
   Xqch.XMe1n  n  3     0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMe2n  n  3     0.45  1  q_ne1    q_rstb   q_ne2    quench_n
   Xqch.XMe3n  n  3     0.45  1  q_ne2    q_armed  vss      quench_n
@@ -112,18 +130,18 @@ set DEVICES {
 #   followed by "/r1left"; guard ring (bulk) on vss. An end on vbn is a port pad only.
 #   cap_cmim: first = top plate (C1), second = Metal5 bottom plate (C2, vss here).
 set PASSIVES {
-  Xrst.XRd  rppd            0.5   28    r_sb  r_c    18   0
-  Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    34.5   1
-  Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    83     1
+  Xrst.XRd  rppd            0.5   14    r_mb  r_c    22   0
+  Xbal.XCf  cap_cmim        18.3  18.3  b_vgb vss    57.5   1
+  Xbal.XRf  rhigh/r1left    0.5   72    b_vgb vbn    106     1
 }
 # Group regions: name  type(p: upper row | n: lower row)  x0  x1  (um). Packed from x0.
 set GROUPS {
-  reset_p    p    0    25
-  sense_p    p   26    42.5
-  quench_p   p   43.5  105
-  reset_n    n    0    25
-  sense_n    n   26    45
-  quench_n   n   46    100
+  reset_p    p    0    48
+  sense_p    p   49    65.5
+  quench_p   p   66.5  133
+  reset_n    n    0    48
+  sense_n    n   49    68
+  quench_n   n   69    121
 }
 # Full guard rings (R5-4; "SG13G2 Layout Rules" 7.2.1: guard rings around devices tied to a
 # pad, a double ring of N-Well and P+ isolators between n- and p-channel devices on one), drawn
@@ -143,8 +161,8 @@ set PORTS  {anode vbn ho arm_h ev vddh vss}
 # Inner nets of the blocks that a bench probes (bench/oxide.sp): labelled with the name that
 # the extraction gives them after LVS (instance and net joined by "_"), so that the name holds
 # under a layout fault too: {script net  label}. A deck probes them as v(xcore.xqch_qg).
-set PROBES {det rst}
-set PROBES_INNER {q_qg xqch_qg  q_qx xqch_qx  q_evb xqch_evb  s_sb xsen_sb  r_c xrst_c}
+set PROBES {det rst qg rel}
+set PROBES_INNER {q_qx xqch_qx  q_evb xqch_evb  s_sb xsen_sb  r_c xrst_c}
 
 # ---------------------------------------------------------------------------------------
 # Drawing rules used by the wiring below (um).

@@ -11,6 +11,6 @@
 .subckt nyaqc_core anode vbn ho arm_h ev vddh vss
 Xbal anode vbn vss nyaqc_ballast
 Xsen anode det vddh vss nyaqc_sense
-Xqch anode det rst arm_h ev vddh vss nyaqc_quench
-Xrst anode ho arm_h rst vddh vss nyaqc_reset
+Xqch anode det rel arm_h ev qg vddh vss nyaqc_quench
+Xrst anode ho arm_h qg rel rst vddh vss nyaqc_reset
 .ends nyaqc_core

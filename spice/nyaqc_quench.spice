@@ -2,19 +2,20 @@
 * and the event gate (DR2, DR3).
 *   anode  SPAD anode
 *   det    from nyaqc_sense, high while the anode is high
-*   rst    reset one-shot from nyaqc_reset
+*   rel    release from nyaqc_reset, high for the whole reset (the PMOS off, ev masked)
 *   arm_h  arm, VDDH level (0 = gated)
-*   ev     the one event signal: ev = det . !rst . armed (to the hold-off and lsdown)
+*   ev     the one event signal: ev = det . !rel . armed (to the hold-off and lsdown)
+*   qg     the quench PMOS's gate, to nyaqc_reset (its one-shot starts once qg is up: R5-2)
 *   vddh   3.3 V supply, vss ground
 * Quench PMOS on = ev or not arm_h. Once on it holds itself (PMOS on -> anode high -> det -> ev)
-* until rst breaks the loop; an avalanche during the reset shows as ev rising when rst ends (DR2).
+* until rel breaks the loop; an avalanche during the reset shows as ev rising when rel ends (DR2).
 * Logic is static CMOS on VDDH: no static current.
-.subckt nyaqc_quench anode det rst arm_h ev vddh vss
-* rstb = !rst: drives the event gate and the latch; its fall is on the path that drops ev.
-XMrbn rstb rst vss vss sg13_hv_nmos w=1u l=0.45u
-XMrbp rstb rst vddh vddh sg13_hv_pmos w=2u l=0.4u
-* armed latch (NAND pair): set while rst is high (ev is masked by !rst then, so this is the same
-* as set when rst falls), cleared while arm_h = 0 (armedb forced high, armed low once rst is low).
+.subckt nyaqc_quench anode det rel arm_h ev qg vddh vss
+* rstb = !rel: drives the event gate and the latch; its fall is on the path that drops ev.
+XMrbn rstb rel vss vss sg13_hv_nmos w=1u l=0.45u
+XMrbp rstb rel vddh vddh sg13_hv_pmos w=2u l=0.4u
+* armed latch (NAND pair): set while rel is high (ev is masked by !rel then, so this is the same
+* as set when rel falls), cleared while arm_h = 0 (armedb forced high, armed low once rel is low).
 * armed = NAND(rstb, armedb)
 XMa1n armed rstb na1 vss sg13_hv_nmos w=0.5u l=0.45u
 XMa2n na1 armedb vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -36,26 +37,26 @@ XMe3p evb armed vddh vddh sg13_hv_pmos w=1u l=0.4u
 * ev = !evb: drives the hold-off trigger and lsdown (~10 fF).
 XMevn ev evb vss vss sg13_hv_nmos w=1u l=0.45u
 XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
-* Predriver qx = ev or not arm_h, with rst taken directly so that the quench PMOS lets go
-* two gates after rst instead of four (it otherwise fights the reset switch for ~0.5 ns):
-* qx low when arm_h . (evb + rst); high when !arm_h + (!evb . !rst).
-* Release path (qx falling on rst): 16u each, so that the quench PMOS stops fighting the reset
-* switch early; det then falls 0.136 ns before rst ends at ss_hot on the extracted core
+* Predriver qx = ev or not arm_h, with rel taken directly so that the quench PMOS lets go
+* two gates after rel instead of four (the reset's one-shot waits for qg: R5-2):
+* qx low when arm_h . (evb + rel); high when !arm_h + (!evb . !rel).
+* Release path (qx falling on rel): 16u each, so that the quench PMOS lets go early and the
+* switch's one-shot starts soon; det then falls 0.167 ns before rst ends at ss_hot on the extracted core
 * (core_blk margin_ns, signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot, R3-3).
 XMx1n qx arm_h nx1 vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx2n nx1 evb vss vss sg13_hv_nmos w=4u l=0.45u
-XMx3n nx1 rst vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+XMx3n nx1 rel vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 XMx1p qx arm_h vddh vddh sg13_hv_pmos w=4u l=0.4u
 * Turn-on path (qx rising): two series PMOS, 20u each (8u took 0.41 ns at ss_hot with the
 * design allowances, the slowest step of the quench loop in the first cut). The evb gate sits
-* at vddh, the rst gate at qx: with evb's device on qx, its Cgd kicked evb 0.83 V below vss
+* at vddh, the rel gate at qx: with evb's device on qx, its Cgd kicked evb 0.83 V below vss
 * when qx fell in the reset (ff_cold); from nx2, which stays at vddh then, 0.07 V, with the
 * same quench and charge figures (core_blk evb_under_v, signoff sim -j 1 signoff/core.toml
 * core_blk --corner ff_cold --samples 0, 2026-12-24).
 XMx3p nx2 evb vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4
-XMx2p qx rst nx2 vddh sg13_hv_pmos w=20u l=0.4u ng=4
+XMx2p qx rel nx2 vddh sg13_hv_pmos w=20u l=0.4u ng=4
 * Final driver qg = !qx on the quench PMOS gate (~35 fF): NMOS 6u pulls it down (turn-on, the
-* critical edge), PMOS 16u turns it off after rst. Both are sized down with the quench PMOS, so
+* critical edge), PMOS 16u turns it off after rel. Both are sized down with the quench PMOS, so
 * that qx (their gates) is light.
 XMqn qg qx vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 XMqp qg qx vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4

@@ -1,54 +1,102 @@
-* nyaqc_reset: active reset, the hv NMOS anode-to-vss switch and its one-shot (DR2).
+* nyaqc_reset: active reset, the hv NMOS anode-to-vss switch and its one-shot (DR2), break-
+* before-make against the quench PMOS (R5-2).
 *   anode  SPAD anode
 *   ho     hold-off, high during hold-off; its fall ends the hold-off
 *   arm_h  arm, VDDH level
-*   rst    reset one-shot (to nyaqc_quench and the switch)
+*   qg     the quench PMOS's gate (from nyaqc_quench): high = the PMOS is off
+*   rel    release, to nyaqc_quench: high from the reset's start to its end; it turns the quench
+*          PMOS off and masks ev (the quench's "reset" input)
+*   rst    the reset switch's gate (labelled for the benches)
 *   vddh   3.3 V supply, vss ground
-* s = arm_h . !ho rises when ho falls (armed) or when arm_h rises (ho is clear while gated);
-* rst = s . (c not yet discharged) is a fixed-width pulse on that edge. It is never extended
-* by det, and it ends at once if arm_h falls. The width is an RC on rppd (+-10%) and an hv
-* NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves 10%: the
-* cmim's RC spread 1.55x from ff_cold to ss_hot, the MOS gate's 1.35x), read by one gate.
-* rst width on the extracted core (rppd 28u): 0.612 ns tt, 0.714 ss_hot, 0.548 ff_cold
-* (signoff sim -j 1 signoff/core.toml core_blk --corner CORNER --samples 0), 0.643 ss_cold,
-* 0.598 ff_hot (the same through signoff/nyaqc.toml), 2026-12-24.
-.subckt nyaqc_reset anode ho arm_h rst vddh vss
+* s = arm_h . !ho rises when ho falls (armed) or when arm_h rises (ho is clear while gated).
+* Order of a reset: s rises -> rel rises -> the quench PMOS lets go (qg rises) -> the one-shot
+* starts (mb falls, c discharges) and rst turns the switch on -> c falls below the threshold (cx
+* rises) -> rst and rel fall together. The switch so never closes while the PMOS is on: the
+* one-shot is started by qg itself, not by a delay that must outlast the release. The first core
+* gave rst and the release at once: qg was still low for 0.73 ns while rst was high, with a
+* 10.6 mA VDDH peak a reset at ff_cold (core_blk overlap_ns, ivddh_peak_ho_ma, 2026-12-24).
+* mb = !(s . (qg + cx)) latches: once c has discharged (cx high) it holds mb low while s is high,
+* so an avalanche in the reset's end (qg falls again) does not restart the one-shot. rst is
+* never extended by det, and everything ends at once if arm_h falls. The width is an RC on rppd
+* (+-10%) and an hv NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves
+* 10%), read by one gate.
+* On the extracted core (signoff sim -j 3 signoff/core.toml core_blk --samples 0, 2026-12-24):
+* overlap 0 ns at tt, ss_hot, ff_cold; rst 0.594 ns tt, 0.715 ss_hot, 0.518 ff_cold; det falls
+* 0.167 ns before rst ends at ss_hot; VDDH peak of an end-of-hold-off reset 3.95 mA tt, 6.31 mA
+* ff_cold (10.6 mA with the crowbar); reset time 2.17 ns at ss_hot (the release comes first).
+.subckt nyaqc_reset anode ho arm_h qg rel rst vddh vss
+* The logic is off the quench loop's path (it sets only when a reset starts, and the reset time
+* has 2 ns of room at ss_hot): hv devices at the kit's rated lengths (0.6 um NMOS, 0.5 um PMOS),
+* widths x1.33 over the first cut's at 0.45/0.4 um to keep their drive.
 * arm_hb = !arm_h
-XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMabp arm_hb arm_h vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.7u l=0.6u
+XMabp arm_hb arm_h vddh vddh sg13_hv_pmos w=1.3u l=0.5u
 * s = NOR(ho, arm_hb)
-XMs1n s ho vss vss sg13_hv_nmos w=1u l=0.45u
-XMs2n s arm_hb vss vss sg13_hv_nmos w=1u l=0.45u
-XMs1p ns1 arm_hb vddh vddh sg13_hv_pmos w=4u l=0.4u
-XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.4u
-* sb = !s starts the delay: c, charged to VDDH while s is low, discharges through Rd when s
-* rises. sb also opens the pulse (NOR below), so its own delay is common to both edges.
-XMsbn sb s vss vss sg13_hv_nmos w=4u l=0.45u
-XMsbp sb s vddh vddh sg13_hv_pmos w=4u l=0.4u
-* Delay RC: rppd 260 Ohm/sq, 0.5u x 28u (~14.5 kOhm; on the extracted core 27u gave rst
-* 0.533 ns at ff_cold, 28u 0.548 ns: margin on the 0.5 ns floor, R3-8); an hv NMOS gate
-* 3u x 1u (~14 fF in inversion, c > 1 V over the whole discharge) plus the threshold gate and
-* the drawn c (~5 fF each): tau ~0.3 ns.
-XRd sb c vss rppd w=0.5u l=28u
+XMs1n s ho vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMs2n s arm_hb vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMs1p ns1 arm_hb vddh vddh sg13_hv_pmos w=4u l=0.5u
+XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.5u
+* sb = !s opens the release (NOR below); light now that mb, not sb, drives the delay RC.
+XMsbn sb s vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMsbp sb s vddh vddh sg13_hv_pmos w=2.6u l=0.5u
+* Release: pl = NOR(sb, ck), high from s rising until the one-shot has run out; relb = !pl;
+* rel = !relb drives the quench's release pair and its mask (~60 fF of gates).
+XMp1n pl sb vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMp2n pl ck vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMp1p np1 ck vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+XMp2p pl sb np1 vddh sg13_hv_pmos w=5.3u l=0.5u
+XMr1n relb pl vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMr1p relb pl vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+XMdn rel relb vss vss sg13_hv_nmos w=4u l=0.45u
+XMdp rel relb vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
+* One-shot start, mb = !(s . (qg . rel + ck)): falls once rel is up and the quench PMOS's gate
+* has followed it (the qg NMOS trips near mid-rail, and the three gates after it give qg ~0.3 ns
+* more to reach VDDH before rst rises), then ck holds it low for the rest of s. rel is in it for
+* the arming reset, where arm_h itself lets the PMOS go ~1 ns before rel rises: without it the
+* one-shot ran before rel and the quench's armed latch had only 0.66 ns of rel to set in, and did
+* not at ss_hot (no event after arming; a scratch copy of core_blk at ss_hot, 2026-12-24). It
+* drives the delay RC: the pull-down pair 8u, as its on-resistance adds to Rd. The pull-up
+* devices on qg, rel and ck only hold mb up while a reset starts (s's PMOS charges it in
+* hold-off), so they are small: at 5.3u their Cgd kicked mb 0.39 V over VDDH as qg rose
+* (ff_cold, a scratch copy of core_blk, 2026-12-24).
+XMm1n mb s nm vss sg13_hv_nmos w=8u l=0.6u ng=2
+XMm2n nm qg nq vss sg13_hv_nmos w=8u l=0.6u ng=2
+XMm4n nq rel vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+XMm3n nm ck vss vss sg13_hv_nmos w=2u l=0.6u
+XMm1p mb s vddh vddh sg13_hv_pmos w=2.6u l=0.5u
+XMm2p mb qg nm2 vddh sg13_hv_pmos w=1u l=0.5u
+XMm4p mb rel nm2 vddh sg13_hv_pmos w=1u l=0.5u
+XMm3p nm2 ck vddh vddh sg13_hv_pmos w=1u l=0.5u
+* Delay RC: rppd 260 Ohm/sq, 0.5u x 14u (~7.3 kOhm); an hv NMOS gate 3u x 1u (~14 fF in
+* inversion, c > 1 V over the whole discharge), the two threshold gates and the drawn c and mb
+* (their risers run ~14 um in Metal4). 17u gave rst 0.80 ns at ss_hot, where the charge of an
+* avalanche in the reset (core_blk charge2_pc, 0.82 pC) passed 0.8 pC; 14u: 0.715 ns, 0.778 pC.
+XRd mb c vss rppd w=0.5u l=14u
 XCd vss c vss vss sg13_hv_nmos w=3u l=1u
-* Threshold cx = !c, NMOS-heavy so it trips low on the falling c: RC ln(VDDH/V_trip) shrinks
-* at ss (2.97 V, higher Vtn) and grows at ff, against R x C moving the other way.
-XMcn cx c vss vss sg13_hv_nmos w=1u l=0.45u
-XMcp cx c vddh vddh sg13_hv_pmos w=1u l=0.4u
-* pulse = NOR(sb, cx): high from s rising until c has fallen below the threshold.
-XMp1n pl sb vss vss sg13_hv_nmos w=2u l=0.45u
-XMp2n pl cx vss vss sg13_hv_nmos w=2u l=0.45u
-XMp1p np1 cx vddh vddh sg13_hv_pmos w=4u l=0.4u
-XMp2p pl sb np1 vddh sg13_hv_pmos w=4u l=0.4u
-* rstb = !pulse, sized for the rst driver (~40 fF).
-XMr1n rstb pl vss vss sg13_hv_nmos w=4u l=0.45u
-XMr1p rstb pl vddh vddh sg13_hv_pmos w=8u l=0.4u
-* rst driver: the switch gate (~40 fF) and the quench logic (~50 fF), rising in ~0.1 ns. The
-* pull-down is only 4u: rst falls in ~0.25 ns, slowly against the switch's R_on C_A (~50 ps),
-* so the switch's channel charge drains to vss while it turns off instead of kicking the anode
-* below ground (R3-4; 8u: -0.10 V at ss_hot).
-XMdn rst rstb vss vss sg13_hv_nmos w=4u l=0.45u
-XMdp rst rstb vddh vddh sg13_hv_pmos w=24u l=0.4u ng=4
+* Thresholds on c, NMOS-heavy so they trip low on the falling c: RC ln(VDDH/V_trip) shrinks at
+* ss (2.97 V, higher Vtn) and grows at ff, against R x C moving the other way. Two of them, so
+* that the one that ends the switch's pulse is lightly loaded: one 4u pair with the latch and
+* both pulses on it (~25 fF of gates) spread the width 0.61-0.88 ns over the corners, its slow
+* rise at ss_hot most of that (core_blk, signoff sim -j 1 signoff/core.toml core_blk,
+* 2026-12-24). cx = !c ends the switch's pulse; ck = !c ends the release and latches mb.
+XMcn cx c vss vss sg13_hv_nmos w=2u l=0.6u
+XMcp cx c vddh vddh sg13_hv_pmos w=2u l=0.5u
+XMkn ck c vss vss sg13_hv_nmos w=2u l=0.6u
+XMkp ck c vddh vddh sg13_hv_pmos w=2u l=0.5u
+* Switch pulse: pw = NOR(mb, cx), high from mb falling until c has fallen below the threshold;
+* rstb = !pw.
+XMw1n pw mb vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMw2n pw cx vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMw1p nw1 cx vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+XMw2p pw mb nw1 vddh sg13_hv_pmos w=5.3u l=0.5u
+XMwbn rstb pw vss vss sg13_hv_nmos w=2.6u l=0.6u
+XMwbp rstb pw vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+* rst driver: the switch's gate alone (~35 fF with its wire), rising in ~0.1 ns. The pull-down is
+* weak: rst falls in ~0.25 ns, slowly against the switch's R_on C_A (~50 ps), so the switch's
+* channel charge drains to vss while it turns off instead of kicking the anode below ground
+* (R3-4; with rst also on the quench's gates, 4u gave that fall).
+XMrdn rst rstb vss vss sg13_hv_nmos w=2u l=0.45u
+XMrdp rst rstb vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2
 * Reset switch: R_on ~140 Ohm at ss_hot (2.25 kOhm um) keeps the anode at 2.5 V x 0.14/5.1 =
 * 0.07 V while an avalanche fights it, and pulls C_A ~ 350 fF to 0.125 V in ~0.33 ns at ss_hot
 * (fall_ns, the PMOS letting go included; rst width >= 2x that). 16u rather than 20u: an
