@@ -5,43 +5,55 @@
 *   vddl vssl   logic supply and logic ground
 *   vddh vss    3.3 V supply and analog ground (a separate ground, DR9)
 *
-* Cross-coupled shifter. Two lv inverters on VDDL/VSSL make the true and complement drives,
-* so the input pin sees one lv inverter. The hv pull-downs get only VDDL on their gates
-* (1.08 V at ss: ~30 uA/um at l = 0.45 um), against hv PMOS loads with the full 3.3 V on theirs
-* (~150 uA/um), so the loads are made ~5x weaker than the pull-downs at every corner. The
-* latch holds each state with one side's NMOS off and the other side's PMOS off: no static
-* current. Margin: it still switches (1.34 ns rising, 0.96 ns falling) at VDDL 0.95 V at
-* ss_cold, 12% below the corner's 1.08 V (signoff sim -j 1 signoff/nyaqc.toml shifters_blk
-* --corner ss_cold --at vddl=0.95, 2026-12-24); the first cut stopped near 0.85 V (not rerun).
-* A 100 mV ripple on VDDL moves only the on pull-down's gate (1.15-1.25 V against a
-* trip near 0.7 V), and the off pull-down's gate sits on vssl; the latch does not move.
-* out follows x through two hv inverters: x falls through its pull-down, so arm_h falls fast
-* (the disarm edge, DR4: 0.46 ns at tt, 0.78 ns at ss_hot); x rises through the weak load, so
-* arm_h rises later (0.77 ns at tt, 1.28 ns at ss_hot); the arm edge only shifts the window's
-* start, which the controller's count window covers (shifters_blk, signoff sim -j 1
-* signoff/nyaqc.toml shifters_blk --corner C --samples 0, 2026-12-24).
+* Cross-coupled shifter with cascoded pull-downs (issue 10, R5-1). Each side pulls its latch
+* node down through an lv NMOS switch (gate inb or inp, on VDDL/VSSL) under an hv NMOS cascode
+* whose gate sits at VDDL. The cascode's gate never moves, so no gate edge couples onto x or
+* xb; the switch's edge lands on the cascode's source (m1, m2, at most VDDL - VT), and the lv
+* switch never sees more than that. (The first cut drove the hv pull-downs' gates from inb and
+* inp: inb's 60 ps fall coupled through the 8 um pull-down's gate-drain capacitance onto x,
+* which floats until the other side's load turns on, and x fell 0.38 V below vss at the arm
+* edge at ff_cold: XMp1/XMp2 |Vgd| 4.02 V; stress, ff_cold, 2026-12-24.) The cascodes have
+* only VDDL of gate drive (1.08 V at ss), against hv PMOS loads with the full VDDH on theirs,
+* so the loads are made ~5x weaker than the pull-downs. The latch holds each state with one
+* side off: no static current. A 100 mV ripple on VDDL moves only the cascodes' gates and the
+* on switch's gate; the latch does not move (shifters_blk glitch figures at most 3 mV).
+* out follows x through two hv inverters: x falls through its pull-down, so arm_h falls first
+* (the disarm edge, DR4); x rises through the weak load, so arm_h rises later; the arm edge only
+* shifts the window's start, which the controller's count window covers. At the rated lengths
+* and with the 40 um output PMOS below: rise 1.33 ns tt, 1.65 ns ss_cold, 2.23 ns ss_hot; fall
+* 0.83 / 1.16 / 1.43 ns (the first cut: 0.77 / 1.28 ns rise and 0.46 / 0.78 ns fall at tt /
+* ss_hot) (signoff sim -j 1 signoff/nyaqc.toml shifters_blk --corner C --samples 0, 2026-12-24).
 * arm_h drives the quench predriver's 16 um gates, whose gate-drain capacitance couples qx's
-* ~0.15 ns edges back: with a 4 um output PMOS arm_h rose to 4.19 V at ff_cold (VDDH 3.63 V).
-* The output PMOS is now 16 um: arm_h stays within 0.17 V of its rails at every corner (oxide,
-* figure armh_over_v).
+* ~0.15 ns edges back onto it while it is high: the output PMOS holds it (below).
 .subckt nyaqc_lsup in out vddl vssl vddh vss
 
-* Input buffer on VDDL/VSSL, lv (1.2 V only). inb = !in, inp = in; each drives one 8 um hv
-* gate (~17 fF): 1 um / 2 um keep its edge ~60-80 ps. The first inverter is 1.5 um / 3 um, more
-* than inp's load needs: its gate capacitance is the load on arm, and a lighter arm (0.5 / 1 um)
-* was kicked 0.12 V below VSSL at ss_cold by the kit buffer that drives it (its internal edge
-* through its output stage's gate-drain capacitance, oxide); with 1.5 / 3 um, 0.07 V.
+* Input buffer on VDDL/VSSL, lv (1.2 V only). inb = !in, inp = in; each drives one 2 um lv
+* switch gate. The first inverter is 1.5 um / 3 um, more than its load needs: its gate
+* capacitance is the load on arm, and a lighter arm (0.5 / 1 um) was kicked 0.12 V below VSSL
+* at ss_cold by the kit buffer that drives it (its internal edge through its output stage's
+* gate-drain capacitance, oxide); with 1.5 / 3 um, 0.07 V.
 XMi1n inb in vssl vssl sg13_lv_nmos w=1.5u l=0.13u
 XMi1p inb in vddl vddl sg13_lv_pmos w=3u l=0.13u
 XMi2n inp inb vssl vssl sg13_lv_nmos w=1u l=0.13u
 XMi2p inp inb vddl vddl sg13_lv_pmos w=2u l=0.13u
+* inb and inp each carry a 2.5u x 2.5u cap_cmim (9.4 fF) in place of the first cut's 8 um hv
+* gate (~17 fF): with only the 2 um switch gate on it, inb went 0.093 V above VDDL at ss_cold,
+* kicked by arm's edge through XMi1's gate-drain capacitance (oxide, 2026-12-24).
+XCib inb vssl cap_cmim w=2.5u l=2.5u
+XCip inp vssl cap_cmim w=2.5u l=2.5u
 
-* hv pull-downs, gates at VDDL level: 4 um gives ~120 uA at ss_cold, ~5x the load below.
-XMn1 xb inp vss vss sg13_hv_nmos w=8u l=0.45u ng=4
-XMn2 x inb vss vss sg13_hv_nmos w=8u l=0.45u ng=4
+* Pull-downs: hv cascode (gate at VDDL) over an lv switch. The cascode is 10 um at the rated
+* L = 0.6 um (the first cut's 8 um at 0.45 um, widened to keep the drive); the 2 um lv switch
+* has ~10x the cascode's drive at the same gate voltage, so m stays near vss while it
+* conducts. The cascode's source m rises to ~VDDL - VT when its side is high (0.87 V at
+* ff_cold), which bounds the lv switch's drain.
+XMn1 xb vddl m1 vss sg13_hv_nmos w=10u l=0.6u ng=4
+XMs1 m1 inp vss vss sg13_lv_nmos w=2u l=0.13u
+XMn2 x vddl m2 vss sg13_hv_nmos w=10u l=0.6u ng=4
+XMs2 m2 inb vss vss sg13_lv_nmos w=2u l=0.13u
 
-* Cross-coupled hv PMOS loads: 0.5 um / 1 um (~25-35 uA at 3.3 V) lose to the pull-downs,
-* and still lift a ~10 fF node by 1.65 V in ~0.5 ns.
+* Cross-coupled hv PMOS loads, 0.5 um at the rated 0.5 um length: they lose to the
+* pull-downs and still lift the latch node in ~0.5-1 ns.
 XMp1 xb x vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 XMp2 x xb vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 
@@ -51,25 +63,28 @@ XMp2 x xb vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 * arm_h) low. XMpu is a weak, long pull-up with VDDL on its gate: full drive while VDDL is down,
 * and once VDDL is up only VDDH - VDDL of it, the one static current this adds (iq at tt 4.78 ->
 * 5.53 uA with its gate on vss; see iq for the figure with VDDL). XMnu, gated by VDDL itself,
-* outpulls it by far once VDDL is up (2 um with 1.08 V of gate at ss_cold), so nv rests near vss
-* and XMh is off. XMh (1 um, VDDH on its gate) beats the 0.5 um load XMp2 by ~10x while nv is high.
+* outpulls it by far once VDDL is up (2.5 um at the rated 0.6 um with 1.08 V of gate at ss_cold),
+* so nv rests near vss and XMh is off. XMh (1.3 um at 0.6 um, VDDH on its gate) beats the 0.5 um
+* load XMp2 by ~10x while nv is high.
 XMpu nv vddl vddh vddh sg13_hv_pmos w=0.3u l=40u
-XMnu nv vddl vss vss sg13_hv_nmos w=2u l=0.45u
-XMh x nv vss vss sg13_hv_nmos w=1u l=0.45u
+XMnu nv vddl vss vss sg13_hv_nmos w=2.5u l=0.6u
+XMh x nv vss vss sg13_hv_nmos w=1.3u l=0.6u
 
 * Dummy gate load on xb, equal to the first buffer stage on x, so both latch nodes carry
-* the same capacitance and the shifter's two edges see the same fight.
-XMdn vss xb vss vss sg13_hv_nmos w=1.2u l=0.45u
-XMdp vddh xb vddh vddh sg13_hv_pmos w=2.4u l=0.45u
+* the same capacitance and the shifter's two edges see the same fight (rated lengths).
+XMdn vss xb vss vss sg13_hv_nmos w=2u l=0.6u
+XMdp vddh xb vddh vddh sg13_hv_pmos w=4u l=0.5u
 
 * Output buffer, hv on VDDH/vss. The second stage holds arm_h (quench, reset and hold-off
 * gates, ~50 fF) against the predriver's kicks: those come while arm_h is high, so the PMOS is
-* the strong one, 16 um (arm_h 0.17 V above VDDH at ff_cold; 4 um gave 0.56 V, 12 um 0.22 V);
-* 4 um NMOS for the disarm edge. The first stage (1.2 / 2.4 um) drives its 20 um of gates at a
-* fan-out of ~6 and still keeps the latch node light: the edges came out ~0.1 ns slower at ss_hot
-* than with the first cut's 0.6 / 1.2 um into 6 um; a four-stage taper was no faster.
-XMb1n xo x vss vss sg13_hv_nmos w=1.2u l=0.45u
-XMb1p xo x vddh vddh sg13_hv_pmos w=2.4u l=0.45u
-XMb2n out xo vss vss sg13_hv_nmos w=4u l=0.45u ng=2
-XMb2p out xo vddh vddh sg13_hv_pmos w=16u l=0.45u ng=8
+* the strong one. arm_h went 0.18 V above VDDH at ff_cold with 16 um at 0.45 um (stress,
+* 2026-12-24: XMb2n |Vds| 3.81 V and the hold-off's arm_h-gated devices over VDDH + 0.1 V);
+* 36 um at the rated 0.5 um gave 0.096 V, 40 um 0.088 V (XMb2n |Vds| 3.718 V; stress, ff_cold,
+* 2026-12-24). 6 um NMOS for the disarm edge. The first stage (2 / 4 um) drives ~25 um2 of
+* gate; a four-stage taper (0.6/1.2, 1.5/3, 4/10 um before the 6/40 um stage) was 0.1-0.3 ns
+* faster but left x and xb lighter: XMp1/XMp2 |Vgd| 3.76 V at ff_cold (stress), so two stages.
+XMb1n xo x vss vss sg13_hv_nmos w=2u l=0.6u
+XMb1p xo x vddh vddh sg13_hv_pmos w=4u l=0.5u
+XMb2n out xo vss vss sg13_hv_nmos w=6u l=0.6u ng=2
+XMb2p out xo vddh vddh sg13_hv_pmos w=40u l=0.5u ng=10
 .ends nyaqc_lsup
