@@ -21,25 +21,25 @@
 * inb must swing the full VDDH to pass the whole VDDL. in and inb are referred to vss, y to vssl:
 * the ground bounce between them (tens of mV) is small against the 3.3 V swing. Every stage
 * rests with one device off: no static current (pA in shifters_blk).
-* Figures (signoff sim -j 1 signoff/nyaqc.toml BENCH --corner C --samples 0, 2026-12-24, the
-* five corners): in to out 0.11-0.28 ns rising and 0.12-0.30 ns falling (ss_hot the slowest), a
-* 0.5 ns pulse out 0.51-0.52 ns and a 0.5 ns gap 0.46-0.49 ns, input load 4.3-4.9 fF, pA to tens
-* of nA of leakage (shifters_blk); y within 0.04 V and det_l within 0.07 V of their rails on the
-* armed channel (oxide).
+* Figures at the rated lengths (signoff sim -j 1 signoff/nyaqc.toml shifters_blk --corner C
+* --samples 0, 2026-12-24, tt / ss_cold / ss_hot / ff_cold): in to out 0.17 / 0.21 / 0.29 / 0.11 ns
+* rising and 0.19 / 0.24 / 0.32 / 0.13 ns falling, a 0.5 ns pulse out 0.52 / 0.53 / 0.53 / 0.51 ns
+* and a 0.5 ns gap 0.48 / 0.47 / 0.44 / 0.49 ns (the first cut: 0.51-0.52 and 0.46-0.49 ns).
 .subckt nyaqc_lsdown in out vddl vssl vddh vss
 
-* hv inverter on VDDH/vss: inb = !in for the pull-up. Small (0.5 um / 1 um) so that ev's load
-* stays small; it drives one 0.5 um gate, so inb's edge comes soon after in's.
-XMin inb in vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMip inb in vddh vddh sg13_hv_pmos w=1u l=0.4u
+* hv inverter on VDDH/vss: inb = !in for the pull-up. Small (0.7 um / 1.3 um at the rated
+* 0.6 / 0.5 um lengths; the first cut's 0.5 / 1 um at 0.45 / 0.4 um, widened to keep the drive)
+* so that ev's load stays small; it drives one 0.7 um gate, so inb's edge comes soon after in's.
+XMin inb in vss vss sg13_hv_nmos w=0.7u l=0.6u
+XMip inb in vddh vddh sg13_hv_pmos w=1.3u l=0.5u
 
-* Push-pull on y, both hv NMOS with full-swing gates. Pull-down with in: 3.3 V of gate drive
-* (~450 uA/um), so 0.5 um pulls y down fast and holds it at VSSL against inb's falling kick.
-* Pull-up with inb: its gate sits >= 1.65 V above VDDL at the top of y, so 0.5 um, equal to the
-* pull-down, lifts y about as fast as the pull-down lowers it: the 0.5 ns pulse and gap come
-* out within 15 ps of each other at ss_cold. Bodies on vssl, the logic ground.
-XMdn y in vssl vssl sg13_hv_nmos w=0.5u l=0.45u
-XMup vddl inb y vssl sg13_hv_nmos w=0.5u l=0.45u
+* Push-pull on y, both hv NMOS with full-swing gates. Pull-down with in: 3.3 V of gate drive,
+* so 0.7 um at the rated 0.6 um (0.5 um at 0.45 um in the first cut) pulls y down fast and
+* holds it at VSSL against inb's falling kick. Pull-up with inb: its gate sits >= 1.65 V above
+* VDDL at the top of y, so the same 0.7 um lifts y about as fast as the pull-down lowers it.
+* Bodies on vssl, the logic ground.
+XMdn y in vssl vssl sg13_hv_nmos w=0.7u l=0.6u
+XMup vddl inb y vssl sg13_hv_nmos w=0.7u l=0.6u
 
 * Power-up (R3-8): with VDDL up before VDDH, inb and in are both at 0 V, neither NMOS conducts
 * and y would float low, so out (det_l) stood high until VDDH came up: one false det_l edge
