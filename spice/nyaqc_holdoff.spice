@@ -60,30 +60,36 @@ XMcmp c vbm c vss sg13_hv_nmos w=5u l=10u
 XMc ramp cg md vss sg13_hv_nmos w=1u l=1u
 * Holds md at 0 V while idle, so the units start every hold-off from the same state; it
 * turns off (cgb) before the cascode turns on (cg) and on after it turns off.
-XMpd md cgb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMpd md cgb vss vss sg13_hv_nmos w=0.7u l=0.6u
 * Ramp precharge to VDDH while ho = 0: 12u recharges 280 fF (code 11) from VDDH/2 to within
 * 2 mV in 1.5 ns, so an avalanche at the end of the reset (ev again ~1.5 ns after ho falls,
 * DR2) gets a full hold-off. Its gate overlap lifts the ramp 55-85 mV at turn-off, and the
 * ramp then gives the units' drain-side channel charge (~0.32 V, ~9.7% of VDDH at every
 * corner, so it tracks dV): both are fixed and in the base cap's trim.
-XMpre ramp cg vddh vddh sg13_hv_pmos w=12u l=0.4u
+* At the rated 0.5 um length the precharge is 15 um (12 um at 0.4 um in the first cut).
+XMpre ramp cg vddh vddh sg13_hv_pmos w=15u l=0.5u
 
 * ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um), trimmed at tt for 10 ns/LSB with
-* the devices' and the wire's capacitance on the ramp: base 103 fF, code0 62 fF, code1 122 fF.
+* the devices' and the wire's capacitance on the ramp: base 93 fF, code0 62 fF, code1 122 fF.
 * The base was first 92 fF (T_ho 16/26/36/46 ns, the plan's figures); the channel's quench,
 * reset and logic add only ~2.2 ns, not the plan's ~4 ns, so the dead time came out 28.2 ns at
-* code 01. +11 fF (+1.8 ns) centres it on the specification's 30 ns: T_ho ~17.8/27.8/37.8/47.8 ns.
-XCb ramp vss cap_cmim w=8.235u l=8.235u
+* code 01. +11 fF (+1.8 ns) centred it on the specification's 30 ns: T_ho ~17.8/27.8/37.8/47.8 ns.
+* Issue 10 (rated lengths, R5-1) made the logic slower and the precharge's gate overlap larger:
+* with 103 fF the dead time at code 01 came out 31.69 ns at tt; the base is now 93 fF (7.83 um
+* square): codes 00/01/10/11 20.02/30.01/40.07/49.91 ns at tt, 19.95/29.70/39.46/49.06 ns at
+* ss_hot, 20.31/30.30/40.45/50.30 ns at ff_cold (first events; signoff sim -j 1
+* signoff/nyaqc.toml codes --corner C --samples 0, 2026-12-24).
+XCb ramp vss cap_cmim w=7.83u l=7.83u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
 * Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,
-* 2u: 1.5 kOhm x 123 fF = 0.2 ns, fast enough for the recharge); code = 0 ties it to the ramp
+* 2.7u at the rated 0.6 um: ~1.5 kOhm x 123 fF = 0.2 ns, fast enough for the recharge); code = 0 ties it to the ramp
 * (PMOS on, both plates move together, no charge). The off plate stays between VDDH/2 and
 * VDDH, so neither the n+ (to p-sub) nor the p+ (to the VDDH well) junction forward-biases.
-XMs0n b0 code0 vss vss sg13_hv_nmos w=2u l=0.45u
-XMs0p b0 code0 ramp vddh sg13_hv_pmos w=0.5u l=0.4u
-XMs1n b1 code1 vss vss sg13_hv_nmos w=2u l=0.45u
-XMs1p b1 code1 ramp vddh sg13_hv_pmos w=0.5u l=0.4u
+XMs0n b0 code0 vss vss sg13_hv_nmos w=2.7u l=0.6u
+XMs0p b0 code0 ramp vddh sg13_hv_pmos w=0.6u l=0.5u
+XMs1n b1 code1 vss vss sg13_hv_nmos w=2.7u l=0.6u
+XMs1p b1 code1 ramp vddh sg13_hv_pmos w=0.6u l=0.5u
 Xcw_ramp ramp vss cparasitic c=5f
 Xcw_vbn vbn vss cparasitic c=10f
 Xcw_vbm vbm vss cparasitic c=10f
@@ -94,51 +100,63 @@ Xcw_vbm vbm vss cparasitic c=10f
 * the corner spread). Its ~10 fF input is part of the base cap.
 XMtn trp ramp vss vss sg13_hv_nmos w=0.5u l=1u
 XMtp trp ramp vddh vddh sg13_hv_pmos w=2u l=1u
-XMt2n trpn trp vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMt2p trpn trp vddh vddh sg13_hv_pmos w=1u l=0.4u
+XMt2n trpn trp vss vss sg13_hv_nmos w=0.7u l=0.6u
+XMt2p trpn trp vddh vddh sg13_hv_pmos w=1.3u l=0.5u
 
+* Logic at the rated lengths (issue 10, R5-1): NMOS L = 0.6 um, PMOS L = 0.5 um, widths 1.33x
+* and 1.25x the first cut's (0.45 / 0.4 um) to keep each gate's drive; the trip inverter and
+* the mirror were already longer.
 * ---- ho latch, reset-dominant: hob = !(((ev.rdy) + ho) . arm_h . trpn), ho = !hob.
 * ev sets ho only with rdy, which ho itself clears: ho is set by ev's edge, never by its
 * level, so ho does not set again when the ramp is reset while ev is still high.
-* ev sees 0.5u gates here and in its inverter: ~6 fF with Miller.
-XMl1 hob ev n0 vss sg13_hv_nmos w=0.5u l=0.45u
-XMl2 n0 rdy n1 vss sg13_hv_nmos w=2u l=0.45u
-XMl3 hob ho n1 vss sg13_hv_nmos w=1u l=0.45u
-XMl4 n1 arm_h n2 vss sg13_hv_nmos w=2u l=0.45u
-XMl5 n2 trpn vss vss sg13_hv_nmos w=2u l=0.45u
-XMl6 p0 ev vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMl7 p0 rdy vddh vddh sg13_hv_pmos w=1u l=0.4u
-XMl8 hob ho p0 vddh sg13_hv_pmos w=1u l=0.4u
-XMl9 hob arm_h vddh vddh sg13_hv_pmos w=1u l=0.4u
-XMl10 hob trpn vddh vddh sg13_hv_pmos w=1u l=0.4u
+* ev sees 0.7u gates here and a 0.4u/0.8u and 1.3u gate in its inverter.
+XMl1 hob ev n0 vss sg13_hv_nmos w=0.7u l=0.6u
+XMl2 n0 rdy n1 vss sg13_hv_nmos w=2.7u l=0.6u
+XMl3 hob ho n1 vss sg13_hv_nmos w=1.3u l=0.6u
+XMl4 n1 arm_h n2 vss sg13_hv_nmos w=2.7u l=0.6u
+XMl5 n2 trpn vss vss sg13_hv_nmos w=2.7u l=0.6u
+XMl6 p0 ev vddh vddh sg13_hv_pmos w=0.6u l=0.5u
+XMl7 p0 rdy vddh vddh sg13_hv_pmos w=1.3u l=0.5u
+XMl8 hob ho p0 vddh sg13_hv_pmos w=1.3u l=0.5u
+* XMl9 sets hob only on a disarm, where no timing hangs on it: small (0.3u), so that hob rises
+* slower and ho is kicked less past VDDH by hob's edge (+0.135 V at ff_cold with 1.3u; stress).
+XMl9 hob arm_h vddh vddh sg13_hv_pmos w=0.3u l=0.5u
+XMl10 hob trpn vddh vddh sg13_hv_pmos w=1.3u l=0.5u
 * ho output: drives the reset block (~10 fF) and this block's three gates
-XMon ho hob vss vss sg13_hv_nmos w=1u l=0.45u
-XMop ho hob vddh vddh sg13_hv_pmos w=2u l=0.4u
+XMon ho hob vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMop ho hob vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 
 * ---- edge latch, reset-dominant: rdyb = !((evn + rdy) . cgb . arm_h), rdy = !rdyb.
 * rdy is set while ev = 0 and ho = 0 (within ~0.35 ns at ss 125 C, inside the 0.5 ns ev gap
 * of an avalanche during reset), and cleared once ho is set (three stages after ho rises,
 * while ho's own feedback holds from the moment it rises) or while gated.
-XMen evn ev vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMep evn ev vddh vddh sg13_hv_pmos w=1u l=0.4u
-XMr1 rdyb evn n3 vss sg13_hv_nmos w=1u l=0.45u
-XMr2 rdyb rdy n3 vss sg13_hv_nmos w=0.5u l=0.45u
-XMr3 n3 cgb n4 vss sg13_hv_nmos w=1u l=0.45u
-XMr4 n4 arm_h vss vss sg13_hv_nmos w=1u l=0.45u
-XMr5 p2 evn vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMr6 rdyb rdy p2 vddh sg13_hv_pmos w=0.5u l=0.4u
-XMr7 rdyb cgb vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMr8 rdyb arm_h vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMrn rdy rdyb vss vss sg13_hv_nmos w=1u l=0.45u
-XMrp rdy rdyb vddh vddh sg13_hv_pmos w=2u l=0.4u
+* evn's fall (ev rising) is the edge no timing hangs on: XMen is weak (0.4u/0.8u) so evn falls
+* in ~0.15 ns, not ~0.08 ns, and its kick through XMr1 onto rdyb at a photon went from -0.27 V
+* to -0.09 V at ff_cold (stress); its rise (the ev gap) stays fast through XMep.
+XMen evn ev vss vss sg13_hv_nmos w=0.4u l=0.8u
+XMep evn ev vddh vddh sg13_hv_pmos w=1.3u l=0.5u
+* NMOS stack, the arm_h device next to rdyb and the evn/rdy pair next to vss: a disarm during
+* a hold-off (cgb low) left n4, between XMr4 and XMr3, floating at vss, and arm_h's fall kicked
+* it 0.35-0.40 V below vss (XMr4 |Vgd| 3.87 V at the re-arm; stress, ff_cold). Next to rdyb the
+* floating node sits near VDDH - VT, where a kick down stays inside the rails.
+XMr1 n3 evn vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMr2 n3 rdy vss vss sg13_hv_nmos w=0.7u l=0.6u
+XMr3 n4 cgb n3 vss sg13_hv_nmos w=1.3u l=0.6u
+XMr4 rdyb arm_h n4 vss sg13_hv_nmos w=1.3u l=0.6u
+XMr5 p2 evn vddh vddh sg13_hv_pmos w=0.6u l=0.5u
+XMr6 rdyb rdy p2 vddh sg13_hv_pmos w=0.6u l=0.5u
+XMr7 rdyb cgb vddh vddh sg13_hv_pmos w=0.6u l=0.5u
+XMr8 rdyb arm_h vddh vddh sg13_hv_pmos w=0.6u l=0.5u
+XMrn rdy rdyb vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMrp rdy rdyb vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 
 * ---- switch drivers: ho -> cgb (md clamp off) -> cg (cascode on, precharge off) -> c
 * (compensation channel formed). cg drives the 12u precharge gate and the cascode; c drives
 * the 50 um2 MOS capacitor (~250 fF).
-XMgbn cgb ho vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMgbp cgb ho vddh vddh sg13_hv_pmos w=1u l=0.4u
-XMgn cg cgb vss vss sg13_hv_nmos w=2u l=0.45u
-XMgp cg cgb vddh vddh sg13_hv_pmos w=4u l=0.4u
-XMcn c cg vss vss sg13_hv_nmos w=1u l=0.45u
-XMcp c cg vddh vddh sg13_hv_pmos w=2u l=0.4u
+XMgbn cgb ho vss vss sg13_hv_nmos w=0.7u l=0.6u
+XMgbp cgb ho vddh vddh sg13_hv_pmos w=1.3u l=0.5u
+XMgn cg cgb vss vss sg13_hv_nmos w=2.7u l=0.6u
+XMgp cg cgb vddh vddh sg13_hv_pmos w=5u l=0.5u
+XMcn c cg vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMcp c cg vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 .ends nyaqc_holdoff
