@@ -3,7 +3,8 @@
 * Rows: lv_oxide_overshoot (lv_over_v), hv_max_voltage (hv_max_v, stretch), arm_h_overshoot
 * (armh_over_v).
 *   lv_over_v  the largest excursion beyond the rails, max(V - VDDL, VSSL - V), over time and over
-*              every node on an sg13_lv gate in the channel: lsup's input buffer (arm, inb),
+*              every node on an sg13_lv gate in the channel: lsup's input buffer and switches (arm,
+*              inb, inp),
 *              lsdown's lv inverter input (y), and det_l (the controller's input cell)
 *   hv_max_v   a bound on the largest voltage across any hv device: the largest difference,
 *              at any instant, between the highest and the lowest of the hv nets listed below
@@ -40,7 +41,7 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 .include powerup.inc
 
 .control
-save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsdown.y) v(det_l)
+save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsup.inp) v(xch.xlsdown.y) v(det_l)
 + v(xch.ev) v(xch.arm_h) v(xch.ho) v(xch.vbn) v(xch.xcore.det) v(xch.xcore.rst)
 + v(xch.xcore.xqch_qg) v(xch.xcore.xqch_qx) v(xch.xcore.xqch_evb) v(xch.xcore.xsen_sb)
 + v(xch.xcore.xrst_c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo) v(xch.xlsdown.inb)
@@ -49,7 +50,7 @@ save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsdown.y) v(det_l)
 tran 5p 100n
 * --- lv gates: excursion beyond VDDL (above) and VSSL = 0 (below), the worst node ---
 let lv_over_v = -10
-foreach n arm xch.xlsup.inb xch.xlsdown.y det_l
+foreach n arm xch.xlsup.inb xch.xlsup.inp xch.xlsdown.y det_l
   let above = v($n) - v(vddl)
   let below = -v($n)
   let ex = vecmax(above)

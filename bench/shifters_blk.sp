@@ -11,6 +11,9 @@ shifters_blk: nyaqc_lsup and nyaqc_lsdown alone; delays, static current, 0.5 ns 
 *               at the square's low VDDL
 * Widths and delays at 50 % of each side's own supply, measured against its own ground.
 * lsdown's input load (cin_lsdown_ff) is the charge into its in pin over the 20 ns rise, over VDDH.
+* Inner nodes (R5-1): lsup_hv_node_over_v, lsup_lv_node_over_v, lsdown_inb_over_v, lsdown_y_over_v
+* are each group's largest excursion beyond its own rails over the run (figures, no row: vss and
+* vssl bounce on their 1 nH returns here; the stress bench judges the devices on the channel).
 .param t_up=20n t_down=40n t_pulse=50n t_gap=62n t_noise=80n t_high2=130n t_end=180n
 .param w_test=0.5n t_edge_h=0.1n
 .param sq_pp=0.1 sq_period=10n sq_edge=1n f_aggr_period=4n c_aggr=200f
@@ -67,6 +70,7 @@ Caggr aggr_out vssl {c_aggr}
 
 .control
 save v(arm) v(arm_h) v(ev) v(det_l) v(vddl) v(vddh) v(vss) v(vssl)
++ v(xup.x) v(xup.xb) v(xup.xo) v(xup.nv) v(xup.inb) v(xup.inp) v(xup.m1) v(xup.m2) v(xdn.inb) v(xdn.y)
 + i(Vm_up_h) i(Vm_up_l) i(Vm_dn_l) i(Vm_dn_h) i(Vm_dn_in)
 tran 2p 180n
 * supply and half levels, read from the nodes
@@ -170,5 +174,45 @@ echo "glitch_lsdown_lo_mv = $&glitch_lsdown_lo_mv"
 echo "glitch_lsdown_hi_mv = $&glitch_lsdown_hi_mv"
 echo "bounce_vssl_mv = $&bounce_vssl_mv"
 echo "bounce_vss_mv = $&bounce_vss_mv"
+* inner nodes beyond their own rails over the whole run (R5-1: an hv node below vss or above
+* VDDH puts more than VDDH across the devices on it; an lv node beyond VDDL/VSSL the same on
+* the lv devices): the largest excursion of lsup's hv nodes (x, xb, xo, nv, arm_h), of its lv
+* nodes (inb, inp), and of lsdown's inb (hv) and y (lv)
+let up_hv_over_v = 0
+foreach n xup.x xup.xb xup.xo xup.nv arm_h
+  let ex = vecmax(v($n) - v(vddh))
+  if ex > up_hv_over_v
+    let up_hv_over_v = ex
+  end
+  let ex = vecmax(v(vss) - v($n))
+  if ex > up_hv_over_v
+    let up_hv_over_v = ex
+  end
+end
+let up_lv_over_v = 0
+foreach n xup.inb xup.inp xup.m1 xup.m2
+  let ex = vecmax(v($n) - v(vddl))
+  if ex > up_lv_over_v
+    let up_lv_over_v = ex
+  end
+  let ex = vecmax(v(vssl) - v($n))
+  if ex > up_lv_over_v
+    let up_lv_over_v = ex
+  end
+end
+let dn_inb_over_v = vecmax(v(xdn.inb) - v(vddh))
+let ex = vecmax(v(vss) - v(xdn.inb))
+if ex > dn_inb_over_v
+  let dn_inb_over_v = ex
+end
+let dn_y_over_v = vecmax(v(xdn.y) - v(vddl))
+let ex = vecmax(v(vssl) - v(xdn.y))
+if ex > dn_y_over_v
+  let dn_y_over_v = ex
+end
+echo "lsup_hv_node_over_v = $&up_hv_over_v"
+echo "lsup_lv_node_over_v = $&up_lv_over_v"
+echo "lsdown_inb_over_v = $&dn_inb_over_v"
+echo "lsdown_y_over_v = $&dn_y_over_v"
 .endc
 .end
