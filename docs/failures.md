@@ -151,6 +151,22 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   26 ns, but the channel's quench, reset and logic add ~2.2 ns, not the plan's ~4 ns. Fix: the
   base capacitor 92 -> 103 fF; dead time 30.08 ns at tt (`signoff sim ... event --corner tt`).
 
+- **Hold-off logic nodes beyond the rails at ff_cold (issue 10, R5-1).** The stress bench
+  (`signoff sim -j 1 signoff/nyaqc.toml stress --corner ff_cold --samples 0`, 2026-12-24) put
+  XMr8 at |Vgd| 4.00 V and eleven more hold-off devices over VDDH + 0.1 V. Causes: 80-100 ps
+  edges from 0.5-1 um gates onto small nodes: evn's fall kicked rdyb to -0.27 V through XMr1,
+  rdy's fall kicked n0/n1/hob to -0.2..-0.28 V through XMl2, arm_h's fall on a disarm kicked the
+  floating stack node n4 to -0.35 V, hob's rise on a disarm kicked ho to +0.14 V. Fixes tried:
+  rated lengths (logic 1.33x/1.25x wider); the edge latch's stack with the arm_h device next to
+  rdyb; the edges no timing hangs on made slow (XMen 0.4u/0.8u for evn's fall, XMl9 0.3u for
+  hob's rise on a disarm): rdyb's kick -0.09 V, worst device 3.92 V (XMl1 |Vgs|). A weak XMrn
+  (0.3u/1.2u) for rdy's fall was taken back: rdy, weakly held low, was then kicked to -0.40 V by
+  rdyb's fall at the arm edge (XMl7 |Vgd| 4.08 V). Not closed: rdy's fall onto n0/n1/hob, hob
+  and ho at the disarm, p2 and evn (see the issue-10 report).
+- **The rated lengths lengthened the dead time by 1.7 ns.** Codes at tt went to 21.73/31.69/
+  41.74/51.57 ns with the 103 fF base (slower logic, the 15 um precharge's larger overlap kick).
+  Fix: base cap 103 -> 93 fF (7.83 um square): 20.02/30.01/40.07/49.91 ns at tt (`codes`).
+
 ## Level shifters (nyaqc_lsup, nyaqc_lsdown)
 
 - **lsdown narrowed a 0.5 ns gap to 0.14 ns at ss_cold (0.36 ns at tt).** Cause: the hv PMOS of
@@ -214,6 +230,23 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (powerup bench, VDDL first, pu_detl_pulses 1 at tt). Fix: a weak lv PMOS keeps y at VDDL when
   nothing drives it; 0 pulses at every corner, lsdown's edges at ss_cold unchanged (0.227 /
   0.238 ns, shifters_blk).
+- **lsup's latch node 0.38 V below vss at the arm edge (issue 10, R5-1).** XMp1/XMp2 |Vgd|
+  4.02 V, XMb1p/XMb1n 4.0 V at ff_cold (stress). Cause: inb's 60 ps fall through the 8 um hv
+  pull-down's gate-drain capacitance onto x, which floats until xb has fallen and XMp2 is on;
+  xb's fall through XMp2 added to it. Tried: slow falls on inb and inp (lv NMOS 0.6u/0.3u, then
+  0.3u/0.6u: x still -0.29 V, then -0.19 V, and the rise 2.1 ns at ss_hot); 24 fF of cap_cmim
+  on x and xb (-0.11 V, but the rise 4.1 ns at ss_hot) (shifters_blk, ff_cold and ss_hot).
+  Fix: cascoded pull-downs, an hv NMOS with its gate at VDDL over a 2 um lv switch driven by
+  inb/inp: no gate edge reaches x or xb; lsup's worst device 3.71 V at ff_cold (stress).
+- **arm_h 0.18 V above VDDH at ff_cold, kicked by the quench predriver (R5-1).** The 16 um
+  output PMOS at 0.45 um: 36 um at the rated 0.5 um gave 0.096 V, 40 um 0.088 V (stress,
+  ff_cold; oxide armh_over_v 0.088 V). Cost with the rated lengths: lsup's rise 1.33 ns tt,
+  2.23 ns ss_hot, fall 0.83 / 1.43 ns (was 0.77 / 1.28 and 0.46 / 0.78 ns; shifters_blk). A
+  four-stage output taper was 0.1-0.3 ns faster but lightened x and xb: XMp1/XMp2 3.76 V.
+- **inb 0.093 V above VDDL at ss_cold once the lv switch replaced the hv gate on it.** inb then
+  carried ~3 fF instead of ~17 fF, and arm's edge through XMi1's gate-drain capacitance kicked
+  it (oxide, lv_over_v 0.093 V). Fix: a 9.4 fF cap_cmim on inb and on inp (inp now drives an lv
+  gate and joins the oxide bench's list).
 ## Gate controller and its benches
 
 - **A single det_l toggle flop loses two det_l edges in one clock.** Two avalanches closer than a
