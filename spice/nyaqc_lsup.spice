@@ -38,7 +38,8 @@ XMi2n inp inb vssl vssl sg13_lv_nmos w=1u l=0.13u
 XMi2p inp inb vddl vddl sg13_lv_pmos w=2u l=0.13u
 * inb and inp each carry a 2.5u x 2.5u cap_cmim (9.4 fF) in place of the first cut's 8 um hv
 * gate (~17 fF): with only the 2 um switch gate on it, inb went 0.093 V above VDDL at ss_cold,
-* kicked by arm's edge through XMi1's gate-drain capacitance (oxide, 2026-12-24).
+* kicked by arm's edge through XMi1's gate-drain capacitance; with the caps 0.063 V (oxide,
+* signoff sim -j 1 signoff/nyaqc.toml oxide --corner ss_cold --samples 0, 2026-12-24).
 XCib inb vssl cap_cmim w=2.5u l=2.5u
 XCip inp vssl cap_cmim w=2.5u l=2.5u
 

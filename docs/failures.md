@@ -246,7 +246,8 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **inb 0.093 V above VDDL at ss_cold once the lv switch replaced the hv gate on it.** inb then
   carried ~3 fF instead of ~17 fF, and arm's edge through XMi1's gate-drain capacitance kicked
   it (oxide, lv_over_v 0.093 V). Fix: a 9.4 fF cap_cmim on inb and on inp (inp now drives an lv
-  gate and joins the oxide bench's list).
+  gate and joins the oxide bench's list): inb 0.063 V, inp 0.044 V, lv_over_v 0.075 V (det_l) at
+  ss_cold (`signoff sim -j 1 signoff/nyaqc.toml oxide --corner ss_cold --samples 0`, 2026-12-24).
 ## Gate controller and its benches
 
 - **A single det_l toggle flop loses two det_l edges in one clock.** Two avalanches closer than a
