@@ -11,8 +11,11 @@
 .param t_arm=20n t1=100n pair=200n t_stop=900n
 .param vbd=18 vex=2.5 iref=2u
 * second photon: a window from 5 ns to 45 ns after each first photon (after the quench, before
-* the second event's own reset) and a 0.2 V band below each pair's anode level
-.param w_on=5n w_off=45n band=0.2
+* the second event's own reset) and a 0.4 V band below each pair's anode level. 0.2 V missed
+* pair 2 at ss_hot once the reset was break-before-make (R5-2): with the quench PMOS off, the
+* switch pulls the anode down faster than one step crossed the band (signoff sim -j 1
+* signoff/nyaqc.toml retrigger --corner ss_hot --samples 0, 2026-12-24).
+.param w_on=5n w_off=45n band=0.4
 * arming photon: a window from 1 ns before to 5 ns after arm rises, and the anode below 1.5 V
 * (no lower edge: at the fast corners the anode falls through a 0.2 V band within one step)
 .param arm_level=1.5

@@ -24,7 +24,7 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The core bench's count of ev rises read 0.** Shifted-vector arithmetic in ngspice returned
   zeros. Fix: a `while` loop over the samples.
 
-- **Every reset crowbars VDDH (R5-2), not fixed.** On the extracted core the reset switch's
+- **Every reset crowbarred VDDH (R5-2); fixed as below.** On the extracted core the reset switch's
   gate rst rises with the quench PMOS's gate qg still low: qg below VDDH - 0.5 V while rst is
   above 0.5 V for 0.725 ns in all (overlap_ns, summed over core_blk's resets) and a VDDH peak of
   10.6 mA in an end-of-hold-off reset, 6.3 mA in the arming reset at ff_cold (`signoff sim -j 1
@@ -48,6 +48,21 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (set by pulse and qg high, cleared by the pulse's end), or the PMOS released at ho's fall,
   before the pulse starts; either needs PMOS room in the drawn rows (quench_p has 0.5 um free;
   XMdp, XMqp, XMx2p, XMx3p with fewer fingers free ~3.9 um: `make layout-gds` on a scratch copy).
+- **Break-before-make, the design that landed (R5-2).** The reset's one-shot is started by qg
+  itself: rel (the release) rises with s and turns the quench PMOS off; mb = !(s.(qg.rel + ck))
+  falls once qg is up and starts the delay RC; the switch's pulse is NOR(mb, cx); ck latches mb
+  so an avalanche at the reset's end does not restart it. Three failures on the way (signoff sim
+  -j 3 signoff/core.toml core_blk --samples 0 on the extracted core, 2026-12-24): (1) one
+  threshold inverter cx (1.3u/1.3u) with the latch and both pulses on it rose 0.7 ns after c
+  crossed mid-rail: rst 1.10 ns at tt. Fix: 4u. (2) At ss_hot the channel took no event after
+  arming: arm_h lets the PMOS go ~1 ns before rel rises (the s chain), the one-shot ran off qg
+  alone, and the quench's armed latch had 0.66 ns of rel to set in; it did not (a scratch copy of
+  core_blk at ss_hot; the full core_blk ran on with the channel dead). Fix: rel in mb's pull-down,
+  so the one-shot waits for rel. (3) The width spread 1.43x over the corners (0.61 ff_cold, 0.88
+  ss_hot at rppd 17u), and charge2_pc at ss_hot passed 0.8 pC. Cause: cx's rise into ~25 fF of
+  gates at ss_hot. Fix: two threshold inverters on c (cx for the switch's pulse, ck for the
+  release and the latch), the OAI's pull-down 8u, rppd 14u: rst 0.518 ff_cold, 0.594 tt, 0.715
+  ss_hot; overlap 0 ns at the three; charge2_pc 0.778 pC at ss_hot.
 - **qx kicked above VDDH by rst's rise (R5-1), not fixed.** XMx2p (20u, gate rst, drain qx)
   couples rst's ~60 ps rise into qx while the pull-down is only starting: qx 3.89 V at ff_cold in
   the scratch run above (3.85 V on the channel, stress bench), so XMqn and XMqp see 3.86-3.94 V.
@@ -382,6 +397,12 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 
 ## Benches
 
+- **The retrigger bench missed pair 2's photon once the reset was break-before-make.** Its
+  second photon fires while the anode is within a 0.2 V band below the pair's level; with the
+  quench PMOS already off, the switch pulls the anode down faster than one step of the 50 ps run
+  crossed the band at ss_hot ("1 first and 0 second avalanches": signoff sim -j 1
+  signoff/nyaqc.toml retrigger --corner ss_hot --samples 0, 2026-12-24). Fix: a 0.4 V band; the
+  photon still lands while the anode passes the level (onsets at 2.0, 1.5, 1.0, 0.5 V).
 - **The supply bench took over 20 minutes at tt.** Cause: the square wave was a behavioural source
   (floor() of time), whose corners ngspice cannot see as breakpoints, and 16 toggling kit cells.
   Fix: a generated PWL (`bench/gen_supply_noise.py`) and four larger toggling cells with the same
