@@ -111,9 +111,15 @@ XMt2p trpn trp vddh vddh sg13_hv_pmos w=1.3u l=0.5u
 * level, so ho does not set again when the ramp is reset while ev is still high.
 * ev sees 0.7u gates here and a 0.4u/0.8u and 1.3u gate in its inverter.
 XMl1 hob ev n0 vss sg13_hv_nmos w=0.7u l=0.6u
-XMl2 n0 rdy n1 vss sg13_hv_nmos w=2.7u l=0.6u
+* XMl2 (rdy) is 0.7u, not the 2.7u of the stack below it: rdy falls within ~0.1 ns once ho is
+* set, while XMl2 is fully on, and the channel charge it gives off kicked n0/n1/hob to -0.29/
+* -0.16/-0.21 V with 2.7u (XMl1 |Vgs| 3.92 V at ff_cold). XMl1 (0.7u) limits the set branch
+* anyway, so ho's set slows only a little.
+XMl2 n0 rdy n1 vss sg13_hv_nmos w=0.7u l=0.6u
 XMl3 hob ho n1 vss sg13_hv_nmos w=1.3u l=0.6u
-XMl4 n1 arm_h n2 vss sg13_hv_nmos w=2.7u l=0.6u
+* XMl4 (arm_h) 1.3u, not 2.7u: at a disarm arm_h's fall kicked n1 to -0.18 V (XMl3 |Vgs|
+* 3.81 V at ff_cold); the disarm clears ho with no timing hanging on it.
+XMl4 n1 arm_h n2 vss sg13_hv_nmos w=1.3u l=0.6u
 XMl5 n2 trpn vss vss sg13_hv_nmos w=2.7u l=0.6u
 XMl6 p0 ev vddh vddh sg13_hv_pmos w=0.6u l=0.5u
 XMl7 p0 rdy vddh vddh sg13_hv_pmos w=1.3u l=0.5u
@@ -143,7 +149,10 @@ XMr1 n3 evn vss vss sg13_hv_nmos w=1.3u l=0.6u
 XMr2 n3 rdy vss vss sg13_hv_nmos w=0.7u l=0.6u
 XMr3 n4 cgb n3 vss sg13_hv_nmos w=1.3u l=0.6u
 XMr4 rdyb arm_h n4 vss sg13_hv_nmos w=1.3u l=0.6u
-XMr5 p2 evn vddh vddh sg13_hv_pmos w=0.6u l=0.5u
+* XMr5 (evn) 0.3u: it only holds rdyb high while ev is high after a hold-off (with XMr6), no
+* edge hangs on it; with 0.6u evn's rise in the ev gap kicked p2 to VDDH + 0.15 V (XMr6 |Vgs|
+* 3.79 V at ff_cold).
+XMr5 p2 evn vddh vddh sg13_hv_pmos w=0.3u l=0.5u
 XMr6 rdyb rdy p2 vddh sg13_hv_pmos w=0.6u l=0.5u
 XMr7 rdyb cgb vddh vddh sg13_hv_pmos w=0.6u l=0.5u
 XMr8 rdyb arm_h vddh vddh sg13_hv_pmos w=0.6u l=0.5u

@@ -234,6 +234,17 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (0.3u/1.2u) for rdy's fall was taken back: rdy, weakly held low, was then kicked to -0.40 V by
   rdyb's fall at the arm edge (XMl7 |Vgd| 4.08 V). Not closed: rdy's fall onto n0/n1/hob, hob
   and ho at the disarm, p2 and evn (see the issue-10 report).
+- **rdy's fall still kicked the ho latch's stack below vss (issue 10, R5-1, second pass).** With
+  XMl2 (rdy) at 2.7u, rdy's ~0.1 ns fall once ho is set, while XMl2 is fully on, gave its channel
+  charge to n0/n1/hob: -0.29/-0.16/-0.21 V, XMl1 |Vgs| 3.92 V and hob's six devices at 3.83 V; a
+  disarm's arm_h fall kicked n1 to -0.18 V through the 2.7u XMl4 (XMl3 |Vgs| 3.81 V); evn's rise
+  kicked p2 to VDDH + 0.15 V through the 0.6u XMr5 (XMr6 |Vgs| 3.79 V). Fix: XMl2 0.7u (XMl1,
+  0.7u, limits the set branch anyway), XMl4 1.3u, XMr5 0.3u (no edge hangs on the disarm or on
+  XMr5). Worst hold-off device 3.92 -> 3.777 V (`signoff sim -j 1 signoff/nyaqc.toml stress
+  --corner ff_cold --samples 0`, 2026-12-24). Not closed: rdy dips ~0.14 V below vss when rdyb
+  falls at the arm edge and at the end of a hold-off (XMl7 |Vgd| 3.777 V, XMrp |Vds| 3.774 V,
+  XMl6 3.773 V through p0), XMl1 3.772 V (n0, rdy's fall at the end-of-reset event), and
+  eight more devices 1-17 mV over 3.73 V.
 - **The rated lengths lengthened the dead time by 1.7 ns.** Codes at tt went to 21.73/31.69/
   41.74/51.57 ns with the 103 fF base (slower logic, the 15 um precharge's larger overlap kick).
   Fix: base cap 103 -> 93 fF (7.83 um square): 20.02/30.01/40.07/49.91 ns at tt (`codes`).
