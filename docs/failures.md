@@ -531,3 +531,17 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The event bench kept no det_l.** The datasheet's event waveform needs anode, ho and det_l of
   one run; `event.dat` held anode, SPAD current, ho and VDDH only. Fix: `bench/event.sp` also
   writes `event_detl.dat` (det_l at the kit buffer); its figures and post script are unchanged.
+
+## Rated lengths in the core (issue 10, R5-1; experiment branch wt-len)
+All figures: `signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot --samples 0` and
+`signoff sim -j 1 signoff/nyaqc.toml retrigger --corner ss_hot --samples 0`, 2026-12-24.
+- Every short core device at 0.6/0.5 um, W x4/3 / x5/4 (try 1): quench_ns 2.53, quench2_ns
+  3.07-3.19 (> 3), charge2_pc 0.88-0.91 (> 0.8), margin_ns -0.038, margin_arm_ns 0.020, rstw_ns
+  up to 0.802, overlap_ns 0.776, and the re-arm photon (280 ns) never struck (t_on measure
+  failed); retrigger arming case 0.9025 pC, 3.164 ns. Cause: the longer loop is slower and
+  every gate on it heavier. Fix: the quench loop stays short.
+- Loop short, the rest rated (try 2): charge2_pc 0.804-0.831 (> 0.8), rstw_ns 0.79 (0.715 on
+  main); retrigger arming case 0.8234 pC. Cause: the rst driver XMrdn/XMrdp and the reset switch
+  XMrst at 0.6/0.5 um (try 3b, with them short again, gives rstw 0.711 and charge2 0.788).
+  Fix: those three stay short; latch, ev/rstb inverters, sense pull-ups and rel driver may go
+  rated (try 3b).
