@@ -98,15 +98,15 @@ set DEVICES {
   Xqch.XMx3p  p  20    0.4   4  q_nx2    q_evb    vddh     quench_p
   Xqch.XMx2p  p  20    0.4   4  q_qx     rel      q_nx2    quench_p
   Xqch.XMx1p  p  4     0.4   1  q_qx     arm_h    vddh     quench_p
-  Xqch.XMrbp  p  2     0.4   1  q_rstb   rel      vddh     quench_p
+  Xqch.XMrbp  p  2.5   0.5   1  q_rstb   rel      vddh     quench_p
   Xqch.XMe1p  p  1     0.4   1  q_evb    det      vddh     quench_p
   Xqch.XMe2p  p  2     0.4   1  q_evb    q_rstb   vddh     quench_p
   Xqch.XMe3p  p  1     0.4   1  q_evb    q_armed  vddh     quench_p
-  Xqch.XMevp  p  2     0.4   1  ev       q_evb    vddh     quench_p
-  Xqch.XMa1p  p  0.5   0.4   1  q_armed  q_rstb   vddh     quench_p
-  Xqch.XMa2p  p  0.5   0.4   1  q_armed  q_armedb vddh     quench_p
-  Xqch.XMb1p  p  0.5   0.4   1  q_armedb q_armed  vddh     quench_p
-  Xqch.XMb2p  p  0.5   0.4   1  q_armedb arm_h    vddh     quench_p
+  Xqch.XMevp  p  2.5   0.5   1  ev       q_evb    vddh     quench_p
+  Xqch.XMa1p  p  0.63  0.5   1  q_armed  q_rstb   vddh     quench_p
+  Xqch.XMa2p  p  0.63  0.5   1  q_armed  q_armedb vddh     quench_p
+  Xqch.XMb1p  p  0.63  0.5   1  q_armedb q_armed  vddh     quench_p
+  Xqch.XMb2p  p  0.63  0.5   1  q_armedb arm_h    vddh     quench_p
   Xrst.XMrdn  n  2     0.45  1  rst      r_rstb   vss      quench_n
   Xrst.XMdn   n  4     0.45  1  rel      r_relb   vss      quench_n
   Xrst.XMrst  n  16    0.45  4  anode    rst      vss      quench_n
@@ -114,15 +114,15 @@ set DEVICES {
   Xqch.XMx1n  n  16    0.45  4  q_qx     arm_h    q_nx1    quench_n
   Xqch.XMx3n  n  16    0.45  4  q_nx1    rel      vss      quench_n
   Xqch.XMx2n  n  4     0.45  1  q_nx1    q_evb    vss      quench_n
-  Xqch.XMrbn  n  1     0.45  1  q_rstb   rel      vss      quench_n
+  Xqch.XMrbn  n  1.33  0.6   1  q_rstb   rel      vss      quench_n
   Xqch.XMe1n  n  3     0.45  1  q_evb    det      q_ne1    quench_n
   Xqch.XMe2n  n  3     0.45  1  q_ne1    q_rstb   q_ne2    quench_n
   Xqch.XMe3n  n  3     0.45  1  q_ne2    q_armed  vss      quench_n
-  Xqch.XMevn  n  1     0.45  1  ev       q_evb    vss      quench_n
-  Xqch.XMa1n  n  0.5   0.45  1  q_armed  q_rstb   q_na1    quench_n
-  Xqch.XMa2n  n  0.5   0.45  1  q_na1    q_armedb vss      quench_n
-  Xqch.XMb1n  n  0.5   0.45  1  q_armedb q_armed  q_nb1    quench_n
-  Xqch.XMb2n  n  0.5   0.45  1  q_nb1    arm_h    vss      quench_n
+  Xqch.XMevn  n  1.33  0.6   1  ev       q_evb    vss      quench_n
+  Xqch.XMa1n  n  0.67  0.6   1  q_armed  q_rstb   q_na1    quench_n
+  Xqch.XMa2n  n  0.67  0.6   1  q_na1    q_armedb vss      quench_n
+  Xqch.XMb1n  n  0.67  0.6   1  q_armedb q_armed  q_nb1    quench_n
+  Xqch.XMb2n  n  0.67  0.6   1  q_nb1    arm_h    vss      quench_n
 }
 # Resistors and capacitors below the NMOS row: path  type  w(um)  l(um)  first second
 #   x(um, centre)  level (0 nearest the row; 5 um a level)
@@ -141,7 +141,7 @@ set GROUPS {
   quench_p   p   66.5  133
   reset_n    n    0    48
   sense_n    n   49    68
-  quench_n   n   69    121
+  quench_n   n   69    123
 }
 # Full guard rings (R5-4; "SG13G2 Layout Rules" 7.2.1: guard rings around devices tied to a
 # pad, a double ring of N-Well and P+ isolators between n- and p-channel devices on one), drawn

@@ -75,11 +75,11 @@ XMpre ramp cg vddh vddh sg13_hv_pmos w=15u l=0.5u
 * reset and logic add only ~2.2 ns, not the plan's ~4 ns, so the dead time came out 28.2 ns at
 * code 01. +11 fF (+1.8 ns) centred it on the specification's 30 ns: T_ho ~17.8/27.8/37.8/47.8 ns.
 * Issue 10 (rated lengths, R5-1) made the logic slower and the precharge's gate overlap larger:
-* with 103 fF the dead time at code 01 came out 31.69 ns at tt; the base is now 93 fF (7.83 um
-* square): codes 00/01/10/11 20.02/30.01/40.07/49.91 ns at tt, 19.95/29.70/39.46/49.06 ns at
-* ss_hot, 20.31/30.30/40.45/50.30 ns at ff_cold (first events; signoff sim -j 1
-* signoff/nyaqc.toml codes --corner C --samples 0, 2026-12-24).
-XCb ramp vss cap_cmim w=7.83u l=7.83u
+* with 103 fF the dead time at code 01 came out 31.69 ns at tt, with 93 fF (7.83 um square)
+* 30.01 ns; the break-before-make reset (R5-2) then added ~0.85 ns (30.86 ns). The base is now
+* 7.63 um square (~88 fF): codes 00/01/10/11 20.10/30.09/40.16/50.00 ns at tt (first events;
+* signoff sim -j 1 signoff/nyaqc.toml codes --corner tt --samples 0, 2026-12-24).
+XCb ramp vss cap_cmim w=7.63u l=7.63u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
 * Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,

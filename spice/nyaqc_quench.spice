@@ -12,20 +12,20 @@
 * Logic is static CMOS on VDDH: no static current.
 .subckt nyaqc_quench anode det rel arm_h ev qg vddh vss
 * rstb = !rel: drives the event gate and the latch; its fall is on the path that drops ev.
-XMrbn rstb rel vss vss sg13_hv_nmos w=1u l=0.45u
-XMrbp rstb rel vddh vddh sg13_hv_pmos w=2u l=0.4u
+XMrbn rstb rel vss vss sg13_hv_nmos w=1.33u l=0.6u
+XMrbp rstb rel vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 * armed latch (NAND pair): set while rel is high (ev is masked by !rel then, so this is the same
 * as set when rel falls), cleared while arm_h = 0 (armedb forced high, armed low once rel is low).
 * armed = NAND(rstb, armedb)
-XMa1n armed rstb na1 vss sg13_hv_nmos w=0.5u l=0.45u
-XMa2n na1 armedb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMa1p armed rstb vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMa2p armed armedb vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMa1n armed rstb na1 vss sg13_hv_nmos w=0.67u l=0.6u
+XMa2n na1 armedb vss vss sg13_hv_nmos w=0.67u l=0.6u
+XMa1p armed rstb vddh vddh sg13_hv_pmos w=0.63u l=0.5u
+XMa2p armed armedb vddh vddh sg13_hv_pmos w=0.63u l=0.5u
 * armedb = NAND(armed, arm_h)
-XMb1n armedb armed nb1 vss sg13_hv_nmos w=0.5u l=0.45u
-XMb2n nb1 arm_h vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMb1p armedb armed vddh vddh sg13_hv_pmos w=0.5u l=0.4u
-XMb2p armedb arm_h vddh vddh sg13_hv_pmos w=0.5u l=0.4u
+XMb1n armedb armed nb1 vss sg13_hv_nmos w=0.67u l=0.6u
+XMb2n nb1 arm_h vss vss sg13_hv_nmos w=0.67u l=0.6u
+XMb1p armedb armed vddh vddh sg13_hv_pmos w=0.63u l=0.5u
+XMb2p armedb arm_h vddh vddh sg13_hv_pmos w=0.63u l=0.5u
 * Event gate evb = NAND3(det, rstb, armed); det on the device next to the output (fastest),
 * the series NMOS 3u each for a fast fall into the quench predriver (20u gate on evb).
 XMe1n evb det ne1 vss sg13_hv_nmos w=3u l=0.45u
@@ -35,8 +35,8 @@ XMe1p evb det vddh vddh sg13_hv_pmos w=1u l=0.4u
 XMe2p evb rstb vddh vddh sg13_hv_pmos w=2u l=0.4u
 XMe3p evb armed vddh vddh sg13_hv_pmos w=1u l=0.4u
 * ev = !evb: drives the hold-off trigger and lsdown (~10 fF).
-XMevn ev evb vss vss sg13_hv_nmos w=1u l=0.45u
-XMevp ev evb vddh vddh sg13_hv_pmos w=2u l=0.4u
+XMevn ev evb vss vss sg13_hv_nmos w=1.33u l=0.6u
+XMevp ev evb vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 * Predriver qx = ev or not arm_h, with rel taken directly so that the quench PMOS lets go
 * two gates after rel instead of four (the reset's one-shot waits for qg: R5-2):
 * qx low when arm_h . (evb + rel); high when !arm_h + (!evb . !rel).

@@ -545,3 +545,8 @@ All figures: `signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot --samp
   XMrst at 0.6/0.5 um (try 3b, with them short again, gives rstw 0.711 and charge2 0.788).
   Fix: those three stay short; latch, ev/rstb inverters, sense pull-ups and rel driver may go
   rated (try 3b).
+- Landed: try 3 (the quench's armed latch, its ev and rstb inverters at 0.6/0.5 um): on the
+  drawn regions of main, core_blk rstw_ns 0.517/0.593/0.715 ns at ff_cold/tt/ss_hot, margin_ns
+  >= 0.168, charge2_pc <= 0.779 at ss_hot (signoff sim -j 3 signoff/core.toml core_blk
+  --samples 0, 2026-12-24). Try 3b's sense pull-ups and rel driver were not taken: they cost
+  ~0.04 ns of margin and put charge2_pc at 0.788, against 0.8 with mismatch still to come.
