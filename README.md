@@ -110,13 +110,14 @@ These are budgets of `architecture.md`, not rows of the specification. Quench de
 1.0 -> 2.5 V rise, ballast current and the rst margin are the `core_blk` bench's figures on the
 extracted core in the CI run that made the table above; the wiring is that run's extraction of
 the core (`signoff run signoff/core.toml`, its pex netlist: the capacitors that touch each net, summed). The
-sense thresholds and input capacitance come from the first cut's sense sweeps (2026-12-23); the
-sense was resized in issue 6 and has not been swept again, and no committed bench prints them.
+sense thresholds and input capacitance are the `sense` bench's (the sense's schematic alone on a
+slow triangle, all five corners: `signoff sim -j 1 signoff/nyaqc.toml sense --corner C --samples
+0`, 2026-12-24; the sign-off run prints them too).
 
 | Budget | Plan | Drawn core (core_blk, extracted) | Why |
 |---|---|---|---|
-| Sense thresholds | V_T+ 0.9-1.2 V, V_T- 0.3-0.6 V | first cut: V_T+ 1.16-1.32 V, V_T- 0.97-1.13 V | A V_T- near 0.45 V needed a pull-up so weak that det fell in 1.5-3.6 ns at ss_hot, later than rst ends (second review, case 2). Functionally V_T- only has to stay above the ~0.06 V an avalanche holds against the reset switch |
-| Sense input capacitance | <= 5 fF | first cut: ~10.5 fF | the same pull-up and the input pair |
+| Sense thresholds | V_T+ 0.9-1.2 V, V_T- 0.3-0.6 V | V_T+ 1.06-1.14 V, V_T- 1.00-1.09 V | A V_T- near 0.45 V needed a pull-up so weak that det fell in 1.5-3.6 ns at ss_hot, later than rst ends (second review, case 2). Functionally V_T- only has to stay above the ~0.06 V an avalanche holds against the reset switch |
+| Sense input capacitance | <= 5 fF | 57-65 fF | issue 6's ~3x input pairs, sized for det's fall within rst (R3-1, R3-3) |
 | Quench delay, typical | 1.5 ns | 1.56 ns tt, 1.88 ns ss_hot | sense and driver take ~0.7 ns, not 0.5 ns; the row's 3 ns holds with 1.1 ns to spare |
 | Anode 1.0 -> 2.5 V | <= 0.5 ns | 0.87 ns tt, 1.21 ns ss_hot (sense delay included) | as above |
 | Ballast current | 2 uA | 2.77 uA tt, 2.28-3.68 uA over the corners (0.6u/2u, ratio 0.3 of the 3u/10u reference) | short-channel current at L = 2 um; << 100 uA, so passive quenching is unaffected |
@@ -153,20 +154,33 @@ RUN="CI run N, commit C"` redraws the datasheet's PNG curves with `tools/plot_da
 files of that sign-off run (it simulates nothing) and its table with `docs/gen_results_table.py`;
 RUN names the run in the table and in every plot. `make help` lists every target.
 
-`make flow` printed this on 2026-12-24 (this commit's `flow/`, ORFS at `/opt/orfs/flow`; the flow
-took 123 s, the whole target 2 min 3 s on two cores, 3 min 14 s under `taskset -c 3` on one core,
-with the same figures; FAIL lines of the netlist run, if any, come before the figures):
+`make flow` printed this on 2026-12-24 (through `signoff sim -j 1 signoff/nyaqc.toml flow --corner tt
+--samples 0`, this `flow/` at commit 863492d, ORFS at `/opt/orfs/flow`; the flow took 339 s on a
+machine shared with other runs; FAIL lines of the netlist run, if any, come before the figures):
 
-    flow: finish and drc in 123 s, tools on 2 threads (log build/flow/flow.log)
+    flow: finish and drc in 339 s, tools on 2 threads (log build/flow/flow.log)
+    fill frame: outline 146.355 x 146.355 um
+    flow: the kit's fill in 9 s (log build/flow/fill.log)
+    fill_density_Activ_pct = 39.59
+    fill_density_GatPoly_pct = 26.47
+    fill_density_Metal1_pct = 37.25
+    fill_density_Metal2_pct = 36.05
+    fill_density_Metal3_pct = 38.95
+    fill_density_Metal4_pct = 50.62
+    fill_density_Metal5_pct = 51.79
+    fill_density_TopMetal1_pct = 37.13
+    fill_density_TopMetal2_pct = 37.52
     setup_slack_ns = 0.2350          worst over both corners (slow, group det_clk: the Gray counter)
     hold_slack_ns = 0.1281           worst over both corners (fast, group clk)
     hold_slack_fast_ns = 0.1281
     setup_slack_fast_ns = 0.6962
     hold_slack_slow_ns = 0.3036
     setup_slack_slow_ns = 0.2350
-    drc_items = 0                    the flow's KLayout deck (sg13g2_minimal), density rules aside
-    drc_density_items = 10           the deck's global density rules: see below
-    drc density AFil.g/g1: 1 items   (and one line for each rule with items)
+    drc_items = 0                    the DRC deck (sg13g2_minimal) on the filled GDS, density rules aside
+    drc_density_items = 0            its global density rules on the filled GDS
+    drc_items_unfilled = 0           the flow's own DRC, before the kit's fill
+    drc_density_items_unfilled = 5
+    drc unfilled density AFil.g/g1: 1 items   (and one line for each rule with items)
     cells = 315                      cell instances of 6_final.v (fill, decap and tap cells aside)
     rtl_failures = 0
     rtl_checks = 81
@@ -178,14 +192,15 @@ with the same figures; FAIL lines of the netlist run, if any, come before the fi
 run is zero-delay gate level in Icarus; timing is the flow's static analysis at its slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) library corners (the ends of the specification's 1.2 V +-10 %
 and -40 to 125 C), with clk at 4 ns, det_l as a clock of 1 ns and
-the det_l-to-clk crossing bounded to 1 ns (`flow/constraint.sdc`). The ten density items are the
-whole-chip rules AFil.g/g1, AFil.g2/g3, M1.j/k to M5.j/k, M2Fil.h/k to M4Fil.h/k: on a
-146 x 146 um block Metal1 to Metal5 reach 12-27 % with the flow's metal fill and Activ stays at
-23 % against a 35 % minimum; they are judged on the chip, after its fill, and stay on the pending
-list (`docs/failures.md`). The flow's deck is the platform's short one; a one-off run of the kit's
-full KLayout deck on the same 6_final.gds (`run_drc.py --no_density` of
+the det_l-to-clk crossing bounded to 1 ns (`flow/constraint.sdc`); the timing does not model the
+fill's coupling. The fill (R5-5): the flow's own fill with Metal1-5 tiles of 1-5 um
+(`flow/fill.json`), then the kit's `filler.py` (KLayout, one thread) inside a frame of the
+block's outline on EdgeSeal (the script fills only inside a seal ring's hole; `flow/fill.py`
+draws the frame and takes it off again); the density rules are judged on that filled GDS, and
+all hold (Metal2 by one point). Three attempts are in `docs/failures.md`. A one-off run of the
+kit's full KLayout deck on the unfilled 6_final.gds (`run_drc.py --no_density` of
 `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc`, sg13g2_maximal, 72 s, 2026-12-24) found 0
-items. `make flow` does not run it.
+items; it was not rerun on the filled GDS. `make flow` does not run it.
 
 `make model` fits the timed real-number model `model/nyaqc_channel.sv` (its equations are in its
 header) at each corner from `signoff sim` runs of the block benches `holdoff_blk`, `event` and
