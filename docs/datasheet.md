@@ -109,11 +109,13 @@ The results were run at five corners, the specification's:
 27 C for L >= 0.6 um (NMOS) and L >= 0.5 um (PMOS), with BVDSS >= 5.3 V, and its lv gate at
 1.65 V at 125 C ("SG13G2 Process Specification", sections 2.4 and 2.5). The specification's VDDH
 reaches 3.63 V (3.3 V + 10%), 0.33 V above that rating: every hv device whose gate swings rail to
-rail sees the supply itself. The design adds nothing to the supply: the stress bench (an
-avalanche in the arming reset, a photon, an avalanche in the next reset, a disarm just after a
-photon, a re-arm) reads the largest |Vgs|, |Vgd| and |Vds| of every hv device over the channel,
-and the row `hv_stress_over_supply` holds each one within the corner's VDDH + 0.1 V; the stretch
-row `hv_stress_rating` compares the same figure with the kit's 3.3 V (see the results table). hv
+rail sees the supply itself. The stress bench (an avalanche in the arming reset, a photon, an
+avalanche in the next reset, a disarm just after a photon, a re-arm) reads the largest |Vgs|,
+|Vgd| and |Vds| of every hv device over the channel. The row `hv_stress_over_supply` asks each to
+stay within the corner's VDDH + 0.1 V; it is not met yet (pending, with its figure and the
+devices over it, in `signoff/pending`): capacitive kicks on a few inner nodes of the sense, the
+reset and the hold-off still add up to 0.4 V to the supply. The stretch row `hv_stress_rating`
+compares the same figure with the kit's 3.3 V. hv
 devices left below the rated length, where the rated length breaks a row, are listed with their
 reason in `signoff/pending` (keys `short_CELL.INSTANCE`). To hold the kit's rating on every
 device, VDDH stays at or below 3.3 V; this sheet's fast corners run it at 3.63 V, as the
