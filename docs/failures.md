@@ -459,6 +459,12 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 
 ## CI time: the supply bench on the extracted core (issue 6, R3-5)
 
+- **Run 11 did not end within the session (issue 10).** `CI=true HOME=$(mktemp -d) bash .ci/run` on
+  a clone of cffa41b, started 18:59: at 45 minutes its supply bench's three dark decks had each
+  used over 35 minutes of CPU and core_blk had only started (10 ngspice runs on 8 cores). Run 10
+  took 1775 s in all. Not found yet: which change slowed the supply decks (the cascoded lsup with
+  its two cmim on inb/inp, the reset's added gates, or the rated-length devices), and whether the
+  run stays within the 2 h limit; the issue asks for 45 minutes.
 - **What failed:** CI run 5 (a clean clone of 13642cf, 2026-12-24) was still running at 39 minutes.
   The 3.06 us `supply` deck took 35-40 minutes a corner on the extracted core under CI's load
   (19 minutes at one corner alone), and CI's run must stay under 45 minutes. The run was cut off by
