@@ -48,6 +48,13 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (set by pulse and qg high, cleared by the pulse's end), or the PMOS released at ho's fall,
   before the pulse starts; either needs PMOS room in the drawn rows (quench_p has 0.5 um free;
   XMdp, XMqp, XMx2p, XMx3p with fewer fingers free ~3.9 um: `make layout-gds` on a scratch copy).
+- **The arming got slower than one clock cycle at ss_hot (issue 10), not fixed.** Run 11's
+  channel bench at ss_hot counted 7 of 8 photons in window 1: the photon 4 ns after arm rises
+  came while the anode was still at 3.0 V (the arming reset pulled it down at 204.6 ns, arm at
+  200 ns). Cause: lsup's rising edge (2.23 ns at ss_hot with the cascoded, rated-length
+  pull-downs, 1.28 ns before) and the one-shot that now waits for rel (arm_h -> s -> sb -> pl ->
+  relb -> rel, ~1.4 ns at ss_hot). No single-bench run of `channel` at ss_hot was made before the
+  CI run. Fix to come: a faster arming path; the row is pending until then.
 - **Break-before-make, the design that landed (R5-2).** The reset's one-shot is started by qg
   itself: rel (the release) rises with s and turns the quench PMOS off; mb = !(s.(qg.rel + ck))
   falls once qg is up and starts the delay RC; the switch's pulse is NOR(mb, cx); ck latches mb
