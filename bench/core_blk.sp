@@ -13,7 +13,7 @@ core_blk: nyaqc_core with the SPAD model: arming, one photon, avalanches in the 
 *            2.0 V (R3-8): charge2_pc, quench2_ns; its end-of-hold-off reset in the dark:
 *            rstw_ns, margin_ns, anode_min_v
 * overlap_ns (R5-2, break-before-make): the time during which the quench PMOS's gate qg (drawn core's
-* label xqch_qg) is below VDDH - 0.5 V while the reset switch's gate rst is above 0.5 V, summed over
+* label qg) is below VDDH - 0.5 V while the reset switch's gate rst is above 0.5 V, summed over
 * the whole run (every reset, the avalanches in resets, disarm and re-arm); both thresholds lie
 * below the hv threshold at ff_hot, so a pair that is partly on counts. ivddh_peak_arm_ma and
 * ivddh_peak_ho_ma: the largest VDDH current during the first arming reset (20 to 23 ns) and

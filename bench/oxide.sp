@@ -46,7 +46,7 @@ save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsup.inp) v(xch.xls
 + v(xch.xcore.qg) v(xch.xcore.xqch_qx) v(xch.xcore.xqch_evb) v(xch.xcore.xsen_sb)
 + v(xch.xcore.xrst_c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo) v(xch.xlsdown.inb)
 * The core is simulated from its extraction (R4-1): its inner nets are the names labelled in the
-* core's top cell (xqch_qg, xqch_qx, xqch_evb, xsen_sb, xrst_c; det, rst).
+* core's top cell (qg, xqch_qx, xqch_evb, xsen_sb, xrst_c; det, rst).
 tran 5p 100n
 * --- lv gates: excursion beyond VDDL (above) and VSSL = 0 (below), the worst node ---
 let lv_over_v = -10

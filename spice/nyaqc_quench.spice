@@ -12,6 +12,8 @@
 * Logic is static CMOS on VDDH: no static current.
 .subckt nyaqc_quench anode det rel arm_h ev qg vddh vss
 * rstb = !rel: drives the event gate and the latch; its fall is on the path that drops ev.
+* The latch and the rstb and ev inverters are off the quench loop's speed path: at the kit's
+* rated lengths (0.6/0.5 um, W x4/3 and x5/4), try 3 of docs/failures.md (rated lengths).
 XMrbn rstb rel vss vss sg13_hv_nmos w=1.33u l=0.6u
 XMrbp rstb rel vddh vddh sg13_hv_pmos w=2.5u l=0.5u
 * armed latch (NAND pair): set while rel is high (ev is masked by !rel then, so this is the same
