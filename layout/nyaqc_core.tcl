@@ -160,7 +160,7 @@ set RINGED {Xqch.XMq Xrst.XMrst}
 set PORTS  {anode vbn ho arm_h ev vddh vss}
 # Inner nets of the blocks that a bench probes (bench/oxide.sp): labelled with the name that
 # the extraction gives them after LVS (instance and net joined by "_"), so that the name holds
-# under a layout fault too: {script net  label}. A deck probes them as v(xcore.xqch_qg).
+# under a layout fault too: {script net  label}. A deck probes them as v(xcore.xqch_qx).
 set PROBES {det rst qg rel}
 set PROBES_INNER {q_qx xqch_qx  q_evb xqch_evb  s_sb xsen_sb  r_c xrst_c}
 
