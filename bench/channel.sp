@@ -84,7 +84,11 @@ Bcount count 0 V = (V(c7_a)*128 + V(c6_a)*64 + V(c5_a)*32 + V(c4_a)*16 + V(c3_a)
 
 .control
 save v(anode) v(im) v(det_l) v(arm) v(count) v(done_a)
-tran 50p 2200n
+* tran's fourth argument caps ngspice's step at 100 ps rather than the 50 ps print step: the
+* edges are stepped by the truncation error either way. A 200 ps cap ran the retrigger bench at
+* ss_hot in a quarter of the time, its figures within 26 ps and 0.002 pC (2026-12-24); 100 ps
+* stays nearer the 50 ps run.
+tran 50p 2200n 0 100p
 set wr_singlescale
 wrdata channel.dat v(anode) v(im) v(det_l) v(arm) v(count)
 .endc

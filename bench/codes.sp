@@ -33,25 +33,29 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
 .control
 save v(anode)
+* tran's fourth argument caps ngspice's step at 100 ps rather than the 50 ps print step: the
+* edges are stepped by the truncation error either way. A 200 ps cap ran the retrigger bench at
+* ss_hot in a quarter of the time, its figures within 26 ps and 0.002 pC (2026-12-24); 100 ps
+* stays nearer the 50 ps run.
 alterparam c1=0
 alterparam c0=0
 reset
-tran 50p 220n
+tran 50p 220n 0 100p
 wrdata codes_c00.dat v(anode)
 alterparam c1=0
 alterparam c0=1
 reset
-tran 50p 220n
+tran 50p 220n 0 100p
 wrdata codes_c01.dat v(anode)
 alterparam c1=1
 alterparam c0=0
 reset
-tran 50p 220n
+tran 50p 220n 0 100p
 wrdata codes_c10.dat v(anode)
 alterparam c1=1
 alterparam c0=1
 reset
-tran 50p 220n
+tran 50p 220n 0 100p
 wrdata codes_c11.dat v(anode)
 .endc
 .end

@@ -73,7 +73,9 @@ Xcw_evload ev 0 cparasitic c=10f
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
 + v(xcore.xqch_evb) v(xcore.qg)
-tran 5p 325n
+* tran's fourth argument caps ngspice's step at 50 ps: without it the cap is the 5 ps print step,
+* and the run took 4x as long for figures within 5 ps (core_blk at tt, 2026-12-24).
+tran 5p 325n 0 50p
 let vd = v(vddh)[0]
 let half = vd/2
 let low = vd/4

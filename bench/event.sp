@@ -32,7 +32,11 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
 .control
 save v(anode) v(im) v(xch.ho) v(vddh) v(det_l)
-tran 50p 140n
+* tran's fourth argument caps ngspice's step at 100 ps rather than the 50 ps print step: the
+* edges are stepped by the truncation error either way. A 200 ps cap ran the retrigger bench at
+* ss_hot in a quarter of the time, its figures within 26 ps and 0.002 pC (2026-12-24); 100 ps
+* stays nearer the 50 ps run.
+tran 50p 140n 0 100p
 set wr_singlescale
 * The measures use the deck's numbers: photon at 60 ns, V_EX = 2.5 V, 5% of it 0.125 V.
 * onset: SPAD current above 100 uA (V(im) is in mA); below breakdown: anode above V_EX

@@ -78,10 +78,11 @@ set wr_singlescale
 .end
 """
 
+# tran caps the step at 100 ps, not the 50 ps print step (as bench/event.sp).
 RUN = """alterparam c1={c1}
 alterparam c0={c0}
 reset
-tran 50p 230n
+tran 50p 230n 0 100p
 wrdata model_c{code}.dat v(anode) v(im)
 """
 

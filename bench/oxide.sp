@@ -47,7 +47,9 @@ save v(vddh) v(vddl) v(anode) v(arm) v(xch.xlsup.inb) v(xch.xlsup.inp) v(xch.xls
 + v(xch.xcore.xrst_c) v(xch.xlsup.x) v(xch.xlsup.xb) v(xch.xlsup.xo) v(xch.xlsdown.inb)
 * The core is simulated from its extraction (R4-1): its inner nets are the names labelled in the
 * core's top cell (qg, xqch_qx, xqch_evb, xsen_sb, xrst_c; det, rst).
-tran 5p 100n
+* tran's fourth argument caps ngspice's step at 50 ps: without it the cap is the 5 ps print step,
+* and the run took 4x as long for figures within 5 ps (core_blk at tt, 2026-12-24).
+tran 5p 100n 0 50p
 * --- lv gates: excursion beyond VDDL (above) and VSSL = 0 (below), the worst node ---
 let lv_over_v = -10
 foreach n arm xch.xlsup.inb xch.xlsup.inp xch.xlsdown.y det_l

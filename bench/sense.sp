@@ -20,7 +20,11 @@ Cdet det 0 12f
 
 .control
 save v(in) v(det) i(vin) v(vddh)
-tran 50p 410n
+* tran's fourth argument caps ngspice's step at 100 ps rather than the 50 ps print step: the
+* edges are stepped by the truncation error either way. A 200 ps cap ran the retrigger bench at
+* ss_hot in a quarter of the time, its figures within 26 ps and 0.002 pC (2026-12-24); 100 ps
+* stays nearer the 50 ps run.
+tran 50p 410n 0 100p
 let vd = v(vddh)[0]
 let half = vd/2
 meas tran t_up when v(det)=$&half rise=1

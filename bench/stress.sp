@@ -44,6 +44,9 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
 .control
 * bench/stress.py puts its save line here
+* The step stays capped at the 5 ps print step: with a 50 ps cap the photon of the arming
+* reset (a level on the falling anode) fell between two steps at ff_cold (3 of 4 avalanches,
+* 2026-12-24).
 tran 5p 245n
 set wr_singlescale
 * the avalanches and the anode, to check that the sequence happened (four onsets, re-armed)

@@ -51,13 +51,12 @@
 set DEVICES {
   Xrst.XMcp   p  2     0.5   1  r_cx     r_c      vddh     reset_p
   Xrst.XMkp   p  2     0.5   1  r_ck     r_c      vddh     reset_p
-  Xrst.XMp1p  p  5.3   0.5   1  r_np1    r_ck     vddh     reset_p
-  Xrst.XMp2p  p  5.3   0.5   1  r_pl     r_sb     r_np1    reset_p
-  Xrst.XMsbp  p  2.6   0.5   1  r_sb     r_s      vddh     reset_p
-  Xrst.XMs2p  p  4     0.5   1  r_s      ho       r_ns1    reset_p
-  Xrst.XMs1p  p  4     0.5   1  r_ns1    r_arm_hb vddh     reset_p
-  Xrst.XMabp  p  1.3   0.5   1  r_arm_hb arm_h    vddh     reset_p
-  Xrst.XMr1p  p  5.3   0.5   1  r_relb   r_pl     vddh     reset_p
+  Xrst.XMkbp  p  2.6   0.5   1  r_ckb    r_ck     vddh     reset_p
+  Xrst.XMr2p  p  5.3   0.5   1  r_relb   r_ckb    vddh     reset_p
+  Xrst.XMr1p  p  5.3   0.5   1  r_relb   r_s      vddh     reset_p
+  Xrst.XMs2p  p  6     0.5   1  r_s      ho       r_ns1    reset_p
+  Xrst.XMs1p  p  6     0.5   1  r_ns1    r_arm_hb vddh     reset_p
+  Xrst.XMabp  p  2     0.5   1  r_arm_hb arm_h    vddh     reset_p
   Xrst.XMm1p  p  2.6   0.5   1  r_mb     r_s      vddh     reset_p
   Xrst.XMm2p  p  1     0.5   1  r_mb     qg       r_nm2    reset_p
   Xrst.XMm4p  p  1     0.5   1  r_mb     rel      r_nm2    reset_p
@@ -68,13 +67,12 @@ set DEVICES {
   Xrst.XCd    n  3     1     1  vss      r_c      vss      reset_n
   Xrst.XMcn   n  2     0.6   1  r_cx     r_c      vss      reset_n
   Xrst.XMkn   n  2     0.6   1  r_ck     r_c      vss      reset_n
-  Xrst.XMp2n  n  2.6   0.6   1  r_pl     r_ck     vss      reset_n
-  Xrst.XMp1n  n  2.6   0.6   1  r_pl     r_sb     vss      reset_n
-  Xrst.XMsbn  n  1.3   0.6   1  r_sb     r_s      vss      reset_n
+  Xrst.XMkbn  n  1.3   0.6   1  r_ckb    r_ck     vss      reset_n
+  Xrst.XMr2n  n  5.2   0.6   2  r_nr1    r_ckb    vss      reset_n
+  Xrst.XMr1n  n  5.2   0.6   2  r_relb   r_s      r_nr1    reset_n
   Xrst.XMs1n  n  1.3   0.6   1  r_s      ho       vss      reset_n
   Xrst.XMs2n  n  1.3   0.6   1  r_s      r_arm_hb vss      reset_n
-  Xrst.XMabn  n  0.7   0.6   1  r_arm_hb arm_h    vss      reset_n
-  Xrst.XMr1n  n  2.6   0.6   1  r_relb   r_pl     vss      reset_n
+  Xrst.XMabn  n  1     0.6   1  r_arm_hb arm_h    vss      reset_n
   Xrst.XMm1n  n  8     0.6   2  r_mb     r_s      r_nm     reset_n
   Xrst.XMm2n  n  8     0.6   2  r_nm     qg       r_nq     reset_n
   Xrst.XMm4n  n  8     0.6   2  r_nq     rel      vss      reset_n

@@ -17,12 +17,17 @@
 * so the loads are made ~5x weaker than the pull-downs. The latch holds each state with one
 * side off: no static current. A 100 mV ripple on VDDL moves only the cascodes' gates and the
 * on switch's gate; the latch does not move (shifters_blk glitch figures at most 3 mV).
-* out follows x through two hv inverters: x falls through its pull-down, so arm_h falls first
-* (the disarm edge, DR4); x rises through the weak load, so arm_h rises later; the arm edge only
-* shifts the window's start, which the controller's count window covers. At the rated lengths
-* and with the 40 um output PMOS below: rise 1.33 ns tt, 1.65 ns ss_cold, 2.23 ns ss_hot; fall
-* 0.83 / 1.16 / 1.43 ns (the first cut: 0.77 / 1.28 ns rise and 0.46 / 0.78 ns fall at tt /
-* ss_hot) (signoff sim -j 1 signoff/nyaqc.toml shifters_blk --corner C --samples 0, 2026-12-24).
+* out follows xb through three hv inverters, so arm_h rises as xb falls through its pull-down
+* (the arm edge) and falls as xb rises through the weak load (the disarm edge). The arming
+* reset follows the arm edge, and a photon one clock cycle (4 ns) after arm rises must find the
+* SPAD armed (DR4, channel bench); after the disarm edge the quench PMOS gates the SPAD, and a
+* photon one cycle after arm falls must find it gated. Out of x through two inverters, the
+* first cut's polarity, the arm edge took the slow side: 2.30 ns at ss_hot, and the channel's
+* photon 4 ns after arm found the anode still at 3.0 V (count 7 of 8, channel bench at ss_hot,
+* run 11). From xb (lsup alone into 50 fF from a kit buffer, scratch deck, 2026-12-24): rise
+* 0.75 ns tt, 1.08 ns ss_cold, 1.30 ns ss_hot, 0.49 ns ff_cold; fall 1.44 / 1.77 / 2.41 / 0.97 ns.
+* Loads of 1u or 0.3u were slower at ss (1u: 2.43 ns rise with x's polarity; the pull-down's
+* fight sets the speed), and 1.5x wider pull-downs gave 0.03 ns.
 * arm_h drives the quench predriver's 16 um gates, whose gate-drain capacitance couples qx's
 * ~0.15 ns edges back onto it while it is high: the output PMOS holds it (below).
 .subckt nyaqc_lsup in out vddl vssl vddh vss
@@ -71,21 +76,25 @@ XMpu nv vddl vddh vddh sg13_hv_pmos w=0.3u l=40u
 XMnu nv vddl vss vss sg13_hv_nmos w=2.5u l=0.6u
 XMh x nv vss vss sg13_hv_nmos w=1.3u l=0.6u
 
-* Dummy gate load on xb, equal to the first buffer stage on x, so both latch nodes carry
+* Dummy gate load on x, equal to the first buffer stage on xb, so both latch nodes carry
 * the same capacitance and the shifter's two edges see the same fight (rated lengths).
-XMdn vss xb vss vss sg13_hv_nmos w=2u l=0.6u
-XMdp vddh xb vddh vddh sg13_hv_pmos w=4u l=0.5u
+XMdn vss x vss vss sg13_hv_nmos w=2u l=0.6u
+XMdp vddh x vddh vddh sg13_hv_pmos w=4u l=0.5u
 
 * Output buffer, hv on VDDH/vss. The second stage holds arm_h (quench, reset and hold-off
 * gates, ~50 fF) against the predriver's kicks: those come while arm_h is high, so the PMOS is
 * the strong one. arm_h went 0.18 V above VDDH at ff_cold with 16 um at 0.45 um (stress,
 * 2026-12-24: XMb2n |Vds| 3.81 V and the hold-off's arm_h-gated devices over VDDH + 0.1 V);
 * 36 um at the rated 0.5 um gave 0.096 V, 40 um 0.088 V (XMb2n |Vds| 3.718 V; stress, ff_cold,
-* 2026-12-24). 6 um NMOS for the disarm edge. The first stage (2 / 4 um) drives ~25 um2 of
-* gate; a four-stage taper (0.6/1.2, 1.5/3, 4/10 um before the 6/40 um stage) was 0.1-0.3 ns
-* faster but left x and xb lighter: XMp1/XMp2 |Vgd| 3.76 V at ff_cold (stress), so two stages.
-XMb1n xo x vss vss sg13_hv_nmos w=2u l=0.6u
-XMb1p xo x vddh vddh sg13_hv_pmos w=4u l=0.5u
+* 2026-12-24). 6 um NMOS for the disarm edge. The first stage (2 / 4 um) keeps xb as heavy as
+* before: a four-stage taper (0.6/1.2, 1.5/3, 4/10 um before the 6/40 um stage) was 0.1-0.3 ns
+* faster but left x and xb lighter: XMp1/XMp2 |Vgd| 3.76 V at ff_cold (stress); and 1 / 2 um
+* took x and xb 0.065 V over VDDH at ff_cold (scratch deck). The middle stage 2 / 6 um: 4 / 8 um
+* gave arm_h a sharper edge and 0.08 V over VDDH on the 50 fF alone at ff_cold, 2 / 6 um 0.074 V.
+XMb0n xa xb vss vss sg13_hv_nmos w=2u l=0.6u
+XMb0p xa xb vddh vddh sg13_hv_pmos w=4u l=0.5u
+XMb1n xo xa vss vss sg13_hv_nmos w=2u l=0.6u
+XMb1p xo xa vddh vddh sg13_hv_pmos w=6u l=0.5u
 XMb2n out xo vss vss sg13_hv_nmos w=6u l=0.6u ng=2
 XMb2p out xo vddh vddh sg13_hv_pmos w=40u l=0.5u ng=10
 .ends nyaqc_lsup

@@ -15,38 +15,42 @@
 * one-shot is started by qg itself, not by a delay that must outlast the release. The first core
 * gave rst and the release at once: qg was still low for 0.73 ns while rst was high, with a
 * 10.6 mA VDDH peak a reset at ff_cold (core_blk overlap_ns, ivddh_peak_ho_ma, 2026-12-24).
-* mb = !(s . (qg + cx)) latches: once c has discharged (cx high) it holds mb low while s is high,
+* mb = !(s . (qg . rel + ck)) latches: once c has discharged (ck high) it holds mb low while s is high,
 * so an avalanche in the reset's end (qg falls again) does not restart the one-shot. rst is
 * never extended by det, and everything ends at once if arm_h falls. The width is an RC on rppd
 * (+-10%) and an hv NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves
 * 10%), read by one gate.
-* On the extracted core (signoff sim -j 3 signoff/core.toml core_blk --samples 0, 2026-12-24):
-* overlap 0 ns at tt, ss_hot, ff_cold; rst 0.594 ns tt, 0.715 ss_hot, 0.518 ff_cold; det falls
-* 0.167 ns before rst ends at ss_hot; VDDH peak of an end-of-hold-off reset 3.95 mA tt, 6.31 mA
-* ff_cold (10.6 mA with the crowbar); reset time 2.17 ns at ss_hot (the release comes first).
+* On the extracted core (signoff run signoff/core.toml, core_blk at tt, ss_hot, ff_cold,
+* 2026-12-24, with the two-gate release below): overlap 0 ns at the three; rst 0.595 ns tt,
+* 0.715 ss_hot, 0.520 ff_cold; det falls 0.171 ns before rst ends at ss_hot; VDDH peak of an
+* end-of-hold-off reset 4.07 mA tt, 2.31 mA ss_hot, 6.53 mA ff_cold (10.6 mA with the crowbar);
+* core_blk's reset_ns 1.67 ns at ss_hot (2.22 ns with the four-gate release).
 .subckt nyaqc_reset anode ho arm_h qg rel rst vddh vss
 * The logic is off the quench loop's path (it sets only when a reset starts, and the reset time
 * has 2 ns of room at ss_hot): hv devices at the kit's rated lengths (0.6 um NMOS, 0.5 um PMOS),
 * widths x1.33 over the first cut's at 0.45/0.4 um to keep their drive.
-* arm_hb = !arm_h
-XMabn arm_hb arm_h vss vss sg13_hv_nmos w=0.7u l=0.6u
-XMabp arm_hb arm_h vddh vddh sg13_hv_pmos w=1.3u l=0.5u
+* arm_hb = !arm_h. The arming path (arm_h -> arm_hb -> s -> relb -> rel -> mb -> pw -> rstb ->
+* rst) sets how soon after arm the SPAD is armed: a photon one clock cycle (4 ns) after arm must
+* find it so (DR4, channel bench); so s's NOR and its input are sized up with the NAND on s.
+XMabn arm_hb arm_h vss vss sg13_hv_nmos w=1u l=0.6u
+XMabp arm_hb arm_h vddh vddh sg13_hv_pmos w=2u l=0.5u
 * s = NOR(ho, arm_hb)
 XMs1n s ho vss vss sg13_hv_nmos w=1.3u l=0.6u
 XMs2n s arm_hb vss vss sg13_hv_nmos w=1.3u l=0.6u
-XMs1p ns1 arm_hb vddh vddh sg13_hv_pmos w=4u l=0.5u
-XMs2p s ho ns1 vddh sg13_hv_pmos w=4u l=0.5u
-* sb = !s opens the release (NOR below); light now that mb, not sb, drives the delay RC.
-XMsbn sb s vss vss sg13_hv_nmos w=1.3u l=0.6u
-XMsbp sb s vddh vddh sg13_hv_pmos w=2.6u l=0.5u
-* Release: pl = NOR(sb, ck), high from s rising until the one-shot has run out; relb = !pl;
-* rel = !relb drives the quench's release pair and its mask (~60 fF of gates).
-XMp1n pl sb vss vss sg13_hv_nmos w=2.6u l=0.6u
-XMp2n pl ck vss vss sg13_hv_nmos w=2.6u l=0.6u
-XMp1p np1 ck vddh vddh sg13_hv_pmos w=5.3u l=0.5u
-XMp2p pl sb np1 vddh sg13_hv_pmos w=5.3u l=0.5u
-XMr1n relb pl vss vss sg13_hv_nmos w=2.6u l=0.6u
-XMr1p relb pl vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+XMs1p ns1 arm_hb vddh vddh sg13_hv_pmos w=6u l=0.5u
+XMs2p s ho ns1 vddh sg13_hv_pmos w=6u l=0.5u
+* Release: relb = NAND(s, ckb), rel = !relb: rel is high from s rising until the one-shot has
+* run out (ck rises), and drives the quench's release pair and its mask (~60 fF of gates). s is
+* on the device next to relb (it arrives last). The first cut took s -> sb -> pl = NOR(sb, ck)
+* -> relb -> rel, four gates where this has two: with them the arming reset brought the anode to
+* 2.0 V 3.42 ns after arm at ss_hot, this ~0.45 ns sooner (a scratch copy of the channel bench
+* at ss_hot, 2026-12-24). ck -> ckb -> relb -> rel ends rel in three gates, as before.
+XMkbn ckb ck vss vss sg13_hv_nmos w=1.3u l=0.6u
+XMkbp ckb ck vddh vddh sg13_hv_pmos w=2.6u l=0.5u
+XMr1n relb s nr1 vss sg13_hv_nmos w=5.2u l=0.6u ng=2
+XMr2n nr1 ckb vss vss sg13_hv_nmos w=5.2u l=0.6u ng=2
+XMr1p relb s vddh vddh sg13_hv_pmos w=5.3u l=0.5u
+XMr2p relb ckb vddh vddh sg13_hv_pmos w=5.3u l=0.5u
 XMdn rel relb vss vss sg13_hv_nmos w=4u l=0.45u
 XMdp rel relb vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 * One-shot start, mb = !(s . (qg . rel + ck)): falls once rel is up and the quench PMOS's gate

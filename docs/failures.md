@@ -48,13 +48,26 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   (set by pulse and qg high, cleared by the pulse's end), or the PMOS released at ho's fall,
   before the pulse starts; either needs PMOS room in the drawn rows (quench_p has 0.5 um free;
   XMdp, XMqp, XMx2p, XMx3p with fewer fingers free ~3.9 um: `make layout-gds` on a scratch copy).
-- **The arming got slower than one clock cycle at ss_hot (issue 10), not fixed.** Run 11's
-  channel bench at ss_hot counted 7 of 8 photons in window 1: the photon 4 ns after arm rises
-  came while the anode was still at 3.0 V (the arming reset pulled it down at 204.6 ns, arm at
-  200 ns). Cause: lsup's rising edge (2.23 ns at ss_hot with the cascoded, rated-length
-  pull-downs, 1.28 ns before) and the one-shot that now waits for rel (arm_h -> s -> sb -> pl ->
-  relb -> rel, ~1.4 ns at ss_hot). No single-bench run of `channel` at ss_hot was made before the
-  CI run. Fix to come: a faster arming path; the row is pending until then.
+- **The arming got slower than one clock cycle at ss_hot (issue 10).** Run 11's channel bench
+  at ss_hot counted 7 of 8 photons in window 1: the photon 4 ns after arm rises came while the
+  anode was still at 3.0 V (the arming reset pulled it down at 204.6 ns, arm at 200 ns). No
+  single-bench run of `channel` at ss_hot was made before the CI run. Cause, read on a scratch
+  copy of the channel bench at ss_hot (2026-12-24): arm to arm_h 2.31 ns (lsup: xb falls in
+  0.58 ns, then x rises through the 0.5 um load in 1.06 ns and the first inverter waits for it),
+  arm_h to s 0.56 ns, s -> sb -> pl -> relb -> rel 0.81 ns, rel -> mb -> pw -> rstb -> rst
+  0.66 ns; the anode at 2.0 V 4.43 ns after arm. Fix: (1) lsup's output taken from xb through
+  three inverters, so the arm edge follows the strong pull-down (rise 1.30 ns at ss_hot, fall
+  2.41 ns; loads of 1u or 0.3u and 1.5x pull-downs were no faster); anode at 2.0 V 3.42 ns after
+  arm. (2) The release in two gates, relb = NAND(s, ckb), in place of four: core_blk's reset_ns
+  at ss_hot 2.22 -> 1.67 ns, with overlap 0, rst 0.520-0.715 ns and det margins >= 0.171 ns at
+  tt/ss_hot/ff_cold (`signoff run signoff/core.toml`), >= 0.161 ns with 30 mismatch samples at
+  ss_hot (core_rst), retrigger_charge 0.778 pC at ss_hot (retrigger). `signoff sim -j 1
+  signoff/nyaqc.toml channel --corner ss_hot --samples 0`: count_error 0.
+- **The R5-2 fault was not caught in run 11.** `r5_2_qg_delay` put 150 fF on qg, and
+  reset_break_before_make stayed at 0 ns: the one-shot waits for qg to trip its NMOS, so a
+  slower qg only delays the whole reset. Only a qg whose rise from that trip to VDDH - 0.5 V is
+  slower than the three gates after it shows: 600 fF gave 0 ns, 1 pF 1.2 ns (scratch copies of
+  core_blk at tt, 2026-12-24). Fix: the fault's load is 1 pF.
 - **Break-before-make, the design that landed (R5-2).** The reset's one-shot is started by qg
   itself: rel (the release) rises with s and turns the quench PMOS off; mb = !(s.(qg.rel + ck))
   falls once qg is up and starts the delay RC; the switch's pulse is NOR(mb, cx); ck latches mb
@@ -466,12 +479,21 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 
 ## CI time: the supply bench on the extracted core (issue 6, R3-5)
 
-- **Run 11 did not end within the session (issue 10).** `CI=true HOME=$(mktemp -d) bash .ci/run` on
-  a clone of cffa41b, started 18:59: at 45 minutes its supply bench's three dark decks had each
-  used over 35 minutes of CPU and core_blk had only started (10 ngspice runs on 8 cores). Run 10
-  took 1775 s in all. Not found yet: which change slowed the supply decks (the cascoded lsup with
-  its two cmim on inb/inp, the reset's added gates, or the rated-length devices), and whether the
-  run stays within the 2 h limit; the issue asks for 45 minutes.
+- **Run 11 took 5665 s (issue 10).** The official CI run of cffa41b ended after 94 minutes
+  (the issue asks for 45). Read from a partial local run of the same commit (file times of each
+  run folder, 8 cores): the five supply corners started together and ran 2500-3070 s each (ten
+  ngspice processes on eight cores), and the run holds ~28,600 CPU-seconds of simulation in all
+  (supply ~9,300, retrigger with its 30 mismatch samples ~5,100, event with 120 samples ~3,600,
+  channel ~2,250, model ~1,500, core_rst ~1,350, core_blk ~1,250). The dark deck itself is only
+  1.23x slower than on c00ff2b (400 ns of it at tt: 210 s against 171 s, the same 107,000
+  Newton iterations). Causes found: (1) ngspice caps its step at the print step when tran has
+  no fourth argument, so the 5 ps decks (core_blk, core_rst, oxide) took at least 65,000 steps
+  whatever the circuit did; (2) ngspice's own sparse solver. Fix: a step cap of 50 ps on the 5 ps
+  decks (core_blk at tt 136 -> 33 s, figures within 5 ps; at ff_cold within 0.3 ps) and 100 ps on
+  the 50 ps decks (retrigger at ss_hot with 200 ps: 120 -> 30 s, figures within 26 ps and
+  0.002 pC), and `.option klu` (the dark deck 210 -> 176 s). The stress deck keeps its 5 ps cap:
+  with 50 ps the arming reset's photon, a level on the falling anode, fell between two steps at
+  ff_cold. The whole run's time is judged by the next CI run.
 - **What failed:** CI run 5 (a clean clone of 13642cf, 2026-12-24) was still running at 39 minutes.
   The 3.06 us `supply` deck took 35-40 minutes a corner on the extracted core under CI's load
   (19 minutes at one corner alone), and CI's run must stay under 45 minutes. The run was cut off by
