@@ -491,7 +491,9 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   whatever the circuit did; (2) ngspice's own sparse solver. Fix: a step cap of 50 ps on the 5 ps
   decks (core_blk at tt 136 -> 33 s, figures within 5 ps; at ff_cold within 0.3 ps) and 100 ps on
   the 50 ps decks (retrigger at ss_hot with 200 ps: 120 -> 30 s, figures within 26 ps and
-  0.002 pC), and `.option klu` (the dark deck 210 -> 176 s). The stress deck keeps its 5 ps cap:
+  0.002 pC),. ngspice's sparse KLU solver (`.option klu`) took the dark deck from 210 to 176 s, but
+  holdoff_blk's operating point at ff_cold then failed ("singular matrix: check node vbn", gmin
+  and source stepping failed) and its transient hung: not taken. The stress deck keeps its 5 ps cap:
   with 50 ps the arming reset's photon, a level on the falling anode, fell between two steps at
   ff_cold. The whole run's time is judged by the next CI run.
 - **What failed:** CI run 5 (a clean clone of 13642cf, 2026-12-24) was still running at 39 minutes.
