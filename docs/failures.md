@@ -90,6 +90,14 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   and XMx3p (10u or 20u) on qx: +0.11 V, but evb then went 0.23-0.25 V below vss; XMx2p's gate on
   rst delayed by an inverter: that gate was kicked 0.79 V below vss when qx fell. The BBM tries
   (1) and (3) held qx within 0.07 and 0.15 V of VDDH at ff_cold, with the release started before rst.
+- **The quench's nodes over VDDH on a7b95e7 (R5-1), not fixed.** A scratch copy of the stress
+  deck at ff_cold saving the quench's nets (2026-12-24) read: nx2 3.824 V at the end-of-hold-off
+  reset (evb's rise couples through the 20u XMx3p's gate-drain capacitance while XMx3p turns off
+  and XMx2p is already off: nx2 floats); qx 3.785 V as rel rises (XMx2p's gate, 20u, on qx
+  before XMx3n pulls it down); armed 3.808 V at the disarm (armedb's rise through XMb1n/XMa2p
+  onto the lightly held armed); rstb 3.73 V, rel -0.156 V. Tried in the same scratch deck: a 1u
+  PMOS holding nx2 at VDDH while rstb is low (the reset): nx2 3.730 V; 6 fF on armed: 3.777 V;
+  qx unchanged. Neither brought the quench within VDDH + 0.1 V, so neither was taken.
 - **The sense's inner node x goes 0.4 V below vss in a reset (R5-1), not fixed.** Mn1 and Mn2
   (12u, 8u) lose their channel charge into x as the anode falls, and x has nothing to hold it
   (Mnf is off while sb is low): -0.43 V at ff_cold in the scratch runs, XMnf |Vds| 4.06 V. Not
