@@ -86,7 +86,7 @@ set DEVICES {
   Xsen.XMp3   p  3     0.4   1  det      s_sb     vddh     sense_p
   Xsen.XMn1   n  12    0.45  2  s_x      anode    vss      sense_n
   Xsen.XMn2   n  8     0.45  2  s_sb     anode    s_x      sense_n
-  Xsen.XMnf   n  0.3   2     1  vddh     s_sb     s_x      sense_n
+  Xsen.XMnf   n  0.3   2     1  s_y      s_sb     s_x      sense_n
   Xsen.XMn3   n  2     0.45  1  det      s_sb     vss      sense_n
   Xbal.XMb    n  0.6   2     1  anode    b_vgb    vss      sense_n
   Xrst.XMrdp  p  12    0.4   2  rst      r_rstb   vddh     quench_p

@@ -19,8 +19,12 @@
 * wider, as it first has to pull x down from the ~2 V that Mnf leaves on it.
 XMn1 x in vss vss sg13_hv_nmos w=12u l=0.45u ng=2
 XMn2 sb in x vss sg13_hv_nmos w=8u l=0.45u ng=2
-* Feedback NMOS, long (0.3u/2u): lifts x only a little, so V_T+ stays near 1.2 V.
-XMnf vddh sb x vss sg13_hv_nmos w=0.3u l=2u
+* Feedback NMOS, long (0.3u/2u): lifts x only a little, so V_T+ stays near 1.2 V. Its drain is
+* y, not vddh (R5-1): the anode's fast fall in a reset pulls x ~0.4 V below vss (Mn1/Mn2's
+* channel charge, x floating once they are off), which put vddh - x = 4.04 V across it at
+* ff_cold; y is near vddh whenever sb is high (the only time Mnf conducts), but is held at ~1.4 V
+* by Mpf until the fall, and has risen only to ~2.9 V when x is lowest.
+XMnf y sb x vss sg13_hv_nmos w=0.3u l=2u
 * Pull-up pair 3u/0.4u: ~250 uA from the kicked sb at in = 0 for a fast det fall (margin over
 * the end of rst, R3-3).
 XMp1 y in vddh vddh sg13_hv_pmos w=3u l=0.4u
