@@ -5,10 +5,11 @@
 *   vddh  3.3 V supply, vss ground
 * Six-transistor Schmitt: V_T+ is set by the pull-down pair against the pull-up pair and the
 * feedback NMOS Mnf, V_T- by the pull-up pair against the feedback PMOS Mpf. V_T+ / V_T- =
-* 1.087 / 1.039 V tt, 1.059 / 1.006 ss_cold, 1.060 / 0.999 ss_hot, 1.102 / 1.063 ff_cold,
-* 1.136 / 1.089 V ff_hot; input capacitance (charge over a 0-to-VDDH ramp / VDDH) 57-65 fF
+* 1.081 / 1.038 V tt, 1.051 / 1.005 ss_cold, 1.053 / 0.998 ss_hot, 1.095 / 1.062 ff_cold,
+* 1.129 / 1.087 V ff_hot; input capacitance (charge over a 0-to-VDDH ramp / VDDH) 57-65 fF
 * (bench/sense.sp: signoff sim -j 1 signoff/nyaqc.toml sense --corner CORNER --samples 0,
-* 2026-12-24; the schematic, no wiring). V_T- stays far
+* 2026-12-24, Mnf drawing from y; the schematic, no wiring; with Mnf on vddh V_T+ was 6-8 mV
+* higher, V_T- within 2 mV). V_T- stays far
 * above the ~0.1 V that an avalanche holds against the reset switch (DR2), so det falls in
 * every reset. Issue 6 (R3-1, R3-3): both pairs are ~3x the first cut's, so that det rises
 * earlier on the slow avalanche ramp (a lower V_T+ and more overdrive) and falls earlier in a
@@ -23,7 +24,9 @@ XMn2 sb in x vss sg13_hv_nmos w=8u l=0.45u ng=2
 * y, not vddh (R5-1): the anode's fast fall in a reset pulls x ~0.4 V below vss (Mn1/Mn2's
 * channel charge, x floating once they are off), which put vddh - x = 4.04 V across it at
 * ff_cold; y is near vddh whenever sb is high (the only time Mnf conducts), but is held at ~1.4 V
-* by Mpf until the fall, and has risen only to ~2.9 V when x is lowest.
+* by Mpf until the fall, and has risen only to ~2.9 V when x is lowest. Mnf's largest |Vds|
+* 3.44 V at ff_cold, 2.81 V at ss_hot (stress bench, 2026-12-24; docs/failures.md, "The sense").
+* sb still dips ~0.3 V below vss in that fall (Mp3/Mn3 3.93 V at ff_cold): see that note.
 XMnf y sb x vss sg13_hv_nmos w=0.3u l=2u
 * Pull-up pair 3u/0.4u: ~250 uA from the kicked sb at in = 0 for a fast det fall (margin over
 * the end of rst, R3-3).

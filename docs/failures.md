@@ -585,3 +585,32 @@ All figures: `signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot --samp
   >= 0.168, charge2_pc <= 0.779 at ss_hot (signoff sim -j 3 signoff/core.toml core_blk
   --samples 0, 2026-12-24). Try 3b's sense pull-ups and rel driver were not taken: they cost
   ~0.04 ns of margin and put charge2_pc at 0.788, against 0.8 with mismatch still to come.
+
+## The sense (issue 10, R5-1: its devices within the supply)
+Stress figures: `signoff sim -j 1 signoff/nyaqc.toml stress --corner C --samples 0`; core rows:
+`signoff sim -j 3 signoff/core.toml core_blk --samples 0`; all 2026-12-24.
+- **Mnf 4.04 V (x 0.4 V below vss in a reset): fixed.** In the anode's ~0.12 ns fall (3.7 V) Mn1
+  and Mn2 push their channel charge into x, which floats once they are off; Mnf's drain on vddh
+  then had 4.036 V (ff_cold) / 3.353 V (ss_hot) across it. Fix: Mnf draws from y (near vddh
+  whenever sb is high, the only time Mnf conducts; ~2.9 V when x is lowest). Mnf now 3.44 V
+  (ff_cold) / 2.81 V (ss_hot); V_T+ 6-8 mV lower, V_T- and C_in unchanged; core_blk quench_ns
+  1.600/1.939/1.417 (tt/ss_hot/ff_cold), charge2_pc <= 0.7795 at ss_hot, margin_ns >= 0.169.
+- **Mp3/Mn3 3.93 V (sb ~0.3 V below vss in the same fall): not fixed.** sb dips from the start
+  of the fall (in 3.5 V: -0.05 V, 2.3 V: -0.18 V, 0.8 V: -0.30 V): the input pair's displacement
+  current (gate charge x 30 V/ns) through the two stacked channels, an IR drop that does not
+  scale with W. Tried on the sense alone with the extracted fall replayed (scratch deck,
+  schematic sense, ff_cold; sb's dip there -0.33 V, rise delay from in = 1.0 V 272 ps): Mn2/Mn1
+  8u/12u -> 4u/16u -0.24 V (+52 ps); 10 fF from y to sb -0.20 V (+19 ps); a det-gated 4u NMOS
+  holding x -0.25 V (+20 ps); a pull-up on sb gated by in and det -0.19 V; a compensating MOS
+  capacitor from a small inverter of the anode -0.30 V (it rises too late); the NMOS gates
+  behind a MOS resistor with a y-gated bypass -0.05 V but +48 ps at ff_cold and +160 ps at
+  ss_hot (charge2_pc has no room). Only a slower anode fall helps without cost to the rise:
+  2x slower -0.14 V, 3x slower -0.08 V (within 0.1 V) on the same deck; the fall is the reset
+  switch's (nyaqc_reset), and det's fall then moves later by about the added fall time.
+- **The stress bench's operating point fails on this layout's extraction at ff_cold** ("Transient
+  op failed, timestep too small", anode): also with Mnf put back on vddh in that netlist, and
+  with main's device lines put in its order and names; main's extraction with only Mnf's drain
+  moved, two of three random renumberings of the new extraction and two rotations of its lines
+  converge (scratch copies of the deck). Cause: the operating point depends on the device order
+  (bench/powerup.inc seeds only the latches). The ff_cold figures above are bench/stress.py's on
+  a renumbered copy of the extraction; ss_hot ran as is.
