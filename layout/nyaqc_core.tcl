@@ -54,8 +54,8 @@ set DEVICES {
   Xrst.XMkbp  p  2.6   0.5   1  r_ckb    r_ck     vddh     reset_p
   Xrst.XMr2p  p  5.3   0.5   1  r_relb   r_ckb    vddh     reset_p
   Xrst.XMr1p  p  5.3   0.5   1  r_relb   r_s      vddh     reset_p
-  Xrst.XMs2p  p  6     0.5   1  r_s      ho       r_ns1    reset_p
-  Xrst.XMs1p  p  6     0.5   1  r_ns1    r_arm_hb vddh     reset_p
+  Xrst.XMs1p  p  6     0.5   1  r_ns1    ho       vddh     reset_p
+  Xrst.XMs2p  p  6     0.5   1  r_s      r_arm_hb r_ns1    reset_p
   Xrst.XMabp  p  2     0.5   1  r_arm_hb arm_h    vddh     reset_p
   Xrst.XMm1p  p  2.6   0.5   1  r_mb     r_s      vddh     reset_p
   Xrst.XMm2p  p  1     0.5   1  r_mb     qg       r_nm2    reset_p
@@ -68,14 +68,14 @@ set DEVICES {
   Xrst.XMcn   n  2     0.6   1  r_cx     r_c      vss      reset_n
   Xrst.XMkn   n  2     0.6   1  r_ck     r_c      vss      reset_n
   Xrst.XMkbn  n  1.3   0.6   1  r_ckb    r_ck     vss      reset_n
-  Xrst.XMr2n  n  5.2   0.6   2  r_nr1    r_ckb    vss      reset_n
-  Xrst.XMr1n  n  5.2   0.6   2  r_relb   r_s      r_nr1    reset_n
+  Xrst.XMr2n  n  5.2   0.6   2  r_relb   r_ckb    r_nr1    reset_n
+  Xrst.XMr1n  n  5.2   0.6   2  r_nr1    r_s      vss      reset_n
   Xrst.XMs1n  n  1.3   0.6   1  r_s      ho       vss      reset_n
   Xrst.XMs2n  n  1.3   0.6   1  r_s      r_arm_hb vss      reset_n
   Xrst.XMabn  n  1     0.6   1  r_arm_hb arm_h    vss      reset_n
   Xrst.XMm1n  n  8     0.6   2  r_mb     r_s      r_nm     reset_n
-  Xrst.XMm2n  n  8     0.6   2  r_nm     qg       r_nq     reset_n
-  Xrst.XMm4n  n  8     0.6   2  r_nq     rel      vss      reset_n
+  Xrst.XMm4n  n  8     0.6   2  r_nm     rel      r_nq     reset_n
+  Xrst.XMm2n  n  8     0.6   2  r_nq     qg       vss      reset_n
   Xrst.XMm3n  n  2     0.6   1  r_nm     r_ck     vss      reset_n
   Xrst.XMw1n  n  2.6   0.6   1  r_pw     r_mb     vss      reset_n
   Xrst.XMw2n  n  2.6   0.6   1  r_pw     r_cx     vss      reset_n

@@ -25,6 +25,10 @@
 * 0.715 ss_hot, 0.520 ff_cold; det falls 0.171 ns before rst ends at ss_hot; VDDH peak of an
 * end-of-hold-off reset 4.07 mA tt, 2.31 mA ss_hot, 6.53 mA ff_cold (10.6 mA with the crowbar);
 * core_blk's reset_ns 1.67 ns at ss_hot (2.22 ns with the four-gate release).
+* With the stacks reordered against kicks (qg's NMOS on vss, ho's PMOS on VDDH, s's NMOS on vss;
+* signoff sim -j 3 signoff/core.toml core_blk --samples 0, 2026-12-24): overlap 0 ns; rst 0.597
+* ns tt, 0.717 ss_hot, 0.522 ff_cold; margin_ns >= 0.173 ns; charge2_pc <= 0.779 at ss_hot;
+* reset_ns 1.74 ns at ss_hot (qg now furthest from mb).
 .subckt nyaqc_reset anode ho arm_h qg rel rst vddh vss
 * The logic is off the quench loop's path (it sets only when a reset starts, and the reset time
 * has 2 ns of room at ss_hot): hv devices at the kit's rated lengths (0.6 um NMOS, 0.5 um PMOS),
@@ -37,18 +41,24 @@ XMabp arm_hb arm_h vddh vddh sg13_hv_pmos w=2u l=0.5u
 * s = NOR(ho, arm_hb)
 XMs1n s ho vss vss sg13_hv_nmos w=1.3u l=0.6u
 XMs2n s arm_hb vss vss sg13_hv_nmos w=1.3u l=0.6u
-XMs1p ns1 arm_hb vddh vddh sg13_hv_pmos w=6u l=0.5u
-XMs2p s ho ns1 vddh sg13_hv_pmos w=6u l=0.5u
+* ho's PMOS on VDDH, arm_hb's next to s: ns1 floats only while ho is high, and arm_hb rising
+* (disarm in hold-off) then kicks it up from s's level, not from VDDH (with arm_hb on VDDH ns1
+* rose to 3.98 V at ff_cold, XMs2p |Vds| 3.98 V; stress bench, 2026-12-24); ns1 also waits at
+* VDDH for the arming edge.
+XMs1p ns1 ho vddh vddh sg13_hv_pmos w=6u l=0.5u
+XMs2p s arm_hb ns1 vddh sg13_hv_pmos w=6u l=0.5u
 * Release: relb = NAND(s, ckb), rel = !relb: rel is high from s rising until the one-shot has
-* run out (ck rises), and drives the quench's release pair and its mask (~60 fF of gates). s is
-* on the device next to relb (it arrives last). The first cut took s -> sb -> pl = NOR(sb, ck)
-* -> relb -> rel, four gates where this has two: with them the arming reset brought the anode to
+* run out (ck rises), and drives the quench's release pair and its mask (~60 fF of gates). The
+* first cut took s -> sb -> pl = NOR(sb, ck) -> relb -> rel, four gates where this has two: with them the arming reset brought the anode to
 * 2.0 V 3.42 ns after arm at ss_hot, this ~0.45 ns sooner (a scratch copy of the channel bench
 * at ss_hot, 2026-12-24). ck -> ckb -> relb -> rel ends rel in three gates, as before.
 XMkbn ckb ck vss vss sg13_hv_nmos w=1.3u l=0.6u
 XMkbp ckb ck vddh vddh sg13_hv_pmos w=2.6u l=0.5u
-XMr1n relb s nr1 vss sg13_hv_nmos w=5.2u l=0.6u ng=2
-XMr2n nr1 ckb vss vss sg13_hv_nmos w=5.2u l=0.6u ng=2
+* s's NMOS on vss: relb's rise at the reset's end (ckb falling) then reaches s through
+* XMr1p's overlap only, not through an on channel (s rose to 3.89 V at ff_cold with s's NMOS
+* next to relb; stress bench, 2026-12-24).
+XMr2n relb ckb nr1 vss sg13_hv_nmos w=5.2u l=0.6u ng=2
+XMr1n nr1 s vss vss sg13_hv_nmos w=5.2u l=0.6u ng=2
 XMr1p relb s vddh vddh sg13_hv_pmos w=5.3u l=0.5u
 XMr2p relb ckb vddh vddh sg13_hv_pmos w=5.3u l=0.5u
 XMdn rel relb vss vss sg13_hv_nmos w=4u l=0.45u
@@ -64,8 +74,12 @@ XMdp rel relb vddh vddh sg13_hv_pmos w=16u l=0.4u ng=4
 * hold-off), so they are small: at 5.3u their Cgd kicked mb 0.39 V over VDDH as qg rose
 * (ff_cold, a scratch copy of core_blk, 2026-12-24).
 XMm1n mb s nm vss sg13_hv_nmos w=8u l=0.6u ng=2
-XMm2n nm qg nq vss sg13_hv_nmos w=8u l=0.6u ng=2
-XMm4n nq rel vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+* qg's NMOS on vss, rel's above it: qg falls fast (an avalanche in a reset, rel low) and its
+* channel's charge then goes to vss and the isolated nq, not into nm and mb (with qg's NMOS
+* in the middle nm fell to -0.41 V and mb to -0.40 V at ff_cold, XMm1p |Vds| 4.03 V; stress
+* bench, 2026-12-24). rel is the last input of the arming reset, so it sits nearer mb.
+XMm4n nm rel nq vss sg13_hv_nmos w=8u l=0.6u ng=2
+XMm2n nq qg vss vss sg13_hv_nmos w=8u l=0.6u ng=2
 XMm3n nm ck vss vss sg13_hv_nmos w=2u l=0.6u
 XMm1p mb s vddh vddh sg13_hv_pmos w=2.6u l=0.5u
 XMm2p mb qg nm2 vddh sg13_hv_pmos w=1u l=0.5u

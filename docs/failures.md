@@ -585,3 +585,27 @@ All figures: `signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot --samp
   >= 0.168, charge2_pc <= 0.779 at ss_hot (signoff sim -j 3 signoff/core.toml core_blk
   --samples 0, 2026-12-24). Try 3b's sense pull-ups and rel driver were not taken: they cost
   ~0.04 ns of margin and put charge2_pc at 0.788, against 0.8 with mismatch still to come.
+
+## The reset's devices within the supply (issue 10, R5-1; branch wt-core)
+Figures: `signoff sim -j 1 signoff/nyaqc.toml stress --corner ff_cold --samples 0` and a scratch
+copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
+- **mb's pull-down stack took qg's fall into mb.** An avalanche in a reset drops qg in ~0.2 ns
+  while rel is low: XMm2n (qg, 8u) sat between nm and the isolated nq, and its channel charge
+  pulled nq to -0.57 V, nm to -0.41 V, mb to -0.40 V (XMm1p |Vds| 4.03 V, XMm3n |Vgs| 3.97 V).
+  Fix: qg's NMOS on vss, rel's above it (nm, rel, nq, qg, vss): nq still dips (-0.46 V) but
+  rel's NMOS is off and holds it from nm; XMm1p 3.77 V, XMm3n 3.73 V, XMm1n 3.76 V.
+- **ns1 floated above VDDH at disarm.** With arm_hb's PMOS on VDDH and ho's next to s, arm_hb
+  rising while ho was high (disarm in a hold-off) kicked the floating ns1 to 3.98 V (XMs2p
+  |Vds| 3.98 V). Fix: ho's PMOS on VDDH, arm_hb's next to s: ns1 then floats from s's level;
+  ns1 stays within 1.07..3.68 V, XMs2p below 3.71 V.
+- **relb's rise kicked s through the NAND's on channel.** s on the device next to relb: at the
+  reset's end relb rose through XMr1n's on channel into s, 3.89 V (XMs1n/XMs2n 3.89 V). Fix:
+  s's NMOS on vss, ckb's next to relb; s now peaks at 3.66 V. Left: nr1 now floats when s
+  falls while ckb is still low (hold-off start, disarm) and dips to -0.27 V, XMr2n |Vds|
+  3.90 V: the reset's worst device after the change (a slower s fall or a small capacitor on
+  nr1 are the remedies not yet tried).
+- **The stress deck's operating point failed on one extraction order.** The first layout of
+  these changes gave "Transient op failed, timestep too small" (gmin and source stepping
+  failed); the same netlist with its devices in the old topology failed too, and four random
+  orders of its device lines passed (scratch op runs). Cause: numerics of the KLU solve, not the
+  circuit. Fix: XMs1p's row before XMs2p's in layout/nyaqc_core.tcl (the drawn order) passes.
