@@ -602,8 +602,9 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   reset's end relb rose through XMr1n's on channel into s, 3.89 V (XMs1n/XMs2n 3.89 V). Fix:
   s's NMOS on vss, ckb's next to relb; s now peaks at 3.66 V. Left: nr1 now floats when s
   falls while ckb is still low (hold-off start, disarm) and dips to -0.27 V, XMr2n |Vds|
-  3.90 V: the reset's worst device after the change (a slower s fall or a small capacitor on
-  nr1 are the remedies not yet tried).
+  3.90 V: the reset's worst device after the change. An hv PMOS gate 3u x 1u from nr1 to VDDH
+  (tried, not kept) only moved nr1 to -0.21 V (XMr2n 3.83 V) and was itself 3.84 V; a slower s
+  fall is not yet tried.
 - **The stress deck's operating point failed on one extraction order.** The first layout of
   these changes gave "Transient op failed, timestep too small" (gmin and source stepping
   failed); the same netlist with its devices in the old topology failed too, and four random
