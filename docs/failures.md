@@ -604,7 +604,16 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   falls while ckb is still low (hold-off start, disarm) and dips to -0.27 V, XMr2n |Vds|
   3.90 V: the reset's worst device after the change. An hv PMOS gate 3u x 1u from nr1 to VDDH
   (tried, not kept) only moved nr1 to -0.21 V (XMr2n 3.83 V) and was itself 3.84 V; a slower s
-  fall is not yet tried.
+  fall (XMs1n/XMs2n 0.65u) gave XMr2n 3.84 V, and its extraction failed core_blk's operating
+  point at tt and ff_cold (not kept).
+- **core_blk at ff_cold lost its re-arm photon.** After the reorder, core_blk's ff_cold run gave
+  no t_on after 280 ns (core_quench_delay and reset_break_before_make not measured there; every
+  other figure printed). Cause: the bench's photon is a level window on the falling anode
+  (2.0 V, 0.2 V band) and the arming reset pulls the anode through it at ~40 mV/ps: two
+  neighbouring time points read 2.003 V and 1.764 V (a scratch copy of the ff_cold run.sp,
+  2026-12-24), so the window fell between steps (the stress bench's own comment notes the same
+  trap). Fix: not made here (bench/core_blk.sp is not the reset's file): a step cap near the
+  window or a band wider than the fall per step.
 - **The stress deck's operating point failed on one extraction order.** The first layout of
   these changes gave "Transient op failed, timestep too small" (gmin and source stepping
   failed); the same netlist with its devices in the old topology failed too, and four random
