@@ -624,3 +624,42 @@ Stress figures: `signoff sim -j 1 signoff/nyaqc.toml stress --corner C --samples
   converge (scratch copies of the deck). Cause: the operating point depends on the device order
   (bench/powerup.inc seeds only the latches). The ff_cold figures above are bench/stress.py's on
   a renumbered copy of the extraction; ss_hot ran as is.
+
+## The reset's devices within the supply (issue 10, R5-1; branch wt-core)
+Figures: `signoff sim -j 1 signoff/nyaqc.toml stress --corner ff_cold --samples 0` and a scratch
+copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
+- **mb's pull-down stack took qg's fall into mb.** An avalanche in a reset drops qg in ~0.2 ns
+  while rel is low: XMm2n (qg, 8u) sat between nm and the isolated nq, and its channel charge
+  pulled nq to -0.57 V, nm to -0.41 V, mb to -0.40 V (XMm1p |Vds| 4.03 V, XMm3n |Vgs| 3.97 V).
+  Fix: qg's NMOS on vss, rel's above it (nm, rel, nq, qg, vss): nq still dips (-0.46 V) but
+  rel's NMOS is off and holds it from nm; XMm1p 3.77 V, XMm3n 3.73 V, XMm1n 3.76 V.
+- **ns1 floated above VDDH at disarm.** With arm_hb's PMOS on VDDH and ho's next to s, arm_hb
+  rising while ho was high (disarm in a hold-off) kicked the floating ns1 to 3.98 V (XMs2p
+  |Vds| 3.98 V). Fix: ho's PMOS on VDDH, arm_hb's next to s: ns1 then floats from s's level;
+  ns1 stays within 1.07..3.68 V, XMs2p below 3.71 V.
+- **relb's rise kicked s through the NAND's on channel.** s on the device next to relb: at the
+  reset's end relb rose through XMr1n's on channel into s, 3.89 V (XMs1n/XMs2n 3.89 V). Fix:
+  s's NMOS on vss, ckb's next to relb; s now peaks at 3.66 V. Left: nr1 now floats when s
+  falls while ckb is still low (hold-off start, disarm) and dips to -0.27 V, XMr2n |Vds|
+  3.90 V: the reset's worst device after the change. An hv PMOS gate 3u x 1u from nr1 to VDDH
+  (tried, not kept) only moved nr1 to -0.21 V (XMr2n 3.83 V) and was itself 3.84 V; a slower s
+  fall (XMs1n/XMs2n 0.65u) gave XMr2n 3.84 V, and its extraction failed core_blk's operating
+  point at tt and ff_cold (not kept).
+- **core_blk at ff_cold lost its re-arm photon.** After the reorder, core_blk's ff_cold run gave
+  no t_on after 280 ns (core_quench_delay and reset_break_before_make not measured there; every
+  other figure printed). Cause: the bench's photon is a level window on the falling anode
+  (2.0 V, 0.2 V band) and the arming reset pulls the anode through it at ~40 mV/ps: two
+  neighbouring time points read 2.003 V and 1.764 V (a scratch copy of the ff_cold run.sp,
+  2026-12-24), so the window fell between steps (the stress bench's own comment notes the same
+  trap). The 50 ps step cap that a7b95e7 gave core_blk let ngspice take that step. Fix: core_blk
+  (and retrigger, whose second photons are windows too) keep ngspice's default cap, the print
+  step.
+- **The stress deck's operating point failed on one extraction order.** The first layout of
+  these changes gave "Transient op failed, timestep too small" (gmin and source stepping
+  failed); the same netlist with its devices in the old topology failed too, and four random
+  orders of its device lines passed (scratch op runs). Cause: numerics of the KLU solve, not the
+  circuit. Fix: XMs1p's row before XMs2p's in layout/nyaqc_core.tcl (the drawn order) passes.
+  These runs, and the sense's failed operating point above, had `.option klu` (a7b95e7), which
+  main then took out when holdoff_blk's operating point failed with it; the merged design's
+  stress run at ff_cold without it passed its operating point (signoff sim -j 1 ... stress
+  --corner ff_cold --samples 0, 2026-12-24).
