@@ -496,14 +496,16 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   1.23x slower than on c00ff2b (400 ns of it at tt: 210 s against 171 s, the same 107,000
   Newton iterations). Causes found: (1) ngspice caps its step at the print step when tran has
   no fourth argument, so the 5 ps decks (core_blk, core_rst, oxide) took at least 65,000 steps
-  whatever the circuit did; (2) ngspice's own sparse solver. Fix: a step cap of 50 ps on the 5 ps
-  decks (core_blk at tt 136 -> 33 s, figures within 5 ps; at ff_cold within 0.3 ps) and 100 ps on
-  the 50 ps decks (retrigger at ss_hot with 200 ps: 120 -> 30 s, figures within 26 ps and
-  0.002 pC),. ngspice's sparse KLU solver (`.option klu`) took the dark deck from 210 to 176 s, but
-  holdoff_blk's operating point at ff_cold then failed ("singular matrix: check node vbn", gmin
-  and source stepping failed) and its transient hung: not taken. The stress deck keeps its 5 ps cap:
-  with 50 ps the arming reset's photon, a level on the falling anode, fell between two steps at
-  ff_cold. The whole run's time is judged by the next CI run.
+  whatever the circuit did; (2) ngspice's own sparse solver. Fix: a step cap of 50 ps on the
+  5 ps decks core_rst and oxide, and 100 ps on the 50 ps decks with photons at fixed times
+  (channel, event, codes, sense, the model's runs); core_blk at tt with 50 ps took 33 s against
+  136 s, figures within 5 ps; retrigger at ss_hot with 200 ps 30 s against 120 s, within 26 ps and
+  0.002 pC. core_blk, retrigger and stress keep the print-step cap: their photons are windows on
+  the falling anode, which a longer step crosses in one (core_blk's re-arm photon at ff_cold and
+  stress's arming photon at ff_cold were lost with a 50 ps cap). ngspice's sparse KLU solver
+  (`.option klu`) took the dark deck from 210 to 176 s, but holdoff_blk's operating point at
+  ff_cold then failed ("singular matrix: check node vbn", gmin and source stepping failed) and
+  its transient hung: not taken. The whole run's time is judged by the next CI run.
 - **What failed:** CI run 5 (a clean clone of 13642cf, 2026-12-24) was still running at 39 minutes.
   The 3.06 us `supply` deck took 35-40 minutes a corner on the extracted core under CI's load
   (19 minutes at one corner alone), and CI's run must stay under 45 minutes. The run was cut off by
