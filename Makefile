@@ -116,7 +116,7 @@ layout: layout-gds
 	  exit $$rc
 
 layout-png: layout-gds
-	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png
+	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/nyaqc_core_fixed.gds docs/nyaqc_core_layout.png
 
 # ---- the gate controller through the OpenROAD flow (ORFS at $(FLOW_HOME)) ----
 # A fresh run each time into build/flow: one make job (ORFS's Makefile has no rule for the

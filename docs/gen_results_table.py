@@ -15,6 +15,7 @@ lists the row.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -33,12 +34,18 @@ def spec_rows():
 def signoff_table(path):
     """{about: {column: cell}} from signoff's table.md."""
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    head = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    head = split_row(lines[0])
     table = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = split_row(line)
         table[cells[0]] = dict(zip(head, cells))
     return table
+
+
+def split_row(line):
+    """The cells of one markdown table line; signoff writes a '|' inside a cell as '\\|'."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
 def tt_values(path):

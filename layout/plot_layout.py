@@ -1,6 +1,6 @@
 """Generates docs/nyaqc_core_layout.png, a picture of the drawn core, from its GDS.
 
-    $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]     (make layout-png)
+    python3 layout/plot_layout.py [GDS] [PNG]     (make layout-png; klayout and pillow of requirements.txt)
 
 Defaults: build/layout/nyaqc_core_fixed.gds -> docs/nyaqc_core_layout.png, drawn with the
 kit's layer properties (sg13g2.lyp), all levels flattened in the view, and stored with 128

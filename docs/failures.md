@@ -578,6 +578,13 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The event bench kept no det_l.** The datasheet's event waveform needs anode, ho and det_l of
   one run; `event.dat` held anode, SPAD current, ho and VDDH only. Fix: `bench/event.sp` also
   writes `event_detl.dat` (det_l at the kit buffer); its figures and post script are unchanged.
+- **The results table stopped on run 12: "row hv_stress_over_supply is not in table.md".**
+  signoff writes a '|' inside a cell of its table.md as '\|', and the stress rows' texts hold
+  |Vgs|; docs/gen_results_table.py split every '|'. Fix: it splits on unescaped '|' only
+  (tests/test_results_table.py).
+- **`make layout-png` failed: "No module named 'PIL'".** It ran layout/plot_layout.py with the
+  kit's $PYTHON_EXE, which has klayout but not Pillow. Fix: it runs with the project's python3,
+  and requirements.txt names pillow.
 
 ## Rated lengths in the core (issue 10, R5-1; experiment branch wt-len)
 All figures: `signoff sim -j 1 signoff/core.toml core_blk --corner ss_hot --samples 0` and

@@ -77,29 +77,29 @@ schematics), unless another run is named.
 | R3-3 | The det-before-rst-end margin vanished with a few fF or mismatch at ss_hot | `core_blk` rows reset_outlasts_det_arming and _event at every corner; `core_rst` (the core's two resets alone) with 30 mismatch samples at ss_hot; fault `r3_3_det_load` (60 fF from det to ground in `core_blk`) | Margins 0.176 / 0.136 ns at ss_hot, the least; with mismatch at ss_hot at least 0.162 / 0.124 ns, no spurious event in any sample (limit 0.05 ns). The fault is caught: -0.038 ns at ss_hot |
 | R3-4 | The anode undershot the 5% band after the reset (-0.143 V at ff_hot) | `tools/deadtime.py` takes re-arm where the anode enters -0.125..+0.125 V and stays (its tests gain an undershoot case of known answer); `event` row anode_undershoot (least anode value after each reset >= -0.125 V) at every corner; fault `r3_4_rst_kick` (25 fF from rst to the anode in `event`) | Fixed: rst falls in ~0.25 ns and the switch is 16u (docs/failures.md, core): least value -0.063 to -0.091 V (ff_hot). The fault is caught: -0.215 V at ff_hot |
 | R3-5 | The supply bench's dark was 1.2 us | `supply`: eight dark windows of 64 cycles, 2.048 us armed, at eight phases of the 10 ns period; row noise_dark_armed (>= 2 us). Split into a dark deck (the noisy channel alone) and a photon deck (with the clean copy), run side by side by `bench/supply.py`, to keep CI under 45 minutes (docs/failures.md) | 2.04 us armed in the dark at every corner, 0 false counts, 8 of 8 photons, dead-time shift at most 0.050 ns (limit 1 ns) |
-| R3-6 | `make sim CORNER=ss TEMP=-40` failed on a fresh clone | The Makefile keeps TEMP out of the tools' environment (`unexport TEMP`); `tests/test_make.py` builds the RTL from an empty build folder with TEMP=-40 | The test passes in every CI run. From a fresh clone of 07d6fa5 under `mktemp -d` with an empty HOME (2026-12-24), `make sim CORNER=ss TEMP=-40` printed count_error 0 (12 of 12) and dead times 31.03 ns at ss_cold, in 155 s; `make layout` (SIGNOFF PASS, 76 s), `make rate` (rate_err_pct 0.2424, 79 s) and `make model` (450 s; the parameters it wrote equal the committed ones) ran there too |
+| R3-6 | `make sim CORNER=ss TEMP=-40` failed on a fresh clone | The Makefile keeps TEMP out of the tools' environment (`unexport TEMP`); `tests/test_make.py` builds the RTL from an empty build folder with TEMP=-40 | The test passes in every CI run. From a fresh clone of a576a1d (with an empty HOME, 2026-12-24), `make sim CORNER=ss TEMP=-40` printed count_error 0 (12 of 12) and dead times 30.72-30.73 ns at ss_cold, in 275 s; `make layout` (SIGNOFF PASS, 58 s), `make rate` (rate_err_pct 0.2425, 171 s) and `make model` (871 s; the parameters it wrote equal the committed ones of that commit, its header names the clone's commit) ran there too, one after another beside other runs |
 | R3-7 | The dead-time code rejected a valid noisy waveform | `tools/deadtime.py`: a rise through 5% that falls back without reaching breakdown is no event (hysteresis); `tests/gen_deadtime_cases.py` writes cases with seeded noise on every edge, of known answer, into `tests/cases/deadtime/`; missing and garbled files still fail (`tests/test_deadtime.py`) | The tests pass in every CI run |
 | R3-8 | Mode changes no bench exercised: an avalanche in the arming reset, power-up in either order, the reset width's floor | `retrigger`'s arming case (rows as R3-1); `powerup`: 10 us ramps, VDDH first and VDDL first (rows powerup_gated, powerup_false_pulses, powerup_armed, powerup_ungated); row reset_width_mismatch_ff_cold (30 samples at ff_cold) | The arming case is inside the R3-1 figures. Power-up: gated at the end of both ramps, no det_l pulse, armed within 20 ns, 0 us ungated, at every corner (the lsup holds arm_h low without VDDL: docs/failures.md). rst 0.544 ns at ff_cold, at least 0.536 ns over 30 samples (floor 0.5 ns) |
 | R4-1 | Faults in a drawn block plant nothing that is simulated | The core's faults are bench loads on nets labelled in the core's top cell (det, rst, ev, anode and the oxide bench's inner nets), so they stay planted on the extraction; the lsdown fault replaces a schematic that is still simulated | The four faults are caught (with R4-4's, five of five) |
 | R4-2 | An oxide row at 1.32 V fails at ff for any design | lv_oxide_overshoot bounds the excursion beyond the rails, not the absolute voltage | As R3-2 |
 | R4-3 | A code sweep inside `event` broke the locked dead-time rows | `codes`, apart from `event`: one run per code, first and second event, figures dead_cXX_first_ns and dead_cXX_second_ns, stretch rows codes_c00 .. codes_c11_second (within 15% of 20/30/40/50 ns); `event.dead_ns` stays code 01 | Every code within 15% at every corner: 18.68-20.62, 28.14-30.95, 37.56-41.24, 46.93-51.48 ns for 00/01/10/11 |
 | R4-4 | The controller's testbench on the flow's netlist could pass by checking nothing | `make flow` reruns the controller's testbench on the routed netlist with the kit's cell models; rows flow_netlist_failures (<= 0), flow_netlist_checks (>= 40) and flow_netlist_checks_vs_rtl (>= 0); the testbench counts an X or Z where a value is expected as a failure; fault `r4_4_gray_initial` (the Gray counter reset by an initial value, which the netlist does not keep) | Timing met at both of the flow's corners (setup slack 0.235 ns, hold 0.128 ns); the netlist run 0 failures of 81 checks, as many as the RTL run; the fault is caught: 16 of 81 checks fail on the netlist |
-| R4-5 | The rate code lost DR4's live window and saturation | `tools/rate.py --counts FILE --width W`: one window's count a line, live time W x 4 ns less the arming reset, rejects width < 2, a count of 255, a garbled line, an empty file and n_c T_D >= 1 (`tests/test_rate.py`, cases from `tests/gen_rate_cases.py`) | The tests pass in run 7. `make rate` prints two count-mode points: +0.73% at 50-cycle windows and +0.13% at 255 (n_c T_D = 0.2): each window starts with the channel ready, worth about (n_c T_D)^2 / 2 counts a window that the stationary correction does not take out (docs/failures.md); no row judges the count mode |
+| R4-5 | The rate code lost DR4's live window and saturation | `tools/rate.py --counts FILE --width W`: one window's count a line, live time W x 4 ns less the arming reset, rejects width < 2, a count of 255, a garbled line, an empty file and n_c T_D >= 1 (`tests/test_rate.py`, cases from `tests/gen_rate_cases.py`) | The tests pass in run 12. `make rate` prints two count-mode points: +0.57% at 50-cycle windows and +0.12% at 255 (n_c T_D = 0.2; run 12, +0.73% and +0.13% in run 7 with the older arming time): each window starts with the channel ready, worth about (n_c T_D)^2 / 2 counts a window that the stationary correction does not take out (docs/failures.md); no row judges the count mode |
 
 ## Review of the second landing (R5-1 to R5-8)
 
 Issue 10 took R5-1, R5-2, R5-4, R5-5, R5-6 and R5-7's fault rule; R5-3 and R5-8 belong to issue
-11 (the hold-off and the channel drawn) and are not built yet. Run 11 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
-clone of cffa41b) had not ended when this table was written: its supply bench's dark decks ran over
-35 minutes each. The results below name the single-bench runs that made them (`signoff sim`,
-2026-12-24, on the design of 1534b12 unless another commit is named).
+11 (the hold-off and the channel drawn) and are not built yet. Run 11 (the CI run of cffa41b) failed:
+the R5-2 fault was not caught, and it took 5665 s. Run 12 is `CI=true HOME=$(mktemp -d) bash
+.ci/run` on a clean clone of b8f8f64 under `mktemp -d` (2026-12-24); the figures below are its own
+where they name it, else the single-bench runs they name (`signoff sim`, 2026-12-24).
 
 | Case | Finding | Test or run | Result now |
 |---|---|---|---|
-| R5-1 | Devices above the kit's rating and beyond the supply; hv devices below the rated lengths | `stress` bench (bench/stress.py: the channel with the core's extraction, every device named by its schematic from the netlist it is given; tests/test_stress.py); rows hv_stress_over_supply (binding, <= 0.1 V over the corner's VDDH) and hv_stress_rating (stretch, <= 3.3 V); tests/test_ratings.py lists every hv device below 0.6/0.5 um and requires each in signoff/pending; the datasheet's operating conditions state the rating against 3.63 V | Not met, pending: 0.406 V over VDDH at ff_cold (4.036 V; `signoff sim -j 1 signoff/nyaqc.toml stress --corner ff_cold --samples 0`), 0.404 V before the repairs. lsup's latch no longer leaves its rails (pull-downs cascoded under a VDDL-gated hv device), the hold-off's worst device 4.00 -> 3.78 V at ff_cold; left: the sense's inner node x (0.4 V below vss as the anode falls), the reset's mb/ck, the quench's nx2/qx. Rated lengths: lsup, lsdown, hold-off, the reset's logic and the quench's latch and inverters; 26 core devices left short (the quench loop, the rst driver and switch), each pending with the row it breaks (tries 1-3, docs/failures.md). The stress fault waits for the row to be met (pending `fault_r5_1_lsup_kick`) |
-| R5-2 | Shoot-through in every reset | Break-before-make: the reset's one-shot starts from qg (spice/nyaqc_reset.spice); row reset_break_before_make (core_blk overlap_ns <= 0 at every corner, on the extracted core; qg labelled in the core's top cell); fault `r5_2_qg_delay` (150 fF on qg) | overlap 0 ns at tt, ss_hot and ff_cold on the extracted core (`signoff sim -j 3 signoff/core.toml core_blk --samples 0`); end-of-hold-off reset's VDDH peak 3.95 mA tt, 2.25 mA ss_hot, 6.31 mA ff_cold (10.6 mA at ff_cold with the crowbar); rst 0.517/0.593/0.715 ns at ff_cold/tt/ss_hot, det falls >= 0.168 ns before rst ends; retrigger_charge 0.779 pC at ss_hot, 0.785 pC with 30 mismatch samples (on c90052b); reset_time 2.22 ns at ss_hot (event, on c90052b). The fault was checked by hand on the first design (overlap 0.986 -> 1.988 ns at tt); the sign-off's fault campaign judges it now that the row is met |
-| R5-4 | The anode's devices had no full guard rings | layout/nyaqc_core.tcl: full rings around XMq (n+ in its n-well) and XMrst (p+), an n-well ring and a p+ ring between them; `signoff/core.toml` drc, lvs, pex | `signoff run -j 1 signoff/core.toml` SIGNOFF PASS on the rings' commit 8edba20 (anode wiring 18.16 fF against 20 fF); the core was redrawn since with the break-before-make devices (the same script; drc/lvs/pex of it in run 11). The two floating nets are the resistors' bodies (rppd, rhigh), which Magic extracts as nodes of their own and writes without a connection; no drawing removes them, and the kit's models already hold that capacitance (docs/failures.md) |
+| R5-1 | Devices above the kit's rating and beyond the supply; hv devices below the rated lengths | `stress` bench (bench/stress.py: the channel with the core's extraction, every device named by its schematic from the netlist it is given; tests/test_stress.py); rows hv_stress_over_supply (binding, <= 0.1 V over the corner's VDDH) and hv_stress_rating (stretch, <= 3.3 V); tests/test_ratings.py lists every hv device below 0.6/0.5 um and requires each in signoff/pending; the datasheet's operating conditions state the rating against 3.63 V | Not met, pending: 0.299 V over VDDH at ff_cold (3.929 V), 0.310 V at ss_hot (`signoff sim -j 1 signoff/nyaqc.toml stress --corner C --samples 0` on 3cb49c3), 0.404 V before the repairs. Fixed: lsup's latch (pull-downs cascoded under a VDDL-gated hv device), the hold-off 4.00 -> 3.78 V, the sense's Mnf 4.04 -> 3.44 V (its drain on y), the reset's mb/ns1/s stacks reordered (XMm1p 4.03 -> 3.77 V). Left: the sense's sb ~0.3 V below vss as the anode falls (XMp3/XMn3 3.93 V; six tries on the sense alone, docs/failures.md), the reset's nr1 (XMr2n 3.90 V) and mb at the arming reset (3.80 V), the quench's nx2, qx and armed (3.78-3.82 V). Rated lengths: lsup, lsdown, hold-off, the reset's logic and the quench's latch and inverters; 26 core devices left short (the quench loop, the rst driver and switch), each pending with the row it breaks (tries 1-3). The stress fault waits for the row to be met (pending `fault_r5_1_lsup_kick`) |
+| R5-2 | Shoot-through in every reset | Break-before-make: the reset's one-shot starts from qg (mb = !(s . (qg . rel + ck)), spice/nyaqc_reset.spice); row reset_break_before_make (core_blk overlap_ns <= 0 at every corner, on the extracted core; qg labelled in the core's top cell); fault `r5_2_qg_delay` (1 pF on qg) | Run 12: overlap 0 ns at all five corners on the extracted core; VDDH peak of an end-of-hold-off reset 3.98 mA tt, 2.26 mA ss_hot, 6.36 mA ff_cold (10.6 mA at ff_cold with the crowbar), of the arming reset 1.37-4.15 mA; det falls >= 0.173 ns before rst ends at ss_hot. The fault with 150 fF was not caught in run 11 (the one-shot waits for qg); with 1 pF it gave 1.2 ns of overlap at tt (a scratch copy of core_blk). The slower arming that this and R5-1's rated shifter brought (run 11's channel bench at ss_hot counted 7 of 8: the photon one cycle after arm found the anode still high) was fixed: lsup's arm edge on its pull-down, the release in two gates (docs/failures.md) |
+| R5-4 | The anode's devices had no full guard rings | layout/nyaqc_core.tcl: full rings around XMq (n+ in its n-well) and XMrst (p+), an n-well ring and a p+ ring between them; `signoff/core.toml` drc, lvs, pex | `signoff run signoff/core.toml` SIGNOFF PASS (run 12); anode wiring 19.5 fF against 20 fF (its pex netlist's capacitors on anode, summed); 9760 um2. The two floating nets are the resistors' bodies (rppd, rhigh), which Magic extracts as nodes of their own and writes without a connection; no drawing removes them, and the kit's models already hold that capacitance (docs/failures.md) |
 | R5-5 | The flow's density items were never tried with the kit's fill | make flow: the flow's fill with 1-5 um tiles, then the kit's filler.py inside a frame of the block's outline; DRC with density rules on the filled GDS (flow/fill.py, flow/report.py, tests/test_flow_fill.py) | flow_drc_density met, 0 items (5 before the kit's fill): Activ 39.6 %, GatPoly 26.5 %, Metal1-5 36.1-51.8 % (`signoff sim -j 1 signoff/nyaqc.toml flow --corner tt --samples 0` on 863492d); three attempts in docs/failures.md |
-| R5-6 | The sense's thresholds were quoted from a sense that no longer exists | `sense` bench: the sense alone on a slow triangle, V_T+, V_T-, C_in at every corner; README budget table and signoff/pending quote it | V_T+ 1.06-1.14 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five corners (on 0247dc7; the sense has not changed since): V_T+ inside the plan, V_T- and C_in off it, pending as budgets |
+| R5-6 | The sense's thresholds were quoted from a sense that no longer exists | `sense` bench: the sense alone on a slow triangle, V_T+, V_T-, C_in at every corner; README budget table and signoff/pending quote it | V_T+ 1.05-1.13 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five corners (with Mnf drawing from y): V_T+ inside the plan, V_T- and C_in off it, pending as budgets |
 | R5-7 | A schematic-swap fault plants nothing once its block is drawn | The new faults are bench loads on labelled nets (`r5_2_qg_delay`; the stress fault, not built yet); converting `r3_2_lsdown_first_cut` belongs to issue 11 (lsdown is not drawn yet, so its schematic is still what is simulated) | Open for issue 11 |
 | R5-3, R5-8 | The hold-off's md node; the core's benches once the channel is the listed cell | Issue 11 | Not built (issue 11) |
