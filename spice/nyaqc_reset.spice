@@ -15,20 +15,16 @@
 * one-shot is started by qg itself, not by a delay that must outlast the release. The first core
 * gave rst and the release at once: qg was still low for 0.73 ns while rst was high, with a
 * 10.6 mA VDDH peak a reset at ff_cold (core_blk overlap_ns, ivddh_peak_ho_ma, 2026-12-24).
-* mb = !(s . (qg . rel + ck)) latches: once c has discharged (ck high) it holds mb low while s is high,
-* so an avalanche in the reset's end (qg falls again) does not restart the one-shot. rst is
+* mb = !(s . (qg . rel + ck)) latches: once c has discharged (ck high) it holds mb low while s
+* is high, so an avalanche in the reset's end (qg falls again) does not restart the one-shot. rst is
 * never extended by det, and everything ends at once if arm_h falls. The width is an RC on rppd
 * (+-10%) and an hv NMOS gate capacitor (its oxide moves 4% at the corners, where cap_cmim moves
 * 10%), read by one gate.
-* On the extracted core (signoff run signoff/core.toml, core_blk at tt, ss_hot, ff_cold,
-* 2026-12-24, with the two-gate release below): overlap 0 ns at the three; rst 0.595 ns tt,
-* 0.715 ss_hot, 0.520 ff_cold; det falls 0.171 ns before rst ends at ss_hot; VDDH peak of an
-* end-of-hold-off reset 4.07 mA tt, 2.31 mA ss_hot, 6.53 mA ff_cold (10.6 mA with the crowbar);
-* core_blk's reset_ns 1.67 ns at ss_hot (2.22 ns with the four-gate release).
-* With the stacks reordered against kicks (qg's NMOS on vss, ho's PMOS on VDDH, s's NMOS on vss;
-* signoff sim -j 3 signoff/core.toml core_blk --samples 0, 2026-12-24): overlap 0 ns; rst 0.597
-* ns tt, 0.717 ss_hot, 0.522 ff_cold; margin_ns >= 0.173 ns; charge2_pc <= 0.779 at ss_hot;
-* reset_ns 1.74 ns at ss_hot (qg now furthest from mb).
+* On the extracted core (run 12, a CI run of b8f8f64: core_blk at the five corners, 2026-12-24):
+* overlap 0 ns at every corner; rst 0.522 ns ff_cold .. 0.717 ns ss_hot; det falls >= 0.171 ns
+* before rst ends at ss_hot; VDDH peak of an end-of-hold-off reset 3.98 mA tt, 2.26 mA ss_hot,
+* 6.36 mA ff_cold (10.6 mA with the crowbar); reset_ns 1.74 ns at ss_hot (2.22 ns with the
+* first cut's four-gate release).
 .subckt nyaqc_reset anode ho arm_h qg rel rst vddh vss
 * The logic is off the quench loop's path (it sets only when a reset starts, and the reset time
 * has 2 ns of room at ss_hot): hv devices at the kit's rated lengths (0.6 um NMOS, 0.5 um PMOS),
@@ -49,8 +45,9 @@ XMs1p ns1 ho vddh vddh sg13_hv_pmos w=6u l=0.5u
 XMs2p s arm_hb ns1 vddh sg13_hv_pmos w=6u l=0.5u
 * Release: relb = NAND(s, ckb), rel = !relb: rel is high from s rising until the one-shot has
 * run out (ck rises), and drives the quench's release pair and its mask (~60 fF of gates). The
-* first cut took s -> sb -> pl = NOR(sb, ck) -> relb -> rel, four gates where this has two: with them the arming reset brought the anode to
-* 2.0 V 3.42 ns after arm at ss_hot, this ~0.45 ns sooner (a scratch copy of the channel bench
+* first cut took s -> sb -> pl = NOR(sb, ck) -> relb -> rel, four gates where this has two:
+* with them the arming reset brought the anode to 2.0 V 3.42 ns after arm at ss_hot, this
+* ~0.45 ns sooner (a scratch copy of the channel bench
 * at ss_hot, 2026-12-24). ck -> ckb -> relb -> rel ends rel in three gates, as before.
 XMkbn ckb ck vss vss sg13_hv_nmos w=1.3u l=0.6u
 XMkbp ckb ck vddh vddh sg13_hv_pmos w=2.6u l=0.5u
