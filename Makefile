@@ -198,3 +198,15 @@ datasheet:
 	@$(PYTHON) -c 'import matplotlib, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE) $(if $(GDS),--gds $(GDS))
 	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md
+
+# The drawn hold-off: Magic writes build/layout/nyaqc_holdoff.gds, the KLayout step completes its
+# resistors into build/layout/nyaqc_holdoff_fixed.gds, which signoff/holdoff.toml reads.
+.PHONY: layout-holdoff
+layout-holdoff:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/nyaqc_holdoff.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_holdoff.tcl > $(BUILD)/layout/magic_holdoff.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic_holdoff.log; exit 1; }
+	@grep -E '^(nyaqc_holdoff|group|array|riser|shared)' $(BUILD)/layout/magic_holdoff.log
+	@test -s $(BUILD)/layout/nyaqc_holdoff.gds || { echo "make layout-holdoff: Magic wrote no GDS (see $(BUILD)/layout/magic_holdoff.log)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_holdoff.gds $(BUILD)/layout/nyaqc_holdoff_fixed.gds

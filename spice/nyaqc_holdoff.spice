@@ -90,9 +90,9 @@ XMs0n b0 code0 vss vss sg13_hv_nmos w=2.7u l=0.6u
 XMs0p b0 code0 ramp vddh sg13_hv_pmos w=0.6u l=0.5u
 XMs1n b1 code1 vss vss sg13_hv_nmos w=2.7u l=0.6u
 XMs1p b1 code1 ramp vddh sg13_hv_pmos w=0.6u l=0.5u
-Xcw_ramp ramp vss cparasitic c=5f
-Xcw_vbn vbn vss cparasitic c=10f
-Xcw_vbm vbm vss cparasitic c=10f
+* The wiring allowances (5 fF on ramp, 10 fF on vbn and vbm) went when the block was drawn
+* (issue 11, layout/nyaqc_holdoff.tcl): the extraction carries the wiring, and LVS takes no
+* ideal elements.
 
 * ---- threshold: a CMOS inverter trips at VDDH/2 when N and P are balanced (2u/0.5u
 * for the hv PMOS's mobility; L = 1 um against short-channel VT shifts): trip/VDDH =

@@ -665,3 +665,23 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   main then took out when holdoff_blk's operating point failed with it; the merged design's
   stress run at ff_cold without it passed its operating point (signoff sim -j 1 ... stress
   --corner ff_cold --samples 0, 2026-12-24).
+
+## The hold-off drawn (issue 11)
+- Wiring allowance before drawing (+10 fF on md, +5 fF on ramp, scratch copy of the bench's
+  netlist; holdoff_blk, ngspice -b on signoff sim's deck, 2026-12-24): T_ho at codes
+  00/01/10/11 went 17.25/27.27/37.40/47.26 -> 16.62/26.63/36.75/46.59 ns at tt and
+  16.67/26.46/36.30/45.92 -> 16.11/25.89/35.72/45.33 ns at ss_hot; vbn kick 0.26 -> 0.28 % (tt),
+  0.34 -> 0.36 % (ss_hot); ho_sets 18. Cause: md sits at 0 V while idle, and the cascode shares
+  md's charge with the ramp when it turns on, so md's wiring shortens T_ho (~-0.065 ns/fF at
+  code 01), more than ramp's wiring lengthens it. md is short in the drawing for that reason.
+- First LVS of the drawn block: "the schematic holds ideal elements" (the cparasitic wiring
+  allowances Xcw_ramp/vbn/vbm). Fix: the allowances went from spice/nyaqc_holdoff.spice (the
+  extraction carries the wiring). signoff/nyaqc.toml still simulates that schematic: its
+  figures lose those 5/10/10 fF until it takes the drawn block.
+- First drawn rhigh (one snaking PCell, nx 6): Magic's snaking generator leaves Magic in internal
+  units (every later coordinate 200x off), and its body is not on GatPoly 5/0, so
+  layout/fix_resistors.py put no EXTBlock over it (LVS: no rhigh). Fix: six straight 56 um legs
+  in series (the schematic's l = 56u b = 5), joined in Metal2.
+- First DRC: V1.a/V1.b where the script put a Via1 on the resistors' ends (the PCells draw their
+  own Via1 and Metal2 there), M1.b where the rhigh ring's Metal1 tie ended inside the ring's
+  Metal1. Fix: Metal2 only at the ends; the tie runs across the whole ring edge.
