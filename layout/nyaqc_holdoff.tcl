@@ -86,15 +86,17 @@ set ARRAY {
   0 0 XMdm5 vss vss  1 0 XMu5 md vbm     2 0 XMdm6 vss vss
 }
 set ARR_W 3; set ARR_L 10
-# the Metal3 columns on the array's left, left to right
-set ACOLS {iref vbn vbm md vss}
+# the Metal3 columns on the array's left, left to right: md's last, beside vss only, and in
+# each zone a vss track between md and vbn or iref (md swings 0 -> 1.9 V at every hold-off; next
+# to vbn's track it kicked vbn: vbn_kick_pct 48 % on the first extraction)
+set ACOLS {iref vbn vbm vss md}
 # Metal2 tracks of each zone (zone r lies under array row r: the stripes of row r and the
 # gates of row r - 1; zone 4 above row 3), bottom up
 set AZONES {
   0 {md vss}
   1 {vbm vss}
-  2 {iref md vss}
-  3 {md vbn vbm vss}
+  2 {md vss iref}
+  3 {md vss vbn vbm}
   4 {vbm vss}
 }
 # Group regions: name  type(p: upper row | n: lower row)  x0  x1  (um). Packed from x0.
@@ -359,7 +361,7 @@ set AR_X0 [expr {$AD_X0 - $A_RG - $A_RW}]
 array set ACX {}
 set k 0
 foreach n [lreverse $ACOLS] { set ACX($n) [expr {$AR_X0 - 1.2 - $k * $A_TP}]; incr k }
-set ARISERS {vbm md vss}   ;# rise from their columns, left to right (landings keep that order)
+set ARISERS {vbm vss md}   ;# rise from their columns, left to right (landings keep that order)
 if {$AR_X0 - 1.2 - 5 * $A_TP < 1.0} { error "the mirror array does not fit left of the ramp group: move it" }
 # ---- nets, riser landings, the SPAD pad; which nets get one strap for both rows ----
 array set XMIN {}
@@ -839,7 +841,7 @@ foreach lab {R1 R2 B} n {iref vbn vss} {
 set RIDEF [magic::gencell_makecell sg13g2::rhigh w 0.5 l 56 bar 0]
 lassign [defbbox $RIDEF] ix1 iy1 ix2 iy2
 set RIP [expr {$ix2 - $ix1}]
-set rix [expr {$ACX(vss) + 1.5 - $iy1}]
+set rix [expr {$ACX([lindex $ACOLS end]) + 1.5 - $iy1}]
 set RIEND {}
 for {set k 0} {$k < 6} {incr k} {
   set riy [expr {$AY0 - 1.5 + $ix1 - $k * $RIP}]
