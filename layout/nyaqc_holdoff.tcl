@@ -21,6 +21,10 @@
 #   - the strap rppd XRstrap left of the columns (iref, vbn), and the 1 MOhm rhigh XRiso
 #     (6 legs of 56 um) under the array, its two ends at the columns (vbn, vbm).
 # The ports iref and vbn are labelled on their Metal3 columns, the others on their straps.
+# Figures (`make layout-holdoff`, `signoff run -j 1 signoff/holdoff.toml`, 2026-12-24): 97 x 86.4
+# um, 8357.5 um2 (signoff's area); DRC, LVS, pex pass; on the extraction T_ho at code 01 is
+# 25.59/25.67/25.67 ns at tt/ss_hot/ff_cold (schematic 27.27 ns at tt); extracted wiring
+# (pex capacitors summed per net) ramp 22.8 fF, md 34.5 fF, vbm 60.5 fF, vbn 16.4 fF.
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance name (spice/nyaqc_holdoff.spice).

@@ -685,3 +685,9 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
 - First DRC: V1.a/V1.b where the script put a Via1 on the resistors' ends (the PCells draw their
   own Via1 and Metal2 there), M1.b where the rhigh ring's Metal1 tie ended inside the ring's
   Metal1. Fix: Metal2 only at the ends; the tie runs across the whole ring edge.
+- Open on the drawn block (signoff run -j 1 signoff/holdoff.toml, SIGNOFF PASS, 2026-12-24):
+  T_ho at code 01 25.59/25.67/25.67 ns at tt/ss_hot/ff_cold against 27.27 ns on the schematic
+  at tt (md carries 34.5 fF with the units' drain junctions: see the allowance note); the base
+  is not retrimmed yet. vbn_kick_pct 7.44/4.55/10.62 % and ballast_kick_pct 0.43/0.32/0.53 %
+  (schematic at tt 0.26 % and 0.05 %): md still couples into vbn and iref (0.44 and 0.45 fF in
+  the pex netlist); the first layout, md's track beside vbn's, gave 48 % at tt.
