@@ -41,6 +41,9 @@ help:
 	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
 	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
+	@echo "make layout-shifters         draw nyaqc_lsup and nyaqc_lsdown (layout/nyaqc_shifters.tcl), then"
+	@echo "                              signoff run signoff/shifters.toml: DRC, LVS, extraction, delay rows"
+	@echo "make layout-shifters-png      redraw docs/nyaqc_shifters_layout.png from the drawn shifters"
 	@echo "make flow                     the gate controller through the OpenROAD flow on ihp-sg13g2 (flow/,"
 	@echo "                              2 cores) into build/flow, the kit's fill (6_final_filled.gds) and"
 	@echo "                              the DRC with density rules on it, then its testbench on the final"
@@ -198,3 +201,33 @@ datasheet:
 	@$(PYTHON) -c 'import matplotlib, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE) $(if $(GDS),--gds $(GDS))
 	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md
+
+# The level shifters drawn: Magic writes build/layout/nyaqc_lsup.gds and nyaqc_lsdown.gds
+# (layout/nyaqc_shifters.tcl, one cell a run), then signoff/shifters.toml judges them: DRC, LVS,
+# extraction and the shifters' delays on the extracted cells (shifters_blk at five corners).
+# A prerequisite of nothing else: the channel's benches still simulate the shifters' schematics.
+.PHONY: layout-shifters layout-shifters-gds
+layout-shifters-gds:
+	@mkdir -p $(BUILD)/layout
+	@for c in nyaqc_lsup nyaqc_lsdown; do \
+	  rm -f $(BUILD)/layout/$$c.gds; \
+	  CELL=$$c $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_shifters.tcl > $(BUILD)/layout/$$c.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/layout/$$c.log; exit 1; }; \
+	  grep -E "^($$c|group)" $(BUILD)/layout/$$c.log; \
+	  test -s $(BUILD)/layout/$$c.gds || { echo "make layout-shifters: Magic wrote no $$c.gds (see $(BUILD)/layout/$$c.log)" >&2; exit 1; }; \
+	done
+
+layout-shifters: layout-shifters-gds
+	@rc=0; signoff run signoff/shifters.toml || rc=$$?; \
+	  echo "reports: build/signoff/shifters (report.json; drc/, cells/); layouts build/layout/nyaqc_lsup.gds, nyaqc_lsdown.gds"; \
+	  exit $$rc
+
+# docs/nyaqc_shifters_layout.png: both shifters side by side (lsup left, lsdown right), one GDS
+# put together in build/layout, drawn by layout/plot_layout.py (with $(PYTHON): it needs PIL).
+.PHONY: layout-shifters-png
+layout-shifters-png: layout-shifters-gds
+	$(PYTHON_EXE) -c 'import klayout.db as db; o = db.Layout(); o.dbu = 0.001; top = o.create_cell("nyaqc_shifters"); \
+	  x = 0; \
+	  exec("for c in (\"nyaqc_lsup\", \"nyaqc_lsdown\"):\n l = db.Layout(); l.read(\"$(BUILD)/layout/\" + c + \".gds\"); t = l.top_cell(); n = o.create_cell(c); n.copy_tree(t); b = n.bbox(); top.insert(db.CellInstArray(n.cell_index(), db.Trans(x - b.left, -b.bottom))); x += b.width() + 5000"); \
+	  o.write("$(BUILD)/layout/nyaqc_shifters.gds")'
+	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/nyaqc_shifters.gds docs/nyaqc_shifters_layout.png

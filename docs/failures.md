@@ -665,3 +665,26 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   main then took out when holdoff_blk's operating point failed with it; the merged design's
   stress run at ff_cold without it passed its operating point (signoff sim -j 1 ... stress
   --corner ff_cold --samples 0, 2026-12-24).
+
+## The level shifters drawn (issue 11)
+- **lsdown's long-gate device failed M1.b.** The first GDS of nyaqc_lsdown had four M1.b items
+  (Metal1 space 0.18 um) at XMpy (0.15 / 2 um lv PMOS): the generator's gate contact pad runs the
+  whole 2 um gate, and came within 0.12 um of the narrow device's own drain and source via pads
+  (signoff run signoff/shifters.toml --only drc,lvs, 2026-12-24); shortening the script's own
+  Metal1 stub there did not clear them. Fix: gates longer than 1 um get
+  a contact half their length (polycov 50); no size changed.
+- **lsup's disarm edge nearly at its limit.** The first placement (devices in the schematic's
+  order, tracks with the supplies nearest the rows) gave x and xb 13.3 and 12.3 fF of wiring (the
+  pex netlist's capacitors, summed) and lsup fall 1.76 ns at tt against 1.44 ns on the schematic;
+  with the tracks ordered by pin count (the most pins nearest the row), 11.8 / 11.3 fF and 2.94 ns
+  at ss_hot against the row's 3 ns (signoff sim -j 1 signoff/shifters.toml shifters_blk --corner
+  C --samples 0, 2026-12-24). Cause: the disarm edge is xb rising through the 0.5 um load XMp1,
+  and every femtofarad of wiring on xb (and on xo and out) adds to it. Fix: the first buffer
+  stage (XMb0p, XMb0n) placed beside the latch: xb 9.5 fF, x 11.4 fF, fall 2.82 ns at ss_hot. What stays: out's 7.9 fF to vddh is the 10-finger XMb2p's own stripes.
+- **Two grounds on one substrate.** Both cells have NMOS on vss and on vssl; their taps sit in
+  one p-substrate, which extraction makes one net. The vssl groups sit under the kit's digital-
+  substrate marker (Magic's digisub), which Magic extracts as a substrate region of its own:
+  LVS then keeps vss and vssl apart. Magic writes that marker as GDS 16/0 (DigiBnd); the kit's
+  KLayout LVS separates substrates by DigiSub 60/0, so a KLayout LVS of these GDS would see the
+  two grounds joined (not run here; signoff's LVS is Magic and netgen). Physically the two
+  grounds still meet through the substrate's resistance, as on any split-ground p-substrate die.
