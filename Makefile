@@ -243,3 +243,19 @@ layout-shifters-png: layout-shifters-gds
 	  exec("for c in (\"nyaqc_lsup\", \"nyaqc_lsdown\"):\n l = db.Layout(); l.read(\"$(BUILD)/layout/\" + c + \".gds\"); t = l.top_cell(); n = o.create_cell(c); n.copy_tree(t); b = n.bbox(); top.insert(db.CellInstArray(n.cell_index(), db.Trans(x - b.left, -b.bottom))); x += b.width() + 5000"); \
 	  o.write("$(BUILD)/layout/nyaqc_shifters.gds")'
 	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/nyaqc_shifters.gds docs/nyaqc_shifters_layout.png
+
+# The channel's top cell: the four drawn blocks placed and wired by hand (layout/nyaqc_channel.tcl)
+# into build/layout/nyaqc_channel.gds, then signoff run signoff/channel.toml: DRC, LVS and
+# extraction of the whole channel, and the quench delay on that extraction (event bench).
+.PHONY: layout-channel layout-channel-gds
+layout-channel-gds: layout-gds layout-holdoff layout-shifters-gds
+	rm -f $(BUILD)/layout/nyaqc_channel.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_channel.tcl > $(BUILD)/layout/magic_channel.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic_channel.log; exit 1; }
+	@grep -E '^nyaqc_channel' $(BUILD)/layout/magic_channel.log
+	@test -s $(BUILD)/layout/nyaqc_channel.gds || { echo "make layout-channel: Magic wrote no GDS (see $(BUILD)/layout/magic_channel.log)" >&2; exit 1; }
+
+layout-channel: layout-channel-gds
+	@rc=0; signoff run signoff/channel.toml || rc=$$?; \
+	  echo "reports: build/signoff/channel (report.json; drc/, cells/); layout build/layout/nyaqc_channel.gds"; \
+	  exit $$rc
