@@ -259,3 +259,8 @@ layout-channel: layout-channel-gds
 	@rc=0; signoff run signoff/channel.toml || rc=$$?; \
 	  echo "reports: build/signoff/channel (report.json; drc/, cells/); layout build/layout/nyaqc_channel.gds"; \
 	  exit $$rc
+
+# docs/nyaqc_channel_layout.png: the channel's top cell, drawn by layout/plot_layout.py.
+.PHONY: layout-channel-png
+layout-channel-png: layout-channel-gds
+	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/nyaqc_channel.gds docs/nyaqc_channel_layout.png

@@ -29,6 +29,20 @@
 #     hold-off share one TopMetal1 line each (x = 4.8 and 0.6), which their bus meets.
 # Ports are labelled on metal in the top cell in the subcircuit's order; nets the benches probe
 # (ho, ev, arm_h, vbn and the blocks' probed inner nets, with the names LVS gives them) too.
+#
+# Figures of this layout (signoff run -j 1 signoff/channel.toml, tt, ss_hot and ff_cold,
+# 2026-12-24): 183.3 x 156.9 um, 28,756 um2 (signoff's area) against the plan's 12,000 um2;
+# the blocks' own boxes sum to 22,870 um2 (core 9,760, hold-off 8,358, lsup 3,965, lsdown 788)
+# and their drawn shapes (the union of all drawing layers) to 9,528 um2, so the budget needs
+# the blocks redrawn about twice as dense, not a tighter placement alone. DRC, LVS and pex pass;
+# wiring 904 fF in all. The hand wiring adds (the whole channel's pex capacitors on a net,
+# summed, less the four blocks' own from signoff extract of core.toml, holdoff.toml and
+# shifters.toml): ev 34.5 fF (50.7 in all), arm_h 29.7 fF (75.4), vbn 24.7 fF (41.9), ho
+# 12.1 fF (26.6); the anode 19.48 fF, as in the core alone (19.45). On the whole extraction the
+# event bench gives quench 1.60 / 1.94 / 1.42 ns, dead time 28.12 / 29.47 / 27.46 ns, reset
+# 1.15 / 1.80 / 0.80 ns, charge 0.463 / 0.504 / 0.437 pC (tt / ss_hot / ff_cold); with the
+# core's extraction and the other blocks' schematics (signoff sim -j 1 signoff/nyaqc.toml event
+# --corner tt --samples 0) quench 1.60 ns, dead time 28.98 ns, reset 1.13 ns.
 
 set BLOCKS {
   nyaqc_core    build/layout/nyaqc_core_fixed.gds       0.0     0.0

@@ -721,3 +721,16 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   KLayout LVS separates substrates by DigiSub 60/0, so a KLayout LVS of these GDS would see the
   two grounds joined (not run here; signoff's LVS is Magic and netgen). Physically the two
   grounds still meet through the substrate's resistance, as on any split-ground p-substrate die.
+
+## The channel's top cell (issue 11)
+- **Via stacks on another net's Metal3.** The first cut put each port's via stack (Metal2 to
+  TopMetal2) at a hand-picked x inside the range where a KLayout scan of the block had found
+  free spots; `signoff extract signoff/channel.toml` (2026-12-24) then found 78 nets against 81:
+  the core's vss shorted to xsen/x and xqch/nx1, lsup's vddl to inp. Cause: the scan's range
+  was its first and last free spot, not one free run; the stacks at x 5 (core and hold-off vss),
+  104 (lsup vddl) and others landed their 0.72 um Metal3 pad on a neighbour's Metal3 drop.
+  Fix: every stack checked on the placed GDS (Metal3/4/5 pads plus 0.21 um, TopMetal1 plus
+  1.64 um, free of the blocks' metal) and moved to a free run: LVS matches.
+- **TopMetal2 pads 1.9 um apart.** The hold-off's ev and arm_h stacks (x 9 and 12.9, their pads
+  2 um wide) broke TM2.b (2.0 um) in `signoff run signoff/channel.toml --only drc,lvs`. Fix: ev
+  at x 8.85 (pitch 4.05 um); DRC clean.
