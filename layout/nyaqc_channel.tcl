@@ -131,7 +131,8 @@ foreach net [array names BUS] {
     lappend xs $x
     if {abs($y - $yb) > 0.01} {
       rect metal6 [expr {$x - 0.95}] $y [expr {$x + 0.95}] $yb
-      via metal6 metal7 $x $yb
+      # one TopVia2 a column (the core's and hold-off's vddh and vss share theirs)
+      if {[lsearch -exact $xs $x] == [llength $xs] - 1} { via metal6 metal7 $x $yb }
     }
   }
   set xs [lsort -real $xs]
