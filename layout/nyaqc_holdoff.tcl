@@ -77,7 +77,7 @@ set DEVICES {
 #   cap_cmim: top = C1 (top plate), bottom = C2 (Metal5 plate): vss ties to the tap stripe,
 #   another net rises in Metal4 from the plate's right edge to that net's lower strap.
 set PASSIVES {
-  XCb  cap_cmim  7.63   7.63   ramp  vss  0  0
+  XCb  cap_cmim  8.11   8.11   ramp  vss  0  0
   XC0  cap_cmim  6.37   6.37   ramp  b0   0  0
   XC1  cap_cmim  8.965  8.965  ramp  b1   0  0
 }

@@ -79,7 +79,14 @@ XMpre ramp cg vddh vddh sg13_hv_pmos w=15u l=0.5u
 * 30.01 ns; the break-before-make reset (R5-2) then added ~0.85 ns (30.86 ns). The base is now
 * 7.63 um square (~88 fF): codes 00/01/10/11 20.10/30.09/40.16/50.00 ns at tt (first events;
 * signoff sim -j 1 signoff/nyaqc.toml codes --corner tt --samples 0, 2026-12-24).
-XCb ramp vss cap_cmim w=7.63u l=7.63u
+* Retrimmed on the whole channel's extraction (issue 11): drawn, with 7.63 um the dead time at
+* code 01 was 28.12 ns at tt (the drawn md and ramp wiring). 8.11 um square (~100 fF, +11.5 fF)
+* gives 30.04/31.36/29.37 ns at tt/ss_hot/ff_cold on that extraction (make layout-channel-gds;
+* signoff run -j 1 signoff/channel.toml, 2026-12-24), T_ho at code 01 of the drawn block alone
+* 27.55/27.60/27.63 ns (signoff run -j 1 signoff/holdoff.toml, 2026-12-24). On this schematic
+* (no wiring) the dead time is 30.94 ns at tt (signoff sim -j 1 signoff/nyaqc.toml event
+* --corner tt --samples 0, 2026-12-24): the schematic now runs ~0.9 ns long.
+XCb ramp vss cap_cmim w=8.11u l=8.11u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
 * Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,

@@ -698,6 +698,15 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   is not retrimmed yet. vbn_kick_pct 7.44/4.55/10.62 % and ballast_kick_pct 0.43/0.32/0.53 %
   (schematic at tt 0.26 % and 0.05 %): md still couples into vbn and iref (0.44 and 0.45 fF in
   the pex netlist); the first layout, md's track beside vbn's, gave 48 % at tt.
+- Dead time short on the whole channel's extraction: 28.12/29.47/27.46 ns at tt/ss_hot/ff_cold
+  at code 01 with the base XCb at 7.63 um square (signoff run signoff/channel.toml, 2026-12-24),
+  0.86 ns under the schematic blocks. Cause: the drawn md and ramp wiring (the allowance note
+  above), which the schematic's base was trimmed without. Fix: XCb 8.11 um square (~100 fF,
+  +11.5 fF; the hand estimate was +10 fF), first try: 30.04/31.36/29.37 ns (make
+  layout-channel-gds; signoff run -j 1 signoff/channel.toml, SIGNOFF PASS, 2026-12-24); drawn
+  block alone T_ho at code 01 25.59 -> 27.55/27.60/27.63 ns (signoff run -j 1
+  signoff/holdoff.toml, SIGNOFF PASS); areas unchanged. The schematic now runs long: 30.94 ns at
+  tt (signoff sim -j 1 signoff/nyaqc.toml event --corner tt --samples 0).
 
 ## The level shifters drawn (issue 11)
 - **lsdown's long-gate device failed M1.b.** The first GDS of nyaqc_lsdown had four M1.b items
