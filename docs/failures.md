@@ -672,3 +672,74 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   main then took out when holdoff_blk's operating point failed with it; the merged design's
   stress run at ff_cold without it passed its operating point (signoff sim -j 1 ... stress
   --corner ff_cold --samples 0, 2026-12-24).
+
+## The hold-off drawn (issue 11)
+- Wiring allowance before drawing (+10 fF on md, +5 fF on ramp, scratch copy of the bench's
+  netlist; holdoff_blk, ngspice -b on signoff sim's deck, 2026-12-24): T_ho at codes
+  00/01/10/11 went 17.25/27.27/37.40/47.26 -> 16.62/26.63/36.75/46.59 ns at tt and
+  16.67/26.46/36.30/45.92 -> 16.11/25.89/35.72/45.33 ns at ss_hot; vbn kick 0.26 -> 0.28 % (tt),
+  0.34 -> 0.36 % (ss_hot); ho_sets 18. Cause: md sits at 0 V while idle, and the cascode shares
+  md's charge with the ramp when it turns on, so md's wiring shortens T_ho (~-0.065 ns/fF at
+  code 01), more than ramp's wiring lengthens it. md is short in the drawing for that reason.
+- First LVS of the drawn block: "the schematic holds ideal elements" (the cparasitic wiring
+  allowances Xcw_ramp/vbn/vbm). Fix: the allowances went from spice/nyaqc_holdoff.spice (the
+  extraction carries the wiring). signoff/nyaqc.toml still simulates that schematic: its
+  figures lose those 5/10/10 fF until it takes the drawn block.
+- First drawn rhigh (one snaking PCell, nx 6): Magic's snaking generator leaves Magic in internal
+  units (every later coordinate 200x off), and its body is not on GatPoly 5/0, so
+  layout/fix_resistors.py put no EXTBlock over it (LVS: no rhigh). Fix: six straight 56 um legs
+  in series (the schematic's l = 56u b = 5), joined in Metal2.
+- First DRC: V1.a/V1.b where the script put a Via1 on the resistors' ends (the PCells draw their
+  own Via1 and Metal2 there), M1.b where the rhigh ring's Metal1 tie ended inside the ring's
+  Metal1. Fix: Metal2 only at the ends; the tie runs across the whole ring edge.
+- Open on the drawn block (signoff run -j 1 signoff/holdoff.toml, SIGNOFF PASS, 2026-12-24):
+  T_ho at code 01 25.59/25.67/25.67 ns at tt/ss_hot/ff_cold against 27.27 ns on the schematic
+  at tt (md carries 34.5 fF with the units' drain junctions: see the allowance note); the base
+  is not retrimmed yet. vbn_kick_pct 7.44/4.55/10.62 % and ballast_kick_pct 0.43/0.32/0.53 %
+  (schematic at tt 0.26 % and 0.05 %): md still couples into vbn and iref (0.44 and 0.45 fF in
+  the pex netlist); the first layout, md's track beside vbn's, gave 48 % at tt.
+- Dead time short on the whole channel's extraction: 28.12/29.47/27.46 ns at tt/ss_hot/ff_cold
+  at code 01 with the base XCb at 7.63 um square (signoff run signoff/channel.toml, 2026-12-24),
+  0.86 ns under the schematic blocks. Cause: the drawn md and ramp wiring (the allowance note
+  above), which the schematic's base was trimmed without. Fix: XCb 8.11 um square (~100 fF,
+  +11.5 fF; the hand estimate was +10 fF), first try: 30.04/31.36/29.37 ns (make
+  layout-channel-gds; signoff run -j 1 signoff/channel.toml, SIGNOFF PASS, 2026-12-24); drawn
+  block alone T_ho at code 01 25.59 -> 27.55/27.60/27.63 ns (signoff run -j 1
+  signoff/holdoff.toml, SIGNOFF PASS); areas unchanged. The schematic now runs long: 30.94 ns at
+  tt (signoff sim -j 1 signoff/nyaqc.toml event --corner tt --samples 0).
+
+## The level shifters drawn (issue 11)
+- **lsdown's long-gate device failed M1.b.** The first GDS of nyaqc_lsdown had four M1.b items
+  (Metal1 space 0.18 um) at XMpy (0.15 / 2 um lv PMOS): the generator's gate contact pad runs the
+  whole 2 um gate, and came within 0.12 um of the narrow device's own drain and source via pads
+  (signoff run signoff/shifters.toml --only drc,lvs, 2026-12-24); shortening the script's own
+  Metal1 stub there did not clear them. Fix: gates longer than 1 um get
+  a contact half their length (polycov 50); no size changed.
+- **lsup's disarm edge nearly at its limit.** The first placement (devices in the schematic's
+  order, tracks with the supplies nearest the rows) gave x and xb 13.3 and 12.3 fF of wiring (the
+  pex netlist's capacitors, summed) and lsup fall 1.76 ns at tt against 1.44 ns on the schematic;
+  with the tracks ordered by pin count (the most pins nearest the row), 11.8 / 11.3 fF and 2.94 ns
+  at ss_hot against the row's 3 ns (signoff sim -j 1 signoff/shifters.toml shifters_blk --corner
+  C --samples 0, 2026-12-24). Cause: the disarm edge is xb rising through the 0.5 um load XMp1,
+  and every femtofarad of wiring on xb (and on xo and out) adds to it. Fix: the first buffer
+  stage (XMb0p, XMb0n) placed beside the latch: xb 9.5 fF, x 11.4 fF, fall 2.82 ns at ss_hot. What stays: out's 7.9 fF to vddh is the 10-finger XMb2p's own stripes.
+- **Two grounds on one substrate.** Both cells have NMOS on vss and on vssl; their taps sit in
+  one p-substrate, which extraction makes one net. The vssl groups sit under the kit's digital-
+  substrate marker (Magic's digisub), which Magic extracts as a substrate region of its own:
+  LVS then keeps vss and vssl apart. Magic writes that marker as GDS 16/0 (DigiBnd); the kit's
+  KLayout LVS separates substrates by DigiSub 60/0, so a KLayout LVS of these GDS would see the
+  two grounds joined (not run here; signoff's LVS is Magic and netgen). Physically the two
+  grounds still meet through the substrate's resistance, as on any split-ground p-substrate die.
+
+## The channel's top cell (issue 11)
+- **Via stacks on another net's Metal3.** The first cut put each port's via stack (Metal2 to
+  TopMetal2) at a hand-picked x inside the range where a KLayout scan of the block had found
+  free spots; `signoff extract signoff/channel.toml` (2026-12-24) then found 78 nets against 81:
+  the core's vss shorted to xsen/x and xqch/nx1, lsup's vddl to inp. Cause: the scan's range
+  was its first and last free spot, not one free run; the stacks at x 5 (core and hold-off vss),
+  104 (lsup vddl) and others landed their 0.72 um Metal3 pad on a neighbour's Metal3 drop.
+  Fix: every stack checked on the placed GDS (Metal3/4/5 pads plus 0.21 um, TopMetal1 plus
+  1.64 um, free of the blocks' metal) and moved to a free run: LVS matches.
+- **TopMetal2 pads 1.9 um apart.** The hold-off's ev and arm_h stacks (x 9 and 12.9, their pads
+  2 um wide) broke TM2.b (2.0 um) in `signoff run signoff/channel.toml --only drc,lvs`. Fix: ev
+  at x 8.85 (pitch 4.05 um); DRC clean.
