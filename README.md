@@ -146,10 +146,12 @@ The drawn core (`layout/nyaqc_core.tcl`, `docs/nyaqc_core_layout.png`) is 9760 u
 runs the unit tests (`tests/`) and the controller's SystemVerilog testbench, draws the core's
 layout GDS, then runs the two sign-off configurations, `signoff run signoff/nyaqc.toml` (the
 channel, with the drawn core's extraction) and `signoff run signoff/core.toml` (the drawn core
-alone: DRC, LVS, extraction and its row), prints `signoff/pending` and both verdicts last, and
-fails if either run fails. `make layout` draws the core and runs `signoff/core.toml` alone, and says
-where the reports are; `make layout-png` redraws `docs/nyaqc_core_layout.png`. `make flow` takes
-the gate controller through the OpenROAD flow on ihp-sg13g2 into `build/flow` (2 cores; the
+alone: DRC, LVS, extraction, and on the extraction at the five corners the core's own rows from
+`core_blk` and `core_rst` with their mismatch samples and faults; R5-8), prints
+`signoff/pending` and both verdicts last, and fails if either run fails. `make layout` draws the
+core and runs `signoff/core.toml` alone, and says where the reports are; `make layout-png`
+redraws `docs/nyaqc_core_layout.png`. `make flow` takes the gate controller through the OpenROAD
+flow on ihp-sg13g2 into `build/flow` (2 cores; the
 `flow` bench of `signoff/nyaqc.toml` runs it), reruns the controller's testbench on the flow's
 final netlist with the kit's cell models, and prints setup and hold slack per corner, DRC items
 with their rules, the cell count and the netlist run's failures and checks. `make datasheet
