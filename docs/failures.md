@@ -734,3 +734,18 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
 - **TopMetal2 pads 1.9 um apart.** The hold-off's ev and arm_h stacks (x 9 and 12.9, their pads
   2 um wide) broke TM2.b (2.0 um) in `signoff run signoff/channel.toml --only drc,lvs`. Fix: ev
   at x 8.85 (pitch 4.05 um); DRC clean.
+
+## R5-8 (issue 11)
+- **The core's own benches would lose the core's extraction.** core_blk and core_rst place
+  nyaqc_core alone, and their rows (det-before-rst margins, rst width, break-before-make, their
+  mismatch rows) and the faults r3_3_det_load and r5_2_qg_delay sat in signoff/nyaqc.toml. Cause:
+  once nyaqc_channel is that file's listed cell, nyaqc_core is no longer extracted there, and the
+  margins (0.17 ns at ss_hot, sensitive to extraction) would read met on the schematic. Fix: the
+  two benches, their ten rows (limits, samples and corner lists as they were) and both faults
+  moved to signoff/core.toml, where nyaqc_core stays the listed, extracted cell; core.toml now
+  takes all five corners of signoff/nyaqc.limits.toml (it had tt, ss_hot, ff_cold). `signoff run
+  -j 1 signoff/core.toml` (2026-12-24): spec 12 of 12 passed; margins >= 0.171 / 0.173 ns at
+  ss_hot, >= 0.161 / 0.164 ns over 30 mismatch samples at ss_hot; rst 0.522-0.717 ns over the
+  corners, >= 0.516 ns over 30 samples at ff_cold; overlap 0 ns at all five corners.
+  The fault r5_2_qg_delay, run from core.toml, is caught at every corner: overlap 1.01-1.49 ns
+  (the same run's fault step).
