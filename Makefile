@@ -81,7 +81,7 @@ sim-corner:
 	@if [ "$(SIM_CORNER)" = bad ]; then \
 	  echo "make sim: no corner CORNER=$(CORNER) TEMP=$(TEMP); use CORNER=tt, or CORNER=ss|ff with TEMP=-40|125" >&2; exit 2; fi
 
-sim: sim-corner rtl layout-gds
+sim: sim-corner rtl layout-channel-gds
 	@mkdir -p $(BUILD); rc=0; signoff sim $(CONFIG) channel --corner $(SIM_CORNER) --samples 0 \
 	  > $(BUILD)/sim_$(SIM_CORNER).log 2>&1 || rc=$$?; \
 	  post=$(BUILD)/signoff/nyaqc.sim.channel/spec/channel/$(SIM_CORNER)/post.log; \
@@ -93,18 +93,26 @@ pytest:
 	@$(PYTHON) -c 'import pytest, klayout.db, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout-gds
+signoff: rtl layout-channel-gds
 	signoff run $(CONFIG)
 
-# The sign-off runs simulate the drawn core's extraction: the layout GDS is built first. Both
-# verdicts are printed last; the test fails if either run fails.
-test: rtl pytest gatectl-tb layout-gds
-	@{ signoff run $(CONFIG) 2>&1; echo $$? > $(BUILD)/signoff_nyaqc.rc; } | tee $(BUILD)/signoff_nyaqc.log; \
-	  { signoff run signoff/core.toml 2>&1; echo $$? > $(BUILD)/signoff_core.rc; } | tee $(BUILD)/signoff_core.log; \
+# The sign-off runs simulate the drawn channel's extraction (and each block's own configuration
+# its block's): every GDS is built first. signoff/nyaqc.toml runs beside the four kind-analog
+# configurations (core, holdoff, shifters, channel; one after another), so that their runs fill
+# the cores that the channel's longest benches leave idle. Every verdict is printed last; the
+# test fails if any run fails.
+ANALOG := core holdoff shifters channel
+test: rtl pytest gatectl-tb layout-channel-gds
+	@{ signoff run $(CONFIG) > $(BUILD)/signoff_nyaqc.log 2>&1; echo $$? > $(BUILD)/signoff_nyaqc.rc; } & \
+	  for c in $(ANALOG); do \
+	    { signoff run signoff/$$c.toml 2>&1; echo $$? > $(BUILD)/signoff_$$c.rc; } | tee $(BUILD)/signoff_$$c.log; \
+	  done; \
+	  wait; cat $(BUILD)/signoff_nyaqc.log; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
-	  echo "signoff/nyaqc.toml: $$(tail -n 1 $(BUILD)/signoff_nyaqc.log)"; \
-	  echo "signoff/core.toml: $$(tail -n 1 $(BUILD)/signoff_core.log)"; \
-	  [ "$$(cat $(BUILD)/signoff_nyaqc.rc)" = 0 ] && [ "$$(cat $(BUILD)/signoff_core.rc)" = 0 ]
+	  rc=0; for c in nyaqc $(ANALOG); do \
+	    echo "signoff/$$c.toml: $$(tail -n 1 $(BUILD)/signoff_$$c.log)"; \
+	    [ "$$(cat $(BUILD)/signoff_$$c.rc)" = 0 ] || rc=1; \
+	  done; exit $$rc
 
 # The drawn core: Magic writes build/layout/nyaqc_core.gds, the KLayout step completes the
 # resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
@@ -117,9 +125,9 @@ layout-gds:
 	@test -s $(BUILD)/layout/nyaqc_core.gds || { echo "make layout: Magic wrote no GDS (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_core.gds $(BUILD)/layout/nyaqc_core_fixed.gds
 
-layout: layout-gds
-	@rc=0; signoff run signoff/core.toml || rc=$$?; \
-	  echo "reports: build/signoff/core (report.json; drc/ for KLayout's DRC, netlists/nyaqc_core.spice the extraction); layout build/layout/nyaqc_core_fixed.gds"; \
+layout: layout-channel-gds
+	@rc=0; for c in $(ANALOG); do signoff run signoff/$$c.toml || rc=1; done; \
+	  echo "reports: build/signoff/{core,holdoff,shifters,channel} (report.json; drc/ for KLayout's DRC, netlists/ the extractions); layouts in build/layout"; \
 	  exit $$rc
 
 layout-png: layout-gds
@@ -183,7 +191,7 @@ flow:
 
 # The channel model's parameters, fitted per corner from transistor runs of the block benches
 # (which simulate the drawn core: its GDS is built first).
-model: layout-gds
+model: layout-channel-gds
 	$(PYTHON) tools/fit_model.py
 
 # Rate correction on the model: seeded Poisson photons, tools/rate.py, build/rate/curve.csv.

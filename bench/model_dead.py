@@ -29,6 +29,7 @@ It reads no other bench's results, and exits non-zero if a simulation fails or a
 missing.
 """
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,7 +37,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns  # noqa: E402
+from waves import WaveError, net_renamer, signoff_env as env, photon_dead_ns, read_columns  # noqa: E402
 import sim  # noqa: E402
 
 CODES = ("00", "01", "10", "11")
@@ -49,7 +50,7 @@ DECK = """* model_dead: the channel on transistors, two photons at each hold-off
 .include {header}
 .include {netlist}
 .include {root}/bench/spad.sp
-.include {root}/spice/nyaqc_channel.spice
+{channel}
 .param t_arm=20n t_ph1=60n t_ph2=160n
 .param vbd=18 vex=2.5 iref=2u
 .param c1=0 c0=1
@@ -68,7 +69,7 @@ Xarm arm arm_src vddl 0 sg13g2_buf_1
 Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
-.include {root}/bench/powerup.inc
+{powerup}
 
 .control
 save v(anode) v(im)
@@ -90,7 +91,14 @@ wrdata model_c{code}.dat v(anode) v(im)
 def transistors(folder):
     """Dead times (ns) of the two events at each code on transistors."""
     runs = "".join(RUN.format(c1=code[0], c0=code[1], code=code) for code in CODES)
-    deck = DECK.format(header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"), root=ROOT, runs=runs)
+    netlist = env("SIGNOFF_NETLIST")
+    # the channel's schematic only where the netlist does not hold its extraction
+    drawn = re.search(r"^\s*\.subckt\s+nyaqc_channel\s", Path(netlist).read_text(), re.I | re.M)
+    channel = "" if drawn else f".include {ROOT}/spice/nyaqc_channel.spice"
+    rename, _ = net_renamer(netlist)
+    powerup = "\n".join(rename(line) for line in (ROOT / "bench" / "powerup.inc").read_text().splitlines())
+    deck = DECK.format(header=env("SIGNOFF_HEADER"), netlist=netlist, root=ROOT, runs=runs, channel=channel,
+                       powerup=powerup)
     (folder / "model_dead.sp").write_text(deck)
     for code in CODES:
         (folder / f"model_c{code}.dat").unlink(missing_ok=True)

@@ -151,23 +151,30 @@ def schematic_lib():
 
 
 def devices(netlist_text):
-    """[(schematic path, kind, ngspice terminal names)] of every MOS in the channel instance."""
+    """[(schematic path, kind, ngspice terminal names)] of every MOS in the channel instance.
+    The channel given may be an extraction of the whole channel (flat: its devices directly under
+    nyaqc_channel) or the channel's schematic over extracted or schematic blocks."""
     lib = subckts(netlist_text)
     channel = subckts((ROOT / "spice" / "nyaqc_channel.spice").read_text())
     for name, body in channel.items():
         lib.setdefault(name, body)
     sch = schematic_lib()
-    names_of, out = {}, []
-    for path, kind, model, terms in flatten(lib, "nyaqc_channel", TOP_NETS, TOP, "."):
-        parts = path.split(".")
-        # the cell instance directly under the channel, and the device's path inside it
-        cell_inst, inner = parts[1], ".".join(parts[2:])
-        cell = next(m for n, _, m in lib["nyaqc_channel"][1] if n == cell_inst)
-        if cell not in names_of:
-            names_of[cell] = schematic_names(cell, lib, sch)
-        names = names_of[cell]
-        inner_sch = names.get(inner, inner)
-        out.append((f"{TOP}.{cell_inst}.{inner_sch}", kind, terms))
+    found = flatten(lib, "nyaqc_channel", TOP_NETS, TOP, ".")
+    if any(model in MOS for _, _, model in lib["nyaqc_channel"][1]):
+        names = schematic_names("nyaqc_channel", lib, sch)
+        out = [(f"{TOP}.{names.get(path.split('.', 1)[1], path.split('.', 1)[1])}", kind, terms)
+               for path, kind, model, terms in found]
+    else:
+        names_of, out = {}, []
+        for path, kind, model, terms in found:
+            parts = path.split(".")
+            # the cell instance directly under the channel, and the device's path inside it
+            cell_inst, inner = parts[1], ".".join(parts[2:])
+            cell = next(m for n, _, m in lib["nyaqc_channel"][1] if n == cell_inst)
+            if cell not in names_of:
+                names_of[cell] = schematic_names(cell, lib, sch)
+            inner_sch = names_of[cell].get(inner, inner)
+            out.append((f"{TOP}.{cell_inst}.{inner_sch}", kind, terms))
     if not out:
         raise WaveError("no MOS device found under the channel instance")
     return out

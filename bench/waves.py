@@ -7,6 +7,7 @@ turns into a non-zero exit: a figure is never made from a missing or garbled wav
 """
 
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -15,22 +16,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from deadtime import WaveError, crossings, read_rows, rearm_after  # noqa: E402  (product code, shared on purpose)
 
 
-CORE_SCHEMATIC = ".include ../spice/nyaqc_core.spice"
+
+
+def net_renamer(netlist):
+    """A function that renames a line's inner nets of the channel instances (Xch, Xchc) as the
+    netlist names them: where its channel is an extraction (flat), a net named through the
+    blocks (v(xch.xlsup.x)) takes the extraction's name (v(xch.xlsup_x): signoff's x1/n -> x1_n),
+    as signoff does for the decks it runs; over a hierarchical channel, lines stand as written."""
+    text = Path(netlist).read_text()
+    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+    flat = "nyaqc_channel" in defined and not re.search(
+        r"^\s*\.subckt\s+nyaqc_channel\b.*?^\s*x\S*\s[^\n]*\bnyaqc_(core|holdoff|lsup|lsdown)\b",
+        text, re.I | re.M | re.S)
+
+    def rename(line):
+        if not flat:
+            return line
+        return re.sub(r"\b(xchc?)\.((?:\w+\.)+\w+)", lambda m: f"{m[1]}.{m[2].replace('.', '_')}",
+                      line, flags=re.I)
+    return rename, defined
 
 
 def run_lines(deck, header, netlist):
     """The lines of a bench deck as a command bench runs it: its title, then the corner's header
     and the listed cells (SIGNOFF_HEADER, SIGNOFF_NETLIST), then the deck with its own includes
-    by absolute path and the core's schematic include dropped (the netlist has its extraction)."""
-    lines = Path(deck).read_text().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        if line.strip() == CORE_SCHEMATIC:
-            continue
-        if line.startswith(".include "):
-            line = f".include {(Path(deck).parent / line.split(None, 1)[1]).resolve()}"
-        out.append(line)
-    return out
+    by absolute path and the schematic include of each cell that the netlist defines dropped
+    (the netlist has its extraction: ../spice/nyaqc_channel.spice once the channel is drawn).
+    Inner nets take the netlist's names (net_renamer); bench/*.inc files are read in, so that
+    theirs do too."""
+    rename, defined = net_renamer(netlist)
+    dropped = {f".include ../spice/{name}.spice" for name in defined}
+
+    def body(path):
+        out = []
+        for line in Path(path).read_text().splitlines():
+            if line.strip().lower() in dropped:
+                continue
+            if line.startswith(".include "):
+                inc = (Path(path).parent / line.split(None, 1)[1]).resolve()
+                if inc.suffix == ".inc" and inc.is_file() and re.search(r"\bxchc?\.", inc.read_text(), re.I):
+                    out.extend(body(inc))
+                    continue
+                line = f".include {inc}"
+            out.append(rename(line))
+        return out
+
+    lines = body(deck)
+    return [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
 
 
 def signoff_env(name):

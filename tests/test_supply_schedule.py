@@ -110,9 +110,14 @@ def test_controller_image_is_copied_lower_case(tmp_path, monkeypatch):
     import pytest
     root = tmp_path / "CloneWithCapitals"
     (root / "bench").mkdir(parents=True)
-    shutil.copy(ROOT / "bench" / "supply_dark.sp", root / "bench")
+    for name in ("supply_dark.sp", "powerup.inc"):
+        shutil.copy(ROOT / "bench" / name, root / "bench")
     run = tmp_path / "run"
     run.mkdir()
+    # the netlist signoff gives: the whole channel's extraction, flat
+    (tmp_path / "cells.spice").write_text(
+        ".subckt nyaqc_channel anode iref arm code1 code0 det_l vddh vss vddl vssl\n"
+        "X0 det_l arm vss vss sg13_hv_nmos w=1u l=0.45u\n.ends nyaqc_channel\n")
     monkeypatch.setattr(supply, "ROOT", root)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -125,7 +130,9 @@ def test_controller_image_is_copied_lower_case(tmp_path, monkeypatch):
     args = [line for line in deck.splitlines() if "sim_args" in line]
     assert args and all('sim_args=["./gatectl_cosim.vvp"]' in line for line in args)
     assert (run / "gatectl_cosim.vvp").read_text() == "image\n"
-    assert "$ROOT" not in deck and ".include ../spice/nyaqc_core.spice" not in deck
+    assert "$ROOT" not in deck and "spice/nyaqc_channel.spice" not in deck
+    # powerup.inc read in, its nodeset on the extraction's names (x1/n -> x1_n)
+    assert "v(xch.xlsup_x)=0" in deck and "xch.xlsup.x" not in deck.lower()
 
 
 def test_a_dead_cosimulator_fails_the_run():
