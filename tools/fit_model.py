@@ -5,8 +5,10 @@ runs of the block benches, and writes model/nyaqc_channel_params.csv. `make mode
     python3 tools/fit_model.py [--corners tt,ss_cold,...] [--out FILE]
 
 For each corner of signoff/nyaqc.limits.toml it runs, one at a time and on one core,
-`signoff sim signoff/nyaqc.toml BENCH --corner C --samples 0 -j 1` for three benches, and reads
-what each run left in build/signoff/nyaqc.sim.BENCH/spec/BENCH/C/:
+`signoff sim CONFIG BENCH --corner C --samples 0 -j 1` for three benches, each on an extraction
+(holdoff_blk in signoff/holdoff.toml on the drawn hold-off; event and retrigger in
+signoff/nyaqc.toml on the whole drawn channel), and reads what each run left in
+build/signoff/NAME.sim.BENCH/spec/BENCH/C/ (NAME: the configuration's):
 
   holdoff_blk  run.log: T_ho (ev rising to ho falling) of the first event at each code, 00..11,
                at the corner's VDDH and iref = 2 uA. With K = 0.5 (the ramp falls from VDDH to
@@ -44,7 +46,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from waves import WaveError, falling, read_columns, rearm_after, rising  # noqa: E402
 from sim import NAMES  # noqa: E402
 
-CONFIG = "signoff/nyaqc.toml"
+CONFIG = {"holdoff_blk": "holdoff", "event": "nyaqc", "retrigger": "nyaqc"}   # signoff/NAME.toml
 LIMITS = ROOT / "signoff" / "nyaqc.limits.toml"
 OUT = ROOT / "model" / "nyaqc_channel_params.csv"
 VEX = 2.5
@@ -67,10 +69,11 @@ def corners():
 
 def sim(bench, corner):
     """Runs one bench at one corner; returns its run folder."""
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"]
+    name = CONFIG[bench]
+    cmd = ["signoff", "sim", f"signoff/{name}.toml", bench, "--corner", corner, "--samples", "0", "-j", "1"]
     print(f"  {' '.join(cmd)}", flush=True)
     result = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / f"nyaqc.sim.{bench}" / "spec" / bench / corner
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
     if result.returncode != 0 or not folder.is_dir():
         raise FitError(f"{bench} at {corner} failed: {(result.stdout + result.stderr).strip()[-600:]}")
     return folder
