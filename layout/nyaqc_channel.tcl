@@ -179,8 +179,13 @@ foreach line [split [string trim $PORTS] \n] {
 }
 # Nets between the blocks, on their buses.
 foreach {net x} {ho 23.0  ev 70.0  arm_h 70.0  vbn 70.0} { bus_label $net $x }
-# Inner nets of the blocks that the benches probe, named as LVS names them in the flat
-# extraction (instance and net joined by "_"), on a patch over the block's own label.
+# Inner nets of the blocks that the benches probe, seed (.nodeset in bench/powerup.inc and
+# bench/supply_photon.sp) or a fault loads, named as LVS names them in the flat extraction
+# (instance and net joined by "_"), so that they keep their names under a layout fault too. Each
+# sits on a patch over the block's own label, or, for a net the block does not label (hold-off
+# hob, rdy, rdyb; lsup x, xb, xo, inp, inb; lsdown y, inb), over the middle of one of the net's
+# own Metal2 tracks: the patch is the track's width, so it adds no metal (spots found with
+# KLayout's net tracing on the channel's flat GDS, 2026-12-25).
 set PROBES {
   xcore_det          metal2  60.28  -12.7
   xcore_rst          metal2  69.9    -4.7
@@ -193,6 +198,16 @@ set PROBES {
   xholdoff_ramp      metal2  67.03  -73.8
   xholdoff_md        metal2  40.41  -81.8
   xholdoff_vbm       metal2  37.21  -82.6
+  xholdoff_hob       metal2   9.48  -77.0
+  xholdoff_rdy       metal2  18.805 -80.2
+  xholdoff_rdyb      metal2  28.83  -74.6
+  xlsup_x            metal2 129.79  -88.74
+  xlsup_xb           metal2 117.09  -73.74
+  xlsup_xo           metal2 130.21  -76.14
+  xlsup_inp          metal2 107.49  -84.84
+  xlsup_inb          metal2 107.065 -87.94
+  xlsdown_y          metal2 162.565 -15.2
+  xlsdown_inb        metal2 156.33  -13.6
 }
 foreach {text layer x y} $PROBES { patch_label $text $layer $x $y }
 
