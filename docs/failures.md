@@ -758,3 +758,18 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   corners, >= 0.516 ns over 30 samples at ff_cold; overlap 0 ns at all five corners.
   The fault r5_2_qg_delay, run from core.toml, is caught at every corner: overlap 1.01-1.49 ns
   (the same run's fault step).
+
+## Probed nets labelled in the channel's top cell; the lsdown fault (R5-7, issue 11)
+- **Ten probed inner nets unlabelled.** The hold-off's hob, rdy, rdyb (seeded by bench/powerup.inc
+  and bench/supply_photon.sp), lsup's x, xb, xo, inp, inb and lsdown's y, inb (probed by
+  bench/oxide.sp) had no label in the channel's top cell: their names came from LVS alone, so a
+  layout fault that broke the match would have left them as a_X_Y# nets. Fix: each labelled
+  (layout/nyaqc_channel.tcl) on a patch the width of one of its Metal2 tracks, at a spot found by
+  tracing the net in KLayout on the flat GDS; the extraction is the same netlist, line for line,
+  and `signoff run -j 1 signoff/channel.toml` passes (2026-12-25).
+- **The lsdown fault planted nothing.** r3_2_lsdown_first_cut copied the first cut's schematic
+  over spice/nyaqc_lsdown.spice; with lsdown drawn and the channel's extraction simulated, that
+  changes only LVS's reference. Fix: a bench load in bench/oxide.sp, 10 fF from ev to y (the first
+  cut's 12 um hv PMOS had 2.1-13.3 fF gate-drain, off to on, ngspice ac at ff_cold): lv_over_v
+  0.295 V at ff_cold, 0.285 V at ss_hot against 0.036 / 0.050 V clean (signoff sim -j 1
+  signoff/nyaqc.toml oxide --corner C --samples 0, scratch copy, 2026-12-25).
