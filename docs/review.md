@@ -73,7 +73,7 @@ schematics), unless another run is named.
 | Case | What it was | Test or run | Result now |
 |---|---|---|---|
 | R3-1 | An avalanche in the reset sat on the charge and quench-delay limits (0.790 pC, 2.75 ns at ss_hot) | `retrigger`: a photon at anode 2.0/1.5/1.0/0.5 V of the end-of-hold-off reset and one in the arming reset; rows retrigger_charge and retrigger_quench_delay at every corner, and with 30 fixed-seed mismatch samples at ss_hot (retrigger_charge_mismatch, retrigger_quench_delay_mismatch); fault `r3_1_anode_load` (400 fF from the anode to ground in `retrigger`) | Fixed at its cause: the quench loop is faster (the driver's turn-on pair 8u -> 20u, its release pair on rst 16u, the sense's pull-down resized) and rst's width holds across the corners (the one-shot's delay capacitor is an hv gate: 1.34x over the corners, not 1.55x; docs/failures.md, core). Charge 0.663-0.763 pC, quench 1.86-2.45 ns over the corners, the worst at ss_hot; with mismatch at ss_hot at most 0.774 pC and 2.48 ns (limits 0.8 pC, 3 ns). The fault is caught: 1.16 pC at ss_hot |
-| R3-2 | lsdown's lv gate node y swung 1.84 V / -0.38 V at ff_cold | `oxide` (one photon on the armed channel, ev from the real driver): row lv_oxide_overshoot, the largest excursion of any node on an lv gate beyond VDDL or below VSSL (<= 0.1 V), at every corner; the largest voltage across any hv device as the stretch row hv_max_voltage; fault `r3_2_lsdown_first_cut` (10 fF from ev to y, for the first cut's coupling; R5-7) | Fixed: the y stage is driven full-swing by an hv inverter from vddh (docs/failures.md, level shifters); lv excursion 0.036-0.070 V over the corners (worst ss_cold). The fault is caught: 0.477 V at ff_cold. hv_max_voltage, a loose bound (highest minus lowest hv net at each instant), is 3.31-4.04 V, over 3.63 V at three corners: stretch, on the pending list |
+| R3-2 | lsdown's lv gate node y swung 1.84 V / -0.38 V at ff_cold | `oxide` (one photon on the armed channel, ev from the real driver): row lv_oxide_overshoot, the largest excursion of any node on an lv gate beyond VDDL or below VSSL (<= 0.1 V), at every corner; the largest voltage across any hv device as the stretch row hv_max_voltage; fault `r3_2_lsdown_first_cut` (10 fF from ev to y, for the first cut's coupling; R5-7) | Fixed: the y stage is driven full-swing by an hv inverter from vddh (docs/failures.md, level shifters); lv excursion 0.036-0.070 V over the corners (worst ss_cold). The fault (10 fF from ev to y, R5-7) is caught: 0.295 V at ff_cold, 0.285 V at ss_hot (signoff sim -j 1 signoff/nyaqc.toml oxide --corner C --samples 0, scratch copy, 2026-12-25). hv_max_voltage, a loose bound (highest minus lowest hv net at each instant), is 3.31-4.04 V, over 3.63 V at three corners: stretch, on the pending list |
 | R3-3 | The det-before-rst-end margin vanished with a few fF or mismatch at ss_hot | `core_blk` rows reset_outlasts_det_arming and _event at every corner; `core_rst` (the core's two resets alone) with 30 mismatch samples at ss_hot; fault `r3_3_det_load` (60 fF from det to ground in `core_blk`) | Margins 0.176 / 0.136 ns at ss_hot, the least; with mismatch at ss_hot at least 0.162 / 0.124 ns, no spurious event in any sample (limit 0.05 ns). The fault is caught: -0.038 ns at ss_hot |
 | R3-4 | The anode undershot the 5% band after the reset (-0.143 V at ff_hot) | `tools/deadtime.py` takes re-arm where the anode enters -0.125..+0.125 V and stays (its tests gain an undershoot case of known answer); `event` row anode_undershoot (least anode value after each reset >= -0.125 V) at every corner; fault `r3_4_rst_kick` (25 fF from rst to the anode in `event`) | Fixed: rst falls in ~0.25 ns and the switch is 16u (docs/failures.md, core): least value -0.063 to -0.091 V (ff_hot). The fault is caught: -0.215 V at ff_hot |
 | R3-5 | The supply bench's dark was 1.2 us | `supply`: eight dark windows of 64 cycles, 2.048 us armed, at eight phases of the 10 ns period; row noise_dark_armed (>= 2 us). Split into a dark deck (the noisy channel alone) and a photon deck (with the clean copy), run side by side by `bench/supply.py`, to keep CI under 45 minutes (docs/failures.md) | 2.04 us armed in the dark at every corner, 0 false counts, 8 of 8 photons, dead-time shift at most 0.050 ns (limit 1 ns) |
