@@ -37,8 +37,9 @@ import deadtime   # tools/deadtime.py, beside this file: the waveform reader
 
 CLOCK_NS = 4.0          # the gate controller's clock: 250 MHz
 # arm rising to the arming reset's blind end (the SPAD above breakdown again) at tt, from the
-# fitted model (model/nyaqc_channel_params.csv: T_ABL at tt, 1.815 ns, fit on 99970af, 2026-12-24)
-ARM_NS_DEFAULT = 1.82
+# fitted model (model/nyaqc_channel_params.csv: T_ABL at tt, 1.951 ns, fit on 0d55a3d, the whole
+# channel extracted, 2026-12-25)
+ARM_NS_DEFAULT = 1.95
 COUNT_MAX = 255         # the controller's 8-bit count saturates here
 
 
