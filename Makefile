@@ -32,16 +32,19 @@ help:
 	@echo "make sim CORNER=tt            the whole channel on transistors with a 10 MHz photon train and"
 	@echo "                              the gate controller; prints counted against expected, dead time"
 	@echo "make sim CORNER=ss TEMP=-40   the same at the slow, cold corner (ss|ff with TEMP=-40|125)"
-	@echo "make test                     unit tests, gate-controller testbench, the core's layout GDS, the"
-	@echo "                              sign-off runs of signoff/nyaqc.toml and signoff/core.toml, then"
-	@echo "                              signoff/pending and both verdicts (the README's test command)"
+	@echo "make test                     unit tests, gate-controller testbench, every block's layout GDS and"
+	@echo "                              the channel's, the sign-off run of signoff/nyaqc.toml beside those of"
+	@echo "                              core, holdoff, shifters and channel.toml, then signoff/pending and"
+	@echo "                              every verdict (the README's test command)"
 	@echo "make rtl                      compile the gate controller for d_cosim"
 	@echo "make gatectl-tb               the gate controller's SystemVerilog testbench"
-	@echo "make layout                   draw the core (Magic, layout/nyaqc_core.tcl), complete its resistors"
-	@echo "                              (layout/fix_resistors.py), then signoff run signoff/core.toml:"
-	@echo "                              DRC, LVS, extraction and the core's row; reports in build/signoff/core"
+	@echo "make layout                   draw every block and the channel's top cell (Magic; resistors completed"
+	@echo "                              by layout/fix_resistors.py), then signoff run of core, holdoff,"
+	@echo "                              shifters and channel.toml: DRC, LVS, extraction, rows; reports in"
+	@echo "                              build/signoff/NAME"
 	@echo "make layout-png               redraw docs/nyaqc_core_layout.png from the drawn core"
-	@echo "make layout-shifters         draw nyaqc_lsup and nyaqc_lsdown (layout/nyaqc_shifters.tcl), then"
+	@echo "make layout-holdoff-png       redraw docs/nyaqc_holdoff_layout.png from the drawn hold-off"
+	@echo "make layout-shifters          draw nyaqc_lsup and nyaqc_lsdown (layout/nyaqc_shifters.tcl), then"
 	@echo "                              signoff run signoff/shifters.toml: DRC, LVS, extraction, delay rows"
 	@echo "make layout-shifters-png      redraw docs/nyaqc_shifters_layout.png from the drawn shifters"
 	@echo "make layout-channel           the channel's top cell: the four drawn blocks placed and wired"
@@ -225,6 +228,11 @@ layout-holdoff:
 	@grep -E '^(nyaqc_holdoff|group|array|riser|shared)' $(BUILD)/layout/magic_holdoff.log
 	@test -s $(BUILD)/layout/nyaqc_holdoff.gds || { echo "make layout-holdoff: Magic wrote no GDS (see $(BUILD)/layout/magic_holdoff.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_holdoff.gds $(BUILD)/layout/nyaqc_holdoff_fixed.gds
+
+# docs/nyaqc_holdoff_layout.png: the drawn hold-off, by layout/plot_layout.py.
+.PHONY: layout-holdoff-png
+layout-holdoff-png: layout-holdoff
+	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/nyaqc_holdoff_fixed.gds docs/nyaqc_holdoff_layout.png
 
 # The level shifters drawn: Magic writes build/layout/nyaqc_lsup.gds and nyaqc_lsdown.gds
 # (layout/nyaqc_shifters.tcl, one cell a run), then signoff/shifters.toml judges them: DRC, LVS,

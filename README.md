@@ -26,6 +26,14 @@ programmed number of clock cycles after the laser trigger and counts avalanches 
                                   -> arm, count[7:0], done
 ```
 
+What is drawn: every block of the channel. The core (ballast, sense, quench, reset:
+`layout/nyaqc_core.tcl`), the hold-off (`layout/nyaqc_holdoff.tcl`) and both level shifters
+(`layout/nyaqc_shifters.tcl`) are drawn in Magic from the kit's device generators, and the
+channel's top cell `nyaqc_channel` (`layout/nyaqc_channel.tcl`) places the four and wires them by
+hand on TopMetal1/TopMetal2 buses ([`docs/nyaqc_channel_layout.png`](docs/nyaqc_channel_layout.png)).
+Every channel bench simulates the whole channel's extraction. The gate controller is RTL, taken
+through the OpenROAD flow as its own block (`make flow`); the SPAD is a bench model.
+
 ## Results
 
 The datasheet, [`docs/datasheet.md`](docs/datasheet.md), gives the pins, operating conditions,
@@ -135,22 +143,27 @@ The drawn core (`layout/nyaqc_core.tcl`, `docs/nyaqc_core_layout.png`) is 9760 u
 
     make sim CORNER=tt            # the whole channel on transistors, 10 MHz photon train, gate controller
     make sim CORNER=ss TEMP=-40   # the same at the slow, cold corner (CORNER=ss|ff, TEMP=-40|125)
-    make layout                   # draw the core (Magic), check DRC and LVS, extract it (signoff/core.toml)
+    make layout                   # draw every block and the channel (Magic); DRC, LVS, extraction and rows of each
     make flow                     # the gate controller through the OpenROAD flow, and its testbench on the netlist
     make model                    # fit the SystemVerilog channel model at the five corners (transistor runs)
     make rate                     # counted and corrected rate against photon rate on the model
-    make test                     # the test command: unit tests, controller testbench, both sign-off runs
+    make test                     # the test command: unit tests, controller testbench, every sign-off run
     make datasheet RUN="..."      # redraw the datasheet's curves and table from the sign-off run in build/signoff/nyaqc
 
 `make test` installs its Python requirements if they are missing, compiles the gate controller,
-runs the unit tests (`tests/`) and the controller's SystemVerilog testbench, draws the core's
-layout GDS, then runs the two sign-off configurations, `signoff run signoff/nyaqc.toml` (the
-channel, with the drawn core's extraction) and `signoff run signoff/core.toml` (the drawn core
-alone: DRC, LVS, extraction, and on the extraction at the five corners the core's own rows from
-`core_blk` and `core_rst` with their mismatch samples and faults; R5-8), prints
-`signoff/pending` and both verdicts last, and fails if either run fails. `make layout` draws the
-core and runs `signoff/core.toml` alone, and says where the reports are; `make layout-png`
-redraws `docs/nyaqc_core_layout.png`. `make flow` takes the gate controller through the OpenROAD
+runs the unit tests (`tests/`) and the controller's SystemVerilog testbench, draws every block's
+layout GDS and the channel's, then runs the five sign-off configurations: `signoff run
+signoff/nyaqc.toml` (the specification's rows and the project's, on the whole channel's
+extraction) and, beside it, one after another, the four of kind analog: `signoff/core.toml` (the
+drawn core alone: DRC, LVS, extraction, and on the extraction at the five corners the core's own
+rows from `core_blk` and `core_rst` with their mismatch samples and faults; R5-8),
+`signoff/holdoff.toml` (the drawn hold-off: T_ho at code 01), `signoff/shifters.toml` (the drawn
+shifters: their delays) and `signoff/channel.toml` (the whole channel: DRC, LVS, extraction and
+its event rows). It prints `signoff/pending` and every verdict last, and fails if any run fails.
+`make layout` draws every block and the channel and runs the four configurations of kind analog,
+and says where the reports are; `make layout-png`, `make layout-holdoff-png`, `make
+layout-shifters-png` and `make layout-channel-png` redraw the layout pictures in `docs/`.
+`make flow` takes the gate controller through the OpenROAD
 flow on ihp-sg13g2 into `build/flow` (2 cores; the
 `flow` bench of `signoff/nyaqc.toml` runs it), reruns the controller's testbench on the flow's
 final netlist with the kit's cell models, and prints setup and hold slack per corner, DRC items
@@ -208,12 +221,13 @@ kit's full KLayout deck on the unfilled 6_final.gds (`run_drc.py --no_density` o
 items; it was not rerun on the filled GDS. `make flow` does not run it.
 
 `make model` fits the timed real-number model `model/nyaqc_channel.sv` (its equations are in its
-header) at each corner from `signoff sim` runs of the block benches `holdoff_blk`, `event` and
-`retrigger` on transistors (15 runs, one at a time on one core, about 7 minutes), and writes
+header) at each corner from `signoff sim` runs of the benches `holdoff_blk` (the drawn hold-off's
+extraction, `signoff/holdoff.toml`), `event` and `retrigger` (the whole channel's extraction) on
+transistors (15 runs, one at a time on one core, about 7 minutes), and writes
 `model/nyaqc_channel_params.csv` (generated; committed). It prints, per corner, the fit's residual
 at each code and a check the fit does not use: the dead time of each `retrigger` avalanche in the
 reset on transistors and by the model. The sign-off's `model` bench then runs the whole channel on
-transistors (extracted core) and the model at each code and prints `dead_err_pct`, the worst of
+transistors (its extraction) and the model at each code and prints `dead_err_pct`, the worst of
 the four codes (row model_dead_time, at most 5 %).
 
 `make rate` drives the model at tt (code 01, 3.3 V, 2 uA) with seeded Poisson photons, at least
@@ -252,7 +266,7 @@ n_c T_D = 0.2 (stretch row rate_recovery, at most 1 %). It writes the curve to
 | `model/` | `nyaqc_channel.sv`, the timed real-number model of the channel; its generated per-corner parameters `nyaqc_channel_params.csv` (`make model`, `tools/fit_model.py`); its photon-file testbench and `sim.py`, which runs it |
 | `tools/` | product code: `deadtime.py`, dead and blind time from an anode waveform; `rate.py`, the rate correction. `fit_model.py`, the model's fit; `plot_datasheet.py`, which draws the datasheet's curves from a sign-off run |
 | `tests/` | unit tests, the controller's testbench, test inputs in `tests/cases/`, and the deliberate test bugs of the sign-off's faults in `tests/faults/` |
-| `layout/` | `nyaqc_core.tcl` (the core drawn by a Magic script from the kit's device generators), `fix_resistors.py` (the KLayout step that completes the resistors), `plot_layout.py` (the layout picture) |
+| `layout/` | Magic scripts that draw each block from the kit's device generators: `nyaqc_core.tcl`, `nyaqc_holdoff.tcl`, `nyaqc_shifters.tcl` (lsup and lsdown), and `nyaqc_channel.tcl` (the top cell: the four blocks placed and wired); `fix_resistors.py` (the KLayout step that completes the resistors), `plot_layout.py` (the layout pictures) |
 | `flow/` | the gate controller through the OpenROAD flow: `config.mk`, `constraint.sdc`, `corner_slack.tcl` (slack per corner, run by the flow), `report.py` (the figures of `make flow`) |
-| `signoff/` | `nyaqc.toml` (cells, benches, project rows, faults), `core.toml` (the drawn core alone, kind analog), the locked `nyaqc.limits.toml`, `pending` |
+| `signoff/` | `nyaqc.toml` (the channel: cells, benches, project rows, faults), the four of kind analog, `core.toml`, `holdoff.toml`, `shifters.toml` and `channel.toml` (each drawn block alone, and the whole channel), the locked `nyaqc.limits.toml`, `pending` |
 | `docs/` | `datasheet.md` and its curves (`nyaqc_*.png`), `gen_results_table.py` (the results tables), `review.md` (design review table), `failures.md` (design failures, cause and fix) |
