@@ -21,13 +21,14 @@ core_blk: nyaqc_core with the SPAD model: arming, one photon, avalanches in the 
 * datasheet.
 * evb_under_v, evb_over_v: how far the quench's event-gate output evb goes below vss and above
 * VDDH (it drives the 20u release pair, whose Cgd kicks it).
-* ev_spurious counts ev rises beyond the seven photons' events. The 5 ps step gives the same
-* margins and charges as 2 ps to 0.1 ps and 0.1 fC (build/exp runs at ss_hot, 2026-12-24).
+* ev_spurious counts ev rises beyond the seven photons' events. The 5 ps print step (then also
+* the step cap) gave the same margins and charges as 2 ps to 0.1 ps and 0.1 fC (build/exp runs
+* at ss_hot, 2026-12-24); the step cap is 200 ps now (the tran line).
 * anode_min_v: least anode value from each dark reset's rst fall to the next photon or disarm
 * (R3-4; the 5% band is -0.125..+0.125 V).
 .param vbd=18 vex=2.5
 .param t_arm=20n t_ph1=60n t_ph2=110n t_disarm=270n t_rearm=280n t_stop=325n
-.param t_edge=0.1n t_phw=50p band=0.2
+.param t_edge=0.1n t_phw=50p
 * windows of the chained second photons: level 2.0, 1.5, 1.0, 0.5 V (one reset each, ~29 ns
 * apart), then the arming reset's photon at 2.0 V
 .param tw1=125n tw2=153n tw3=182n tw4=211n tw5=240n tw6=t_rearm tw6e=290n
@@ -38,6 +39,7 @@ Vdd vddh 0 {vdd}
 * SPAD: cathode at breakdown + 2.5 V excess bias; V(im) is the avalanche current in mA.
 Vk k 0 {vbd+vex}
 .include spad.sp
+.include photon.sp
 Xspad k anode ph im spad vbd={vbd}
 
 * Ballast bias: the iref diode of the hold-off (hv NMOS 3u/10u) at an ideal 2 uA.
@@ -48,14 +50,22 @@ XMd vbn vbn 0 0 sg13_hv_nmos w=3u l=10u
 Varm arm_h 0 pwl(0 0 {t_arm} 0 {t_arm+t_edge} {vdd} {t_disarm} {vdd} {t_disarm+t_edge} 0
 + {t_rearm} 0 {t_rearm+t_edge} {vdd})
 
-* Photons: 50 ps pulses at t_ph1 and t_ph2; then one photon while the falling anode is in
-* the band [level - 0.2 V, level] in each window (the level steps down window by window).
+* Photons: 50 ps pulses at t_ph1 and t_ph2; then in each window one photon as the falling
+* anode passes the window's level (bench/photon.sp: a latched crossing, which no time step can
+* jump; the 0.2 V band below the level this replaced was stepped over at ff_cold).
 Vph php 0 pwl(0 0 {t_ph1} 0 {t_ph1+10p} 1 {t_ph1+t_phw} 1 {t_ph1+t_phw+10p} 0
 + {t_ph2} 0 {t_ph2+10p} 1 {t_ph2+t_phw} 1 {t_ph2+t_phw+10p} 0)
-Blevel level 0 V = (time > tw1 && time < tw2) ? 2.0 : (time > tw2 && time < tw3) ? 1.5 :
-+ (time > tw3 && time < tw4) ? 1.0 : (time > tw4 && time < tw5) ? 0.5 :
-+ (time > tw6 && time < tw6e) ? 2.0 : -10
-Bph ph 0 V = V(php) + ((V(anode) < V(level)) && (V(anode) > V(level)-band) ? 1 : 0)
+Vw1 w1 0 pwl(0 0 {tw1} 0 {tw1+10p} 1 {tw2} 1 {tw2+10p} 0)
+Vw2 w2 0 pwl(0 0 {tw2} 0 {tw2+10p} 1 {tw3} 1 {tw3+10p} 0)
+Vw3 w3 0 pwl(0 0 {tw3} 0 {tw3+10p} 1 {tw4} 1 {tw4+10p} 0)
+Vw4 w4 0 pwl(0 0 {tw4} 0 {tw4+10p} 1 {tw5} 1 {tw5+10p} 0)
+Vw6 w6 0 pwl(0 0 {tw6} 0 {tw6+10p} 1 {tw6e} 1 {tw6e+10p} 0)
+Xph1 w1 anode ph1 xing lvl=2.0
+Xph2 w2 anode ph2 xing lvl=1.5
+Xph3 w3 anode ph3 xing lvl=1.0
+Xph4 w4 anode ph4 xing lvl=0.5
+Xph6 w6 anode ph6 xing lvl=2.0
+Bph ph 0 V = V(php) + V(ph1) + V(ph2) + V(ph3) + V(ph4) + V(ph6)
 
 * Hold-off stand-in: ideal one-shot on ev rising, 1 ns delay, 26 ns high, cleared while gated.
 Bclr clr 0 V = V(arm_h) < 0.5*V(vddh) ? 1 : 0
@@ -73,9 +83,13 @@ Xcw_evload ev 0 cparasitic c=10f
 .control
 save v(anode) v(im) v(ph) v(ho) v(ev) v(arm_h) v(vddh) v(xcore.rst) v(xcore.det) v(vbn) i(vdd)
 + v(xcore.xqch_evb) v(xcore.qg)
-* The step stays capped at the 5 ps print step: with a 50 ps cap ngspice stepped over a photon
-* window on the falling anode at ff_cold (the re-arm photon, 2.0 V with a 0.2 V band; 2026-12-24).
-tran 5p 325n
+* tran's fourth argument caps ngspice's step at 200 ps (the 5 ps print step was the cap while
+* the photons in the resets were bands on the anode, which a 50 ps step crossed at ff_cold; they
+* are latched crossings now, bench/photon.sp). At ff_cold 200 ps took 37 s against 162 s, the
+* same figures within 0.003 ns, 0.0004 pC and 0.3 mV; anode2_at_photon_v 25 mV lower, ~1 ps on
+* the reset's fall (fall_arm_ns 0.125 ns from VDDH) (signoff sim -j 1 signoff/core.toml core_blk
+* --corner ff_cold --samples 0, loaded machine, 2026-12-25).
+tran 5p 325n 0 200p
 let vd = v(vddh)[0]
 let half = vd/2
 let low = vd/4

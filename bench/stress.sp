@@ -5,26 +5,31 @@
 *   ~110 ns  its end-of-hold-off reset, with an avalanche set off as the anode falls through 1.0 V
 *   170 ns   one photon; 173 ns disarm (arm falls 3 ns after the photon)
 *   210 ns   re-arm: the arming reset in the dark, armed to the end (245 ns)
-* A photon window's level source Blevel is -10 V outside its window (no photon there).
+* Each avalanche in a reset is a photon on the anode's falling crossing of a level inside a
+* window (bench/photon.sp), which no time step can jump.
 .param t_arm=20n t_ph1=80n t_ph3=170n t_disarm=173n t_rearm=210n t_stop=245n
-.param tw_arm=20n tw_arm_end=26n tw_rst=95n tw_rst_end=135n band=0.2
+.param tw_arm=20n tw_arm_end=26n tw_rst=95n tw_rst_end=135n
 .param vbd=18 vex=2.5 iref=2u
 
 .include spad.sp
+.include photon.sp
 .include ../spice/nyaqc_core.spice
 .include ../spice/nyaqc_channel.spice
 
 * Supplies: VDDH and VDDL of the corner; separate analog and logic grounds tied at the bench.
 Vdd vddh 0 {vdd}
 Vddl vddl 0 {vddl}
-* SPAD: cathode at VBD + 2.5 V. Photons: 50 ps pulses at t_ph1 and t_ph3, and one while the
-* falling anode is within band below the window's level (2.0 V in the arming reset, 1.0 V in
-* the end-of-hold-off reset after t_ph1).
+* SPAD: cathode at VBD + 2.5 V. Photons: 50 ps pulses at t_ph1 and t_ph3, and one as the
+* falling anode passes the window's level (2.0 V in the arming reset, 1.0 V in the
+* end-of-hold-off reset after t_ph1).
 Vk k 0 {vbd + vex}
 Vph php 0 pwl(0 0 {t_ph1} 0 {t_ph1 + 10p} 1 {t_ph1 + 60p} 1 {t_ph1 + 70p} 0
 + {t_ph3} 0 {t_ph3 + 10p} 1 {t_ph3 + 60p} 1 {t_ph3 + 70p} 0)
-Blevel level 0 V = (time > tw_arm && time < tw_arm_end) ? 2.0 : (time > tw_rst && time < tw_rst_end) ? 1.0 : -10
-Bph ph 0 V = V(php) + ((V(anode) < V(level)) && (V(anode) > V(level) - band) ? 1 : 0)
+Vwa wa 0 pwl(0 0 {tw_arm} 0 {tw_arm + 10p} 1 {tw_arm_end} 1 {tw_arm_end + 10p} 0)
+Vwr wr 0 pwl(0 0 {tw_rst} 0 {tw_rst + 10p} 1 {tw_rst_end} 1 {tw_rst_end + 10p} 0)
+Xpha wa anode pha xing lvl=2.0
+Xphr wr anode phr xing lvl=1.0
+Bph ph 0 V = V(php) + V(pha) + V(phr)
 Xspad k anode ph im spad vbd={vbd}
 * Bench reference: 2 uA from VDDH into iref.
 Iref vddh iref {iref}
@@ -44,10 +49,12 @@ Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
 
 .control
 * bench/stress.py puts its save line here
-* The step stays capped at the 5 ps print step: with a 50 ps cap the photon of the arming
-* reset (a level on the falling anode) fell between two steps at ff_cold (3 of 4 avalanches,
-* 2026-12-24).
-tran 5p 245n
+* tran's fourth argument caps ngspice's step at 200 ps (the 5 ps print step was the cap while
+* the photons in the resets were bands on the anode, which a 50 ps step crossed at ff_cold; they
+* are latched crossings now, bench/photon.sp). At ff_cold 200 ps took 36 s against 264 s,
+* hv_stress_v 3.9304 V against 3.9297 V (signoff sim -j 1 signoff/nyaqc.toml stress --corner
+* ff_cold --samples 0, loaded machine, 2026-12-25).
+tran 5p 245n 0 200p
 set wr_singlescale
 * the avalanches and the anode, to check that the sequence happened (four onsets, re-armed)
 wrdata stress.dat v(anode) v(im)
