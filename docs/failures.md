@@ -535,6 +535,32 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   Fix: bench/supply.py does the same (./gatectl_cosim.vvp in the run folder), and those two
   ngspice lines fail the run; tests/test_supply_schedule.py checks both.
 
+- **Photons on the falling anode kept three decks at the print-step cap (the brief of
+  wt-photon).** retrigger, stress and core_blk fired an avalanche while the anode was inside a
+  band (or below a level) within a time window; a step longer than the band's crossing (the reset
+  takes the anode from VDDH to 0.125 V in 0.125 ns at ff_cold, fall_arm_ns) jumps it, so they ran
+  at 50 ps, 5 ps and 5 ps steps. Fix: bench/photon.sp (`xing`), two latches per window, set on the
+  first time point at which the anode is above the level and then below it, and a ~50 ps one-shot
+  on the second; a long step that sets the latch fails its truncation-error check and is retaken
+  shorter, so the photon lands within one short step (a few ps) of the crossing. Then the step cap
+  is 200 ps on all three. Measured against the unchanged decks (commit 45a135d), one run at a time
+  on a loaded machine (`signoff sim -j 1 signoff/{nyaqc,core}.toml BENCH --corner C --samples 0`,
+  2026-12-25), wall time before -> after: retrigger 126 -> 80 s (tt), 134 -> 74 s (ss_hot), 135 ->
+  82 s (ff_cold); core_blk 148 -> 43 s, 185 -> 27 s, 162 -> 37 s; stress 239 -> 39 s, 287 -> 28 s,
+  264 -> 36 s (1,679 s -> 445 s for the nine). Largest differences over the three corners:
+  retrigger onsets 0.018 ns, charge 0.0027 pC, quench 0.007 ns, dead2 0.014 ns, counts and re-arm
+  equal; core_blk's rows' figures within 0.0004 ns (rstw, margins), overlap 0, ev_spurious 0,
+  charges 0.0012 pC, quench2 0.007 ns, dead_ns 0.0045 ns; stress hv_stress_v within 1.0 mV (3.6198
+  -> 3.6208 V tt, 3.2799 -> 3.2804 V ss_hot, 3.9297 -> 3.9304 V ff_cold). Misses: lv_stress_v
+  (printed only) 2-8 mV lower, and single devices' |Vds| in stress_devices.txt up to 39 mV
+  (Xqch.XMb2n, a 2.2 V value, not a worst one); with a 20 ps cap at ff_cold still 7 mV and 17 mV,
+  so they come with the longer step. core_blk's anode2_at_photon_v (printed only) moved up to 0.18
+  V (tt, the 1.5 V window): `find ... when im = 0.1` interpolates the anode over the one step in
+  which the avalanche starts; the onset itself moved 2 ps. Tried and not taken: 500 ps on
+  retrigger (61 s at ff_cold, onsets 0.024 ns off); 200 ps against 100 ps gained little on
+  core_blk (37 s against 39 s at ff_cold). The fault r3_1_anode_load (its patch's context moved to
+  the new deck) is still caught: retrigger_charge 1.1504 pC at tt.
+
 ## Model (model/nyaqc_channel.sv) and rate (tools/rate.py)
 
 - **Icarus ran a task's forked edges with the last call's arguments.** The first model scheduled
