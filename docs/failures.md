@@ -554,12 +554,15 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   -> 3.6208 V tt, 3.2799 -> 3.2804 V ss_hot, 3.9297 -> 3.9304 V ff_cold). Misses: lv_stress_v
   (printed only) 2-8 mV lower, and single devices' |Vds| in stress_devices.txt up to 39 mV
   (Xqch.XMb2n, a 2.2 V value, not a worst one); with a 20 ps cap at ff_cold still 7 mV and 17 mV,
-  so they come with the longer step. core_blk's anode2_at_photon_v (printed only) moved up to 0.18
-  V (tt, the 1.5 V window): `find ... when im = 0.1` interpolates the anode over the one step in
-  which the avalanche starts; the onset itself moved 2 ps. Tried and not taken: 500 ps on
-  retrigger (61 s at ff_cold, onsets 0.024 ns off); 200 ps against 100 ps gained little on
-  core_blk (37 s against 39 s at ff_cold). The fault r3_1_anode_load (its patch's context moved to
-  the new deck) is still caught: retrigger_charge 1.1504 pC at tt.
+  so they come with the longer step: the new photons with the 5 ps cap gave hv_stress_v 3.9298 V,
+  lv_stress_v 1.3628 V and every device within 1.8 mV of the old deck (254 s, ff_cold). core_blk's
+  anode2_at_photon_v (printed only) moved up to 0.18 V (tt, the 1.5 V window): `find ... when im =
+  0.1` interpolates the anode over the one step in which the avalanche starts; the onset itself
+  moved 2 ps. Tried and not taken: 500 ps on retrigger (61 s at ff_cold, onsets 0.024 ns off); 200
+  ps against 100 ps gained little on core_blk (37 s against 39 s at ff_cold). core_rst (a photon
+  at a fixed time, 50 ps cap) was left: 200 ps took 6-8 s against 7-9 s, figures within 0.0001 ns.
+  The fault r3_1_anode_load (its patch's context moved to the new deck) is still caught:
+  retrigger_charge 1.1504 pC at tt.
 
 ## Model (model/nyaqc_channel.sv) and rate (tools/rate.py)
 
