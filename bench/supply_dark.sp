@@ -1,17 +1,19 @@
-* supply_dark: the dark part of the supply bench (rows noise_false_counts, noise_dark_armed).
+* supply_dark: one dark block of the supply bench (rows noise_false_counts, noise_dark_armed).
 * The channel under a 100 mV peak-to-peak, 100 MHz square wave (1 ns edges) on the 1.2 V supply,
 * with 1 nH + 0.5 Ohm in each ground return and kit cells switching at 250 MHz on VDDL/VSSL
 * beside it (DR9). No photon: any det_l edge or count is false.
-* Schedule (clock edges every 4 ns from 0, delay 0: arm rises at the trig's edge):
-*   blocks 0-7 (324 ns each, 0 - 2592 ns). One window of 64 cycles (256 ns) opens 20 ns into
-*   each block: 8 x 256 ns = 2.048 us armed in the dark (R3-5; the row asks for 2 us). The
-*   square wave's phase moves 2.75 ns at each block start (while gated; bench/gen_supply_noise.py),
-*   so the eight window starts meet eight phases of the 10 ns period, 1.25 ns apart. The next
-*   trig comes 68 ns after arm falls (the controller's guard is 60 ns).
+* Schedule (clock edges every 4 ns from 0, delay 0: arm rises at the trig's edge): one block of
+* 324 ns from power-up. One window of 64 cycles (256 ns) opens 20 ns into it; done at 288 ns, the
+* count read at 317 ns. bench/supply.py runs eight copies of this deck at once, block b = 0..7
+* with the square wave's part of block b (subcircuit supply_sq<b> of bench/supply_noise.inc,
+* written by bench/gen_supply_noise.py; this deck as committed is block 0): the wave's phase
+* moves 2.75 ns a block, so the eight window starts meet eight phases of the 10 ns period, 1.25 ns
+* apart, and 8 x 256 ns = 2.048 us armed in the dark (R3-5; the row asks for 2 us). The eight
+* blocks were one 2.59 us deck until 2026-12-25: under the ground returns' ringing ngspice steps
+* at ~10 ps throughout, and one run took 2,600-3,100 s a corner in CI (docs/failures.md, CI time).
 * The clean copy of the channel, which the dead-time shift needs, is in bench/supply_photon.sp
-* only: here it would double each step's work for 2.6 us and measure nothing (R3-5 asked the
-* bench to be split if that keeps CI's run under 45 minutes). bench/supply.py runs both decks.
-.param tclk=4n block=324n t_stop=2592n
+* only: here it would double each step's work and measure nothing.
+.param tclk=4n block=324n t_stop=324n
 .param vbd=18 vex=2.5 iref=2u sq_pp=0.1 l_gnd=1n r_gnd=0.5
 .param c_tog=200f
 * 1 nH ground returns ringing under the switching cells set ngspice's step (~10 ps); ngspice's
@@ -24,9 +26,10 @@
 
 * ---- supplies ----
 Vdd vddh 0 {vdd}
-* noisy VDDL: the corner's VDDL plus the square wave (generated PWL, phase stepped by block)
+* noisy VDDL: the corner's VDDL plus the square wave (generated PWL, block b's part of it)
 Vddl vddl_n sq {vddl}
 .include supply_noise.inc
+Xsq sq supply_sq0
 * grounds of the channel: 1 nH + 0.5 Ohm each to the bench ground
 Rvss vss_n vss_m {r_gnd}
 Lvss vss_m 0 {l_gnd}
@@ -58,16 +61,8 @@ C4 t4 vssl_n {c_tog}
 
 * ---- gate controller (d_cosim) ----
 Vrst rst_a 0 pwl(0 0 10n 0 10.05n {vddl})
-* trig at edge 81 b + 5 of each block b = 0..7 (20 ns into it): high from 1 ns before to 1 ns after
-Vtrig trig_a 0 pwl(0 0
-+ 17n 0 17.05n {vddl} 20.95n {vddl} 21n 0
-+ 341n 0 341.05n {vddl} 344.95n {vddl} 345n 0
-+ 665n 0 665.05n {vddl} 668.95n {vddl} 669n 0
-+ 989n 0 989.05n {vddl} 992.95n {vddl} 993n 0
-+ 1313n 0 1313.05n {vddl} 1316.95n {vddl} 1317n 0
-+ 1637n 0 1637.05n {vddl} 1640.95n {vddl} 1641n 0
-+ 1961n 0 1961.05n {vddl} 1964.95n {vddl} 1965n 0
-+ 2285n 0 2285.05n {vddl} 2288.95n {vddl} 2289n 0)
+* trig at clock edge 5 (20 ns): high from 1 ns before to 1 ns after
+Vtrig trig_a 0 pwl(0 0 17n 0 17.05n {vddl} 20.95n {vddl} 21n 0)
 Vhi hi_a 0 {vddl}
 Vlo lo_a 0 0
 * one threshold at VDDL/2: a band between in_low and in_high would pass X, and 0 -> X -> 1 is
@@ -90,7 +85,7 @@ Bcount count 0 V = (V(c7_a)*128 + V(c6_a)*64 + V(c5_a)*32 + V(c4_a)*16 + V(c3_a)
 
 .control
 save v(anode) v(det_l) v(vssl_n) v(count)
-tran 50p 2592n
+tran 50p 324n
 set wr_singlescale
 wrdata supply_dark.dat v(anode) v(det_l) v(vssl_n) v(count)
 .endc

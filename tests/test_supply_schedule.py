@@ -1,7 +1,8 @@
 """The supply bench's schedule (bench/supply_dark.sp, bench/supply_photon.sp, bench/gen_supply_noise.py,
-bench/supply.py): the committed square wave is the generator's, the dark windows meet eight phases
-of its 10 ns period 1.25 ns apart and keep the channel armed 2 us or more (R3-5), and the photons
-meet eight phases of the photon deck's square wave."""
+bench/supply.py): the committed square wave is the generator's, each dark block's deck runs its
+own part of the one stepped wave, the eight dark windows meet eight phases of its 10 ns period
+1.25 ns apart and keep the channel armed 2 us or more (R3-5), and the photons meet eight phases
+of the photon deck's square wave."""
 
 import re
 import subprocess
@@ -54,26 +55,56 @@ def test_committed_wave_is_the_generators():
 
 
 def test_dark_windows_open_at_eight_phases():
+    """In the one stepped wave (blocks 324 ns apart) and in each block's own part of it."""
     starts = rises(gen.corners())
     phases = [phase(b * gen.BLOCK + WINDOW_OPEN, starts) for b in range(gen.DARK)]
     assert sorted(phases) == [1.25 * k for k in range(8)]
+    own = [phase(WINDOW_OPEN, rises(gen.block_corners(b))) for b in range(gen.DARK)]
+    assert own == phases
 
 
-def test_dark_deck_triggers_each_block():
-    """One trig a block, its rise 3 ns before the window's clock edge."""
-    trig = pwl_starts(deck("supply_dark"), "Vtrig")
-    assert trig == [round(b * gen.BLOCK + WINDOW_OPEN - 3.0 + 0.05, 2) for b in range(gen.DARK)]
+def test_block_parts_are_the_stepped_wave():
+    """Block b's part of the wave is the stepped wave from b x 324 ns to past the deck's end."""
+    whole = gen.corners()
+    for b in range(gen.DARK):
+        part = gen.block_corners(b)
+        assert part[0][0] == 0.0 and part[-1][0] >= gen.BLOCK
+        for t in [k * 0.25 for k in range(int(gen.BLOCK * 4) + 1)]:
+            assert abs(gen.value(part, t) - gen.value(whole, b * gen.BLOCK + t)) < 1e-9
+
+
+def test_dark_deck_triggers_once():
+    """One trig, its rise 3 ns before the window's clock edge; the deck stops at the block's end."""
+    text = deck("supply_dark")
+    assert pwl_starts(text, "Vtrig") == [round(WINDOW_OPEN - 3.0 + 0.05, 2)]
+    assert re.search(r"^tran 50p 324n$", text, re.MULTILINE)
+    assert supply.STOP["supply_dark"] * 1e9 == gen.BLOCK
+    assert text.count(supply.BLOCK_WAVE) == 1 and text.count(supply.BLOCK_DATA) == 1
 
 
 def test_dark_armed_at_least_2us():
-    """Eight windows of the dark deck's width keep the channel armed 2 us or more, and each
-    closes (with the controller's 60 ns guard) before the next trig."""
+    """Eight windows of the dark deck's width keep the channel armed 2 us or more, each block's
+    count is read after its window closes and before the deck's end, and the bench runs the
+    eight blocks and the photon deck."""
     width_ns = width_code(deck("supply_dark")) * CLOCK_NS
     assert gen.DARK * width_ns >= 2000.0
-    assert WINDOW_OPEN + width_ns + 60.0 <= gen.BLOCK + WINDOW_OPEN
     assert supply.DARK == gen.DARK and supply.BLOCK * 1e9 == gen.BLOCK
-    # each block's count is read after its window closes and before the next trig
-    assert WINDOW_OPEN + width_ns < supply.READ * 1e9 < gen.BLOCK + WINDOW_OPEN - 3.0
+    assert WINDOW_OPEN + width_ns < supply.READ * 1e9 < gen.BLOCK
+    assert sorted(b for _, name, b in supply.RUNS if name == "supply_dark") == list(range(gen.DARK))
+    assert [r for r, name, _ in supply.RUNS if name == "supply_photon"] == ["supply_photon"]
+    assert len({r for r, _, _ in supply.RUNS}) == len(supply.RUNS)
+
+
+def test_jobs(monkeypatch):
+    import pytest
+    monkeypatch.delenv("SUPPLY_JOBS", raising=False)
+    assert supply.jobs() == len(supply.RUNS)
+    monkeypatch.setenv("SUPPLY_JOBS", "2")
+    assert supply.jobs() == 2
+    for bad in ("0", "-1", "two"):
+        monkeypatch.setenv("SUPPLY_JOBS", bad)
+        with pytest.raises(supply.WaveError):
+            supply.jobs()
 
 
 def test_photons_at_eight_phases():
@@ -133,6 +164,11 @@ def test_controller_image_is_copied_lower_case(tmp_path, monkeypatch):
     assert "$ROOT" not in deck and "spice/nyaqc_channel.spice" not in deck
     # powerup.inc read in, its nodeset on the extraction's names (x1/n -> x1_n)
     assert "v(xch.xlsup_x)=0" in deck and "xch.xlsup.x" not in deck.lower()
+    # a dark block's copy: its own part of the wave and its own waveform file
+    supply.run_copy("supply_dark", run, 5, "supply_dark_b5")
+    block = (run / "supply_dark_b5.sp").read_text()
+    assert "\nXsq sq supply_sq5\n" in block and "supply_sq0" not in block.split(".subckt supply_sq0")[0]
+    assert "wrdata supply_dark_b5.dat " in block and "supply_dark.dat" not in block
 
 
 def test_a_dead_cosimulator_fails_the_run():
@@ -141,3 +177,18 @@ def test_a_dead_cosimulator_fails_the_run():
                  "Instance: agatectl   Message: Warning: mismatched XSPICE/co-simulator input counts: 20/0."):
         assert supply.ERRORS.search(line)
     assert not supply.ERRORS.search("Warning: singular matrix:  check node xchc.vbn")
+
+
+def test_clean_deck_is_the_photon_decks():
+    """bench/supply_clean.sp gives the clean copy the photon deck's photons, trig, window, clock,
+    reset and tolerance; the photon deck no longer holds the clean copy."""
+    noisy, clean = deck("supply_photon"), deck("supply_clean")
+    assert pwl_starts(clean, "Vph") == pwl_starts(noisy, "Vph")
+    assert pwl_starts(clean, "Vtrig") == pwl_starts(noisy, "Vtrig")
+    assert width_code(clean) == width_code(noisy)
+    for start in ("Vclk ", "Vrst ", "Vph ", "Vtrig ", ".option ", "tran ", ".model gatectl ", ".model tobit ",
+                  ".model toana "):
+        pick = [[line for line in text.splitlines() if line.startswith(start)] for text in (noisy, clean)]
+        assert pick[0] and pick[0] == pick[1], start
+    assert "Xchc" not in noisy and "anode_c" not in noisy
+    assert supply.STOP["supply_clean"] == supply.STOP["supply_photon"]
