@@ -186,7 +186,9 @@ def test_clean_deck_is_the_photon_decks():
     assert pwl_starts(clean, "Vph") == pwl_starts(noisy, "Vph")
     assert pwl_starts(clean, "Vtrig") == pwl_starts(noisy, "Vtrig")
     assert width_code(clean) == width_code(noisy)
-    for start in ("Vclk ", "Vrst ", "Vph ", "Vtrig ", ".option ", "tran ", ".model gatectl ", ".model tobit ",
+    assert re.search(r"^tran 50p 468n$", noisy, re.MULTILINE)
+    assert re.search(r"^tran 50p 468n 0 10p$", clean, re.MULTILINE)   # the noisy run's ~10 ps step
+    for start in ("Vclk ", "Vrst ", "Vph ", "Vtrig ", ".option ", ".model gatectl ", ".model tobit ",
                   ".model toana "):
         pick = [[line for line in text.splitlines() if line.startswith(start)] for text in (noisy, clean)]
         assert pick[0] and pick[0] == pick[1], start
