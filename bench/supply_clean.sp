@@ -58,9 +58,10 @@ Xarmc arm_c arm_a vddl_c 0 sg13g2_buf_1
 
 .control
 save v(anode_c) v(im_c)
-* a 10 ps step cap, the photon deck's own step under the ringing: with ngspice's free step here
-* (12,122 points, 38 ps on average) the clean dead times moved -4..+12 ps from the clean copy's
-* inside the photon deck (ss_hot, 2026-12-25), as large as the shift they measure
+* a 10 ps step cap, the photon deck's own step under the ringing. Two runs share no time points:
+* against the clean copy inside the old two-copy photon deck, this run's dead times moved
+* -22..+2 ps with the cap (48,464 points, 223 s) and -4..+12 ps on the free step (12,122 points,
+* 94 s) (ss_hot, 2026-12-25; docs/failures.md, CI time); the row's limit is 1 ns
 tran 50p 468n 0 10p
 set wr_singlescale
 wrdata supply_clean.dat v(anode_c) v(im_c)

@@ -758,3 +758,38 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   corners, >= 0.516 ns over 30 samples at ff_cold; overlap 0 ns at all five corners.
   The fault r5_2_qg_delay, run from core.toml, is caught at every corner: overlap 1.01-1.49 ns
   (the same run's fault step).
+
+## CI time: the supply bench split into ten runs (block supply, 2026-12-25)
+- **The supply bench took 2,600-3,100 s a corner in the last CI run on the whole channel's
+  extraction** (the brief's figure; CI's critical path). Measured at ss_hot on this machine
+  (one thread a run, the machine loaded: load average 4-8), ngspice `rusage`: the dark deck's
+  first 324 ns (its block 0) took 30,471 accepted and 11,997 rejected time points, 113,223
+  Newton iterations, 296 s (280 s user), 0.91 s a simulated ns; 80% of it in device loads
+  (237 s), 28 s in factoring. The step is ~10.5 ps everywhere: 10.3 ps in the gated start
+  (0-20 ns), 9.9-10.8 ps armed (20-276 ns), 10.3-10.5 ps gated after the window. The ringing
+  ground returns set it whether the channel is gated or armed, so the whole 2,592 ns deck is
+  ~8 x 296 s = ~2,370 s alone. The photon deck (both copies, 468 ns): 45,601 + 18,603 points,
+  177,661 iterations, 881 s (866 s user, 14:44 wall), 1.88 s a ns.
+- **Fix:** bench/supply_dark.sp is one block (324 ns, from its own power-up, one trig at 20 ns,
+  the same 64-cycle window, read at 317 ns); bench/supply.py runs it eight times, block b with
+  subcircuit supply_sq<b> of bench/supply_noise.inc (bench/gen_supply_noise.py: the same stepped
+  wave as before, block b's 324 ns moved to start at 0), so the eight windows meet the same eight
+  phases; false counts and armed time are summed over the blocks. The photon deck's clean copy is
+  a run of its own, bench/supply_clean.sp (ideal supplies, the same photons, controller inputs and
+  tolerance; arm depends on clk/rst/trig/delay/width only). Ten runs at once (SUPPLY_JOBS caps
+  them); any failed or short run fails the bench, as before.
+- **The clean copy in a run of its own moves its dead times by up to ~20 ps.** The two runs share
+  no time points. Against the clean copy inside the two-copy deck (ss_hot): on ngspice's free step
+  (12,122 points, 94 s) -4.2..+11.9 ps, dead_shift_ns 0.0287 against 0.0171; with a 10 ps step cap,
+  the noisy copy's own step (`tran 50p 468n 0 10p`, 48,464 points, 223 s) -22.2..+2.1 ps,
+  dead_shift_ns 0.0184. The noisy copy alone (the photon deck without its clean copy, 430 s)
+  gave dead times within 1.0 ps of the two-copy deck's. The cap is kept; the row's limit is 1 ns,
+  but the shift is no longer a difference taken on one set of time points (in the two-copy deck
+  it was -16.5 +- 0.5 ps at all eight photons; in two runs -18..+6 ps).
+- **The whole corner after the split:** `SUPPLY_JOBS=2 signoff sim -j 1 signoff/nyaqc.toml supply
+  --corner ss_hot --samples 0 --out build/t_supply_ss_hot` (two runs at a time, the machine
+  shared): false_counts 0 (det_l edges and counts 0 in each block), dark_armed_us 2.0491 (255.67-
+  256.62 ns a block), photon_counts 8, dead_shift_ns 0.0184; 1,592 s wall, 3,073 s user. Each run
+  on one thread: photon 430 s, dark blocks 280-340 s, clean 223 s. With all ten at once on ten
+  free cores a corner's wall is its longest run, ~430 s (before: the 2,592 ns dark deck, ~2,370 s
+  alone); CPU ~3,100 s a corner against ~3,250 s (8 x 296 s + 881 s).
