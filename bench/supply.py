@@ -90,6 +90,11 @@ def run_copy(name, folder, block=None, run=None):
         out.append(line)
     if block is not None and changed != 2:
         raise WaveError(f"bench/{name}.sp: '{BLOCK_WAVE}' and '{BLOCK_DATA}...' must each be there once")
+    # The kit's cell netlist after the listed cells, for the four switching sg13g2_buf_8 beside the
+    # channel: aggressors of the bench, not the design, from the kit's netlist (6 devices a cell;
+    # the kit's layout, extracted, has 22). ngspice keeps the first definition of a subcircuit,
+    # so sg13g2_buf_1 stays the listed cell's extraction.
+    out.insert(3, f".include {env('PDK_ROOT')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     (folder / f"{run or name}.sp").write_text("\n".join(out) + "\n")
 
 
