@@ -836,3 +836,32 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   on one thread: photon 430 s, dark blocks 280-340 s, clean 223 s. With all ten at once on ten
   free cores a corner's wall is its longest run, ~430 s (before: the 2,592 ns dark deck, ~2,370 s
   alone); CPU ~3,100 s a corner against ~3,250 s (8 x 296 s + 881 s).
+
+## signoff/nyaqc.toml on the whole drawn channel (issue 11, 2026-12-25)
+- **The command benches failed on the channel's extraction.** supply, stress and model stopped in
+  ngspice with ".nodeset syntax error" (`signoff sim -j 1 signoff/nyaqc.toml supply --corner
+  ss_hot --samples 0`, 2026-12-25): bench/powerup.inc seeds xch.xlsup.x, a net that the flat
+  extraction names xch.xlsup_x, and the decks still included spice/nyaqc_channel.spice beside the
+  extraction. Cause: bench/waves.py's run_lines dropped only the core's schematic include and passed
+  inner net names through as written; signoff renames them only in the decks it runs itself. Fix:
+  run_lines drops the include of every cell that the given netlist defines, reads bench/*.inc files
+  in, and renames inner nets to the flat extraction's names (x1/n -> x1_n); model_dead.py does the
+  same for its own deck; stress.py names the devices of a flat channel by the whole channel's
+  schematic.
+- **The model missed on the drawn channel before its refit.** model_dead_time 7.61 % at ss_hot
+  (code 00: 21.99 ns on transistors, 20.33 ns by the model; signoff sim -j 1 signoff/nyaqc.toml
+  model --corner ss_hot --samples 0, 2026-12-25). Cause: the parameters were fitted on the core's
+  extraction with the hold-off's schematic; the drawn hold-off's ramp and the channel's wiring move
+  every code's dead time. Fix: make model refits from holdoff_blk on the drawn hold-off
+  (signoff/holdoff.toml, now at the five corners) and event and retrigger on the whole channel
+  (tools/fit_model.py on 0d55a3d, five corners, one clone a corner).
+- **Every channel row read "met on the schematic" with the channel extracted.** signoff sim named
+  "Schematic of sg13g2_buf_1": the kit's buffer that drives arm and loads det_l in the benches was
+  simulated from the kit's netlist. Listing it as a cell with parasitics = "c" (the kit's layout,
+  extracted) was not enough at first: [spice] also included the kit's whole cell netlist ahead of
+  signoff's cells, and ngspice keeps the first of two definitions ("redefinition of .subckt
+  sg13g2_buf_1, ignored" in run.log), so the kit's netlist would still have been the one
+  simulated. Fix: [[cell]] sg13g2_buf_1 with parasitics = "c", and no kit cell netlist in [spice];
+  the supply bench's switching buf_8 aggressors come from the kit's netlist, which bench/supply.py
+  includes after the listed cells (extracted, buf_8 has 22 devices against the netlist's 6, and the
+  supply decks are CI's longest).
