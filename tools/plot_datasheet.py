@@ -6,8 +6,8 @@
 SIGNOFF_DIR is the folder that `signoff run signoff/nyaqc.toml` leaves (build/signoff/nyaqc). The
 script reads its spec/values.csv, the waveform files and post logs that the benches wrote into
 spec/BENCH/CORNER/ (mismatch samples in spec/BENCH/CORNER_sample_N/, the off-pairings of VDDH
-in spec/event/CORNER_vdd_V/), and the core's GDS as that run extracted it
-(cells/nyaqc_core/flat.gds). RUN TEXT names the run ("CI run 5, commit 13642cf"); every plot
+in spec/event/CORNER_vdd_V/), and the channel's GDS as that run extracted it
+(cells/nyaqc_channel/flat.gds). RUN TEXT names the run ("CI run 5, commit 13642cf"); every plot
 carries it in a footnote with the files it was drawn from. `make datasheet` runs it into docs/.
 
     nyaqc_event.png      bench event at tt: anode, ho and det_l over the whole record (gated,
@@ -27,8 +27,8 @@ carries it in a footnote with the files it was drawn from. `make datasheet` runs
                          error against n_c T_D, from the curve of make rate (--rate, default
                          build/rate/curve.csv); if that file does not exist the plot says
                          'not built' and the script goes on
-    nyaqc_layout.png     the drawn core as the run extracted it, to scale in um (--gds names
-                         another GDS of the core, e.g. build/layout/nyaqc_core_fixed.gds)
+    nyaqc_layout.png     the drawn channel as the run extracted it, to scale in um (--gds names
+                         another GDS of the channel, e.g. build/layout/nyaqc_channel.gds)
 
 Every other figure comes from a file of the run: a missing, empty or garbled input stops the
 script with a one-line error and exit status 2, as does a PNG of 150 kB or more.
@@ -496,7 +496,7 @@ def plot_layout(gds, out, run, signoff_dir):
     width_px = 1100
     height_px = max(200, int(width_px * box.height() / box.width()))
     with tempfile.TemporaryDirectory() as tmp:
-        raw = Path(tmp) / "core.png"
+        raw = Path(tmp) / "channel.png"
         view.save_image(str(raw), width_px, height_px)
         image = plt.imread(str(raw))
     # The view keeps the box's aspect and centres it: map the image back to um by its own size.
@@ -509,10 +509,10 @@ def plot_layout(gds, out, run, signoff_dir):
     ax.set_xlabel("um")
     ax.set_ylabel("um")
     ax.tick_params(labelsize=7)
-    ax.set_title(f"nyaqc_core as drawn (ballast, sense, quench, reset): {box.width():.1f} um x "
+    ax.set_title(f"nyaqc_channel as drawn (core, hold-off, lsup, lsdown): {box.width():.1f} um x "
                  f"{box.height():.1f} um", fontsize=9)
     where = (f"{gds.relative_to(signoff_dir)} of the run folder" if gds.is_relative_to(signoff_dir) else str(gds))
-    footnote(fig, run, f"The core's GDS ({where}), drawn with the kit's layer colours (sg13g2.lyp), "
+    footnote(fig, run, f"The channel's GDS ({where}), drawn with the kit's layer colours (sg13g2.lyp), "
              "all levels flattened.")
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     save(fig, out / "nyaqc_layout.png", palette=True)
@@ -525,7 +525,7 @@ def main(argv):
     parser.add_argument("run", help='the run that made SIGNOFF_DIR, e.g. "CI run 5, commit 13642cf"')
     parser.add_argument("--rate", type=Path, default=ROOT / "build" / "rate" / "curve.csv",
                         help="the curve of make rate (default build/rate/curve.csv)")
-    parser.add_argument("--gds", type=Path, help="the core's GDS (default: SIGNOFF_DIR/cells/nyaqc_core/flat.gds, "
+    parser.add_argument("--gds", type=Path, help="the channel's GDS (default: SIGNOFF_DIR/cells/nyaqc_channel/flat.gds, "
                         "the layout as the run extracted it)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, help="draw these plots only")
     args = parser.parse_args(argv)
@@ -541,7 +541,7 @@ def main(argv):
             if name == "rate":
                 plot_rate(args.rate, args.outdir, args.run)
             elif name == "layout":
-                gds = args.gds or args.signoff_dir / "cells" / "nyaqc_core" / "flat.gds"
+                gds = args.gds or args.signoff_dir / "cells" / "nyaqc_channel" / "flat.gds"
                 plot_layout(gds, args.outdir, args.run, args.signoff_dir)
             else:
                 globals()[f"plot_{name}"](spec, args.outdir, args.run, values)
