@@ -51,29 +51,13 @@ set BLOCKS {
   nyaqc_lsup    build/layout/nyaqc_lsup.gds           100.0   -67.94
 }
 
-proc fmt {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-  if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-  box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-  paint $layer
-}
-array set VIADEF {}
-proc via {bot top x y} {
-  global VIADEF
-  if {![info exists VIADEF($bot,$top)]} {
-    set VIADEF($bot,$top) [magic::gencell_makecell sg13g2::via metalbot $bot metaltop $top]
-  }
-  load nyaqc_channel
-  getcell $VIADEF($bot,$top) child 0 0 parent [fmt $x] [fmt $y]
-}
+source [file join [file dirname [info script]] magic_lib.tcl]
 
 # ---- the blocks, read from their GDS and placed ----
 gds readonly true
 gds rescale false
 foreach {cell file dx dy} $BLOCKS { gds read [file normalize $file] }
-cellname rename (UNNAMED) nyaqc_channel
-load nyaqc_channel
+top_cell nyaqc_channel
 foreach {cell file dx dy} $BLOCKS {
   getcell $cell child 0 0 parent [fmt $dx] [fmt $dy]
   identify x[string range $cell 6 end]

@@ -124,47 +124,8 @@ set SEP_M1     0.5   ;# least centre distance of a Metal1 link from another Meta
 set SEP_M3     0.8   ;# least centre distance of a Metal3 landing from a Metal3 drop
 set DS_MARGIN  0.6   ;# digisub beyond its groups' taps
 
-proc fmt {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-  if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-  box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-  paint $layer
-}
-array set VIADEF {}
-proc via {bot top x y} {
-  global VIADEF
-  if {![info exists VIADEF($bot,$top)]} {
-    set VIADEF($bot,$top) [magic::gencell_makecell sg13g2::via metalbot $bot metaltop $top]
-  }
-  getcell $VIADEF($bot,$top) child 0 0 parent [fmt $x] [fmt $y]
-}
-proc defbbox {def} {
-  global CELL
-  load $def
-  select top cell
-  set bb [box values]
-  load $CELL
-  return $bb
-}
-proc labelxy {name} {
-  box values 0 0 0 0
-  if {[catch {findlabel $name}]} { error "no label $name" }
-  set b [box values]
-  return [list [lindex $b 0] [lindex $b 1]]
-}
-proc freex {pref xs sep} {
-  for {set k 0} {$k < 600} {incr k} {
-    set x [expr {$pref + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]
-    set ok 1
-    foreach o $xs { if {abs($o - $x) < $sep} { set ok 0; break } }
-    if {$ok} { return $x }
-  }
-  error "no free x within 15 um of $pref"
-}
-
-cellname rename (UNNAMED) $CELL
-load $CELL
+source [file join [file dirname [info script]] magic_lib.tcl]
+top_cell $CELL
 
 # ---- generate the devices; row heights from the tallest ----
 array set DEF {}
@@ -236,7 +197,6 @@ set Y_TB [expr {$Y_L - $ROW_N - $TAP_W}]       ;# bottom of the NMOS row's tap s
 # ---- devices, group by group, each row packed from x = 0 ----
 # PINS: {net kind x y half}; kind sd (Metal2 stripe: Metal3 drop) or g (Metal1 line)
 set PINS {}
-proc pin {net kind x y half} { global PINS; lappend PINS [list $net $kind $x $y $half] }
 set GX {}          ;# {type oxide body x0 x1}
 set cur(p) 0.0
 set cur(n) 0.0
@@ -313,13 +273,6 @@ foreach gr $GX {
 }
 
 # ---- spans of each track; links of the nets with a track in each half ----
-array set XMIN {}
-array set XMAX {}
-proc span {key x} {
-  global XMIN XMAX
-  if {![info exists XMIN($key)] || $x < $XMIN($key)} { set XMIN($key) $x }
-  if {![info exists XMAX($key)] || $x > $XMAX($key)} { set XMAX($key) $x }
-}
 set M1X {}
 set M3X_L {}
 foreach p $PINS {
