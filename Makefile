@@ -249,9 +249,13 @@ layout-shifters-gds:
 	  test -s $(BUILD)/layout/$$c.gds || { echo "make layout-shifters: Magic wrote no $$c.gds (see $(BUILD)/layout/$$c.log)" >&2; exit 1; }; \
 	done
 
-layout-shifters: layout-shifters-gds
-	@rc=0; signoff run signoff/shifters.toml || rc=$$?; \
-	  echo "reports: build/signoff/shifters (report.json; drc/, cells/); layouts build/layout/nyaqc_lsup.gds, nyaqc_lsdown.gds"; \
+# layout-shifters, layout-channel: signoff run signoff/NAME.toml on the cells just drawn, then
+# where its reports and the layouts are.
+LAYOUTS_shifters = layouts build/layout/nyaqc_lsup.gds, nyaqc_lsdown.gds
+LAYOUTS_channel = layout build/layout/nyaqc_channel.gds
+layout-shifters layout-channel: layout-%: layout-%-gds
+	@rc=0; signoff run signoff/$*.toml || rc=$$?; \
+	  echo "reports: build/signoff/$* (report.json; drc/, cells/); $(LAYOUTS_$*)"; \
 	  exit $$rc
 
 # docs/nyaqc_shifters_layout.png: both shifters side by side (lsup left, lsdown right), one GDS
@@ -274,11 +278,6 @@ layout-channel-gds: layout-gds layout-holdoff layout-shifters-gds
 	  || { tail -n 20 $(BUILD)/layout/magic_channel.log; exit 1; }
 	@grep -E '^nyaqc_channel' $(BUILD)/layout/magic_channel.log
 	@test -s $(BUILD)/layout/nyaqc_channel.gds || { echo "make layout-channel: Magic wrote no GDS (see $(BUILD)/layout/magic_channel.log)" >&2; exit 1; }
-
-layout-channel: layout-channel-gds
-	@rc=0; signoff run signoff/channel.toml || rc=$$?; \
-	  echo "reports: build/signoff/channel (report.json; drc/, cells/); layout build/layout/nyaqc_channel.gds"; \
-	  exit $$rc
 
 # docs/nyaqc_channel_layout.png: the channel's top cell, drawn by layout/plot_layout.py.
 .PHONY: layout-channel-png

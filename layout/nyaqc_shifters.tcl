@@ -38,72 +38,54 @@ set CELL [expr {[info exists env(CELL)] ? $env(CELL) : "nyaqc_lsup"}]
 # Device tables, keyed by the schematic's instance name.
 # MOS: name  type(n|p)  oxide(lv|hv)  w(um, total)  l(um)  ng  drain gate source body
 # Caps: name  w  l  top bottom  x(um, left edge of the cell's region below the NMOS row)
-# GROUPS: type oxide body, left to right in each row.
-array set DEVS {}
-array set CAPS {}
-array set GRPS {}
-array set PORTLIST {}
-set DEVS(nyaqc_lsup) {
-  XMi1p  p lv 3     0.13  1  inb  in   vddl vddl
-  XMi2p  p lv 2     0.13  1  inp  inb  vddl vddl
-  XMb0p  p hv 4     0.5   1  xa   xb   vddh vddh
-  XMp1   p hv 0.5   0.5   1  xb   x    vddh vddh
-  XMp2   p hv 0.5   0.5   1  x    xb   vddh vddh
-  XMdp   p hv 4     0.5   1  vddh x    vddh vddh
-  XMb1p  p hv 6     0.5   1  xo   xa   vddh vddh
-  XMb2p  p hv 40    0.5   10 out  xo   vddh vddh
-  XMpu   p hv 0.3   40    1  nv   vddl vddh vddh
-  XMi1n  n lv 1.5   0.13  1  inb  in   vssl vssl
-  XMi2n  n lv 1     0.13  1  inp  inb  vssl vssl
-  XMs1   n lv 2     0.13  1  m1   inp  vss  vss
-  XMs2   n lv 2     0.13  1  m2   inb  vss  vss
-  XMb0n  n hv 2     0.6   1  xa   xb   vss  vss
-  XMn1   n hv 10    0.6   4  xb   vddl m1   vss
-  XMn2   n hv 10    0.6   4  x    vddl m2   vss
-  XMh    n hv 1.3   0.6   1  x    nv   vss  vss
-  XMdn   n hv 2     0.6   1  vss  x    vss  vss
-  XMnu   n hv 2.5   0.6   1  nv   vddl vss  vss
-  XMb1n  n hv 2     0.6   1  xo   xa   vss  vss
-  XMb2n  n hv 6     0.6   2  out  xo   vss  vss
+# Groups: type oxide body, left to right in each row.
+# SHIFTERS: for each cell {MOS table} {caps} {groups}; both cells have the same ports.
+set SHIFTERS {
+  nyaqc_lsup {
+    {
+    XMi1p  p lv 3     0.13  1  inb  in   vddl vddl
+    XMi2p  p lv 2     0.13  1  inp  inb  vddl vddl
+    XMb0p  p hv 4     0.5   1  xa   xb   vddh vddh
+    XMp1   p hv 0.5   0.5   1  xb   x    vddh vddh
+    XMp2   p hv 0.5   0.5   1  x    xb   vddh vddh
+    XMdp   p hv 4     0.5   1  vddh x    vddh vddh
+    XMb1p  p hv 6     0.5   1  xo   xa   vddh vddh
+    XMb2p  p hv 40    0.5   10 out  xo   vddh vddh
+    XMpu   p hv 0.3   40    1  nv   vddl vddh vddh
+    XMi1n  n lv 1.5   0.13  1  inb  in   vssl vssl
+    XMi2n  n lv 1     0.13  1  inp  inb  vssl vssl
+    XMs1   n lv 2     0.13  1  m1   inp  vss  vss
+    XMs2   n lv 2     0.13  1  m2   inb  vss  vss
+    XMb0n  n hv 2     0.6   1  xa   xb   vss  vss
+    XMn1   n hv 10    0.6   4  xb   vddl m1   vss
+    XMn2   n hv 10    0.6   4  x    vddl m2   vss
+    XMh    n hv 1.3   0.6   1  x    nv   vss  vss
+    XMdn   n hv 2     0.6   1  vss  x    vss  vss
+    XMnu   n hv 2.5   0.6   1  nv   vddl vss  vss
+    XMb1n  n hv 2     0.6   1  xo   xa   vss  vss
+    XMb2n  n hv 6     0.6   2  out  xo   vss  vss
+    } {
+    XCib  2.5 2.5  inb vssl  1
+    XCip  2.5 2.5  inp vssl  9
+    } {p lv vddl  p hv vddh  n lv vssl  n lv vss  n hv vss}
+  }
+  nyaqc_lsdown {
+    {
+    XMip   p hv 1.3   0.5   1  inb  in   vddh vddh
+    XMpy   p lv 0.15  2     1  y    vssl vddl vddl
+    XMop   p lv 1.5   0.13  1  out  y    vddl vddl
+    XMin   n hv 0.7   0.6   1  inb  in   vss  vss
+    XMdn   n hv 0.7   0.6   1  y    in   vssl vssl
+    XMup   n hv 0.7   0.6   1  vddl inb  y    vssl
+    XMon   n lv 2     0.13  1  out  y    vssl vssl
+    } {
+    XCy   3 3  y vssl  6
+    } {p hv vddh  p lv vddl  n hv vss  n hv vssl  n lv vssl}
+  }
 }
-set CAPS(nyaqc_lsup) {
-  XCib  2.5 2.5  inb vssl  1
-  XCip  2.5 2.5  inp vssl  9
-}
-set GRPS(nyaqc_lsup) {
-  p lv vddl
-  p hv vddh
-  n lv vssl
-  n lv vss
-  n hv vss
-}
-set PORTLIST(nyaqc_lsup) {in out vddl vssl vddh vss}
+lassign [dict get $SHIFTERS $CELL] DEVICES PASSIVES GROUPS
+set PORTS {in out vddl vssl vddh vss}
 
-set DEVS(nyaqc_lsdown) {
-  XMip   p hv 1.3   0.5   1  inb  in   vddh vddh
-  XMpy   p lv 0.15  2     1  y    vssl vddl vddl
-  XMop   p lv 1.5   0.13  1  out  y    vddl vddl
-  XMin   n hv 0.7   0.6   1  inb  in   vss  vss
-  XMdn   n hv 0.7   0.6   1  y    in   vssl vssl
-  XMup   n hv 0.7   0.6   1  vddl inb  y    vssl
-  XMon   n lv 2     0.13  1  out  y    vssl vssl
-}
-set CAPS(nyaqc_lsdown) {
-  XCy   3 3  y vssl  6
-}
-set GRPS(nyaqc_lsdown) {
-  p hv vddh
-  p lv vddl
-  n hv vss
-  n hv vssl
-  n lv vssl
-}
-set PORTLIST(nyaqc_lsdown) {in out vddl vssl vddh vss}
-
-set DEVICES $DEVS($CELL)
-set PASSIVES $CAPS($CELL)
-set GROUPS $GRPS($CELL)
-set PORTS $PORTLIST($CELL)
 set SUPPLIES {vddh vddl vss vssl}
 
 # ---------------------------------------------------------------------------------------
