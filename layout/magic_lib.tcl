@@ -729,10 +729,22 @@ proc strap_label {n {text ""}} {
   label $text c metal2
 }
 
-# Group summary lines, then the cell written to build/layout/NAME.gds.
-proc strap_finish {name} {
+# Probe labels (PROBES, PROBES_INNER), the summary lines (the cell, the straps of the nets in
+# straps, the groups), then the cell written to build/layout/NAME.gds.
+proc strap_finish {name straps} {
   uplevel #0 [list set STRAP_CELL $name]
+  uplevel #0 [list set STRAP_NETS $straps]
   uplevel #0 {
+    foreach n $PROBES { strap_label $n }
+    foreach {n text} $PROBES_INNER { strap_label $n $text }
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    puts "$STRAP_CELL: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, channel tracks [llength $TRACKS(u)] upper + [llength $TRACKS(l)] lower, [llength $LINKS] links, [llength $PINS] pins"
+    foreach n $STRAP_NETS {
+      foreach h {u l} {
+        if {[info exists XMIN($n,$h)]} { puts "strap $n ($h): x [fmt $XMIN($n,$h)] to [fmt $XMAX($n,$h)] um" }
+      }
+    }
     foreach {g type x0 x1} $GROUPS { puts "group $g: region $x0..$x1, devices end at [fmt [expr {[lindex $GX($g) 3]}]]" }
     file mkdir build/layout
     cd build/layout

@@ -355,16 +355,5 @@ foreach n $PORTS {
   }
   port make $i
 }
-foreach n $PROBES { strap_label $n }
-foreach {n text} $PROBES_INNER { strap_label $n $text }
-
-# ---- write ----
-select top cell
-lassign [box values] cx1 cy1 cx2 cy2
-puts "nyaqc_holdoff: [fmt [expr {$cx2 - $cx1}]] x [fmt [expr {$cy2 - $cy1}]] um, channel tracks [llength $TRACKS(u)] upper + [llength $TRACKS(l)] lower, [llength $LINKS] links, [llength $PINS] pins"
-foreach n {ramp md vbm ev ho cg} {
-  foreach h {u l} {
-    if {[info exists XMIN($n,$h)]} { puts "strap $n ($h): x [fmt $XMIN($n,$h)] to [fmt $XMAX($n,$h)] um" }
-  }
-}
-strap_finish nyaqc_holdoff
+# ---- probe labels, summary lines, write ----
+strap_finish nyaqc_holdoff {ramp md vbm ev ho cg}
