@@ -75,10 +75,10 @@ def main(argv):
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.strip() and not line.lstrip().startswith("#")}
     lines = [f"Run: {run}. Limit, worst, corner and status are signoff's (its spec/table.md). "
-             "Every channel bench simulates the drawn core's extraction (ballast, sense, quench, "
-             "reset) with the hold-off and the level shifters, which are not drawn, from their "
-             "schematics; signoff's status says 'on the schematic' wherever any simulated cell is "
-             "a schematic. 'pending' marks a row that signoff/pending lists.", "",
+             "Every channel bench simulates the whole drawn channel's extraction (core, hold-off, "
+             "level shifters and their wiring in the top cell nyaqc_channel); signoff's status "
+             "would say 'on the schematic' wherever a simulated cell were a schematic. 'pending' "
+             "marks a row that signoff/pending lists.", "",
              "| Row | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|"]
     for name, about in spec_rows():
         row = table.get(about)

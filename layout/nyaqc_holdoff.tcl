@@ -22,9 +22,11 @@
 #     (6 legs of 56 um) under the array, its two ends at the columns (vbn, vbm).
 # The ports iref and vbn are labelled on their Metal3 columns, the others on their straps.
 # Figures (`make layout-holdoff`, `signoff run -j 1 signoff/holdoff.toml`, 2026-12-24): 97 x 86.4
-# um, 8357.5 um2 (signoff's area); DRC, LVS, pex pass; on the extraction T_ho at code 01 is
-# 25.59/25.67/25.67 ns at tt/ss_hot/ff_cold (schematic 27.27 ns at tt); extracted wiring
-# (pex capacitors summed per net) ramp 22.8 fF, md 34.5 fF, vbm 60.5 fF, vbn 16.4 fF.
+# um, 8357.5 um2 (signoff's area); DRC, LVS, pex pass; extracted wiring (pex capacitors summed per
+# net) ramp 22.8 fF, md 34.5 fF, vbm 60.5 fF, vbn 16.4 fF. With the base capacitor retrimmed on
+# the whole channel's extraction (XCb 8.11 um square), T_ho at code 01 on this block's extraction
+# is 27.55/28.73/27.60/27.63/25.71 ns at tt/ss_cold/ss_hot/ff_cold/ff_hot (signoff/holdoff.toml in
+# run 13, a local CI run of 8db9df5, 2026-12-25).
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance name (spice/nyaqc_holdoff.spice).

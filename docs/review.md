@@ -30,8 +30,12 @@ runs 4-10 on 2026-12-24):
   items), `signoff/core.toml` SIGNOFF PASS, a values.csv equal to run 7's, all five faults caught.
   It made the README's table and the datasheet.
 
-Runs 1-4 simulated the core's schematic; runs 6-10 its extraction, with the hold-off and the
-level shifters (not drawn) from their schematics. Results below are run 7's (run 10's are equal) unless another is
+Runs 1-4 simulated the core's schematic; runs 6-12 its extraction, with the hold-off and the
+level shifters (not drawn) from their schematics; run 13 (`CI=true HOME=$(mktemp -d) bash .ci/run`
+in a clean clone of 8db9df5 under `mktemp -d`, 2026-12-25: whole run 4734 s, exit 0,
+`signoff/nyaqc.toml` SIGNOFF OPEN with its one failing row pending, `signoff/core.toml`,
+`holdoff.toml`, `shifters.toml` and `channel.toml` SIGNOFF PASS, all six faults caught) the whole
+drawn channel's extraction in every channel bench. Results below are run 7's (run 10's are equal) unless another is
 named.
 
 ## First review (DR1 to DR9)
@@ -84,22 +88,24 @@ schematics), unless another run is named.
 | R4-2 | An oxide row at 1.32 V fails at ff for any design | lv_oxide_overshoot bounds the excursion beyond the rails, not the absolute voltage | As R3-2 |
 | R4-3 | A code sweep inside `event` broke the locked dead-time rows | `codes`, apart from `event`: one run per code, first and second event, figures dead_cXX_first_ns and dead_cXX_second_ns, stretch rows codes_c00 .. codes_c11_second (within 15% of 20/30/40/50 ns); `event.dead_ns` stays code 01 | Every code within 15% at every corner: 18.68-20.62, 28.14-30.95, 37.56-41.24, 46.93-51.48 ns for 00/01/10/11 |
 | R4-4 | The controller's testbench on the flow's netlist could pass by checking nothing | `make flow` reruns the controller's testbench on the routed netlist with the kit's cell models; rows flow_netlist_failures (<= 0), flow_netlist_checks (>= 40) and flow_netlist_checks_vs_rtl (>= 0); the testbench counts an X or Z where a value is expected as a failure; fault `r4_4_gray_initial` (the Gray counter reset by an initial value, which the netlist does not keep) | Timing met at both of the flow's corners (setup slack 0.235 ns, hold 0.128 ns); the netlist run 0 failures of 81 checks, as many as the RTL run; the fault is caught: 16 of 81 checks fail on the netlist |
-| R4-5 | The rate code lost DR4's live window and saturation | `tools/rate.py --counts FILE --width W`: one window's count a line, live time W x 4 ns less the arming reset, rejects width < 2, a count of 255, a garbled line, an empty file and n_c T_D >= 1 (`tests/test_rate.py`, cases from `tests/gen_rate_cases.py`) | The tests pass in run 12. `make rate` prints two count-mode points: +0.57% at 50-cycle windows and +0.12% at 255 (n_c T_D = 0.2; run 12, +0.73% and +0.13% in run 7 with the older arming time): each window starts with the channel ready, worth about (n_c T_D)^2 / 2 counts a window that the stationary correction does not take out (docs/failures.md); no row judges the count mode |
+| R4-5 | The rate code lost DR4's live window and saturation | `tools/rate.py --counts FILE --width W`: one window's count a line, live time W x 4 ns less the arming reset, rejects width < 2, a count of 255, a garbled line, an empty file and n_c T_D >= 1 (`tests/test_rate.py`, cases from `tests/gen_rate_cases.py`) | The tests pass in run 13. `make rate` prints two count-mode points: +0.38% at 50-cycle windows and +0.06% at 255 (n_c T_D = 0.2; run 13; +0.57% and +0.12% in run 12, +0.73% and +0.13% in run 7, each with its own fit's arming time): each window starts with the channel ready, worth about (n_c T_D)^2 / 2 counts a window that the stationary correction does not take out (docs/failures.md); no row judges the count mode |
 
 ## Review of the second landing (R5-1 to R5-8)
 
-Issue 10 took R5-1, R5-2, R5-4, R5-5, R5-6 and R5-7's fault rule; R5-3 and R5-8 belong to issue
-11 (the hold-off and the channel drawn) and are not built yet. Run 11 (the CI run of cffa41b) failed:
-the R5-2 fault was not caught, and it took 5665 s. Run 12 is `CI=true HOME=$(mktemp -d) bash
-.ci/run` on a clean clone of b8f8f64 under `mktemp -d` (2026-12-24); the figures below are its own
-where they name it, else the single-bench runs they name (`signoff sim`, 2026-12-24).
+Issue 10 took R5-1, R5-2, R5-4, R5-5, R5-6 and R5-7's fault rule; issue 11 took R5-3, R5-7's
+lsdown fault and R5-8, with the hold-off, the shifters and the channel's top cell drawn. Run 11
+(the CI run of cffa41b) failed: the R5-2 fault was not caught. Run 12 (b8f8f64, 2026-12-24) was
+the last on the core's extraction; run 13 (8db9df5, 2026-12-25, see above) is the first on the
+whole channel's. The figures below are run 13's where they name it, else the single-bench runs
+they name.
 
 | Case | Finding | Test or run | Result now |
 |---|---|---|---|
-| R5-1 | Devices above the kit's rating and beyond the supply; hv devices below the rated lengths | `stress` bench (bench/stress.py: the channel with the core's extraction, every device named by its schematic from the netlist it is given; tests/test_stress.py); rows hv_stress_over_supply (binding, <= 0.1 V over the corner's VDDH) and hv_stress_rating (stretch, <= 3.3 V); tests/test_ratings.py lists every hv device below 0.6/0.5 um and requires each in signoff/pending; the datasheet's operating conditions state the rating against 3.63 V | Not met, pending: 0.299 V over VDDH at ff_cold (3.929 V), 0.310 V at ss_hot (`signoff sim -j 1 signoff/nyaqc.toml stress --corner C --samples 0` on 3cb49c3), 0.404 V before the repairs. Fixed: lsup's latch (pull-downs cascoded under a VDDL-gated hv device), the hold-off 4.00 -> 3.78 V, the sense's Mnf 4.04 -> 3.44 V (its drain on y), the reset's mb/ns1/s stacks reordered (XMm1p 4.03 -> 3.77 V). Left: the sense's sb ~0.3 V below vss as the anode falls (XMp3/XMn3 3.93 V; six tries on the sense alone, docs/failures.md), the reset's nr1 (XMr2n 3.90 V) and mb at the arming reset (3.80 V), the quench's nx2, qx and armed (3.78-3.82 V). Rated lengths: lsup, lsdown, hold-off, the reset's logic and the quench's latch and inverters; 26 core devices left short (the quench loop, the rst driver and switch), each pending with the row it breaks (tries 1-3). The stress fault waits for the row to be met (pending `fault_r5_1_lsup_kick`) |
-| R5-2 | Shoot-through in every reset | Break-before-make: the reset's one-shot starts from qg (mb = !(s . (qg . rel + ck)), spice/nyaqc_reset.spice); row reset_break_before_make (core_blk overlap_ns <= 0 at every corner, on the extracted core; qg labelled in the core's top cell); fault `r5_2_qg_delay` (1 pF on qg) | Run 12: overlap 0 ns at all five corners on the extracted core; VDDH peak of an end-of-hold-off reset 3.98 mA tt, 2.26 mA ss_hot, 6.36 mA ff_cold (10.6 mA at ff_cold with the crowbar), of the arming reset 1.37-4.15 mA; det falls >= 0.173 ns before rst ends at ss_hot. The fault with 150 fF was not caught in run 11 (the one-shot waits for qg); with 1 pF it gave 1.2 ns of overlap at tt (a scratch copy of core_blk). The slower arming that this and R5-1's rated shifter brought (run 11's channel bench at ss_hot counted 7 of 8: the photon one cycle after arm found the anode still high) was fixed: lsup's arm edge on its pull-down, the release in two gates (docs/failures.md) |
-| R5-4 | The anode's devices had no full guard rings | layout/nyaqc_core.tcl: full rings around XMq (n+ in its n-well) and XMrst (p+), an n-well ring and a p+ ring between them; `signoff/core.toml` drc, lvs, pex | `signoff run signoff/core.toml` SIGNOFF PASS (run 12); anode wiring 19.5 fF against 20 fF (its pex netlist's capacitors on anode, summed); 9760 um2. The two floating nets are the resistors' bodies (rppd, rhigh), which Magic extracts as nodes of their own and writes without a connection; no drawing removes them, and the kit's models already hold that capacitance (docs/failures.md) |
-| R5-5 | The flow's density items were never tried with the kit's fill | make flow: the flow's fill with 1-5 um tiles, then the kit's filler.py inside a frame of the block's outline; DRC with density rules on the filled GDS (flow/fill.py, flow/report.py, tests/test_flow_fill.py) | flow_drc_density met, 0 items (5 before the kit's fill): Activ 39.6 %, GatPoly 26.5 %, Metal1-5 36.1-51.8 % (`signoff sim -j 1 signoff/nyaqc.toml flow --corner tt --samples 0` on 863492d); three attempts in docs/failures.md |
-| R5-6 | The sense's thresholds were quoted from a sense that no longer exists | `sense` bench: the sense alone on a slow triangle, V_T+, V_T-, C_in at every corner; README budget table and signoff/pending quote it | V_T+ 1.05-1.13 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five corners (with Mnf drawing from y): V_T+ inside the plan, V_T- and C_in off it, pending as budgets |
-| R5-7 | A schematic-swap fault plants nothing once its block is drawn | The faults are bench loads on labelled nets (`r5_2_qg_delay`; the stress fault, not built yet); `r3_2_lsdown_first_cut` is now 10 fF from ev to lsdown's y in `oxide`, standing for the first cut's hv PMOS (tests/faults/r3_2_lsdown_first_cut.patch); every inner net that a bench of signoff/nyaqc.toml probes, seeds or a fault loads is labelled in the channel's top cell (layout/nyaqc_channel.tcl) | Caught: lv_over_v 0.295 V at ff_cold, 0.285 V at ss_hot (0.036 and 0.050 V clean; signoff sim -j 1 signoff/nyaqc.toml oxide --corner C --samples 0, 2026-12-25) |
-| R5-3, R5-8 | The hold-off's md node; the core's benches once the channel is the listed cell | Issue 11 | Not built (issue 11) |
+| R5-1 | Devices above the kit's rating and beyond the supply; hv devices below the rated lengths | `stress` bench (bench/stress.py: the whole channel's extraction, every device named by its schematic from the netlist it is given; tests/test_stress.py); rows hv_stress_over_supply (binding, <= 0.1 V over the corner's VDDH) and hv_stress_rating (stretch, <= 3.3 V); tests/test_ratings.py lists every hv device below 0.6/0.5 um and requires each in signoff/pending; the datasheet's operating conditions state the rating against 3.63 V | Not met, pending: 0.300-0.327 V over VDDH over the five corners in run 13 (0.327 V at ss_cold; 3.953 V at ff_hot, the sense's XMp3), 0.404 V before the repairs. Fixed: lsup's latch (pull-downs cascoded under a VDDL-gated hv device), the hold-off 4.00 -> 3.78 V, the sense's Mnf 4.04 -> 3.44 V (its drain on y), the reset's mb/ns1/s stacks reordered (XMm1p 4.03 -> 3.77 V). Left: the sense's sb ~0.3 V below vss as the anode falls (XMp3/XMn3; six tries on the sense alone, docs/failures.md), the reset's nr1 and mb, the quench's nx2, qx and armed. Rated lengths: 26 core devices left short (the quench loop, the rst driver and switch), each pending with the row it breaks (tries 1-3). The stress fault waits for the row to be met (pending `fault_r5_1_lsup_kick`) |
+| R5-2 | Shoot-through in every reset | Break-before-make: the reset's one-shot starts from qg (spice/nyaqc_reset.spice); row reset_break_before_make (core_blk overlap_ns <= 0 at every corner, on the extracted core, `signoff/core.toml`; qg labelled in the core's top cell); fault `r5_2_qg_delay` (1 pF on qg) | Run 13 (`signoff/core.toml`): overlap 0 ns at all five corners; det falls >= 0.171 ns before rst ends at ss_hot. The fault is caught at every corner (overlap 0.99-1.48 ns). The VDDH peaks of each reset are the datasheet's (run 12) |
+| R5-3 | The hold-off's md node moves the dead time by 0.14 ns per fF | The allowance run (+10 fF on md, +5 fF on ramp) before drawing; layout/nyaqc_holdoff.tcl: the 3 x 4 common-centroid mirror with dummies, the ramp's cmim units beside the ramp, md and ramp short and away from ev, ho and cg, full tap rings; `signoff/holdoff.toml` (drc, lvs, pex, holdoff_blk's T_ho at code 01, five corners); the base capacitor retrimmed on the whole channel's extraction | The allowance shortened T_ho at code 01 by 0.64 ns at tt and 0.57 ns at ss_hot, within holdoff_blk's row (holdoff_blk on a scratch copy, 2026-12-24; the channel's dead-time rows were not rerun with it; docs/failures.md). Run 13: `signoff/holdoff.toml` SIGNOFF PASS, 8,358 um2; T_ho at code 01 27.55 ns at tt (25.71-28.73 ns over the corners); XCb 7.63 -> 8.11 um square puts code 01's dead time on the whole channel at 30.04 ns at tt (28.19-31.45 ns over the corners, row dead_time) |
+| R5-4 | The anode's devices had no full guard rings | layout/nyaqc_core.tcl: full rings around XMq (n+ in its n-well) and XMrst (p+), an n-well ring and a p+ ring between them; `signoff/core.toml` drc, lvs, pex | Run 13: `signoff/core.toml` SIGNOFF PASS; anode wiring 19.5 fF against 20 fF (its pex netlist's capacitors on anode, summed); 9760 um2. The two floating nets are the resistors' bodies (rppd, rhigh), which Magic extracts as nodes of their own and writes without a connection; no drawing removes them, and the kit's models already hold that capacitance (docs/failures.md) |
+| R5-5 | The flow's density items were never tried with the kit's fill | make flow: the flow's fill with 1-5 um tiles, then the kit's filler.py inside a frame of the block's outline; DRC with density rules on the filled GDS (flow/fill.py, flow/report.py, tests/test_flow_fill.py) | flow_drc_density met, 0 items in run 13 (5 before the kit's fill); three attempts in docs/failures.md |
+| R5-6 | The sense's thresholds were quoted from a sense that no longer exists | `sense` bench (now in `signoff/core.toml`): the sense alone on a slow triangle, V_T+, V_T-, C_in at every corner; README budget table and signoff/pending quote it | V_T+ 1.05-1.13 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five corners (signoff sim, 2026-12-24, with Mnf drawing from y; no row reads the bench, so the sign-off run does not run it): V_T+ inside the plan, V_T- and C_in off it, pending as budgets |
+| R5-7 | A schematic-swap fault plants nothing once its block is drawn | The faults are bench loads on labelled nets; `r3_2_lsdown_first_cut` is now 10 fF from ev to lsdown's y in `oxide`, standing for the first cut's hv PMOS (tests/faults/r3_2_lsdown_first_cut.patch); every inner net that a bench of signoff/nyaqc.toml probes, seeds or a fault loads is labelled in the channel's top cell (layout/nyaqc_channel.tcl) | Run 13: caught, lv_oxide_overshoot 0.285-0.313 V over the five corners (clean 0.036-0.060 V); r3_1_anode_load (retrigger_charge 1.09-1.19 pC) and r3_4_rst_kick (anode_undershoot -0.18 to -0.21 V) still plant on the channel's extraction |
+| R5-8 | The core's own benches lose their extraction when the channel becomes the listed cell | core_blk and core_rst, their rows, mismatch rows and faults (r3_3_det_load, r5_2_qg_delay) in `signoff/core.toml` at the five corners, where nyaqc_core is the listed, extracted cell; signoff/nyaqc.toml lists nyaqc_channel alone | Run 13: `signoff/core.toml` SIGNOFF PASS, spec 12 of 12 (margins >= 0.171 ns at ss_hot; with mismatch at ss_hot and ff_cold), both faults caught (r3_3_det_load: margin -0.012 ns at ss_hot); every channel row of signoff/nyaqc.toml reads "met" on the whole channel's extraction |
