@@ -202,7 +202,7 @@ rate:
 	@$(PYTHON) bench/rate_sweep.py
 
 # The datasheet's curves and table of results, from the sign-off run in RUNDIR: the script
-# reads its values, waveforms and the core's GDS, and simulates nothing. RUN names the run (every
+# reads its values, waveforms and the channel's GDS, and simulates nothing. RUN names the run (every
 # plot and the table carry it). Without RATE_CURVE (make rate) the rate plot says 'not built'.
 # The layout plot reads RUNDIR/cells/nyaqc_channel/flat.gds, the GDS as the run extracted it; GDS=...
 # names another.
