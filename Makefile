@@ -117,16 +117,24 @@ test: rtl pytest gatectl-tb layout-channel-gds
 	    [ "$$(cat $(BUILD)/signoff_$$c.rc)" = 0 ] || rc=1; \
 	  done; exit $$rc
 
-# The drawn core: Magic writes build/layout/nyaqc_core.gds, the KLayout step completes the
-# resistors into build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
-layout-gds:
+# $(call draw_fixed,CELL,LOG,SUMMARY,TARGET): Magic draws layout/CELL.tcl into
+# build/layout/CELL.gds (its log build/layout/LOG), make prints the log's summary lines (those that
+# start with CELL or one of SUMMARY's words), and the KLayout step layout/fix_resistors.py
+# completes the resistors into build/layout/CELL_fixed.gds. TARGET names the make target in the
+# error that a missing GDS gives.
+define draw_fixed
 	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/nyaqc_core.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
-	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
-	@grep -E '^(nyaqc_core|group|rings|strap|riser|shared)' $(BUILD)/layout/magic.log
-	@test -s $(BUILD)/layout/nyaqc_core.gds || { echo "make layout: Magic wrote no GDS (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
-	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_core.gds $(BUILD)/layout/nyaqc_core_fixed.gds
+	rm -f $(BUILD)/layout/$(1).gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl > $(BUILD)/layout/$(2) 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/$(2); exit 1; }
+	@grep -E '^($(1)|$(3))' $(BUILD)/layout/$(2)
+	@test -s $(BUILD)/layout/$(1).gds || { echo "make $(4): Magic wrote no GDS (see $(BUILD)/layout/$(2))" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/$(1).gds $(BUILD)/layout/$(1)_fixed.gds
+endef
+
+# The drawn core: build/layout/nyaqc_core_fixed.gds, which signoff/core.toml reads.
+layout-gds:
+	$(call draw_fixed,nyaqc_core,magic.log,group|rings|strap|riser|shared,layout)
 
 layout: layout-channel-gds
 	@rc=0; for c in $(ANALOG); do signoff run signoff/$$c.toml || rc=1; done; \
@@ -217,17 +225,10 @@ datasheet:
 	$(PYTHON) tools/plot_datasheet.py $(RUNDIR) docs "$(RUN)" --rate $(RATE_CURVE) $(if $(GDS),--gds $(GDS))
 	$(PYTHON) docs/gen_results_table.py $(RUNDIR)/spec "$(RUN)" --into docs/datasheet.md
 
-# The drawn hold-off: Magic writes build/layout/nyaqc_holdoff.gds, the KLayout step completes its
-# resistors into build/layout/nyaqc_holdoff_fixed.gds, which signoff/holdoff.toml reads.
+# The drawn hold-off: build/layout/nyaqc_holdoff_fixed.gds, which signoff/holdoff.toml reads.
 .PHONY: layout-holdoff
 layout-holdoff:
-	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/nyaqc_holdoff.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nyaqc_holdoff.tcl > $(BUILD)/layout/magic_holdoff.log 2>&1 \
-	  || { tail -n 20 $(BUILD)/layout/magic_holdoff.log; exit 1; }
-	@grep -E '^(nyaqc_holdoff|group|array|riser|shared)' $(BUILD)/layout/magic_holdoff.log
-	@test -s $(BUILD)/layout/nyaqc_holdoff.gds || { echo "make layout-holdoff: Magic wrote no GDS (see $(BUILD)/layout/magic_holdoff.log)" >&2; exit 1; }
-	$(PYTHON_EXE) layout/fix_resistors.py $(BUILD)/layout/nyaqc_holdoff.gds $(BUILD)/layout/nyaqc_holdoff_fixed.gds
+	$(call draw_fixed,nyaqc_holdoff,magic_holdoff.log,group|array|riser|shared,layout-holdoff)
 
 # docs/nyaqc_holdoff_layout.png: the drawn hold-off, by layout/plot_layout.py.
 .PHONY: layout-holdoff-png
