@@ -70,6 +70,29 @@ proc span {key x} {
 }
 
 # ---- the two-row strap wiring (core and hold-off) ----
+
+# The taps of one row group from x0 to x1: a diffusion stripe (diff, with its contact layer cont)
+# on the row's outer edge and a column at each side; a PMOS group (type p, the upper row) also gets
+# its n-well, NW_MARGIN beyond the taps. The rows' globals: ROW_P (the PMOS row's height), TAP_W,
+# Y_L (the NMOS row's top) and Y_TB (the bottom of its tap stripe).
+proc tap_frame {type diff cont x0 x1} {
+  global ROW_P TAP_W Y_TB Y_L NW_MARGIN
+  if {$type eq "p"} {
+    set ya 0; set yb [expr {$ROW_P + $TAP_W}]; set ys $ROW_P
+  } else {
+    set ya $Y_TB; set yb $Y_L; set ys $Y_TB
+  }
+  foreach {a1 b1 a2 b2} [list $x0 $ya [expr {$x0 + $TAP_W}] $yb \
+                             [expr {$x1 - $TAP_W}] $ya $x1 $yb \
+                             $x0 $ys $x1 [expr {$ys + $TAP_W}]] {
+    rect $diff $a1 $b1 $a2 $b2
+    rect $cont [expr {$a1 + 0.2}] [expr {$b1 + 0.2}] [expr {$a2 - 0.2}] [expr {$b2 - 0.2}]
+  }
+  if {$type eq "p"} {
+    rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yb + $NW_MARGIN}]
+  }
+}
+
 # Drawing rules used by the strap wiring (um); the script sets QUIET itself.
 proc strap_rules {} {
   uplevel #0 {
@@ -467,20 +490,9 @@ proc strap_levels {} {
     set Y_TB [expr {$Y_L - $ROW_N - $TAP_W}]      ;# bottom of the NMOS row's tap stripe
     foreach {g type x0 x1} $GROUPS {
       if {$type eq "p"} {
-        set diff hvnsd; set cont hvnsc
-        set ya 0; set yb [expr {$ROW_P + $TAP_W}]; set ys [expr {$ROW_P}]
+        tap_frame p hvnsd hvnsc $x0 $x1
       } else {
-        set diff hvpsd; set cont hvpsc
-        set ya $Y_TB; set yb $Y_L; set ys $Y_TB
-      }
-      foreach {a1 b1 a2 b2} [list $x0 $ya [expr {$x0 + $TAP_W}] $yb \
-                                 [expr {$x1 - $TAP_W}] $ya $x1 $yb \
-                                 $x0 $ys $x1 [expr {$ys + $TAP_W}]] {
-        rect $diff $a1 $b1 $a2 $b2
-        rect $cont [expr {$a1 + 0.2}] [expr {$b1 + 0.2}] [expr {$a2 - 0.2}] [expr {$b2 - 0.2}]
-      }
-      if {$type eq "p"} {
-        rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yb + $NW_MARGIN}]
+        tap_frame n hvpsd hvpsc $x0 $x1
       }
     }
     # ---- the rings of the ring groups ----

@@ -235,21 +235,11 @@ foreach gr $GX {
   lassign $gr type ox b x0 x1
   set hv [expr {$ox eq "hv" ? "hv" : ""}]
   if {$type eq "p"} {
-    set diff ${hv}nsd; set cont ${hv}nsc
-    set ya 0; set yb [expr {$ROW_P + $TAP_W}]; set ys $ROW_P
+    tap_frame p ${hv}nsd ${hv}nsc $x0 $x1
   } else {
-    set diff ${hv}psd; set cont ${hv}psc
-    set ya $Y_TB; set yb $Y_L; set ys $Y_TB
+    tap_frame n ${hv}psd ${hv}psc $x0 $x1
   }
-  foreach {a1 b1 a2 b2} [list $x0 $ya [expr {$x0 + $TAP_W}] $yb \
-                             [expr {$x1 - $TAP_W}] $ya $x1 $yb \
-                             $x0 $ys $x1 [expr {$ys + $TAP_W}]] {
-    rect $diff $a1 $b1 $a2 $b2
-    rect $cont [expr {$a1 + 0.2}] [expr {$b1 + 0.2}] [expr {$a2 - 0.2}] [expr {$b2 - 0.2}]
-  }
-  if {$type eq "p"} {
-    rect nwell [expr {$x0 - $NW_MARGIN}] [expr {-$NW_MARGIN}] [expr {$x1 + $NW_MARGIN}] [expr {$yb + $NW_MARGIN}]
-  } elseif {$b eq "vssl"} {
+  if {$type ne "p" && $b eq "vssl"} {
     rect digisub [expr {$x0 - $DS_MARGIN}] [expr {$Y_TB - $DS_MARGIN}] [expr {$x1 + $DS_MARGIN}] [expr {$Y_L + $DS_MARGIN}]
   }
 }
