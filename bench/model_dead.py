@@ -4,7 +4,7 @@ code, at one corner (row model_dead_time).
 
 signoff runs it once a corner from the project's root, with SIGNOFF_DIR (its run folder),
 SIGNOFF_HEADER and SIGNOFF_NETLIST (the corner's models and options, and the listed cells: the
-extracted core, hold-off and level shifters), SIGNOFF_CORNER and SIGNOFF_VDD set. It
+whole channel's extraction and the kit's buffer), SIGNOFF_CORNER and SIGNOFF_VDD set. It
 
   1. writes model_dead.sp in SIGNOFF_DIR: the whole channel as bench/codes.sp builds it (SPAD
      bench model, 2 uA reference, arm at 20 ns through a kit buffer) with two photons, at 60 ns
@@ -29,7 +29,6 @@ It reads no other bench's results, and exits non-zero if a simulation fails or a
 missing.
 """
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -37,7 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from waves import WaveError, net_renamer, signoff_env as env, photon_dead_ns, read_columns  # noqa: E402
+from waves import WaveError, signoff_env as env, photon_dead_ns, read_columns, run_lines  # noqa: E402
 import sim  # noqa: E402
 
 CODES = ("00", "01", "10", "11")
@@ -47,10 +46,8 @@ VEX = 2.5
 
 DECK = """* model_dead: the channel on transistors, two photons at each hold-off code, for the model bench
 * (written by bench/model_dead.py; the stimulus of bench/codes.sp with photons at t_ph1, t_ph2)
-.include {header}
-.include {netlist}
-.include {root}/bench/spad.sp
-{channel}
+.include spad.sp
+.include ../spice/nyaqc_channel.spice
 .param t_arm=20n t_ph1=60n t_ph2=160n
 .param vbd=18 vex=2.5 iref=2u
 .param c1=0 c0=1
@@ -69,7 +66,7 @@ Xarm arm arm_src vddl 0 sg13g2_buf_1
 Xdetl det_l_q det_l vddl 0 sg13g2_buf_1
 
 Xch anode iref arm code1 code0 det_l vddh 0 vddl 0 nyaqc_channel
-{powerup}
+.include powerup.inc
 
 .control
 save v(anode) v(im)
@@ -91,14 +88,11 @@ wrdata model_c{code}.dat v(anode) v(im)
 def transistors(folder):
     """Dead times (ns) of the two events at each code on transistors."""
     runs = "".join(RUN.format(c1=code[0], c0=code[1], code=code) for code in CODES)
-    netlist = env("SIGNOFF_NETLIST")
-    # the channel's schematic only where the netlist does not hold its extraction
-    drawn = re.search(r"^\s*\.subckt\s+nyaqc_channel\s", Path(netlist).read_text(), re.I | re.M)
-    channel = "" if drawn else f".include {ROOT}/spice/nyaqc_channel.spice"
-    rename, _ = net_renamer(netlist)
-    powerup = "\n".join(rename(line) for line in (ROOT / "bench" / "powerup.inc").read_text().splitlines())
-    deck = DECK.format(header=env("SIGNOFF_HEADER"), netlist=netlist, root=ROOT, runs=runs, channel=channel,
-                       powerup=powerup)
+    # as a command bench runs a deck of bench/ (waves.run_lines): the corner's header and the
+    # listed cells first, the channel's schematic include dropped where they hold its extraction
+    text = DECK.format(runs=runs)
+    deck = "\n".join(run_lines(ROOT / "bench" / "model_dead.sp", env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
+                                text)) + "\n"
     (folder / "model_dead.sp").write_text(deck)
     for code in CODES:
         (folder / f"model_c{code}.dat").unlink(missing_ok=True)

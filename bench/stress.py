@@ -3,11 +3,11 @@
 
 signoff runs it once a corner from the project's root, with SIGNOFF_DIR (its run folder),
 SIGNOFF_HEADER (the corner's models, options, vdd and vddl), SIGNOFF_NETLIST (the listed cells:
-the drawn core's extraction, the hold-off and the level shifters) and SIGNOFF_VDD set. It
+the whole channel's extraction and the kit's buffer) and SIGNOFF_VDD set. It
 
   1. reads the netlist it is given and spice/nyaqc_channel.spice, and flattens the channel
      instance of bench/stress.sp (Xch) down to its MOS devices, each with its four terminal nets
-     as ngspice names them (xch.xcore.xqch_qx);
+     as ngspice names them (xch.xcore_xqch_qx on the flat extraction);
   2. names each device by its schematic: a device of a drawn cell (signoff renumbers an
      extraction's devices X0, X1, ... and splits fingers) is matched to the device of the cell's
      schematic (spice/CELL.spice and the blocks inside it, flattened with signoff's net names,

@@ -9,9 +9,9 @@
 
 signoff runs this once a corner from the project's root, with SIGNOFF_DIR (its run folder),
 SIGNOFF_HEADER (the corner's models, options, vdd and vddl) and SIGNOFF_NETLIST (the listed cells:
-the drawn core's extraction, the hold-off and the level shifters) set. For each deck it writes a
-copy into SIGNOFF_DIR that includes those two files in place of the core's schematic (one copy
-a dark block), runs them in ngspice at once (one thread each; SUPPLY_JOBS, if set, runs at most
+the whole channel's extraction and the kit's buffer) set. For each deck it writes a copy into
+SIGNOFF_DIR that includes those two files in place of the channel's schematic (one copy a dark
+block), runs them in ngspice at once (one thread each; SUPPLY_JOBS, if set, runs at most
 that many at a time, the photon deck first), and prints:
 
     false_counts    the larger of two tallies over the eight dark blocks: det_l rising edges
@@ -71,7 +71,7 @@ def block_line(line, block):
 
 def run_copy(name, folder, block=None, run=None):
     """The deck bench/NAME.sp as run here (waves.run_lines: the corner's header and the listed
-    cells first, its own includes by absolute path, the core's schematic include dropped), with
+    cells first, its own includes by absolute path, the channel's schematic include dropped), with
     the controller's image copied into the run folder; a dark block's copy (block 0..7) takes
     that block's part of the square wave and writes supply_dark_b<block>.dat, as RUN.sp."""
     out, changed = [], 0

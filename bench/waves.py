@@ -7,8 +7,8 @@ turns into a non-zero exit: a figure is never made from a missing or garbled wav
 """
 
 import math
-import re
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,18 +16,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from deadtime import WaveError, crossings, read_rows, rearm_after  # noqa: E402  (product code, shared on purpose)
 
 
-
-
 def net_renamer(netlist):
-    """A function that renames a line's inner nets of the channel instances (Xch, Xchc) as the
-    netlist names them: where its channel is an extraction (flat), a net named through the
-    blocks (v(xch.xlsup.x)) takes the extraction's name (v(xch.xlsup_x): signoff's x1/n -> x1_n),
-    as signoff does for the decks it runs; over a hierarchical channel, lines stand as written."""
-    text = Path(netlist).read_text()
-    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
-    flat = "nyaqc_channel" in defined and not re.search(
-        r"^\s*\.subckt\s+nyaqc_channel\b.*?^\s*x\S*\s[^\n]*\bnyaqc_(core|holdoff|lsup|lsdown)\b",
-        text, re.I | re.M | re.S)
+    """(rename, defined): defined is the set of subcircuits that the netlist defines; rename turns
+    a line's inner nets of the channel instances (Xch, Xchc) into the netlist's names. Where the
+    netlist holds the whole channel's extraction (nyaqc_channel defined, flat: none of its blocks
+    defined beside it), a net named through the blocks (v(xch.xlsup.x)) takes the extraction's
+    name (v(xch.xlsup_x): signoff's x1/n -> x1_n), as signoff does for the decks it runs; else
+    lines stand as written."""
+    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+    flat = "nyaqc_channel" in defined and "nyaqc_core" not in defined
 
     def rename(line):
         if not flat:
@@ -37,31 +34,32 @@ def net_renamer(netlist):
     return rename, defined
 
 
-def run_lines(deck, header, netlist):
+def run_lines(deck, header, netlist, text=None):
     """The lines of a bench deck as a command bench runs it: its title, then the corner's header
     and the listed cells (SIGNOFF_HEADER, SIGNOFF_NETLIST), then the deck with its own includes
     by absolute path and the schematic include of each cell that the netlist defines dropped
     (the netlist has its extraction: ../spice/nyaqc_channel.spice once the channel is drawn).
-    Inner nets take the netlist's names (net_renamer); bench/*.inc files are read in, so that
-    theirs do too."""
+    Inner nets take the netlist's names (net_renamer); a bench/*.inc file that names them is read
+    in, so that its names do too. text, if given, is the deck's text, its includes relative to the
+    folder of the path deck."""
     rename, defined = net_renamer(netlist)
     dropped = {f".include ../spice/{name}.spice" for name in defined}
 
-    def body(path):
+    def body(path, text):
         out = []
-        for line in Path(path).read_text().splitlines():
+        for line in text.splitlines():
             if line.strip().lower() in dropped:
                 continue
             if line.startswith(".include "):
                 inc = (Path(path).parent / line.split(None, 1)[1]).resolve()
                 if inc.suffix == ".inc" and inc.is_file() and re.search(r"\bxchc?\.", inc.read_text(), re.I):
-                    out.extend(body(inc))
+                    out.extend(body(inc, inc.read_text()))
                     continue
                 line = f".include {inc}"
             out.append(rename(line))
         return out
 
-    lines = body(deck)
+    lines = body(deck, Path(deck).read_text() if text is None else text)
     return [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
 
 
