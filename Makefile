@@ -59,6 +59,9 @@ help:
 	@echo "make model                    fit the channel model (model/nyaqc_channel.sv) at the five corners"
 	@echo "                              from signoff sim runs of holdoff_blk, event and retrigger on"
 	@echo "                              transistors; writes model/nyaqc_channel_params.csv"
+	@echo "make drift                    the dead time under a 6.5 us photon train on the whole channel's"
+	@echo "                              extraction and on the model, at tt, ss_cold and ff_hot: signoff run"
+	@echo "                              signoff/drift.toml (about 10 minutes of three cores; not run by CI)"
 	@echo "make rate                     counted and corrected rate against photon rate on the model"
 	@echo "                              (seeded Poisson photons, tools/rate.py); prints rate_err_pct at"
 	@echo "                              n_c T_D = 0.2, writes build/rate/curve.csv"
@@ -204,6 +207,12 @@ flow:
 # (which simulate the drawn core: its GDS is built first).
 model: layout-channel-gds
 	$(PYTHON) tools/fit_model.py
+
+# The dead time under a long photon train (issue 21): the whole channel's extraction and the model
+# at each corner of signoff/drift.toml. Not part of make test: a corner is ~10 minutes of one core.
+.PHONY: drift
+drift: layout-channel-gds
+	signoff run signoff/drift.toml
 
 # Rate correction on the model: seeded Poisson photons, tools/rate.py, build/rate/curve.csv.
 rate:

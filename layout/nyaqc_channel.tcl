@@ -30,19 +30,17 @@
 # Ports are labelled on metal in the top cell in the subcircuit's order; nets the benches probe
 # (ho, ev, arm_h, vbn and the blocks' probed inner nets, with the names LVS gives them) too.
 #
-# Figures of this layout (signoff run -j 1 signoff/channel.toml, tt, ss_hot and ff_cold,
-# 2026-12-24): 183.3 x 156.9 um, 28,756 um2 (signoff's area) against the plan's 12,000 um2;
-# the blocks' own boxes sum to 22,870 um2 (core 9,760, hold-off 8,358, lsup 3,965, lsdown 788)
-# and their drawn shapes (the union of all drawing layers) to 9,528 um2, so the budget needs
-# the blocks redrawn about twice as dense, not a tighter placement alone. DRC, LVS and pex pass;
-# wiring 904 fF in all. The hand wiring adds (the whole channel's pex capacitors on a net,
-# summed, less the four blocks' own from signoff extract of core.toml, holdoff.toml and
-# shifters.toml): ev 34.5 fF (50.7 in all), arm_h 29.7 fF (75.4), vbn 24.7 fF (41.9), ho
-# 12.1 fF (26.6); the anode 19.48 fF, as in the core alone (19.45). On the whole extraction the
-# event bench gives quench 1.60 / 1.94 / 1.42 ns, dead time 28.12 / 29.47 / 27.46 ns, reset
-# 1.15 / 1.80 / 0.80 ns, charge 0.463 / 0.504 / 0.437 pC (tt / ss_hot / ff_cold); with the
-# core's extraction and the other blocks' schematics (signoff sim -j 1 signoff/nyaqc.toml event
-# --corner tt --samples 0) quench 1.60 ns, dead time 28.98 ns, reset 1.13 ns.
+# Figures of this layout (make layout-channel-gds; signoff run signoff/channel.toml, tt, ss_hot
+# and ff_cold, 2026-12-25, issue 21's repair): 183.3 x 146.8 um, 26,893 um2 (signoff's area)
+# against the plan's 12,000 um2; DRC, LVS and pex pass; wiring 897 fF in all; the pex capacitors
+# on a net, summed: ev 46.8 fF, arm_h 81.3 fF, vbn 46.3 fF (37 of them to vss), ho 27.2 fF,
+# the anode 19.5 fF. On the whole extraction the event bench gives quench 1.94 ns, dead time
+# 29.37-31.17 ns, reset 1.80 ns, charge 0.503 pC at their worst of the three corners.
+#
+# vbn (the ballast's and the hold-off mirror's bias) runs on its bus between vss's bus and a vss
+# TopMetal2 line, with vss TopMetal1 lines beside its stub from the hold-off, so that ev, ho and
+# arm_h couple under 0.3 fF each onto it: charge that an event leaves on the mirror's gate moves
+# the dead time with the count rate (spice/nyaqc_holdoff.spice).
 
 set BLOCKS {
   nyaqc_core    build/layout/nyaqc_core_fixed.gds       0.0     0.0
@@ -103,7 +101,7 @@ foreach {net bot x y} $STACKS { via $bot metal7 $x $y }
 
 # ---- buses (TopMetal2, 2 um wide) and stubs (TopMetal1, 1.9 um wide) ----
 # bus y of each net; a stub runs from its stack to the bus, a TopVia2 stack joins them.
-array set BUS {ho -20.5  vddh -24.5  vss -28.5  ev -32.5  vbn -36.77  arm_h -41.0  vddl -45.0  vssl -49.0}
+array set BUS {ho -16.5  ev -20.5  arm_h -24.5  vddh -28.5  vss -32.5  vbn -36.77  vddl -45.0  vssl -49.0}
 # vddh and vss of the core and hold-off: one TopMetal1 line each, from stack to stack
 rect metal6 3.85 -1.75 5.75 -72.45
 rect metal6 -0.35 -16.45 1.55 -83.95
@@ -122,6 +120,18 @@ foreach net [array names BUS] {
   set xs [lsort -real $xs]
   rect metal7 [expr {[lindex $xs 0] - 1.0}] [expr {$yb - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$yb + 1.0}]
 }
+
+# vbn's stub from the hold-off runs beside the hold-off's arm_h (x 12.9) and ho (x 29.0) stubs up
+# to the buses: a vss TopMetal1 line on each side of it, from below those stubs' stacks to the vss
+# bus, where a TopVia2 ties each (TopMetal1 1.64 um wide, 1.67 um from the stub).
+foreach x {16.50 23.80} {
+  rect metal6 [expr {$x - 0.82}] -80.5 [expr {$x + 0.82}] $BUS(vss)
+  via metal6 metal7 $x $BUS(vss)
+  via metal6 metal7 $x -41.0
+}
+# and a vss TopMetal2 line under vbn's bus (y -41, from the shields to the bus's end), so that
+# vbn's bus lies between vss on both sides
+rect metal7 15.50 -42.0 143.28 -40.0
 
 # ---- labels: ports in the subcircuit's order, then probed nets ----
 # A port or net that lives in one block only is labelled on a 0.3 x 0.3 um patch of its own

@@ -18,15 +18,15 @@
 #     row 0  D U D), in a full p+ tap ring; its nets run on Metal2 tracks between the rows and
 #     join in Metal3 columns on its left (iref vbn vbm md vss); md, vbm and vss rise in Metal4
 #     from those columns to their lower straps, so md is short and meets no ev/ho/cg strap;
-#   - the strap rppd XRstrap left of the columns (iref, vbn), and the 1 MOhm rhigh XRiso
-#     (6 legs of 56 um) under the array, its two ends at the columns (vbn, vbm).
+#   - the strap rppd XRstrap left of the columns (iref, vbn), and the isolation rhigh XRiso
+#     (2 legs of 56 um) under the array, its two ends at the columns (vbn, vbm);
+#   - vbm's capacitor XCm (cap_cmim, Metal5 and TopMetal1) over the array, centred on its ring.
 # The ports iref and vbn are labelled on their Metal3 columns, the others on their straps.
-# Figures (`make layout-holdoff`, `signoff run -j 1 signoff/holdoff.toml`, 2026-12-24): 97 x 86.4
-# um, 8357.5 um2 (signoff's area); DRC, LVS, pex pass; extracted wiring (pex capacitors summed per
-# net) ramp 22.8 fF, md 34.5 fF, vbm 60.5 fF, vbn 16.4 fF. With the base capacitor retrimmed on
-# the whole channel's extraction (XCb 8.11 um square), T_ho at code 01 on this block's extraction
-# is 27.55/28.73/27.60/27.63/25.71 ns at tt/ss_cold/ss_hot/ff_cold/ff_hot (signoff/holdoff.toml in
-# run 13, a local CI run of 8db9df5, 2026-12-25).
+# Figures (`make layout-holdoff`, `signoff run signoff/holdoff.toml`, 2026-12-25, issue 21's
+# repair): 97 x 76.3 um, 7372 um2 (signoff's area); DRC, LVS, pex pass; extracted wiring (pex
+# capacitors summed per net) ramp 23.0 fF, md 32.8 fF, vbm 67.7 fF, vbn 17.6 fF; T_ho at code 01
+# on this block's extraction 26.96/28.16/27.01/27.05/25.02 ns at tt/ss_cold/ss_hot/ff_cold/
+# ff_hot.
 
 # ---------------------------------------------------------------------------------------
 # Device table, keyed by the schematic's instance name (spice/nyaqc_holdoff.spice).
@@ -67,10 +67,10 @@ set DEVICES {
   XMgbn  n  0.7   0.6   1  cgb   ho     vss   logic_n
   XMgn   n  2.7   0.6   1  cg    cgb    vss   logic_n
   XMcn   n  1.3   0.6   1  c     cg     vss   logic_n
-  XMcmp  n  5     10    1  c     vbm    c     logic_n
+  XMcmp  n  5.3   10    1  c     vbm    c     logic_n
   XMt2n  n  0.7   0.6   1  trpn  trp    vss   ramp_n
   XMtn   n  0.5   1     1  trp   ramp   vss   ramp_n
-  XMpd   n  0.7   0.6   1  md    cgb    vss   ramp_n
+  XMpd   n  2     0.6   1  md    cgb    vss   ramp_n
   XMc    n  1     1     1  ramp  cg     md    ramp_n
   XMs0n  n  2.7   0.6   1  b0    code0  vss   ramp_n
   XMs1n  n  2.7   0.6   1  b1    code1  vss   ramp_n
@@ -79,7 +79,7 @@ set DEVICES {
 #   cap_cmim: top = C1 (top plate), bottom = C2 (Metal5 plate): vss ties to the tap stripe,
 #   another net rises in Metal4 from the plate's right edge to that net's lower strap.
 set PASSIVES {
-  XCb  cap_cmim  8.11   8.11   ramp  vss  0  0
+  XCb  cap_cmim  8.0    8.0    ramp  vss  0  0
   XC0  cap_cmim  6.37   6.37   ramp  b0   0  0
   XC1  cap_cmim  8.965  8.965  ramp  b1   0  0
 }
@@ -288,15 +288,17 @@ foreach lab {R1 R2 B} n {iref vbn vss} {
   lassign [labelxy XRstrap/$lab] px py
   lappend RESEND [list $n $px $py [expr {$lab eq "B"}]]
 }
-# the 1 MOhm rhigh under the array: six 56 um legs in series (the schematic's l = 56u b = 5), each
-# along x with its guard ring, the rings abutting; the chain's two free ends on the left, next
-# to the columns (vbn, vbm); the legs join in Metal2, the rings tie in Metal1 to the array's ring
+# the isolation rhigh under the array: two 56 um legs in series (the schematic's l = 56u b = 1),
+# each along x with its guard ring, the rings abutting; the chain's two free ends on the left,
+# next to the columns (vbn, vbm); the legs join in Metal2, the rings tie in Metal1 to the array's
+# ring
 set RIDEF [magic::gencell_makecell sg13g2::rhigh w 0.5 l 56 bar 0]
 lassign [defbbox $RIDEF] ix1 iy1 ix2 iy2
 set RIP [expr {$ix2 - $ix1}]
 set rix [expr {$ACX([lindex $ACOLS end]) + 1.5 - $iy1}]
 set RIEND {}
-for {set k 0} {$k < 6} {incr k} {
+set RILEGS 2
+for {set k 0} {$k < $RILEGS} {incr k} {
   set riy [expr {$AY0 - 1.5 + $ix1 - $k * $RIP}]
   getcell $RIDEF 90 child 0 0 parent [fmt $rix] [fmt $riy]
   identify XRiso$k
@@ -304,7 +306,7 @@ for {set k 0} {$k < 6} {incr k} {
   lassign [labelxy XRiso$k/R2] bx by
   if {$ax < $bx} { lappend RIEND [list $ax $ay $bx $by] } else { lappend RIEND [list $bx $by $ax $ay] }
 }
-for {set k 0} {$k < 5} {incr k} {
+for {set k 0} {$k < $RILEGS - 1} {incr k} {
   lassign [lindex $RIEND $k] l0x l0y r0x r0y
   lassign [lindex $RIEND [expr {$k + 1}]] l1x l1y r1x r1y
   if {$k % 2 == 0} { set x0 $r0x; set y0 $r0y; set x1 $r1x; set y1 $r1y } else { set x0 $l0x; set y0 $l0y; set x1 $l1x; set y1 $l1y }
@@ -312,7 +314,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 lassign [lindex $RIEND 0] px py
 lappend RESEND [list vbn $px $py 0]
-lassign [lindex $RIEND 5] px py
+lassign [lindex $RIEND end] px py
 lappend RESEND [list vbm $px $py 0]
 set rtop [expr {$AY0 - 1.5}]
 foreach f {0.25 0.5 0.75} {
@@ -327,6 +329,25 @@ foreach e $RESEND {
   via metal2 metal3 $ACX($n) $py
   lappend CVIA($n) $py
 }
+# XCm, vbm's cap_cmim (bottom plate vss), over the array, centred on its ring: its top plate
+# reaches vbm's column in a TopMetal1 tab 7 um below the centre, its bottom plate vss's column
+# in a Metal5 tab 1.5 um below it, each by a via stack from the column's Metal3; both stacks lie
+# 8 um and more below the channel's vbn stack (hold-off y -35.3, where vbn's stub rises).
+set CMDEF [magic::gencell_makecell sg13g2::cap_cmim w 32 l 22]
+lassign [defbbox $CMDEF] mx1 my1 mx2 my2
+set mxc [expr {($AR_X0 + $AR_X1) / 2.0}]
+set myc [expr {($AY0 + $AY1) / 2.0}]
+getcell $CMDEF child 0 0 parent [fmt $mxc] [fmt $myc]
+identify XCm
+set yt [expr {$myc - 7.0}]
+rect metal6 [expr {$ACX(vbm) - 0.82}] [expr {$yt - 0.82}] [expr {$mxc - 4.0}] [expr {$yt + 0.82}]
+via metal3 metal6 $ACX(vbm) $yt
+lappend CVIA(vbm) $yt
+set yb [expr {$myc - 1.5}]
+rect metal5 [expr {$ACX(vss) - 0.3}] [expr {$yb - 0.3}] [expr {$mxc + $mx1 + 1.0}] [expr {$yb + 0.3}]
+via metal3 metal5 $ACX(vss) $yb
+lappend CVIA(vss) $yb
+puts "vbm cap XCm: cap_cmim 32 x 22 um at ([fmt $mxc], [fmt $myc]), tabs at y [fmt $yt] (vbm) and [fmt $yb] (vss)"
 # risers start above the ring, the leftmost highest (see the landings)
 set k 0
 foreach n $ARISERS {

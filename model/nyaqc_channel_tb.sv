@@ -18,8 +18,9 @@
 //                   cycles and low for G, over and over while photons come; each window's count
 //                   (det_l rising edges from arm's rise to one clock after its fall, the
 //                   controller's count window) is written to FILE, one a line
-// Prints photons (delivered), det_l rising edges, and the first event's figures:
-//   photons = N, det_edges = N, events = N, first_onset_ns, first_blind_ns, first_dead_ns
+// Prints photons (delivered), det_l rising edges, and the first and last events' figures:
+//   photons = N, det_edges = N, events = N, first_onset_ns, first_blind_ns, first_dead_ns,
+//   last_onset_ns, last_dead_ns
 `timescale 1ns / 1ps
 
 module nyaqc_channel_tb;
@@ -179,6 +180,8 @@ module nyaqc_channel_tb;
             $display("first_onset_ns = %.4f", first_onset);
             $display("first_blind_ns = %.4f", first_blind);
             $display("first_dead_ns = %.4f", first_dead);
+            $display("last_onset_ns = %.4f", dut.ev_onset);
+            $display("last_dead_ns = %.4f", dut.ev_rearm - dut.ev_onset);
         end
         $finish;
     end

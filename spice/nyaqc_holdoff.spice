@@ -11,15 +11,15 @@
 * falls from VDDH to the trip of a CMOS inverter (~VDDH/2), so dV is a fixed fraction of VDDH
 * and the corners' VDDH and cap_cmim moves cancel (DR7).
 *
-* Mirror kick (second review, case 3): the x5 units sit at V_DS = 0 with a full channel while
-* idle and lose about a third of that charge when the cascode puts them in saturation. Fed
-* straight from vbn that charge moved vbn by ~130 mV (65% of a ballast's current), cut the
-* first hold-off to 18 ns and made a second event 5 ns after re-arm 2.4 ns longer. Here it
-* is cancelled where it arises: XMcmp, a MOS capacitor on the units' gate vbm switched in antiphase to the
-* cascode, takes up the charge the units give off (and gives it back at turn-off), and the
-* units' gate is a separate node vbm behind 1 MOhm, so that what is left (~1.6 mV) stays on vbm
-* for the hold-off and returns by charge conservation when the units go back to V_DS = 0.
-* The mirror stays off when idle: its drain is held at 0 V, no current flows from VDDH.
+* The x5 units are off while idle (drain held at 0 V: no current from VDDH) and switched by their
+* cascode. Their gate vbm sits behind a resistor from the diode's gate vbn, so it passes vbn's
+* mean and nothing else: the mean of vbm equals the mean of vbn, and any charge that a hold-off
+* leaves on vbm for its duration moves vbm's idle level by that offset times the share of time in
+* hold-off, which grows with the count rate. So nothing may stay on vbm: XMcmp, a MOS
+* capacitor switched in antiphase to the cascode, takes up the channel charge the units give off
+* as they saturate, XMpd returns md to 0 V as fast as XMcmp lets go at the end, and XCm makes vbm
+* stiff against what is left. Whole channel, 6.5 us of photons at a period just above the dead
+* time: the dead time drifts by under 0.5 % (bench/drift.py; figures in the README).
 .subckt nyaqc_holdoff iref ev arm_h code1 code0 vbn ho vddh vss
 
 * ---- reference and x5 mirror: 3u/10u units (30 um2: sigma(VT) ~1.3 mV, 0.7% of I_ho for
@@ -29,7 +29,7 @@
 * D dummy); units at (0,2) (2,2) (0,3) (2,3) (1,0), diode at (1,2).
 * The reference enters at the diode's drain (iref) and vbn leaves from its gate. The strap
 * between them is a kit rppd of 1u x 1u (~0.3 kOhm with its heads): vbn draws no DC current
-* (it feeds only gates, through the ballast's filter and the 1 MOhm to vbm), so it drops
+* (it feeds only gates, through the ballast's filter and XRiso to vbm), so it drops
 * nothing and the diode is diode-connected as before, and the strap is a device LVS knows.
 XRstrap iref vbn vss rppd w=1u l=1u
 XMd iref vbn vss vss sg13_hv_nmos w=3u l=10u
@@ -44,23 +44,28 @@ XMdm3 vss vss vss vss sg13_hv_nmos w=3u l=10u
 XMdm4 vss vss vss vss sg13_hv_nmos w=3u l=10u
 XMdm5 vss vss vss vss sg13_hv_nmos w=3u l=10u
 XMdm6 vss vss vss vss sg13_hv_nmos w=3u l=10u
-* Gate isolation: 1 MOhm (rhigh, 6 x 56 um) with the ~0.8 pF of vbm is tau ~0.8 us >> 46 ns,
-* so the units hold their gate charge through a hold-off; no switch, so no switch charge.
-XRiso vbn vbm vss rhigh w=0.5u l=56u b=5
-* Antiphase charge: the units give off ~1/3 of their channel charge (150 um2 / 3 = 50 um2)
-* when they saturate; a 5u x 10u MOS capacitor whose channel forms at the same moment (c falls
-* to 0) takes it up. Same oxide and same gate voltage, so it tracks the corners: residual
-* +1.6 mV on vbm during a hold-off at tt, ss 125 C and ff -40 C alike (+0.8% of I_ho, the
-* same every event).
-XMcmp c vbm c vss sg13_hv_nmos w=5u l=10u
+* Gate isolation: rhigh 2 x 56 um (~0.33 MOhm) with vbm's ~1.9 pF is tau ~0.6 us >> 50 ns, so a
+* hold-off's kick stays on vbm rather than on vbn (the ballast's bias); no switch, no switch charge.
+XRiso vbn vbm vss rhigh w=0.5u l=56u b=1
+* vbm to vss: 1.06 pF of cap_cmim over the mirror array doubles vbm's capacitance, halving what
+* the antiphase leaves on it (drift 0.16 -> 0.05 % at tt, 0.80 -> 0.32 % at ss_cold, hold-off alone).
+XCm vbm vss cap_cmim w=32u l=22u
+* Antiphase charge: the units give off ~1/3 of their channel charge (150 um2 / 3 = 50 um2) when
+* they saturate; a MOS capacitor whose channel forms at the same moment (c falls to 0) takes it
+* up. Same oxide and gate voltage, so it tracks the corners. 5.3 um, not 5, nulls what is left
+* on vbm during a hold-off on the drawn block at tt (its wiring from md to vbm adds ~2.6 fF);
+* at ss_cold and ff_hot -0.5 and +0.5 mV stay (the dead time drifts -0.3 / +0.4 %).
+XMcmp c vbm c vss sg13_hv_nmos w=5.3u l=10u
 * Cascode switch: gate at VDDH during hold-off, 0 V idle (mirror off). 1u/1u keeps its gate
 * charge small; md sits at ~1.9 V, then follows the ramp below ~2.5 V: the units stay
 * saturated (V_DS 1.5-1.9 V against the diode's 0.97 V: +0.5% of I_ho by channel-length
 * modulation at L = 10 um, fixed).
 XMc ramp cg md vss sg13_hv_nmos w=1u l=1u
 * Holds md at 0 V while idle, so the units start every hold-off from the same state; it
-* turns off (cgb) before the cascode turns on (cg) and on after it turns off.
-XMpd md cgb vss vss sg13_hv_nmos w=0.7u l=0.6u
+* turns off (cgb) before the cascode turns on (cg) and on after it turns off. 2 um: md (5 units'
+* drains) falls in ~0.2 ns at the hold-off's end, while XMcmp gives its charge back (0.7 um left
+* vbm ~90 mV high for ~1 ns there).
+XMpd md cgb vss vss sg13_hv_nmos w=2u l=0.6u
 * Ramp precharge to VDDH while ho = 0: 12u recharges 280 fF (code 11) from VDDH/2 to within
 * 2 mV in 1.5 ns, so an avalanche at the end of the reset (ev again ~1.5 ns after ho falls,
 * DR2) gets a full hold-off. Its gate overlap lifts the ramp 55-85 mV at turn-off, and the
@@ -69,24 +74,11 @@ XMpd md cgb vss vss sg13_hv_nmos w=0.7u l=0.6u
 * At the rated 0.5 um length the precharge is 15 um (12 um at 0.4 um in the first cut).
 XMpre ramp cg vddh vddh sg13_hv_pmos w=15u l=0.5u
 
-* ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um), trimmed at tt for 10 ns/LSB with
-* the devices' and the wire's capacitance on the ramp: base 93 fF, code0 62 fF, code1 122 fF.
-* The base was first 92 fF (T_ho 16/26/36/46 ns, the plan's figures); the channel's quench,
-* reset and logic add only ~2.2 ns, not the plan's ~4 ns, so the dead time came out 28.2 ns at
-* code 01. +11 fF (+1.8 ns) centred it on the specification's 30 ns: T_ho ~17.8/27.8/37.8/47.8 ns.
-* Issue 10 (rated lengths, R5-1) made the logic slower and the precharge's gate overlap larger:
-* with 103 fF the dead time at code 01 came out 31.69 ns at tt, with 93 fF (7.83 um square)
-* 30.01 ns; the break-before-make reset (R5-2) then added ~0.85 ns (30.86 ns). The base is now
-* 7.63 um square (~88 fF): codes 00/01/10/11 20.10/30.09/40.16/50.00 ns at tt (first events;
-* signoff sim -j 1 signoff/nyaqc.toml codes --corner tt --samples 0, 2026-12-24).
-* Retrimmed on the whole channel's extraction (issue 11): drawn, with 7.63 um the dead time at
-* code 01 was 28.12 ns at tt (the drawn md and ramp wiring). 8.11 um square (~100 fF, +11.5 fF)
-* gives 30.04/31.36/29.37 ns at tt/ss_hot/ff_cold on that extraction (make layout-channel-gds;
-* signoff run -j 1 signoff/channel.toml, 2026-12-24), T_ho at code 01 of the drawn block alone
-* 27.55/27.60/27.63 ns (signoff run -j 1 signoff/holdoff.toml, 2026-12-24). On this schematic
-* (no wiring) the dead time is 30.94 ns at tt (signoff sim -j 1 signoff/nyaqc.toml event
-* --corner tt --samples 0, 2026-12-24): the schematic now runs ~0.9 ns long.
-XCb ramp vss cap_cmim w=8.11u l=8.11u
+* ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um): code0 62 fF and code1 122 fF give
+* 10 ns a step with the devices' and the wiring's capacitance on the ramp; the base (8 um square,
+* ~97 fF) is trimmed on the whole channel's extraction so that the dead time at code 01 is 30 ns
+* at tt, its first event (the trims before it are in docs/failures.md, ramp base).
+XCb ramp vss cap_cmim w=8u l=8u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
 * Code switches, one gate signal each (DR6): code = 1 ties the bottom plate to vss (NMOS,

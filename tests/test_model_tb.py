@@ -80,6 +80,9 @@ def test_photon_file(simulate, tmp_path):
     assert out["first_onset_ns"] == pytest.approx(60.0, abs=1e-3)
     assert out["first_blind_ns"] == pytest.approx(27.5, abs=1e-3)
     assert out["first_dead_ns"] == pytest.approx(27.75, abs=1e-3)
+    # the last event's figures (bench/drift.py reads them): the event at 100 ns
+    assert out["last_onset_ns"] == pytest.approx(100.0, abs=1e-3)
+    assert out["last_dead_ns"] == pytest.approx(27.75, abs=1e-3)
 
 
 def test_wave_goes_through_rate_py(simulate, tmp_path):

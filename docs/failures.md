@@ -865,3 +865,40 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   the supply bench's switching buf_8 aggressors come from the kit's netlist, which bench/supply.py
   includes after the listed cells (extracted, buf_8 has 22 devices against the netlist's 6, and the
   supply decks are CI's longest).
+
+## The dead time drifted with the count rate (issue 21, 2026-12-25)
+- **What failed.** Under photons at a fixed period a little longer than the dead time, the dead
+  time of the whole channel's extraction rose event by event and settled after ~2 us: first and
+  last event of a 6.5 us train 30.10 -> 32.16 ns at tt (34 ns period), 31.51 -> 33.27 ns at
+  ss_cold (35.5 ns), 28.27 -> 30.59 ns at ff_hot (34 ns); against the model (no history), the
+  last event missed by 6.38 / 5.27 / 7.58 % (the specification's 5 %). Run: `signoff sim
+  signoff/drift.toml drift --corner tt,ss_cold,ff_hot --samples 0` (bench/drift.py, issue 21's
+  stimulus), on 407b278's channel, 2026-12-25; ss_cold first stopped at its operating point
+  (the supplies behind 1 Ohm: a nodeset on vddh and vddl now seeds it).
+- **Cause.** The units' gate vbm sits behind a resistor from vbn and passes only vbn's mean: the
+  mean of vbm is the mean of vbn. A hold-off that leaves vbm displaced by d for its length T_ho
+  therefore moves vbm's idle level by -d T_ho / T (T the event spacing): at a high count rate
+  the hold-off sees d less, at a low one d more. Two sources of d, measured on the hold-off's
+  extraction under a 34 ns ev train (a scratch deck: the drawn hold-off and the ballast's filter,
+  ngspice at tt, 5.1 us): (1) the top cell's buses ran vbn's TopMetal2 line between ev's and
+  arm_h's (6.9 and 8.2 fF; ho 1.1 fF), so each event kicked vbn by +-165 mV and the diode
+  recovered unequally from the two kicks; (2) in the hold-off itself, the charge that XMcmp does
+  not take up: vbm +4.7 mV during a hold-off (the drawn md-to-vbm wiring, 2.6 fF, adds to the
+  schematic's +1.6 mV), a +41 mV spike as the units saturate before c falls, and a +94 mV spike
+  for ~1 ns at the hold-off's end, where c rises while the 0.7 um XMpd still drains md. Together
+  ~200 mV ns of vbm a period, -6 mV on vbm's idle level, T_ho +2.9 % on the hold-off alone.
+- **Fixes tried on that scratch deck (T_ho drift first -> 150th event).** XMpd 0.7 -> 2 um:
+  2.94 -> 2.15 %. With XMcmp 5 -> 5.2 um: 0.79 %; 5.3 um: 0.13 % at tt but -0.80 % at ss_cold;
+  1 pF on vbm: 0.05 % at tt, -0.32 % at ss_cold, +0.37 % at ff_hot. The resistor halved or cut
+  to a third changed nothing (as the mean argument says). XMcmp at the same area but shorter and
+  wider (10 x 5.3, 15 x 3.53 um) moved every corner alike, so the corner spread (ss_cold low,
+  ff_hot high, ~1.6 mV of vbm) is the units' and XMcmp's charges tracking imperfectly, not their
+  overlap; it is left, halved by the capacitor.
+- **Fix.** Top cell: vbn's bus between vss on both sides (the buses reordered, a vss TopMetal2
+  line under it) and vss TopMetal1 lines beside its stub: ev, arm_h and ho to vbn 0.04 / 0.29 /
+  0.21 fF. Hold-off: XMpd 2 um, XMcmp 5.3 um, XCm (cap_cmim 32 x 22 um, 1.06 pF) from vbm to vss
+  over the mirror array, XRiso two legs (~0.33 MOhm, tau ~0.6 us as before); the block is
+  10 um shorter. XCb retrimmed 8.11 -> 8 um for 30 ns at tt. Whole channel (before the model's
+  refit): drift +0.06 / -0.05 / +0.14 ns at tt / ss_cold / ff_hot (`signoff sim
+  signoff/drift.toml drift`, 2026-12-25, XCb 8.11 um); the figures after the refit are in the
+  README (make drift).
