@@ -77,7 +77,7 @@ XMpre ramp cg vddh vddh sg13_hv_pmos w=15u l=0.5u
 * ---- ramp capacitors (cap_cmim 1.5 fF/um2 + 0.04 fF/um): code0 62 fF and code1 122 fF give
 * 10 ns a step with the devices' and the wiring's capacitance on the ramp; the base (8 um square,
 * ~97 fF) is trimmed on the whole channel's extraction so that the dead time at code 01 is 30 ns
-* at tt, its first event (the trims before it are in docs/failures.md, ramp base).
+* at tt, its first event (the trims before it: docs/failures.md, Hold-off).
 XCb ramp vss cap_cmim w=8u l=8u
 XC0 ramp b0 cap_cmim w=6.37u l=6.37u
 XC1 ramp b1 cap_cmim w=8.965u l=8.965u
