@@ -124,13 +124,9 @@ def transistors(folder, period, times):
 
 def model(folder, corner, vddh, times):
     """The model's figures (sim.run) on the same photons."""
-    params = sim.read_params()
-    if corner not in params:
-        raise sim.ModelError(f"no parameters for corner {corner} in {sim.PARAMS.name}; run make model")
-    vvp = sim.build(params[corner], folder / "model")
-    file = folder / "model" / "photon.txt"
-    file.write_text("".join(f"{t:.3f}\n" for t in times))
-    out = sim.run(vvp, file, arm_ns=T_ARM_NS, code=1, vddh=vddh, iref=2e-6)
+    vvp = sim.build_corner(corner, folder / "model")
+    photons_file = sim.write_photons(folder / "model" / "photon.txt", times)
+    out = sim.run(vvp, photons_file, arm_ns=T_ARM_NS, code=1, vddh=vddh, iref=2e-6)
     for name in ("events", "first_dead_ns", "last_dead_ns"):
         if name not in out:
             raise sim.ModelError(f"the model printed no {name}")

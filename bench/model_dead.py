@@ -109,12 +109,8 @@ def transistors(folder):
 
 def model(folder, corner, vddh):
     """Dead times (ns) of the two events at each code by the model with this corner's parameters."""
-    params = sim.read_params()
-    if corner not in params:
-        raise sim.ModelError(f"no parameters for corner {corner} in {sim.PARAMS.name}; run make model")
-    vvp = sim.build(params[corner], folder / "model")
-    photons = folder / "model" / "photon.txt"
-    photons.write_text("".join(f"{t:.3f}\n" for t in PHOTONS_NS))
+    vvp = sim.build_corner(corner, folder / "model")
+    photons = sim.write_photons(folder / "model" / "photon.txt", PHOTONS_NS)
     dead = {}
     for code in CODES:
         out = sim.run(vvp, photons, arm_ns=T_ARM_NS, code=int(code, 2), vddh=vddh, iref=2e-6)

@@ -49,6 +49,22 @@ def build(params, folder):
     return out
 
 
+def build_corner(corner, folder):
+    """Compiles the testbench with one corner's parameters from the parameter file into folder;
+    returns its path."""
+    params = read_params()
+    if corner not in params:
+        raise ModelError(f"no parameters for corner {corner} in {PARAMS.name}; run make model")
+    return build(params[corner], folder)
+
+
+def write_photons(path, times_ns):
+    """Writes a photon file (one time in ns a line, 1 ps steps) for the testbench; returns path."""
+    path = Path(path)
+    path.write_text("".join(f"{t:.3f}\n" for t in times_ns))
+    return path
+
+
 def run(vvp, photons, **plusargs):
     """Runs the testbench on a photon file; returns its printed figures {name: float}."""
     args = ["vvp", "-n", str(vvp), f"+photons={photons}"]
