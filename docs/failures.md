@@ -898,7 +898,9 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   line under it) and vss TopMetal1 lines beside its stub: ev, arm_h and ho to vbn 0.04 / 0.29 /
   0.21 fF. Hold-off: XMpd 2 um, XMcmp 5.3 um, XCm (cap_cmim 32 x 22 um, 1.06 pF) from vbm to vss
   over the mirror array, XRiso two legs (~0.33 MOhm, tau ~0.6 us as before); the block is
-  10 um shorter. XCb retrimmed 8.11 -> 8 um for 30 ns at tt. Whole channel (before the model's
-  refit): drift +0.06 / -0.05 / +0.14 ns at tt / ss_cold / ff_hot (`signoff sim
-  signoff/drift.toml drift`, 2026-12-25, XCb 8.11 um); the figures after the refit are in the
-  README (make drift).
+  10 um shorter. XCb retrimmed 8.11 -> 8 um for 30 ns at tt (29.92 ns in run 14). Whole channel,
+  `make drift` in run 14's clone (3d679bb, the model refitted): last event 30.03 / 31.24 /
+  28.31 ns at tt / ss_cold / ff_hot, within 0.14 ns of the first, model error 0.15 / 0.19 /
+  0.43 %; in run 14 spacing_dead_time 29.99-30.00 ns at tt (35 ns, 100 ns and 1 us apart;
+  30.32-30.62 ns in run 13), retrigger_dead_time 30.48-30.53 ns at tt (30.71-31.05 ns),
+  model_dead_time 0.96 % at worst (1.92 %).

@@ -109,3 +109,9 @@ they name.
 | R5-6 | The sense's thresholds were quoted from a sense that no longer exists | `sense` bench (now in `signoff/core.toml`): the sense alone on a slow triangle, V_T+, V_T-, C_in at every corner; README budget table and signoff/pending quote it | V_T+ 1.05-1.13 V, V_T- 1.00-1.09 V, C_in 57-65 fF over the five corners (signoff sim, 2026-12-24, with Mnf drawing from y; no row reads the bench, so the sign-off run does not run it): V_T+ inside the plan, V_T- and C_in off it, pending as budgets |
 | R5-7 | A schematic-swap fault plants nothing once its block is drawn | The faults are bench loads on labelled nets; `r3_2_lsdown_first_cut` is now 10 fF from ev to lsdown's y in `oxide`, standing for the first cut's hv PMOS (tests/faults/r3_2_lsdown_first_cut.patch); every inner net that a bench of signoff/nyaqc.toml probes, seeds or a fault loads is labelled in the channel's top cell (layout/nyaqc_channel.tcl) | Run 13: caught, lv_oxide_overshoot 0.285-0.313 V over the five corners (clean 0.036-0.060 V); r3_1_anode_load (retrigger_charge 1.09-1.19 pC) and r3_4_rst_kick (anode_undershoot -0.18 to -0.21 V) still plant on the channel's extraction |
 | R5-8 | The core's own benches lose their extraction when the channel becomes the listed cell | core_blk and core_rst, their rows, mismatch rows and faults (r3_3_det_load, r5_2_qg_delay) in `signoff/core.toml` at the five corners, where nyaqc_core is the listed, extracted cell; signoff/nyaqc.toml lists nyaqc_channel alone | Run 13: `signoff/core.toml` SIGNOFF PASS, spec 12 of 12 (margins >= 0.171 ns at ss_hot; with mismatch at ss_hot and ff_cold), both faults caught (r3_3_det_load: margin -0.012 ns at ss_hot); every channel row of signoff/nyaqc.toml reads "met" on the whole channel's extraction |
+
+## Issues found after the reviews
+
+| Finding | What it was | Test or run | Result now |
+|---|---|---|---|
+| I21 | The dead time drifted with the count rate: ev and arm_h coupled onto vbn, and charge stayed on the mirror's gate | `make drift` (signoff/drift.toml: 6.5 us photon train) | tt, ss_cold, ff_hot: model error on the last event 0.15-0.43 % (was 5.3-7.6 %); dead time within 0.14 ns of the first event (make drift, 3d679bb) |
