@@ -234,7 +234,7 @@ def plot_event(spec, out, run, values):
         ax.tick_params(labelsize=7)
     fig.suptitle(f"One photon on the armed channel at tt, code 01: quench delay {quench:.2f} ns, reset "
                  f"{reset:.2f} ns, charge {charge:.3f} pC, dead time {dead:.2f} ns", fontsize=9)
-    footnote(fig, run, "Bench event at tt, extracted core: spec/event/tt/event.dat (anode, SPAD current, ho) and "
+    footnote(fig, run, "Bench event at tt, the whole channel extracted: spec/event/tt/event.dat (anode, SPAD current, ho) and "
              "event_detl.dat (det_l at a kit buffer on VDDL);\nthe figures in the title from spec/values.csv. "
              "Onset: the SPAD current above 100 uA.")
     fig.tight_layout(rect=(0, 0.06, 1, 0.96))
@@ -267,7 +267,7 @@ def plot_dead_code(spec, out, run, values):
     a.legend(fontsize=7, loc="upper left")
     fig.suptitle("Dead time against hold-off code: o first event after arming, x second event; "
                  "grey: design value 20/30/40/50 ns +-15%", fontsize=8.5)
-    footnote(fig, run, "Bench codes at the five corners, extracted core: rows codes_c00 .. codes_c11_second "
+    footnote(fig, run, "Bench codes at the five corners, the whole channel extracted: rows codes_c00 .. codes_c11_second "
              "of spec/values.csv.")
     fig.tight_layout(rect=(0, 0.06, 1, 0.95))
     save(fig, out / "nyaqc_dead_code.png")
@@ -293,7 +293,7 @@ def plot_dead_temp(spec, out, run, values):
     ax.set_title("Dead time at code 01 against temperature; grey: 30 ns +-15% (row dead_time)", fontsize=9)
     ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
     ax.grid(alpha=0.3)
-    footnote(fig, run, "Bench event, extracted core: rows dead_time, dead_time_offpair_ss and "
+    footnote(fig, run, "Bench event, the whole channel extracted: rows dead_time, dead_time_offpair_ss and "
              "dead_time_offpair_ff of spec/values.csv.")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, out / "nyaqc_dead_temp.png")
@@ -368,7 +368,7 @@ def plot_retrigger(spec, out, run, values):
                  "dashed: limit" + note, fontsize=8.5)
     footnote(fig, run, "Benches retrigger (charge_pc, quench_ns and the photon's anode level from "
              "spec/retrigger/*/post.log) and event (rows avalanche_charge and\nquench_delay of spec/values.csv, "
-             "the anode at the photon from spec/event/CORNER/event.dat), extracted core.")
+             "the anode at the photon from spec/event/CORNER/event.dat), the whole channel extracted.")
     fig.tight_layout(rect=(0, 0.07, 1, 0.91))
     save(fig, out / "nyaqc_retrigger.png")
 
@@ -404,7 +404,7 @@ def plot_mismatch(spec, out, run, values):
     ax.set_ylim(0, ax.get_ylim()[1] * 1.6)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
-    footnote(fig, run, "Bench event, extracted core: dead_ns of spec/event/CORNER_sample_N/post.log;\n"
+    footnote(fig, run, "Bench event, the whole channel extracted: dead_ns of spec/event/CORNER_sample_N/post.log;\n"
              "mean and sample sigma a corner computed by the plotting script from those values.")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, out / "nyaqc_mismatch.png")

@@ -904,3 +904,22 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   0.43 %; in run 14 spacing_dead_time 29.99-30.00 ns at tt (35 ns, 100 ns and 1 us apart;
   30.32-30.62 ns in run 13), retrigger_dead_time 30.48-30.53 ns at tt (30.71-31.05 ns),
   model_dead_time 0.96 % at worst (1.92 %).
+
+## Armed soon after power-up, the dead time was long (issue 22, 2026-12-25)
+- **What failed.** With VDDH, VDDL and iref rising together from 0 V in 10 ns and one photon
+  40 ns after arming (bench/powerup_wait.sp, its wait edited, ngspice on signoff sim's decks of
+  the repaired channel), the dead time was 68-578 ns over the corners when armed 1 us after
+  power-up, 32.4-93.4 ns at 2 us, 28.3-36.7 ns at 4 us (ss_cold outside the band), 28.2-32.2 ns
+  at 6 us, and within 0.03 ns of its settled value at 10 us. No document named a wait.
+- **Cause.** The mirror's gate vbm starts at 0 V and only iref's 2 uA charges it, through XRiso,
+  with vbm's capacitor (the units' gates and XCm, ~2 pF) and the ballast's filter (0.5 pF): ~2.5 pC
+  at 2 uA, 1.25 us at the least, then XRiso's ~0.6 us settling; slowest at ss_cold (rhigh is
+  highest cold). Issue 21's XCm added ~1 pF of it.
+- **Fix.** The datasheet states the wait, 10 us after VDDH and iref are both up, at the iref pin
+  and in the Operation table; the bench arms at that wait and its photon's dead time is the row
+  powerup_wait_dead_time at every corner.
+- **The bench itself.** With the power-up bench's 1 TOhm shunts (`.option rshunt`) or with 5 ns
+  steps, ngspice stopped ~24 ns into the photon's hold-off ("timestep too small", node iref) at
+  some waits (tt at 4 and 15 us); the 10 ns ramps need no shunts, and 1 ns steps ran every
+  corner at 8, 10 and 15 us. iref, first a B source following VDDH, is a 10 ns PWL current of
+  the same waveform (the B source was tried only with the shunts).

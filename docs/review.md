@@ -48,7 +48,7 @@ named.
 | DR4 | The counted window was not the programmed window | `channel` (photons one cycle inside and outside each window edge, right after re-arm), `gatectl` (det_l 3 ns after arm falls; two det_l edges in one clock) | count_error 0 at every corner; the controller's count window is arm delayed by 2 and 3 cycles, ORed (docs/failures.md). The rate correction's count mode takes the live window (R4-5) |
 | DR5 | One slow bias node fed the ballast and the timing mirror | `channel` (dead time at spacings 35 ns, 100 ns, 1 us; row spacing_dead_time), `holdoff_blk` (kick), row dead_time_sigma (30 mismatch samples) | 29.98-30.03 ns at 35 ns / 100 ns / 1 us spacing at tt, 28.22-31.04 ns over the corners; kick on vbn 0.28% of the ballast's current (`signoff sim signoff/nyaqc.toml holdoff_blk --corner tt`, 2026-12-24). dead_time_sigma 0.77% over 30 mismatch samples at tt |
 | DR6 | Off code capacitors rejoined the ramp | `holdoff_blk`: T_ho of the first event after idle and of a second one, at every code | T_ho of codes 00/01/10/11: 17.94/27.96/37.97/47.87 ns; a second event soon after re-arm +0.017 ns at code 01, +0.031 ns at code 11, the worst (`signoff sim signoff/nyaqc.toml holdoff_blk --corner tt`, 2026-12-24). The channel at every code (`codes`, R4-3): each code within 15% of 20/30/40/50 ns at every corner, first and second event |
-| DR7 | +-15% untrimmed holds only with the specification's corner pairing | `event` at the five locked corners (row dead_time) | Met at all five corners: 28.14 (ff_hot) to 30.95 ns (ss_cold). Off the pairing (stretch rows dead_time_offpair_ss and _ff, `event` at `at = {vdd = ...}`): 34.93-37.22 ns at the ss corners with VDDH 3.63 V and 23.27-24.87 ns at the ff corners with 2.97 V, outside +-15% as the finding expects; on the pending list, and the datasheet states the pairing |
+| DR7 | +-15% untrimmed holds only with the specification's corner pairing | `event` at the five locked corners (row dead_time) and, with `at = {vdd = ...}`, at the slow corners with VDDH 3.63 V and the fast ones with 2.97 V (rows dead_time_offpair_ss and _ff) | The locked corners: met, 28.12 (ff_hot) to 31.24 ns (ss_cold) (run 15). Off the pairing the specification's row binds as well and is not met: 35.30-36.41 ns at the slow corners with VDDH 3.63 V, 24.54-24.91 ns at the fast ones with 2.97 V (run 15); both rows on the pending list, the datasheet says so |
 | DR8 | The rate correction used a dead time longer than the blind time | `tools/deadtime.py` prints blind time beside dead time; `tests/test_deadtime.py` (known answers, including an avalanche in reset) | Blind time 29.76 ns against dead time 29.88 ns at tt (`event`). `make rate` corrects with the model's blind time (29.82 ns at tt, code 01): rate_err_pct 0.24% at n_c T_D = 0.2 (stretch row rate_recovery, at most 1%) |
 | DR9 | The supply rows could not fail as benched | `supply`: separate vss and vssl, 1 nH + 0.5 Ohm in each, four kit buf_8 cells switching 200 fF each at 250 MHz on VDDL/VSSL, the square wave on VDDL, a clean copy beside the noisy one for the photons | 0 false counts at every corner; dead-time shift 0.007 ns at tt, 0.050 ns at ff_cold, the worst (limit 1 ns); 8 of 8 photons counted. The bench is now two decks (R3-5) |
 
@@ -114,4 +114,5 @@ they name.
 
 | Finding | What it was | Test or run | Result now |
 |---|---|---|---|
-| I21 | The dead time drifted with the count rate: ev and arm_h coupled onto vbn, and charge stayed on the mirror's gate | `make drift` (signoff/drift.toml: 6.5 us photon train) | tt, ss_cold, ff_hot: model error on the last event 0.15-0.43 % (was 5.3-7.6 %); dead time within 0.14 ns of the first event (make drift, 3d679bb) |
+| I21 | Dead time drifted with count rate: event charge left on the mirror's gate | `make drift`: 6.5 us photon train | Last-event model error 0.15-0.43 % (was 5.3-7.6 %), drift under 0.14 ns (3d679bb) |
+| I22 | Armed soon after power-up, dead time out of band; no stated wait | `powerup_wait`: armed 10 us after VDDH and iref | 28.16-31.30 ns over five corners (run 15); 36.7 ns at 4 us, ss_cold; datasheet states 10 us |
