@@ -123,7 +123,7 @@ foreach net [array names BUS] {
 
 # vbn's stub from the hold-off runs beside the hold-off's arm_h (x 12.9) and ho (x 29.0) stubs up
 # to the buses: a vss TopMetal1 line on each side of it, from below those stubs' stacks to the vss
-# bus, where a TopVia2 ties each (TopMetal1 1.64 um wide, 1.67 um from the stub).
+# bus, where a TopVia2 ties each (TopMetal1 1.64 um wide, ~1.9 um from the stub).
 foreach x {16.50 23.80} {
   rect metal6 [expr {$x - 0.82}] -80.5 [expr {$x + 0.82}] $BUS(vss)
   via metal6 metal7 $x $BUS(vss)

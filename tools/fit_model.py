@@ -5,10 +5,10 @@ runs of the block benches, and writes model/nyaqc_channel_params.csv. `make mode
     python3 tools/fit_model.py [--corners tt,ss_cold,...] [--out FILE]
 
 For each corner of signoff/nyaqc.limits.toml it runs, one at a time and on one core,
-`signoff sim CONFIG BENCH --corner C --samples 0 -j 1` for three benches, each on an extraction
-(holdoff_blk in signoff/holdoff.toml on the drawn hold-off; event and retrigger in
-signoff/nyaqc.toml on the whole drawn channel), and reads what each run left in
-build/signoff/NAME.sim.BENCH/spec/BENCH/C/ (NAME: the configuration's):
+`signoff sim CONFIG BENCH --corner C --samples 0 -j 1 --at vdd=V` (V the corner's VDDH) for
+three benches, each on an extraction (holdoff_blk in signoff/holdoff.toml on the drawn
+hold-off; event and retrigger in signoff/nyaqc.toml on the whole drawn channel), and reads what
+each run left in build/signoff/NAME.sim.BENCH/spec/BENCH/C_vdd_V/ (NAME: the configuration's):
 
   holdoff_blk  run.log: T_ho (ev rising to ho falling) of the first event at each code, 00..11,
                at the corner's VDDH and iref = 2 uA. With K = 0.5 (the ramp falls from VDDH to
@@ -68,12 +68,16 @@ def corners():
 
 
 def sim(bench, corner):
-    """Runs one bench at one corner; returns its run folder."""
+    """Runs one bench at one corner, at that corner's own VDDH (--at vdd=...): a row of the bench
+    that asks for another VDDH too (the off-pairing dead-time rows of event) is not run, so that
+    its verdict, which the fit does not use, cannot fail the run. Returns the run folder."""
     name = CONFIG[bench]
-    cmd = ["signoff", "sim", f"signoff/{name}.toml", bench, "--corner", corner, "--samples", "0", "-j", "1"]
+    vdd = f"{corners()[corner]['vdd']:g}"
+    cmd = ["signoff", "sim", f"signoff/{name}.toml", bench, "--corner", corner, "--samples", "0", "-j", "1",
+           "--at", f"vdd={vdd}"]
     print(f"  {' '.join(cmd)}", flush=True)
     result = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / f"{corner}_vdd_{vdd}"
     if result.returncode != 0 or not folder.is_dir():
         raise FitError(f"{bench} at {corner} failed: {(result.stdout + result.stderr).strip()[-600:]}")
     return folder

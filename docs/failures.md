@@ -923,3 +923,9 @@ copy of its deck writing the reset's nets, 2026-12-24 (VDDH 3.63 V).
   some waits (tt at 4 and 15 us); the 10 ns ramps need no shunts, and 1 ns steps ran every
   corner at 8, 10 and 15 us. iref, first a B source following VDDH, is a 10 ns PWL current of
   the same waveform (the B source was tried only with the shunts).
+- **make model stopped once the off-pairing rows bound.** tools/fit_model.py runs `signoff sim
+  signoff/nyaqc.toml event --corner C`, which also ran dead_time_offpair_ss at ss_cold with VDDH
+  3.63 V; that row, now binding and missed, made the run exit non-zero and the fit stop ("event at
+  ss_cold failed"; make model from a fresh clone of dd4f772, 2026-12-25). Fix: the fit runs each
+  bench at the corner's own VDDH (`--at vdd=V`), the only run it reads; make model then gave the
+  committed parameters again, value for value.
