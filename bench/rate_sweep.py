@@ -77,12 +77,9 @@ def rate_py(*args):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
+        vvp = sim.build_corner("tt", OUT)
         params = sim.read_params()
-        if "tt" not in params:
-            raise SweepError(f"no tt row in {sim.PARAMS}; run make model")
-        vvp = sim.build(params["tt"], OUT)
-        one = OUT / "one_photon.txt"
-        one.write_text("60.000\n")
+        one = sim.write_photons(OUT / "one_photon.txt", [60.0])
         first = sim.run(vvp, one, arm_ns=ARM_NS, code=CODE, vddh=VDDH, iref=IREF)
         if first.get("events") != 1:
             raise SweepError("one photon made no single event")

@@ -48,13 +48,14 @@ XMdm6 vss vss vss vss sg13_hv_nmos w=3u l=10u
 * hold-off's kick stays on vbm rather than on vbn (the ballast's bias); no switch, no switch charge.
 XRiso vbn vbm vss rhigh w=0.5u l=56u b=1
 * vbm to vss: 1.06 pF of cap_cmim over the mirror array doubles vbm's capacitance, halving what
-* the antiphase leaves on it (drift 0.16 -> 0.05 % at tt, 0.80 -> 0.32 % at ss_cold, hold-off alone).
+* the antiphase leaves on it (T_ho drift 0.13 -> 0.05 % at tt, 0.80 -> 0.32 % at ss_cold on the
+* hold-off's extraction under a 34 ns ev train; docs/failures.md).
 XCm vbm vss cap_cmim w=32u l=22u
 * Antiphase charge: the units give off ~1/3 of their channel charge (150 um2 / 3 = 50 um2) when
 * they saturate; a MOS capacitor whose channel forms at the same moment (c falls to 0) takes it
 * up. Same oxide and gate voltage, so it tracks the corners. 5.3 um, not 5, nulls what is left
 * on vbm during a hold-off on the drawn block at tt (its wiring from md to vbm adds ~2.6 fF);
-* at ss_cold and ff_hot -0.5 and +0.5 mV stay (the dead time drifts -0.3 / +0.4 %).
+* at ss_cold and ff_hot -0.8 and +0.6 mV stay (make drift: the dead time moves -0.15 / +0.49 %).
 XMcmp c vbm c vss sg13_hv_nmos w=5.3u l=10u
 * Cascode switch: gate at VDDH during hold-off, 0 V idle (mirror off). 1u/1u keeps its gate
 * charge small; md sits at ~1.9 V, then follows the ramp below ~2.5 V: the units stay
